@@ -1,0 +1,65 @@
+# ============================================================================
+#  tools.tcl    running KLayout and Magic for the flow
+# ============================================================================
+
+namespace eval jeml::tools {
+    namespace export *
+}
+
+proc jeml::tools::kit {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
+        error "PDK_ROOT is not set"
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $kit]} {
+        error "the kit ihp-sg13g2 is not under PDK_ROOT ($env(PDK_ROOT))"
+    }
+    return $kit
+}
+
+proc jeml::tools::progress {cell step {words {}}} {
+    puts [format "%-12s %-9s %s" $cell $step $words]
+    flush stdout
+}
+
+# Runs a command with its output in a log; a failure carries the log's tail.
+proc jeml::tools::run {log args} {
+    file mkdir [file dirname $log]
+    if {[auto_execok [lindex $args 0]] eq {}} {
+        error "[lindex $args 0] is not installed"
+    }
+    set status [catch {exec -ignorestderr {*}$args >& $log} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        set tail [join [lrange [split [string trimright $text] \n] end-15 end] \n]
+        error "[lindex $args 0] failed ($log):\n$tail"
+    }
+    return $text
+}
+
+proc jeml::tools::klayout {log script args} {
+    global env
+    set env(KLAYOUT_PATH) [file join [kit] libs.tech klayout]
+    set words {}
+    foreach {key value} $args {
+        lappend words -rd $key=$value
+    }
+    return [run $log klayout -zz {*}$words -r $script]
+}
+
+# Magic in batch, with the kit's startup file; errors in the script are fatal.
+proc jeml::tools::magic {log script_text} {
+    set script [file rootname $log].tcl
+    set handle [open $script w]
+    puts $handle "if {\[catch {\n$script_text\n} message\]} {\n    puts \"MAGIC-ERROR \$message\"\n    quit -noprompt\n}"
+    close $handle
+    set rc [file join [kit] libs.tech magic ihp-sg13g2.magicrc]
+    set text [run $log magic -dnull -noconsole -rcfile $rc $script < /dev/null]
+    if {[regexp -line {^MAGIC-ERROR (.*)$} $text -> message]} {
+        error "Magic stopped on '$message' ($log)"
+    }
+    return $text
+}
