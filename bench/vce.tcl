@@ -1,17 +1,17 @@
 # ============================================================================
-#  vce.tcl    largest and least Vce of a Vce bench run
+#  vce.tcl    worst junction voltages of a Vce bench run
 # ============================================================================
 #
 # tclsh bench/vce.tcl [-upper q1,q2] [-on 30e-6] RUNLOG
 #
-# The deck prints vce_<device>_<state> and ic_<device>_<state> for every HBT.
+# The deck prints vce_, vbe_ and ic_<device>_<state> for every HBT.
 
 namespace eval vce {
     # on state: collector current above 10 % of the 0.3 mA per-emitter current
     variable on_current 30e-6
 }
 
-# {device {state {vce ic}}} from the lines of an ngspice log.
+# {device {state {vce vbe ic}}} from the lines of an ngspice log.
 proc vce::read_log {path} {
     if {![file readable $path]} {
         error "run log '$path' cannot be read"
@@ -22,8 +22,8 @@ proc vce::read_log {path} {
 
     set found {}
     foreach line [split $text \n] {
-        if {![regexp {^\s*(vce|ic)_(\w+?)_(s\w+)\s*=\s*(\S+)\s*$} $line -> quantity device state value]} {
-            if {[regexp {^\s*(vce|ic)_\w+\s*=} $line]} {
+        if {![regexp {^\s*(vce|vbe|ic)_(\w+?)_(s\w+)\s*=\s*(\S+)\s*$} $line -> quantity device state value]} {
+            if {[regexp {^\s*(vce|vbe|ic)_\w+\s*=} $line]} {
                 error "garbled figure line '$line'"
             }
             continue
@@ -37,11 +37,11 @@ proc vce::read_log {path} {
         dict set found $device $state $quantity $value
     }
     if {![dict size $found]} {
-        error "run log '$path' holds no vce_ or ic_ figure"
+        error "run log '$path' holds no vce_, vbe_ or ic_ figure"
     }
     dict for {device states} $found {
         dict for {state figures} $states {
-            foreach quantity {vce ic} {
+            foreach quantity {vce vbe ic} {
                 if {![dict exists $figures $quantity]} {
                     error "$device in state $state has no $quantity figure"
                 }
@@ -51,7 +51,8 @@ proc vce::read_log {path} {
     return $found
 }
 
-# {vce_max vce_on_min vce_upper_on_min}, each with the device and state that set it.
+# {vce_max vce_on_min vce_upper_on_min vbe_reverse_max}, each with the device and
+# state that set it.
 proc vce::reduce {found upper {on_current {}}} {
     if {$on_current eq {}} {
         set on_current $vce::on_current
@@ -64,6 +65,7 @@ proc vce::reduce {found upper {on_current {}}} {
     set largest {}
     set least {}
     set upper_least {}
+    set reverse {}
     dict for {device states} $found {
         dict for {state figures} $states {
             set volts [dict get $figures vce]
@@ -71,6 +73,10 @@ proc vce::reduce {found upper {on_current {}}} {
             set where "$device $state"
             if {$largest eq {} || $volts > [lindex $largest 0]} {
                 set largest [list $volts $where]
+            }
+            set backwards [expr {-[dict get $figures vbe]}]
+            if {$reverse eq {} || $backwards > [lindex $reverse 0]} {
+                set reverse [list $backwards $where]
             }
             if {$amperes <= $on_current} {
                 continue
@@ -91,6 +97,11 @@ proc vce::reduce {found upper {on_current {}}} {
     if {$upper_least ne {}} {
         dict set result vce_upper_on_min $upper_least
     }
+    # A forward-biased junction has no reverse voltage, so the figure stops at 0.
+    if {[lindex $reverse 0] < 0} {
+        set reverse [list 0.0 [lindex $reverse 1]]
+    }
+    dict set result vbe_reverse_max $reverse
     return $result
 }
 

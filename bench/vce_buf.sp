@@ -31,9 +31,12 @@ let ic_q1_s1 = @q.xdut.xq1.qnpn13g2[ic]
 let ic_q2_s1 = @q.xdut.xq2.qnpn13g2[ic]
 let ic_q3_s1 = @q.xdut.xq3.qnpn13g2[ic]
 let vbe_q1_s1 = v(a) - v(xdut.tail)
+let vbe_q2_s1 = v(a_n) - v(xdut.tail)
+let vbe_q3_s1 = v(vcs) - v(xdut.source)
 let vr_rser_s1 = v(xdut.tail) - v(xdut.sink)
 let vr_rcs_s1 = v(xdut.source)
-print vce_q1_s1 vce_q2_s1 vce_q3_s1 ic_q1_s1 ic_q2_s1 ic_q3_s1 vbe_q1_s1 vr_rser_s1 vr_rcs_s1
+print vce_q1_s1 vce_q2_s1 vce_q3_s1 ic_q1_s1 ic_q2_s1 ic_q3_s1
+print vbe_q1_s1 vbe_q2_s1 vbe_q3_s1 vr_rser_s1 vr_rcs_s1
 
 * state 0: A low, Vs = 0.4 V
 let high = v(vcc)
@@ -47,6 +50,10 @@ let vce_q3_s0 = v(xdut.sink) - v(xdut.source)
 let ic_q1_s0 = @q.xdut.xq1.qnpn13g2[ic]
 let ic_q2_s0 = @q.xdut.xq2.qnpn13g2[ic]
 let ic_q3_s0 = @q.xdut.xq3.qnpn13g2[ic]
+let vbe_q1_s0 = v(a) - v(xdut.tail)
+let vbe_q2_s0 = v(a_n) - v(xdut.tail)
+let vbe_q3_s0 = v(vcs) - v(xdut.source)
 print vce_q1_s0 vce_q2_s0 vce_q3_s0 ic_q1_s0 ic_q2_s0 ic_q3_s0
+print vbe_q1_s0 vbe_q2_s0 vbe_q3_s0
 .endc
 .end

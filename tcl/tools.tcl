@@ -4,16 +4,25 @@
 
 namespace eval jeml::tools {
     namespace export *
+
+    variable kit_name ihp-sg13g2
 }
 
-proc jeml::tools::kit {} {
+proc jeml::tools::kit {{name {}}} {
     global env
+    variable kit_name
+    if {$name eq {}} {
+        set name $kit_name
+    }
+    if {$name ne $kit_name} {
+        error "the library is drawn for $kit_name, not for '$name'"
+    }
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
         error "PDK_ROOT is not set"
     }
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+    set kit [file join $env(PDK_ROOT) $name]
     if {![file isdirectory $kit]} {
-        error "the kit ihp-sg13g2 is not under PDK_ROOT ($env(PDK_ROOT))"
+        error "the kit $name is not under PDK_ROOT ($env(PDK_ROOT))"
     }
     return $kit
 }
