@@ -11,17 +11,19 @@ namespace eval jeml::devices {
     variable npn_step  1.85
     variable npn_nx    {1 10}
 
-    # rppd limits, um (SG13G2 Layout Rules, Rppd.a; model lmin)
-    variable rppd_wmin 0.50
-    variable rppd_lmin 0.50
-
-    # rppd head contact past the body end, um (Magic generator, res_to_endcont)
-    variable rppd_head 0.28
+    # poly resistors: least width (SG13G2 Layout Rules, Rppd.a and Rsil.a),
+    # least length (model), head contact past the body end and outline
+    # margins (Magic generator), um
+    variable resistors {
+        rppd {wmin 0.50 lmin 0.50 head 0.28 side 0.20 end 0.61}
+        rsil {wmin 0.50 lmin 0.50 head 0.20 side 0.18 end 0.53}
+    }
 
     # terminal order of the kit's subcircuits
     variable terminals {
         npn13G2 {c b e bn}
         rppd    {1 2 bn}
+        rsil    {1 2 bn}
     }
 }
 
@@ -42,8 +44,7 @@ proc jeml::devices::terminals {kind} {
 
 proc jeml::devices::check_params {name kind params} {
     variable npn_nx
-    variable rppd_wmin
-    variable rppd_lmin
+    variable resistors
     if {[llength $params] % 2} {
         error "$name: parameters '$params' are not name and value pairs"
     }
@@ -59,24 +60,28 @@ proc jeml::devices::check_params {name kind params} {
                 error "$name: Nx '$nx' is outside $least to $most"
             }
         }
-        rppd {
+        rppd -
+        rsil {
             set allowed {w l}
             foreach key {w l} {
                 if {![dict exists $params $key]} {
-                    error "$name: rppd needs $key"
+                    error "$name: $kind needs $key"
                 }
                 if {![string is double -strict [dict get $params $key]]} {
-                    error "$name: rppd $key '[dict get $params $key]' is no number"
+                    error "$name: $kind $key '[dict get $params $key]' is no number"
                 }
                 if {![jeml::template::on_grid [dict get $params $key]]} {
-                    error "$name: rppd $key [dict get $params $key] um is off the 5 nm grid"
+                    error "$name: $kind $key [dict get $params $key] um is off the 5 nm grid"
                 }
             }
-            if {[dict get $params w] < $rppd_wmin} {
-                error "$name: rppd w [dict get $params w] um is below Rppd.a ($rppd_wmin um)"
+            set rule [string totitle $kind].a
+            set least [dict get $resistors $kind wmin]
+            if {[dict get $params w] < $least} {
+                error "$name: $kind w [dict get $params w] um is below $rule ($least um)"
             }
-            if {[dict get $params l] < $rppd_lmin} {
-                error "$name: rppd l [dict get $params l] um is below the model's lmin ($rppd_lmin um)"
+            set least [dict get $resistors $kind lmin]
+            if {[dict get $params l] < $least} {
+                error "$name: $kind l [dict get $params l] um is below the model's lmin ($least um)"
             }
         }
         default {
@@ -99,7 +104,8 @@ proc jeml::devices::spice_params {kind params} {
         npn13G2 {
             return "Nx=[dict get $params Nx] le=${npn_le}u we=${npn_we}u"
         }
-        rppd {
+        rppd -
+        rsil {
             return "w=[dict get $params w]u l=[dict get $params l]u"
         }
     }
@@ -126,14 +132,16 @@ proc jeml::devices::npn_pins {nx} {
 }
 
 proc jeml::devices::outline {kind params} {
+    variable resistors
     switch -- $kind {
         npn13G2 {
             set span [npn_span [dict get $params Nx]]
             return [list -3.35 -3.33 [expr {3.35 + $span}] 3.78]
         }
-        rppd {
-            set x [expr {[dict get $params w] / 2.0 + 0.20}]
-            set y [expr {[dict get $params l] / 2.0 + 0.61}]
+        rppd -
+        rsil {
+            set x [expr {[dict get $params w] / 2.0 + [dict get $resistors $kind side]}]
+            set y [expr {[dict get $params l] / 2.0 + [dict get $resistors $kind end]}]
             return [list -$x -$y $x $y]
         }
     }
@@ -141,7 +149,7 @@ proc jeml::devices::outline {kind params} {
 
 # Where a wire lands on a terminal: {layer x y}, before orientation.
 proc jeml::devices::terminal_point {kind params terminal} {
-    variable rppd_head
+    variable resistors
     switch -- $kind {
         npn13G2 {
             set pins [npn_pins [dict get $params Nx]]
@@ -151,13 +159,14 @@ proc jeml::devices::terminal_point {kind params terminal} {
             lassign [dict get $pins $terminal] layer x0 y0 x1 y1
             return [list $layer [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
         }
-        rppd {
-            set y [expr {[dict get $params l] / 2.0 + $rppd_head}]
+        rppd -
+        rsil {
+            set y [expr {[dict get $params l] / 2.0 + [dict get $resistors $kind head]}]
             switch -- $terminal {
                 1 {return [list metal1 0.0 $y]}
                 2 {return [list metal1 0.0 -$y]}
             }
-            error "rppd has no drawn terminal '$terminal'"
+            error "$kind has no drawn terminal '$terminal'"
         }
     }
 }

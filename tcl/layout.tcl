@@ -40,10 +40,11 @@ proc jeml::layout::device_cell {kind params} {
         npn13G2 {
             return "npn13G2_nx[dict get $params Nx]"
         }
-        rppd {
+        rppd -
+        rsil {
             set w [string map {. p} [dict get $params w]]
             set l [string map {. p} [dict get $params l]]
-            return "rppd_w${w}_l${l}"
+            return "${kind}_w${w}_l${l}"
         }
     }
 }
@@ -58,11 +59,12 @@ proc jeml::layout::device_cells {cell} {
 }
 
 # Magic's generator names its cell at random, so the new cell is renamed at once.
-proc jeml::layout::make_resistor {name params} {
+# A contact bar at the head breaks CntB.h1, so bar is off.
+proc jeml::layout::make_resistor {name kind params} {
     set lines [list \
         "load ${name}_scratch -silent" \
         "box 0 0 0 0" \
-        "magic::gencell sg13g2::rppd generated w [dict get $params w] l [dict get $params l] guard 0 bar 0 vias 0" \
+        "magic::gencell sg13g2::$kind generated w [dict get $params w] l [dict get $params l] guard 0 bar 0 vias 0" \
         "cellname rename \[instance list celldef generated\] $name" \
         "select cell generated" \
         "delete"]
@@ -137,8 +139,9 @@ proc jeml::layout::script {cell devices_dir out_dir} {
             npn13G2 {
                 lappend lines "gds read [file join $devices_dir $device_name.gds]"
             }
-            rppd {
-                lappend lines {*}[make_resistor $device_name $params]
+            rppd -
+            rsil {
+                lappend lines {*}[make_resistor $device_name $kind $params]
             }
         }
     }

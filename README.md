@@ -1,0 +1,54 @@
+# JEML ECL/CML cell library for IHP SG13G2
+
+JEML is a current-mode logic cell library for the IHP SG13G2 open PDK. Every
+cell is built from npn13G2 differential pairs with rppd loads, switched by a
+tail current source whose base is fed from a VCS line, and every signal pin
+swings 400 mV below VCC (level L0). Cells are row cells of 25.20 µm on a
+0.48 µm site, with VCC and VEE rails on Metal1 and a Metal3 bias track that
+carries VCS and VREF by abutment. The specification is doc/spec.rst.
+
+Each cell is described once, in a Tcl source under cells/. The flow in tcl/
+writes its SPICE netlist from that source, draws its layout in Magic (npn13G2
+from the kit's SG13_dev PCell through KLayout, resistors, taps and vias from
+Magic's generators), and writes GDS and LEF.
+
+## Commands
+
+Two commands do all set-up and checking, from the top of a clone:
+
+| Command     | What it does                                                  |
+|-------------|---------------------------------------------------------------|
+| `make`      | builds every cell and view from source into build/            |
+| `make test` | runs the own tests, then `signoff run signoff/ecl.toml` whole |
+
+`make pending` prints the open sign-off items.
+
+## Required tools
+
+The flow needs Tcl 8.6, GNU make, KLayout, Magic, netgen, ngspice 45, Icarus
+Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command
+`signoff`. `.ci/run` installs the Debian packages among them and stops with an
+error when any other tool is missing.
+
+The last line printed by `signoff` decides: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
+and no release is cut while that list holds a row.
+
+## Cells
+
+The cells built so far are listed below.
+
+| Cell      | Function | Sites | Size (µm)      |
+|-----------|----------|-------|----------------|
+| ecl_buf_1 | Y = A    | 41    | 19.68 × 25.20  |
+
+## Run time
+
+CI prints the wall time of every step. The figures below are from the last
+`.ci/run` on an 8-core machine.
+
+| Step                       | Time (s) |
+|----------------------------|----------|
+| build                      | 15       |
+| own tests                  | to do    |
+| signoff run signoff/ecl.toml | 10     |
