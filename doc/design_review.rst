@@ -1,0 +1,99 @@
+..
+   ===========================================================================
+   design_review.rst    failing cases of the plan and their fixes
+   ===========================================================================
+
+==================
+JEML Design Review
+==================
+
+1. Failing Cases
+================
+
+The first review of the library plan had seven findings, and a second review
+of the plan gave four failing cases. Each is listed below with its severity,
+its fix and the test or run that covers it. The first seven rows are the
+findings of the first review in order, and the last four are the cases of the
+second. Where the covering part is not built yet, the row names its key in
+signoff/pending.
+
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| Failing case                           | Severity | Fix or reason for none               | Test or run that covers it             |
++========================================+==========+======================================+========================================+
+| ecl_and2_1 broke the powered Vce       | high     | Every lower-level collector sits one | Vce bench of ecl_and2_1, powered, at   |
+| limit. The collector of the B_N        |          | Vbe below VCC, on an upper pair or   | tt, ss, cold and hot (pending:         |
+| transistor sat on Y, so with A = B = 1 |          | on a dummy HBT with its base at VCC. | jeml:cell:ecl_and2_1).                 |
+| it was off at Vbe(EF) + Vbe, simulated |          | The headroom table has a row for the |                                        |
+| at 1.74 V cold, 1.68 V tt and 1.48 V   |          | dummy.                               |                                        |
+| hot. Rser cannot help an off device.   |          |                                      |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| ecl_efls_1 could not drive             | high     | ecl_efls_1 drives light loads only   | Load bench of ecl_efls_1 at 50 fF,     |
+| ecl_term50_1, its only allowed load.   |          | (block ports, no DC load, 50 fF at   | standby bench on ecl_chain4 with PD    |
+| An Nx = 1 follower at 0.3 mA gave 145  |          | most). ecl_term50_1 is an input      | asserted (pending:                     |
+| to 176 mV of swing into 50 Ω, and with |          | termination. A 50 Ω output driver is | jeml:cell:ecl_efls_1,                  |
+| PD asserted the followers still drew   |          | a later cell with its own tail.      | jeml:bench:standby).                   |
+| milliamperes through the termination,  |          | Standby is also measured on the      |                                        |
+| past the standby limit.                |          | extracted ecl_chain4.                |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| ecl_or3_1 had no high-side noise       | high     | Vs raised to 400 mV. The on-state    | Noise-margin bench of ecl_or3_1 at tt  |
+| margin at ss with a 300 mV swing. With |          | Vce of the upper pair then falls to  | and ss, Vce bench at hot (pending:     |
+| one input switched and an Nx = 2       |          | 0.36 V at hot, which is listed as    | jeml:cell:ecl_or3_1).                  |
+| reference the margin was 0.2 to 0.4 mV |          | the design exception.                |                                        |
+| against a sheet of 22.0 mV, and no     |          |                                      |                                        |
+| integer reference size gave a positive |          |                                      |                                        |
+| margin on both sides.                  |          |                                      |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| The noise-margin comparison could      | high     | The budget sheet adds the emitter    | Noise-margin comparison on every cell, |
+| neither pass a clean cell nor catch    |          | and base resistance term of "Noise   | and the fault entry for ecl_or3_1 with |
+| the planted fault. Equation (15)       |          | Issues in the ECL Circuit Family,    | its reference at Nx = 1 (pending:      |
+| leaves out re (28.5 Ω at Nx = 1), and  |          | section 3.3.1.3" per corner. NM_H    | jeml:tool:noise_margin,                |
+| a plain pair measured 46 mV at tt and  |          | and NM_L are compared separately     | jeml:fault:or3_reference_nx1).         |
+| 25 mV at ss against 63 and 46 mV. The  |          | against the L0 levels with a 5 mV    |                                        |
+| largest square moved only 2.8 mV (tt)  |          | tolerance, and the fault then shows  |                                        |
+| and 4.4 mV (ss) under the Nx = 1       |          | as vT ln 2 on NM_L. Every clean side |                                        |
+| reference fault.                       |          | must pass before the fault is        |                                        |
+|                                        |          | claimed.                             |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| The powered Vce limit failed in        | medium   | Separate limits for the powered,     | In part by the spec row                |
+| power-down. With VCS clamped to VEE    |          | powered-down and release states,     | buf_vce_powered_down (pending:         |
+| the current-source collectors floated  |          | given in doc/spec.rst, section 3.    | ecl:spec:buf_vce_powered_down).        |
+| to 1.6 to 2.45 V, and during a slow    |          |                                      | Release bench at hot (pending:         |
+| release some sources conducted 38 to   |          |                                      | jeml:bench:release).                   |
+| 95 µA at 1.6 to 1.9 V.                 |          |                                      |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| A hot corner in the library            | medium   | The library configuration keeps tt   | signoff/ecl.toml holds only tt and ss. |
+| configuration would need Liberty at    |          | and ss, and cold is ss at 0 °C       | The cold rows buf_vce_max_cold,        |
+| hot for every cell. That Liberty is    |          | through ``at``. Hot rows go to a     | buf_vce_on_min_cold and                |
+| not made, so sign-off could never      |          | second configuration without         | buf_reverse_vbe_cold pass in ``signoff |
+| pass, and making it would push CI past |          | Liberty.                             | run signoff/ecl.toml`` (pending:       |
+| its time limit.                        |          |                                      | jeml:config:ecl_corners).              |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| The CI budget summed to exactly 60     | high     | The run is budgeted in core-minutes  | .ci/run prints the time of each step.  |
+| minutes on 8 cores, and                |          | for two cores with 30 % slack (84    |                                        |
+| characterisation alone needed about 48 |          | core-minutes), with 5 × 5 delay      |                                        |
+| minutes on 2 cores.                    |          | tables and 3 × 3 constraint tables   |                                        |
+|                                        |          | searched by secant.                  |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| ecl_bias_1 had no rated row load, so   | medium   | The rated load per ecl_bias_1 is     | pending: jeml:spec:bias_row_load       |
+| its limits passed on a short row and   |          | stated in doc/spec.rst, section 7.1. |                                        |
+| failed on a long one. A 1 mm row of 40 |          |                                      |                                        |
+| ecl_div2_1 drops about 11 mV on VCS.   |          |                                      |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| An AC-coupled input on ecl_term50_1    | medium   | VT is held near VCC − Vs / 2 by a    | pending:                               |
+| had no DC bias, and the common mode of |          | divider inside the cell. The rule is | jeml:cell:ecl_term50_1:ac_bias         |
+| the buffer behind it drifted down.     |          | in doc/spec.rst, section 10.         |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| No filler cell carried the bias track  | high     | Filler cells of 1, 2, 4 and 8 sites  | pending: jeml:cell:ecl_fill_1,         |
+| across placement gaps, which would     |          | and a routed-block LVS rule, given   | jeml:block:bias_continuity             |
+| leave VCS and VREF broken in a routed  |          | in doc/spec.rst, section 8.1.        |                                        |
+| row.                                   |          |                                      |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| No cell supplied a constant L0 low. An | high     | Tie cell ecl_tie_1 and the rule that | Stretch row case_input_at_vee of       |
+| input tied to VEE instead broke the    |          | inputs are never tied to VEE, given  | signoff/ecl.toml, printed on every     |
+| reverse-Vbe limit while the logic      |          | in doc/spec.rst, section 5.1. The    | run: 1.646 V at tt and 1.595 V at ss   |
+| still looked right.                    |          | Vce bench now also reports the       | (signoff sim of bench                  |
+|                                        |          | largest reverse Vbe (rows            | case_input_at_vee, 2026-12-19 build),  |
+|                                        |          | buf_reverse_vbe and                  | with the swing still 0.400 V. Pending: |
+|                                        |          | buf_reverse_vbe_cold).               | jeml:cell:ecl_tie_1                    |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+
