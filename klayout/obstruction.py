@@ -42,7 +42,10 @@ def main():
         words = line.split()
         if len(words) != 5 or words[0] not in LAYERS:
             fail(f"{pin_path}: bad line '{line}'")
-        x0, y0, x1, y1 = (round(float(word) * 1000) for word in words[1:])
+        try:
+            x0, y0, x1, y1 = (round(float(word) * 1000) for word in words[1:])
+        except ValueError:
+            fail(f"{pin_path}: bad line '{line}'")
         pin_shapes[words[0]].insert(pya.Box(x0, y0, x1, y1))
 
     for layer, (number, datatype) in LAYERS.items():

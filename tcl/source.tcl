@@ -249,7 +249,9 @@ proc jeml::source::check {cell} {
     set used {}
     dict for {port info} [dict get $cell ports] {
         set track [dict get $info track]
-        jeml::template::track_x $track $sites
+        if {[catch {jeml::template::track_x $track $sites} message]} {
+            error "$name: port $port: $message"
+        }
         if {[dict exists $used $track]} {
             error "$name: ports [dict get $used $track] and $port share track $track"
         }
@@ -290,14 +292,20 @@ proc jeml::source::check {cell} {
             error "$name: a wire names net [dict get $wire net], which no device or port has"
         }
     }
+    foreach via [dict get $cell vias] {
+        if {[dict get $via net] ni [nets $cell]} {
+            error "$name: a via names net [dict get $via net], which no device or port has"
+        }
+    }
 
     # devices inside the cell
     dict for {device info} [dict get $cell devices] {
         set outline [jeml::devices::place_rect \
             [jeml::devices::outline [dict get $info kind] [dict get $info params]] \
             [dict get $info orientation] [dict get $info x] [dict get $info y]]
-        lassign $outline x0 y0 x1 y1
-        if {$x0 < 0 || $y0 < 0 || $x1 > $width || $y1 > $jeml::template::height} {
+        lassign [lmap value $outline {jeml::template::nm $value}] x0 y0 x1 y1
+        if {$x0 < 0 || $y0 < 0 || $x1 > [jeml::template::nm $width]
+                || $y1 > [jeml::template::nm $jeml::template::height]} {
             error "$name: device $device reaches outside the cell ($outline)"
         }
     }
