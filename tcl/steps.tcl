@@ -4,9 +4,13 @@
 
 namespace eval jeml::build {
     namespace export *
+
+    # device cells drawn in this build, shared by every cell that uses them
+    variable drawn {}
 }
 
 proc jeml::build::cell {source out} {
+    variable drawn
     set cell [jeml::source::read $source]
     set name [dict get $cell name]
     if {[file rootname [file tail $source]] ne $name} {
@@ -22,14 +26,15 @@ proc jeml::build::cell {source out} {
     set devices [file join $out devices]
     dict for {device_name spec} [jeml::layout::device_cells $cell] {
         lassign $spec kind params
-        if {$kind ne "npn13G2"} {
+        set gds [file join $devices $device_name.gds]
+        if {$kind ne "npn13G2" || $gds in $drawn} {
             continue
         }
         jeml::tools::progress $name device $device_name
-        set gds [file join $devices $device_name.gds]
         set text [jeml::tools::klayout [file join $devices $device_name.log] \
             [file join $klayout_dir npn13g2.py] nx [dict get $params Nx] out $gds]
         check_pins $device_name [dict get $params Nx] $text
+        lappend drawn $gds
     }
 
     # layout

@@ -44,11 +44,11 @@ The cells built so far are listed below.
 
 ## Run time
 
-CI prints the wall time of every step. The figures below are from the last
-`.ci/run` on an 8-core machine.
+CI prints the wall time of every step. The figures below are from a run of
+`.ci/run` on a clean clone (2026-12-19, 8 cores, 87 s in all).
 
-| Step                       | Time (s) |
-|----------------------------|----------|
-| build                      | 15       |
-| own tests                  | to do    |
-| signoff run signoff/ecl.toml | 10     |
+| Step                           | Time (s) |
+|--------------------------------|----------|
+| build                          | 14       |
+| own tests (232 cases)          | 63       |
+| `signoff run signoff/ecl.toml` | 10       |
