@@ -13,10 +13,11 @@ namespace eval jeml::devices {
 
     # poly resistors: least width (SG13G2 Layout Rules, Rppd.a and Rsil.a),
     # least length (model), head contact past the body end and outline
-    # margins (Magic generator), um
+    # margins (Magic generator), um.  Magic writes rppd without EXTBlock, so
+    # the GDS step adds it; its rsil already has one.
     variable resistors {
-        rppd {wmin 0.50 lmin 0.50 head 0.28 side 0.20 end 0.61}
-        rsil {wmin 0.50 lmin 0.50 head 0.20 side 0.18 end 0.53}
+        rppd {wmin 0.50 lmin 0.50 head 0.28 side 0.20 end 0.61 extblock 1}
+        rsil {wmin 0.50 lmin 0.50 head 0.20 side 0.18 end 0.53 extblock 0}
     }
 
     # terminal order of the kit's subcircuits
@@ -38,6 +39,13 @@ proc jeml::devices::terminals {kind} {
         error "unknown device kind '$kind' (known: [join [kinds] {, }])"
     }
     return [dict get $terminals $kind]
+}
+
+# Whether the GDS step must add EXTBlock to this kind's cells.
+proc jeml::devices::needs_extblock {kind} {
+    variable resistors
+    terminals $kind
+    return [expr {[dict exists $resistors $kind] && [dict get $resistors $kind extblock]}]
 }
 
 # ---- parameters ----------------------------------------------------------------

@@ -45,7 +45,7 @@ proc jeml::build::cell {source out} {
     jeml::tools::magic [file join $cells_dir layout.log] \
         [jeml::layout::script $cell [file normalize $devices] [file normalize $cells_dir]]
 
-    # GDS, with EXTBlock on the resistors
+    # GDS, with EXTBlock on the resistors that lack it
     jeml::tools::progress $name gds
     set gds [file join $out gds $name.gds]
     file mkdir [file dirname $gds]
@@ -53,8 +53,8 @@ proc jeml::build::cell {source out} {
     set text [jeml::tools::klayout [file join $out gds $name.log] [file join $klayout_dir extblock.py] gds $gds]
     set resistors {}
     dict for {device info} [dict get $cell devices] {
-        if {[dict get $info kind] eq "rppd"} {
-            lappend resistors [jeml::layout::device_cell rppd [dict get $info params]]
+        if {[jeml::devices::needs_extblock [dict get $info kind]]} {
+            lappend resistors [jeml::layout::device_cell [dict get $info kind] [dict get $info params]]
         }
     }
     if {![regexp {EXTBLOCK (\d+)} $text -> fixed]} {

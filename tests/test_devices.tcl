@@ -70,6 +70,18 @@ fails devices/rppd-unknown-parameter {
     jeml::devices::check_params r1 rppd {w 1.0 l 2.0 m 2}
 } {r1: rppd has no parameter 'm'}
 
+# ---- EXTBlock ------------------------------------------------------------------
+
+check devices/extblock-kinds {
+    expect_equal [jeml::devices::needs_extblock rppd] 1
+    expect_equal [jeml::devices::needs_extblock rsil] 0
+    expect_equal [jeml::devices::needs_extblock npn13G2] 0
+}
+
+fails devices/extblock-unknown-kind {
+    jeml::devices::needs_extblock rhigh
+} {unknown device kind 'rhigh'*}
+
 # ---- rsil w and l --------------------------------------------------------------
 
 check devices/rsil-w-0.50 {
