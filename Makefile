@@ -2,21 +2,36 @@
 #  Makefile    build and test the ECL/CML cell library
 # ============================================================================
 
-TCLSH   ?= tclsh
-SIGNOFF ?= signoff
-CELLS   := $(basename $(notdir $(wildcard cells/*.tcl)))
+TCLSH       ?= tclsh
+SIGNOFF     ?= signoff
+CELLS       := $(basename $(notdir $(wildcard cells/*.tcl)))
+LOGIC_CELLS := $(CELLS)
 
 # Each step prints its wall time, so CI shows where the budget goes.
 timed = start=$$(date +%s); $(1); status=$$?; \
         echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all views test own-tests signoff pending clean
+.PHONY: all views lib verilog datasheet test own-tests signoff pending clean
 
 # ---- build -------------------------------------------------------------------
-all: views
+all: views lib verilog datasheet
 
 views:
 	@$(call timed,$(TCLSH) tcl/build.tcl $(CELLS),build)
+
+# Liberty from the netlists that signoff extracts, so the characteriser and
+# signoff's arcs check simulate the same parasitics.
+lib: views
+	@$(call timed,for cell in $(CELLS); do $(SIGNOFF) extract signoff/ecl.toml $$cell || exit 1; done \
+	    && $(TCLSH) char/char.tcl -out build/lib $(CELLS),characterise)
+
+# Verilog models take their delays from the committed Liberty.
+verilog:
+	@$(call timed,$(TCLSH) char/specify.tcl -lib lib/jeml_ecl_tt.lib -out build/verilog $(CELLS),verilog)
+
+# Datasheets take their figures from the committed Liberty and figures files.
+datasheet:
+	@$(call timed,$(TCLSH) char/datasheet.tcl -lib lib -out build/doc/datasheet $(LOGIC_CELLS),datasheet)
 
 # ---- test --------------------------------------------------------------------
 # Both halves always run, and either one failing fails the target.

@@ -1,6 +1,8 @@
 // ============================================================================
-//  ecl_buf_1.v    functional model of the CML buffer
+//  ecl_buf_1.v    timed model of ecl_buf_1
 // ============================================================================
+//  Written by char/specify.tcl from lib/jeml_ecl_tt.lib.
+//  Rebuild it with make rather than editing it.
 
 `timescale 1ns / 1ps
 
@@ -11,8 +13,13 @@ module ecl_buf_1 (
     output wire Y_N
 );
 
-    // A_N is the complement of A on a legal input
     assign Y   = A;
     assign Y_N = ~A;
+
+    // delays at the grid centre, input slew 0.04 ns and load 0.02 pF
+    specify
+        (A => Y)   = (0.0132822, 0.0134952);
+        (A => Y_N) = (0.0130273, 0.0140545);
+    endspecify
 
 endmodule

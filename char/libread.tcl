@@ -1,0 +1,562 @@
+# ============================================================================
+#  libread.tcl    reader of the characteriser's Liberty files
+# ============================================================================
+
+namespace eval jeml::libread {
+    namespace export *
+
+    # thresholds every library must give
+    variable thresholds {
+        input_threshold_pct_rise       output_threshold_pct_rise
+        slew_lower_threshold_pct_rise  slew_upper_threshold_pct_rise
+        input_threshold_pct_fall       output_threshold_pct_fall
+        slew_lower_threshold_pct_fall  slew_upper_threshold_pct_fall
+    }
+
+    # table variables the reader can take as slew first, load second
+    variable slew_variables {input_net_transition input_transition_time}
+    variable load_variables {total_output_net_capacitance}
+
+    variable timing_tables {cell_rise cell_fall rise_transition fall_transition}
+    variable power_tables  {rise_power fall_power}
+
+    # scanner state of the file being read
+    variable path   {}
+    variable tokens {}
+    variable next   0
+}
+
+# ---- tokens --------------------------------------------------------------------
+
+# Tokens as {kind text line}, kind being word, string or one of ( ) { } : ; ,
+proc jeml::libread::scan_text {text} {
+    variable path
+    set tokens {}
+    set line 1
+    set length [string length $text]
+    set position 0
+    while {$position < $length} {
+        set char [string index $text $position]
+        if {[string is space $char]} {
+            regexp -start $position {\A\s+} $text blank
+            incr line [regexp -all \n $blank]
+            incr position [string length $blank]
+        } elseif {[string range $text $position [expr {$position + 1}]] eq "/*"} {
+            set close [string first */ $text [expr {$position + 2}]]
+            if {$close < 0} {
+                error "$path line $line: the comment is never closed"
+            }
+            incr line [regexp -all \n [string range $text $position $close]]
+            set position [expr {$close + 2}]
+        } elseif {$char eq "\\"} {
+            if {![regexp -start $position {\A\\[ \t\r]*\n} $text continuation]} {
+                error "$path line $line: a backslash that does not end the line"
+            }
+            incr line
+            incr position [string length $continuation]
+        } elseif {$char eq "\""} {
+            set close [string first \" $text [expr {$position + 1}]]
+            if {$close < 0} {
+                error "$path line $line: the string is never closed"
+            }
+            set body [string range $text [expr {$position + 1}] [expr {$close - 1}]]
+            lappend tokens [list string [regsub -all {\\[ \t\r]*\n} $body {}] $line]
+            incr line [regexp -all \n $body]
+            set position [expr {$close + 1}]
+        } elseif {[string first $char "(){}:;,"] >= 0} {
+            lappend tokens [list $char $char $line]
+            incr position
+        } else {
+            regexp -start $position {\A[^\s(){}:;,"\\]+} $text word
+            lappend tokens [list word $word $line]
+            incr position [string length $word]
+        }
+    }
+    return $tokens
+}
+
+# ---- statements ----------------------------------------------------------------
+
+proc jeml::libread::peek {} {
+    variable tokens
+    variable next
+    return [lindex $tokens $next]
+}
+
+proc jeml::libread::take {kinds what} {
+    variable tokens
+    variable next
+    variable path
+    if {$next >= [llength $tokens]} {
+        error "$path: the file ends where $what was expected"
+    }
+    lassign [lindex $tokens $next] kind text line
+    if {$kind ni $kinds} {
+        error "$path line $line: found '$text' where $what was expected"
+    }
+    incr next
+    return [list $kind $text $line]
+}
+
+# One statement as a dict of kind (simple, complex or group), name, line and
+# value, args or body.
+proc jeml::libread::statement {} {
+    variable path
+    lassign [take word "an attribute or group name"] - name line
+    lassign [take {: (} "':' or '(' after '$name'"] kind
+    if {$kind eq ":"} {
+        lassign [take {word string} "a value of '$name'"] - value
+        take ";" "';' after the value of '$name'"
+        return [dict create kind simple name $name line $line value $value]
+    }
+
+    set args {}
+    set lines {}
+    if {[lindex [peek] 0] ne ")"} {
+        while 1 {
+            lassign [take {word string} "an argument of '$name'"] - value at
+            lappend args $value
+            lappend lines $at
+            lassign [take {, )} "',' or ')' in the arguments of '$name'"] kind
+            if {$kind eq ")"} {
+                break
+            }
+        }
+    } else {
+        take ")" "')'"
+    }
+
+    lassign [take {; \{} "';' or '\{' after '$name (...)'"] kind
+    if {$kind eq ";"} {
+        return [dict create kind complex name $name line $line args $args lines $lines]
+    }
+    set body {}
+    while {[lindex [peek] 0] ne "\}"} {
+        if {[peek] eq {}} {
+            error "$path: the file ends inside '$name ([join $args {, }])' opened at line $line"
+        }
+        lappend body [statement]
+    }
+    take "\}" "'\}'"
+    return [dict create kind group name $name line $line args $args body $body]
+}
+
+proc jeml::libread::parse {text} {
+    variable tokens
+    variable next
+    variable path
+    set tokens [scan_text $text]
+    set next 0
+    if {![llength $tokens]} {
+        error "$path holds no library"
+    }
+    set top [statement]
+    if {[peek] ne {}} {
+        lassign [peek] - text line
+        error "$path line $line: '$text' follows the end of the library"
+    }
+    if {[dict get $top kind] ne "group" || [dict get $top name] ne "library"} {
+        error "$path line [dict get $top line]: the file does not open with a library group"
+    }
+    return $top
+}
+
+# ---- values --------------------------------------------------------------------
+
+proc jeml::libread::where {statement} {
+    variable path
+    return "$path line [dict get $statement line]"
+}
+
+proc jeml::libread::number {text where} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "$where: '$text' is no number"
+    }
+    scan $text %g value
+    return $value
+}
+
+proc jeml::libread::numbers {text where} {
+    set values {}
+    foreach word [split $text ,] {
+        lappend values [number [string trim $word] $where]
+    }
+    return $values
+}
+
+# Simple attributes of BODY by name, each given once.
+proc jeml::libread::simple {body context} {
+    set found [dict create]
+    foreach item $body {
+        if {[dict get $item kind] ne "simple"} {
+            continue
+        }
+        set name [dict get $item name]
+        if {[dict exists $found $name]} {
+            error "[where $item]: $context gives '$name' twice"
+        }
+        dict set found $name [dict get $item value]
+    }
+    return $found
+}
+
+proc jeml::libread::need {attributes names context statement} {
+    foreach name $names {
+        if {![dict exists $attributes $name]} {
+            error "[where $statement]: $context has no '$name'"
+        }
+    }
+}
+
+proc jeml::libread::one_arg {statement} {
+    set args [dict get $statement args]
+    if {[llength $args] != 1} {
+        error "[where $statement]: '[dict get $statement name]' takes one name, not '[join $args {, }]'"
+    }
+    return [lindex $args 0]
+}
+
+# The one complex attribute NAME of BODY, or nothing.
+proc jeml::libread::complex {body name} {
+    set found {}
+    foreach item $body {
+        if {[dict get $item kind] eq "complex" && [dict get $item name] eq $name} {
+            if {$found ne {}} {
+                error "[where $item]: '$name' is given twice"
+            }
+            set found $item
+        }
+    }
+    return $found
+}
+
+proc jeml::libread::index {statement} {
+    if {[llength [dict get $statement args]] != 1} {
+        error "[where $statement]: [dict get $statement name] takes one quoted list"
+    }
+    set index [numbers [lindex [dict get $statement args] 0] [where $statement]]
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        if {$high <= $low} {
+            error "[where $statement]: [dict get $statement name] does not rise ([join $index {, }])"
+        }
+    }
+    return $index
+}
+
+# ---- groups --------------------------------------------------------------------
+
+proc jeml::libread::template {statement} {
+    variable slew_variables
+    variable load_variables
+    set name [one_arg $statement]
+    set context "template $name"
+    set body [dict get $statement body]
+    set attributes [simple $body $context]
+    need $attributes {variable_1 variable_2} $context $statement
+    if {[dict get $attributes variable_1] ni $slew_variables
+            || [dict get $attributes variable_2] ni $load_variables} {
+        error "[where $statement]: $context varies [dict get $attributes variable_1] and\
+            [dict get $attributes variable_2], not an input slew and then an output load"
+    }
+    set result [dict create variable_1 [dict get $attributes variable_1] \
+        variable_2 [dict get $attributes variable_2]]
+    foreach key {index_1 index_2} {
+        set item [complex $body $key]
+        if {$item eq {}} {
+            error "[where $statement]: $context has no $key"
+        }
+        dict set result $key [index $item]
+    }
+    return $result
+}
+
+# {index_1 index_2 values} of one table, checked against its index.
+proc jeml::libread::table {statement templates context} {
+    set name [dict get $statement name]
+    set template [one_arg $statement]
+    if {![dict exists $templates $template]} {
+        error "[where $statement]: $name of $context uses the unknown template '$template'"
+    }
+    set body [dict get $statement body]
+    set result [dict create]
+    foreach key {index_1 index_2} {
+        set item [complex $body $key]
+        if {$item eq {}} {
+            dict set result $key [dict get $templates $template $key]
+        } else {
+            dict set result $key [index $item]
+        }
+    }
+    set item [complex $body values]
+    if {$item eq {}} {
+        error "[where $statement]: $name of $context has no values"
+    }
+    variable path
+    set rows {}
+    foreach text [dict get $item args] at [dict get $item lines] {
+        lappend rows [numbers $text "$path line $at"]
+    }
+    set wanted_rows [llength [dict get $result index_1]]
+    set wanted_columns [llength [dict get $result index_2]]
+    if {[llength $rows] != $wanted_rows} {
+        error "[where $item]: $name of $context has [llength $rows] rows, where index_1 has $wanted_rows"
+    }
+    set count 0
+    foreach row $rows at [dict get $item lines] {
+        incr count
+        if {[llength $row] != $wanted_columns} {
+            error "$path line $at: row $count of $name of $context has [llength $row] values, where index_2 has $wanted_columns"
+        }
+    }
+    dict set result values $rows
+    return $result
+}
+
+proc jeml::libread::timing {statement templates pin} {
+    variable timing_tables
+    set context "a timing group of $pin"
+    set attributes [simple [dict get $statement body] $context]
+    need $attributes {related_pin timing_sense} $context $statement
+    set result [dict create]
+    foreach key {related_pin timing_sense timing_type when} {
+        if {[dict exists $attributes $key]} {
+            dict set result $key [dict get $attributes $key]
+        }
+    }
+    set context "the arc from [dict get $attributes related_pin] to $pin"
+    dict set result tables {}
+    foreach item [dict get $statement body] {
+        set name [dict get $item name]
+        if {[dict get $item kind] ne "group"} {
+            continue
+        }
+        if {$name ni $timing_tables} {
+            error "[where $item]: $context holds '$name', which this reader does not take"
+        }
+        if {[dict exists $result tables $name]} {
+            error "[where $item]: $context gives $name twice"
+        }
+        dict set result tables $name [table $item $templates $context]
+    }
+    return $result
+}
+
+proc jeml::libread::internal_power {statement templates pin} {
+    variable power_tables
+    set context "the internal power of $pin"
+    set attributes [simple [dict get $statement body] $context]
+    set result [dict create]
+    if {[dict exists $attributes related_pin]} {
+        dict set result related_pin [dict get $attributes related_pin]
+        set context "$context from [dict get $attributes related_pin]"
+    }
+    dict set result tables {}
+    foreach item [dict get $statement body] {
+        set name [dict get $item name]
+        if {[dict get $item kind] ne "group"} {
+            continue
+        }
+        if {$name ni $power_tables} {
+            error "[where $item]: $context holds '$name', which this reader does not take"
+        }
+        if {[dict exists $result tables $name]} {
+            error "[where $item]: $context gives $name twice"
+        }
+        dict set result tables $name [table $item $templates $context]
+    }
+    return $result
+}
+
+proc jeml::libread::pin {statement templates cell} {
+    set name [one_arg $statement]
+    set context "pin $name of $cell"
+    set attributes [simple [dict get $statement body] $context]
+    need $attributes direction $context $statement
+    set result [dict create direction [dict get $attributes direction]]
+    foreach key {capacitance rise_capacitance fall_capacitance} {
+        if {[dict exists $attributes $key]} {
+            dict set result $key [number [dict get $attributes $key] "[where $statement] $context $key"]
+        }
+    }
+    if {[dict exists $attributes function]} {
+        dict set result function [dict get $attributes function]
+    }
+    dict set result timing {}
+    dict set result internal_power {}
+    foreach item [dict get $statement body] {
+        if {[dict get $item kind] ne "group"} {
+            continue
+        }
+        switch -- [dict get $item name] {
+            timing {
+                dict lappend result timing [timing $item $templates $name]
+            }
+            internal_power {
+                dict lappend result internal_power [internal_power $item $templates $name]
+            }
+            default {
+                error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
+            }
+        }
+    }
+    return $result
+}
+
+proc jeml::libread::cell {statement templates} {
+    set name [one_arg $statement]
+    set context "cell $name"
+    set body [dict get $statement body]
+    set attributes [simple $body $context]
+    need $attributes area $context $statement
+    set result [dict create area [number [dict get $attributes area] "[where $statement] $context area"]]
+    if {[dict exists $attributes cell_leakage_power]} {
+        dict set result cell_leakage_power [number [dict get $attributes cell_leakage_power] \
+            "[where $statement] $context cell_leakage_power"]
+    }
+    dict set result leakage_power {}
+    dict set result pg_pins {}
+    dict set result pins {}
+    foreach item $body {
+        if {[dict get $item kind] ne "group"} {
+            continue
+        }
+        switch -- [dict get $item name] {
+            leakage_power {
+                set state [simple [dict get $item body] "leakage power of $name"]
+                need $state value "leakage power of $name" $item
+                set leakage [dict create]
+                if {[dict exists $state when]} {
+                    dict set leakage when [dict get $state when]
+                }
+                dict set leakage value [number [dict get $state value] "[where $item] leakage power of $name"]
+                dict lappend result leakage_power $leakage
+            }
+            pg_pin {
+                set pg [one_arg $item]
+                if {[dict exists $result pg_pins $pg]} {
+                    error "[where $item]: $context gives pg_pin $pg twice"
+                }
+                dict set result pg_pins $pg [simple [dict get $item body] "pg_pin $pg of $name"]
+            }
+            pin {
+                set pin [one_arg $item]
+                if {[dict exists $result pins $pin]} {
+                    error "[where $item]: $context gives pin $pin twice"
+                }
+                dict set result pins $pin [pin $item $templates $name]
+            }
+            default {
+                error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
+            }
+        }
+    }
+    return $result
+}
+
+# ---- the library ---------------------------------------------------------------
+
+proc jeml::libread::read {file} {
+    variable path
+    variable thresholds
+    set path $file
+    if {![file readable $file]} {
+        error "Liberty file '$file' cannot be read"
+    }
+    set handle [open $file]
+    set text [::read $handle]
+    close $handle
+
+    set top [parse $text]
+    set body [dict get $top body]
+    set name [one_arg $top]
+    set context "library $name"
+    set attributes [simple $body $context]
+    need $attributes [list time_unit {*}$thresholds] $context $top
+    set unit [complex $body capacitive_load_unit]
+    if {$unit eq {}} {
+        error "[where $top]: $context has no capacitive_load_unit"
+    }
+    set unit_args [dict get $unit args]
+    if {[llength $unit_args] != 2} {
+        error "[where $unit]: capacitive_load_unit takes a number and a unit, not '[join $unit_args {, }]'"
+    }
+    set library [dict create \
+        name                 $name \
+        time_unit            [dict get $attributes time_unit] \
+        capacitive_load_unit [list [number [lindex $unit_args 0] [where $unit]] [lindex $unit_args 1]]]
+    foreach key $thresholds {
+        dict set library thresholds $key [number [dict get $attributes $key] "[where $top] $key"]
+    }
+
+    # templates first, since tables may come before them in the file
+    dict set library templates {}
+    foreach item $body {
+        if {[dict get $item kind] eq "group" && [dict get $item name] in {lu_table_template power_lut_template}} {
+            set template [one_arg $item]
+            if {[dict exists $library templates $template]} {
+                error "[where $item]: template $template is given twice"
+            }
+            dict set library templates $template [template $item]
+        }
+    }
+
+    dict set library cells {}
+    foreach item $body {
+        if {[dict get $item kind] ne "group"} {
+            continue
+        }
+        switch -- [dict get $item name] {
+            lu_table_template - power_lut_template - operating_conditions {}
+            cell {
+                set cell [one_arg $item]
+                if {[dict exists $library cells $cell]} {
+                    error "[where $item]: cell $cell is given twice"
+                }
+                dict set library cells $cell [cell $item [dict get $library templates]]
+            }
+            default {
+                error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
+            }
+        }
+    }
+    return $library
+}
+
+# ---- table lookup --------------------------------------------------------------
+
+# {low high share} of VALUE between two neighbours of INDEX.
+proc jeml::libread::bracket {index value what unit} {
+    set first [lindex $index 0]
+    set last [lindex $index end]
+    if {![string is double -strict $value] || $value < $first || $value > $last} {
+        error "$what $value $unit lies outside the table's range $first to $last $unit"
+    }
+    set count [llength $index]
+    if {$count == 1} {
+        return {0 0 0.0}
+    }
+    for {set low 0} {$low < $count - 2} {incr low} {
+        if {$value < [lindex $index $low+1]} {
+            break
+        }
+    }
+    set high [expr {$low + 1}]
+    set share [expr {($value - [lindex $index $low]) / double([lindex $index $high] - [lindex $index $low])}]
+    return [list $low $high $share]
+}
+
+# Bilinear value of TABLE at SLEW (ns) and LOAD (pF). Neighbours are weighted
+# as (1 - t) * a + t * b, so a grid point returns its entry exactly.
+proc jeml::libread::lookup {table slew load} {
+    lassign [bracket [dict get $table index_1] $slew slew ns] row_low row_high row_share
+    lassign [bracket [dict get $table index_2] $load load pF] column_low column_high column_share
+    set values [dict get $table values]
+    set sides {}
+    foreach row [list $row_low $row_high] {
+        set a [lindex $values $row $column_low]
+        set b [lindex $values $row $column_high]
+        lappend sides [expr {(1.0 - $column_share) * $a + $column_share * $b}]
+    }
+    lassign $sides a b
+    return [expr {(1.0 - $row_share) * $a + $row_share * $b}]
+}

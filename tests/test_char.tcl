@@ -1,0 +1,529 @@
+# ============================================================================
+#  test_char.tcl    characteriser measurements, decks, tables and Liberty
+# ============================================================================
+
+variable config {}
+
+# The .txt tables under tests/cases/char, wave.txt among them, are test inputs
+# in ngspice wrdata form, which allows no comment line.
+proc case_path {args} {
+    return [repo_path tests cases char {*}$args]
+}
+
+# The sign-off configuration, read once for the cases that need it.
+proc signoff_config {} {
+    variable config
+    if {$config eq {}} {
+        set config [jeml::config::read signoff/ecl.toml]
+    }
+    return $config
+}
+
+proc buf_setup {} {
+    set config [signoff_config]
+    return [jeml::char::cell_setup [repo_path] $config ecl_buf_1 [case_path ecl_buf_1.spice]]
+}
+
+# ---- measure: reading tables -------------------------------------------------------
+
+check char/measure-read-table {
+    set table [jeml::measure::read_table [case_path table_good.txt]]
+    expect_equal [dict keys $table] {time v(a) v(y)}
+    expect_values [dict get $table time] {0 1e-12 2e-12}
+    expect_values [dict get $table v(y)] {2.5 2.4 2.1}
+}
+
+fails char/measure-missing-file {
+    jeml::measure::read_table [case_path no_such_table.txt]
+} {waveform table '*no_such_table.txt' cannot be read}
+
+fails char/measure-empty-file {
+    jeml::measure::read_table [case_path table_empty.txt]
+} {waveform table '*table_empty.txt' holds no samples}
+
+fails char/measure-no-time-first {
+    jeml::measure::read_table [case_path table_no_time.txt]
+} {waveform table '*table_no_time.txt' has no time column first}
+
+fails char/measure-short-line {
+    jeml::measure::read_table [case_path table_short_line.txt]
+} {waveform table '*table_short_line.txt' line 3 has 2 values for 3 columns}
+
+fails char/measure-word {
+    jeml::measure::read_table [case_path table_word.txt]
+} {waveform table '*table_word.txt' line 3 holds '2.4OOOOOOOOe+00', no number}
+
+fails char/measure-nan {
+    jeml::measure::read_table [case_path table_nan.txt]
+} {waveform table '*table_nan.txt' line 3 holds 'nan', no number}
+
+fails char/measure-time-backwards {
+    jeml::measure::read_table [case_path table_backwards.txt]
+} {waveform table '*table_backwards.txt' goes back in time at line 4}
+
+# ---- measure: crossings and integrals ----------------------------------------------
+
+check char/measure-cross-rise {
+    expect_near [jeml::measure::cross {0 1 2 3} {0 0 1 1} 0.25 rise] 1.25 1e-12
+}
+
+check char/measure-cross-fall {
+    expect_near [jeml::measure::cross {0 1 2 3} {1 1 0.5 0} 0.2 fall] 2.6 1e-12
+}
+
+fails char/measure-cross-never {
+    jeml::measure::cross {0 1e-9 2e-9} {0 0.2 0.3} 0.5 rise
+} {no rise through 0.5 V after 0 ns}
+
+# The first rise, at 1.25, lies before FROM and must be passed over.
+check char/measure-cross-after-from {
+    expect_near [jeml::measure::cross {0 1 2 3 4 5 6} {0 0 1 0 0 0 2} 0.5 rise 2] 5.25 1e-12
+}
+
+fails char/measure-at-outside {
+    jeml::measure::at {0 1e-9 2e-9} {0 1 2} 3e-9
+} {time 3 ns is outside the run}
+
+# Integral of t from 0.5 to 2.5 is (2.5^2 - 0.5^2) / 2 = 3.
+check char/measure-integral-ramp {
+    expect_near [jeml::measure::integral {0 1 2 3} {0 1 2 3} 0.5 2.5] 3.0 1e-12
+}
+
+fails char/measure-integral-empty {
+    jeml::measure::integral {0 1 2 3} {0 1 2 3} 1.5 1.5
+} {integral over an empty window}
+
+# ---- measure: one edge -------------------------------------------------------------
+
+# Input through 0.5 at 1.5, output through 0.5 at 2.5, 0.2 at 2.2 and 0.8 at 2.8.
+check char/measure-edge-rise {
+    set figures [jeml::measure::edge {0 1 2 3 4} {0 0 1 1 1} {0 0 0 1 1} \
+        0.5 rise 0.0 1.0 rise 0 {0.5 0.2 0.8}]
+    expect_near [dict get $figures delay] 1.0 1e-12 delay
+    expect_near [dict get $figures slew]  0.6 1e-12 slew
+}
+
+# Input through 0.5 at 1.5, output through 0.8 at 2.4, 0.5 at 3.0 and 0.2 at 3.6.
+check char/measure-edge-fall {
+    set figures [jeml::measure::edge {0 1 2 3 4} {1 1 0 0 0} {1 1 1 0.5 0} \
+        0.5 fall 0.0 1.0 fall 0 {0.5 0.2 0.8}]
+    expect_near [dict get $figures delay] 1.5 1e-12 delay
+    expect_near [dict get $figures slew]  1.2 1e-12 slew
+}
+
+fails char/measure-edge-zero-swing {
+    jeml::measure::edge {0 1 2 3 4} {0 0 1 1 1} {1 1 1 1 1} 0.5 rise 1.0 1.0 rise 0 {0.5 0.2 0.8}
+} {output swing 0 V is not positive}
+
+# ---- measure: worst of several -----------------------------------------------------
+
+# As text 9e-12 sorts after 1.2e-11, so only a numeric pick is right.
+check char/measure-worst-greater-first {
+    expect_equal [jeml::measure::worst {1.2e-11 9e-12}] 1.2e-11
+}
+
+check char/measure-worst-greater-second {
+    expect_equal [jeml::measure::worst {9e-12 1.2e-11}] 1.2e-11
+}
+
+fails char/measure-worst-empty {
+    jeml::measure::worst {}
+} {no value to pick the worst from}
+
+# ---- config ------------------------------------------------------------------------
+
+check char/config-volts {
+    expect_near [jeml::config::volts "vdd - 0.4" 2.5] 2.1 1e-12
+}
+
+fails char/config-volts-garbled {
+    jeml::config::volts "vdd - 0.4V" 2.5
+} {level 'vdd - 0.4V' is no expression of vdd}
+
+check char/config-read-corners {
+    set config [signoff_config]
+    expect_equal [lsort [dict keys [dict get $config corners]]] {ss tt}
+    set tt [jeml::config::corner $config tt]
+    expect_values [list [dict get $tt vdd] [dict get $tt temp]] {2.5 27}
+    set ss [jeml::config::corner $config ss]
+    expect_values [list [dict get $ss vdd] [dict get $ss temp]] {2.375 125}
+}
+
+check char/config-read-cell {
+    set cell [jeml::config::cell [signoff_config] ecl_buf_1]
+    expect_equal [dict get $cell levels A]   {{vdd - 0.4} vdd}
+    expect_equal [dict get $cell levels A_N] {{vdd - 0.4} vdd}
+    expect_equal [dict get $cell levels Y]   {{vdd - 0.3} {vdd - 0.1}}
+    expect_equal [dict get $cell levels Y_N] {{vdd - 0.3} {vdd - 0.1}}
+    set fixture [split [string trim [dict get $cell fixture]] \n]
+    expect_contains "xqbias vcc vcs bias_e vee npn13G2 Nx=2 le=0.90u we=0.07u" $fixture fixture
+    expect_contains "xrbias bias_e vee vee rppd w=1.0u l=1.34u" $fixture fixture
+}
+
+fails char/config-missing {
+    jeml::config::read [case_path no_such.toml]
+} {configuration '*no_such.toml' cannot be read}
+
+fails char/config-unknown-corner {
+    jeml::config::corner [signoff_config] ff
+} {the configuration has no corner 'ff'}
+
+fails char/config-unknown-cell {
+    jeml::config::cell [signoff_config] ecl_nand9_1
+} {the configuration does not list cell 'ecl_nand9_1'}
+
+check char/config-models-ss {
+    set corner [jeml::config::corner [signoff_config] ss]
+    set lines [split [jeml::config::model_lines /pdk/ihp-sg13g2 $corner] \n]
+    set models /pdk/ihp-sg13g2/libs.tech/ngspice/models
+    expect_contains ".lib $models/cornerHBT.lib hbt_wcs" $lines "ss model lines"
+    expect_contains ".lib $models/cornerRES.lib res_wcs" $lines "ss model lines"
+    expect_contains ".lib $models/cornerCAP.lib cap_wcs" $lines "ss model lines"
+}
+
+# ---- arcs --------------------------------------------------------------------------
+
+check char/arcs-buffer {
+    expect_equal [jeml::arcs::list_arcs "Y = A"] \
+        {{Y A positive_unate {{}}} {Y_N A negative_unate {{}}}}
+}
+
+check char/arcs-and-side {
+    set arcs [jeml::arcs::list_arcs "Y = A & B"]
+    expect_equal [lindex $arcs 0] {Y A positive_unate {{B 1}}}
+    expect_equal [lindex $arcs 1] {Y_N A negative_unate {{B 1}}}
+}
+
+fails char/arcs-unknown-operator {
+    jeml::arcs::list_arcs "Y = A + B"
+} {function 'Y = A + B' uses an operator other than & | ^ ! and parentheses}
+
+fails char/arcs-not-function {
+    jeml::arcs::list_arcs "A & B"
+} {function 'A & B' is not of the form OUTPUT = EXPRESSION}
+
+# ---- deck --------------------------------------------------------------------------
+
+# Transition deck of ecl_buf_1 at tt: 20 ps ramps at 0.1 ns and 1.12 ns, 10 fF.
+proc buf_deck {} {
+    set corner [jeml::config::corner [signoff_config] tt]
+    set timing {1e-10 1.2e-10 1.12e-09 1.14e-09 2.14e-09}
+    set deck [jeml::deck::transition [buf_setup] $corner /pdk/ihp-sg13g2 \
+        [case_path ecl_buf_1.spice] A {} 2e-11 1e-14 $timing]
+    return [split $deck \n]
+}
+
+check char/deck-drives-pair {
+    set lines [buf_deck]
+    expect_contains "va a 0 pwl(0 2.1 1e-10 2.1 1.2e-10 2.5 1.12e-09 2.5 1.14e-09 2.1 2.14e-09 2.1)" $lines deck
+    expect_contains "va_n a_n 0 pwl(0 2.5 1e-10 2.5 1.2e-10 2.1 1.12e-09 2.1 1.14e-09 2.5 2.14e-09 2.5)" $lines deck
+}
+
+check char/deck-loads {
+    set lines [buf_deck]
+    expect_contains "cload_y y 0 1e-14" $lines deck
+    expect_contains "cload_y_n y_n 0 1e-14" $lines deck
+}
+
+check char/deck-meters {
+    set lines [buf_deck]
+    expect_contains "xdut a a_n y y_n vcc_cell vee_cell vcs_cell vref_cell ecl_buf_1" $lines deck
+    foreach node {vcc vee vcs vref} {
+        expect_contains "vmeter_$node $node ${node}_cell 0" $lines deck
+    }
+}
+
+check char/deck-fixture {
+    set lines [buf_deck]
+    expect_contains "xqbias vcc vcs bias_e vee npn13G2 Nx=2 le=0.90u we=0.07u" $lines deck
+    expect_contains "xrbias bias_e vee vee rppd w=1.0u l=1.34u" $lines deck
+    expect_contains ".include \"[case_path ecl_buf_1.spice]\"" $lines deck
+}
+
+# VCS is "open", so the fixture alone drives it, while VREF gets vdd - 0.2.
+check char/deck-open-bias {
+    set lines [buf_deck]
+    expect_true {[lsearch -regexp $lines {^vvcs\s}] < 0} "no source on VCS"
+    expect_contains "vvref vref 0 2.3" $lines deck
+}
+
+fails char/deck-no-complement {
+    jeml::deck::input_pairs {inputs {A B B_N}}
+} {input A has no complement A_N}
+
+# ---- char: static power ------------------------------------------------------------
+
+proc buf_states {} {
+    return [list {A 0} {A 1}]
+}
+
+check char/leakage-read {
+    set power [jeml::char::read_leakage [case_path leakage_good.out] [buf_states]]
+    expect_equal [dict keys $power] {{A 0} {A 1}}
+    expect_near [dict get $power {A 0}] 1.481312e-03 1e-12 power_a0
+    expect_near [dict get $power {A 1}] 1.502000e-03 1e-12 power_a1
+}
+
+fails char/leakage-lacking {
+    jeml::char::read_leakage [case_path leakage_lacking.out] [buf_states]
+} {static-power log '*leakage_lacking.out' does not print power_a1}
+
+fails char/leakage-garbled {
+    jeml::char::read_leakage [case_path leakage_garbled.out] [buf_states]
+} {static-power log '*leakage_garbled.out' gives power_a1 as '1.5O2000e-03', no number}
+
+fails char/leakage-nan {
+    jeml::char::read_leakage [case_path leakage_nan.out] [buf_states]
+} {static-power log '*leakage_nan.out' gives power_a1 as 'nan', no number}
+
+fails char/leakage-missing {
+    jeml::char::read_leakage [case_path no_such_leakage.out] [buf_states]
+} {static-power log '*no_such_leakage.out' cannot be read}
+
+fails char/leakage-negative {
+    jeml::char::read_leakage [case_path leakage_negative.out] [buf_states]
+} {static-power log '*leakage_negative.out' gives power_a1 as -1.502000e-03 W, not drawn from the supplies}
+
+# ---- char: one transition run ------------------------------------------------------
+
+# A switches 2.1 to 2.5 V over 1-2 ns and back over 5-6 ns, so it crosses
+# 2.3 V at 1.5 and 5.5 ns. Y rises over 2-3 ns and falls 2.5, 2.25, 2.1 V
+# at 6, 7 and 8 ns.
+proc wave_run {folder} {
+    return [dict create input A outputs {Y Y_N} rails {VCC VEE VCS VREF} \
+        folder [case_path $folder] timing {1e-9 2e-9 5e-9 6e-9 9e-9} settle 3e-9]
+}
+
+proc wave_setup {} {
+    set input  {{vdd - 0.4} vdd}
+    set output {{vdd - 0.3} {vdd - 0.1}}
+    return [dict create levels [dict create A $input A_N $input Y $output Y_N $output]]
+}
+
+# Y crosses 2.3 V at 2.5 ns on the rise and at 6.8 ns on the fall.
+check char/run-delay {
+    set result [jeml::char::measure_run [wave_run switch] [wave_setup] {vdd 2.5}]
+    expect_near [dict get $result Y rise delay] 1.0e-9 1e-15 "Y rise delay"
+    expect_near [dict get $result Y fall delay] 1.3e-9 1e-15 "Y fall delay"
+    expect_near [dict get $result Y_N fall delay] 1.0e-9 1e-15 "Y_N fall delay"
+    expect_near [dict get $result Y_N rise delay] 1.3e-9 1e-15 "Y_N rise delay"
+}
+
+# From 2.42 V at 6.32 ns to 2.18 V at 7.4667 ns.
+check char/run-slew {
+    set result [jeml::char::measure_run [wave_run switch] [wave_setup] {vdd 2.5}]
+    expect_near [dict get $result Y rise slew] 0.6e-9 1e-15 "Y rise slew"
+    expect_near [dict get $result Y fall slew] [expr {(7.0 + 0.07 / 0.15 - 6.32) * 1e-9}] 1e-15 "Y fall slew"
+}
+
+# VCC draws 1 mA at 2.5 V but 2 mA at 3 ns, 2.5 pJ over the straight line.
+check char/run-energy {
+    set result [jeml::char::measure_run [wave_run switch] [wave_setup] {vdd 2.5}]
+    expect_near [dict get $result Y rise energy] 2.5e-12 1e-18 "Y rise energy"
+    expect_near [dict get $result Y fall energy] 0.0 1e-18 "Y fall energy"
+}
+
+# i(va) dips to -0.1 mA at 2 ns, 0.1 pC.
+check char/run-charge {
+    set result [jeml::char::measure_run [wave_run switch] [wave_setup] {vdd 2.5}]
+    expect_values [dict get $result charge A] {1e-13 0}
+    expect_near [dict get $result swing A] 0.4 1e-12 "swing of A"
+}
+
+fails char/run-no-switch {
+    jeml::char::measure_run [wave_run stuck] [wave_setup] {vdd 2.5}
+} {Y does not switch between its levels after the first input edge (2.1000 to 2.1000 V)}
+
+# ---- char: tables ------------------------------------------------------------------
+
+# One positive arc from A to Y with two side states of B.
+proc grid_setup {} {
+    return [dict create name ecl_test_1 area 10.0 functions {Y A} inputs {A A_N} outputs {Y} \
+        arcs [list [list Y A positive_unate [list {B 0} {B 1}]]]]
+}
+
+# Measured runs on the whole grid. Every figure is its grid position plus one,
+# plus 100 on side state SLOW.
+proc grid_runs {slow} {
+    set measured [dict create]
+    foreach side {0 1} {
+        for {set slew 0} {$slew < 5} {incr slew} {
+            for {set load 0} {$load < 5} {incr load} {
+                set value [expr {5 * $slew + $load + 1 + ($side == $slow ? 100 : 0)}]
+                set run [dict create charge {A {1e-15 2e-15} A_N {3e-15 4e-15}} swing {A 0.4 A_N 0.4}]
+                foreach direction {rise fall} {
+                    dict set run Y $direction [dict create delay $value slew $value energy $value \
+                        input_direction $direction]
+                }
+                dict set measured A/$side/$slew/$load $run
+            }
+        }
+    }
+    return $measured
+}
+
+proc slow_rows {} {
+    set rows {}
+    for {set slew 0} {$slew < 5} {incr slew} {
+        set row {}
+        for {set load 0} {$load < 5} {incr load} {
+            lappend row [expr {5 * $slew + $load + 101}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+check char/tables-slower-side-first {
+    set result [jeml::char::cell_tables [grid_setup] [grid_runs 0] {}]
+    set tables [dict get [lindex [dict get $result arcs] 0] tables]
+    expect_equal [dict get $tables cell_rise] [slow_rows] cell_rise
+    expect_equal [dict get $tables fall_transition] [slow_rows] fall_transition
+}
+
+check char/tables-slower-side-second {
+    set result [jeml::char::cell_tables [grid_setup] [grid_runs 1] {}]
+    set tables [dict get [lindex [dict get $result arcs] 0] tables]
+    expect_equal [dict get $tables cell_rise] [slow_rows] cell_rise
+    expect_equal [dict get $tables fall_transition] [slow_rows] fall_transition
+}
+
+fails char/tables-missing-run {
+    set measured [grid_runs 0]
+    dict unset measured A/1/3/2
+    jeml::char::cell_tables [grid_setup] $measured {}
+} {ecl_test_1: no run for A side 1 at slew 3, load 2}
+
+fails char/tables-against-sense {
+    set measured [grid_runs 0]
+    dict set measured A/1/2/3 Y rise input_direction fall
+    jeml::char::cell_tables [grid_setup] $measured {}
+} {ecl_test_1: Y rises on the input's fall, against the positive_unate arc from A}
+
+# ---- liberty -----------------------------------------------------------------------
+
+proc made_tables {scale} {
+    set tables [dict create]
+    foreach quantity {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        dict set tables $quantity [list [list [expr {1 * $scale}] [expr {2 * $scale}]] \
+            [list [expr {3 * $scale}] [expr {4 * $scale}]]]
+    }
+    return $tables
+}
+
+proc made_cell {functions} {
+    return [dict create area 24.6 functions $functions inputs {A A_N} outputs {Y Y_N} \
+        leakage {{A 0} 1e-3 {A 1} 2e-3} \
+        capacitance {A {0.002 0.004} A_N {0.003 0.003}} \
+        arcs [list \
+            [dict create output Y input A sense positive_unate tables [made_tables 1e-11]] \
+            [dict create output Y_N input A sense negative_unate tables [made_tables 1e-11]]]]
+}
+
+# Lines of a two-by-two library of one cell at a made-up corner.
+proc made_library {functions} {
+    set path [work_path char made.lib]
+    jeml::liberty::write $path jeml_made {name tt vdd 2.5 temp 27} \
+        [dict create ecl_test_1 [made_cell $functions]] {0.01 0.02} {0.004 0.01} {0.5 0.2 0.8}
+    return [split [read_text $path] \n]
+}
+
+check char/liberty-thresholds {
+    set lines [made_library {Y A Y_N !(A)}]
+    foreach edge {rise fall} {
+        foreach {name value} {input_threshold_pct 50 output_threshold_pct 50
+                              slew_lower_threshold_pct 20 slew_upper_threshold_pct 80} {
+            expect_contains [format "    %-30s : %s;" ${name}_$edge $value] $lines library
+        }
+    }
+}
+
+check char/liberty-index {
+    set lines [made_library {Y A Y_N !(A)}]
+    expect_contains {        index_1 ("0.01, 0.02");} $lines library
+    expect_contains {        index_2 ("0.004, 0.01");} $lines library
+}
+
+# 1 mW and 2 mW in nW, and their mean.
+check char/liberty-leakage {
+    set lines [made_library {Y A Y_N !(A)}]
+    expect_contains "        cell_leakage_power : 1.5e+06;" $lines library
+    set first [lsearch -exact $lines {            when  : "!A";}]
+    expect_true {$first >= 0} "a leakage group when !A"
+    expect_equal [lindex $lines $first+1] "            value : 1e+06;" "value when !A"
+    set second [lsearch -exact $lines {            when  : "A";}]
+    expect_true {$second >= 0} "a leakage group when A"
+    expect_equal [lindex $lines $second+1] "            value : 2e+06;" "value when A"
+}
+
+check char/liberty-capacitance {
+    set lines [made_library {Y A Y_N !(A)}]
+    set start [lsearch -exact $lines "        pin (A) \{"]
+    expect_true {$start >= 0} "pin A"
+    set group [lrange $lines $start $start+7]
+    expect_contains "            capacitance        : 0.003;" $group "pin A"
+    expect_contains "            rise_capacitance   : 0.002;" $group "pin A"
+    expect_contains "            fall_capacitance   : 0.004;" $group "pin A"
+}
+
+# 10 ps and 20 ps in ns.
+check char/liberty-table-row {
+    set lines [made_library {Y A Y_N !(A)}]
+    set start [lsearch -exact $lines "                cell_rise (slew_load_5x5) \{"]
+    expect_true {$start >= 0} "a cell_rise table"
+    expect_equal [lindex $lines $start+1] "                    values ( \\" "cell_rise line 2"
+    expect_equal [lindex $lines $start+2] "                        \"0.01, 0.02\", \\" "cell_rise row 1"
+    expect_equal [lindex $lines $start+3] "                        \"0.03, 0.04\" \\" "cell_rise row 2"
+    expect_equal [lindex $lines $start+4] "                    );" "cell_rise end"
+}
+
+fails char/liberty-no-function {
+    made_library {Y A}
+} {ecl_test_1: output Y_N has no function}
+
+# ---- pool --------------------------------------------------------------------------
+
+# Runs one deck of tests/cases/char in its own work folder. The kit's start-up
+# file is used, and PDK and OMP_NUM_THREADS are put back after the run
+# because the pool sets them for the whole process.
+proc pool_one {deck label} {
+    set folder [work_path char pool [file rootname $deck]]
+    file mkdir $folder
+    file copy -force [case_path $deck] [file join $folder deck.sp]
+    set kit [jeml::tools::kit]
+    with_env PDK ihp-sg13g2 {
+        with_env OMP_NUM_THREADS 1 {
+            jeml::pool::run [list [list $folder deck.sp $label]] 1 $kit
+        }
+    }
+    return $folder
+}
+
+fails char/pool-deck-error {
+    pool_one error_deck.sp "ecl_test_1 tt error_deck"
+} {1 of 1 ngspice runs failed:*ecl_test_1 tt error_deck: *}
+
+fails char/pool-no-table {
+    set folder [pool_one no_table_deck.sp "ecl_test_1 tt no_table_deck"]
+    jeml::measure::read_table [file join $folder wave.txt]
+} {waveform table '*no_table_deck/wave.txt' cannot be read}
+
+# Tcl keeps where it last found a program, so that memory is cleared before
+# and after the run with ngspice hidden.
+fails char/pool-no-ngspice {
+    set empty [work_path char empty_path]
+    file mkdir $empty
+    unset -nocomplain ::auto_execs(ngspice)
+    try {
+        with_env PATH $empty {
+            jeml::pool::run [list [list [work_path char pool hidden] deck.sp hidden]] 1 [jeml::tools::kit]
+        }
+    } finally {
+        unset -nocomplain ::auto_execs(ngspice)
+    }
+} {ngspice is not installed}
+
+# The switch table cut after 8 ns, as a transient that ngspice stopped early.
+fails char/run-ends-early {
+    jeml::char::measure_run [wave_run short] [wave_setup] {vdd 2.5}
+} {the run ends at 8 ns, short of its stop at 9 ns}

@@ -10,23 +10,27 @@ carries VCS and VREF by abutment. The specification is doc/spec.rst.
 Each cell is described once, in a Tcl source under cells/. The flow in tcl/
 writes its SPICE netlist from that source, draws its layout in Magic (npn13G2
 from the kit's SG13_dev PCell through KLayout, resistors, taps and vias from
-Magic's generators), and writes GDS and LEF.
+Magic's generators), and writes GDS and LEF. The characteriser in char/ runs
+ngspice on the netlist that `signoff extract` writes and gives Liberty at tt
+and ss (lib/), the Verilog models' delays (verilog/) and the datasheets
+(doc/datasheet/).
 
 ## Commands
 
 Two commands do all set-up and checking, from the top of a clone:
 
-| Command     | What it does                                                  |
-|-------------|---------------------------------------------------------------|
-| `make`      | builds every cell and view from source into build/            |
-| `make test` | runs the own tests, then `signoff run signoff/ecl.toml` whole |
+| Command     | What it does                                                    |
+|-------------|-----------------------------------------------------------------|
+| `make`      | builds every cell and view from source into build/, Liberty too |
+| `make test` | runs the own tests, then `signoff run signoff/ecl.toml` whole   |
 
 `make pending` prints the open sign-off items.
 
 ## Required tools
 
-The flow needs Tcl 8.6, GNU make, KLayout, Magic, netgen, ngspice 45, Icarus
-Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command
+The flow needs Tcl 8.6 with tcllib, GNU make, Python 3.11 or later (its
+tomllib reads the sign-off configuration), KLayout, Magic, netgen, ngspice 45,
+Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command
 `signoff`. `.ci/run` installs the Debian packages among them and stops with an
 error when any other tool is missing.
 
