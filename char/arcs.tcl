@@ -41,6 +41,22 @@ proc jeml::arcs::evaluate {expression values} {
     return [expr "($tcl) ? 1 : 0"]
 }
 
+# Every assignment of 0 and 1 to NAMES, as dicts, the first name counting
+# fastest.
+proc jeml::arcs::assignments {names} {
+    set result {}
+    for {set code 0} {$code < (1 << [llength $names])} {incr code} {
+        set values [dict create]
+        set bit 0
+        foreach name $names {
+            dict set values $name [expr {($code >> $bit) & 1}]
+            incr bit
+        }
+        lappend result $values
+    }
+    return $result
+}
+
 # Every arc of OUTPUT = EXPRESSION and of its complement OUTPUT_N:
 # {output input sense sides}, sides being the side states that let the input
 # through, each a dict of the other inputs.
@@ -52,13 +68,7 @@ proc jeml::arcs::list_arcs {function} {
         set others [lsearch -all -inline -not -exact $names $input]
         set sides {}
         set senses {}
-        for {set code 0} {$code < (1 << [llength $others])} {incr code} {
-            set side [dict create]
-            set bit 0
-            foreach other $others {
-                dict set side $other [expr {($code >> $bit) & 1}]
-                incr bit
-            }
+        foreach side [assignments $others] {
             set low  [evaluate $expression [dict merge $side [dict create $input 0]]]
             set high [evaluate $expression [dict merge $side [dict create $input 1]]]
             if {$low == $high} {

@@ -190,17 +190,7 @@ proc jeml::char::timing {ramp} {
 
 # Every legal state of the true inputs, as dicts of 0 and 1.
 proc jeml::char::states {pairs} {
-    set states {}
-    for {set code 0} {$code < (1 << [llength $pairs])} {incr code} {
-        set state [dict create]
-        set bit 0
-        foreach pin $pairs {
-            dict set state $pin [expr {($code >> $bit) & 1}]
-            incr bit
-        }
-        lappend states $state
-    }
-    return $states
+    return [jeml::arcs::assignments $pairs]
 }
 
 # Transition runs of a cell at a corner, one per switched input, side state,
@@ -259,23 +249,34 @@ proc jeml::char::write_file {path text} {
 
 # ---- static power ---------------------------------------------------------------------
 
-# {state power ...} from the log of a static-power run; every state must print.
-proc jeml::char::read_leakage {path states} {
+proc jeml::char::read_log {path} {
     if {![file readable $path]} {
         error "static-power log '$path' cannot be read"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# One "name = value" figure of a static-power log, which must be a number.
+proc jeml::char::log_figure {text path name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
+        error "static-power log '$path' does not print $name"
+    }
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "static-power log '$path' gives $name as '$value', no number"
+    }
+    return $value
+}
+
+# {state power ...} from the log of a static-power run; every state must print.
+proc jeml::char::read_leakage {path states} {
+    set text [read_log $path]
     set result {}
     foreach state $states {
         set name power_[jeml::deck::state_name $state]
-        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
-            error "static-power log '$path' does not print $name"
-        }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "static-power log '$path' gives $name as '$value', no number"
-        }
+        set value [log_figure $text $path $name]
         if {$value <= 0} {
             error "static-power log '$path' gives $name as $value W, not drawn from the supplies"
         }
@@ -287,34 +288,16 @@ proc jeml::char::read_leakage {path states} {
 # {state {current AMPERES levels {OUTPUT VOLTS ...}} ...}: the VCC current and
 # the output levels of each state, from the same static-power log.
 proc jeml::char::read_static {path states outputs} {
-    if {![file readable $path]} {
-        error "static-power log '$path' cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_log $path]
     set result {}
     foreach state $states {
         set state_name [jeml::deck::state_name $state]
-        set names [list current_$state_name]
-        foreach output $outputs {
-            lappend names level_[string tolower $output]_$state_name
-        }
-        set figures [dict create]
-        foreach name $names {
-            if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
-                error "static-power log '$path' does not print $name"
-            }
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-                error "static-power log '$path' gives $name as '$value', no number"
-            }
-            dict set figures $name $value
-        }
         set levels [dict create]
         foreach output $outputs {
-            dict set levels $output [dict get $figures level_[string tolower $output]_$state_name]
+            dict set levels $output [log_figure $text $path level_[string tolower $output]_$state_name]
         }
-        lappend result $state [dict create current [dict get $figures current_$state_name] levels $levels]
+        set current [log_figure $text $path current_$state_name]
+        lappend result $state [dict create current $current levels $levels]
     }
     return $result
 }
