@@ -11,7 +11,8 @@ import sys
 
 import pya
 
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
+LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+          "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
 
 
 def fail(message):

@@ -92,7 +92,7 @@ proc jeml::lef::write {cell gds work path} {
         [file join $jeml::home .. klayout obstruction.py] gds $gds cell $name pins $pin_file]
     set obstructions {}
     foreach line [split $text \n] {
-        if {[regexp {^OBS (Metal[123]) (\S+) (\S+) (\S+) (\S+)$} $line -> layer x0 y0 x1 y1]} {
+        if {[regexp {^OBS (Metal[1-5]|TopMetal1) (\S+) (\S+) (\S+) (\S+)$} $line -> layer x0 y0 x1 y1]} {
             lappend obstructions [list $layer [list $x0 $y0 $x1 $y1]]
         }
     }

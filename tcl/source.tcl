@@ -25,7 +25,7 @@ proc jeml::source::read {path} {
     set current {}
     set reader [interp create -safe]
     $reader alias cell ::jeml::source::cmd_cell $reader
-    foreach command {sites function port device wire via tap} {
+    foreach command {sites function port device wire via tap ntap} {
         $reader alias $command ::jeml::source::cmd_$command
     }
     $reader alias term ::jeml::source::term
@@ -61,7 +61,7 @@ proc jeml::source::cmd_cell {reader name body} {
         error "cell name '$name' is not of the form ecl_<function>_<drive>"
     }
     set current [dict create name $name sites {} function {} ports {} \
-        devices {} wires {} vias {} taps {}]
+        devices {} wires {} vias {} taps {} ntaps {}]
     $reader eval $body
 }
 
@@ -187,15 +187,28 @@ proc jeml::source::cmd_via {kind net x y {columns 1} {rows 1}} {
 proc jeml::source::cmd_tap {x0 y0 x1 y1} {
     variable current
     need_cell
+    dict lappend current taps [tie_rect tap $x0 $y0 $x1 $y1]
+}
+
+# An n-well tie in its own NWell, which joins the well of a PMOS it overlaps.
+# Its active must stay outside the PMOS's outline to keep clear of the thick
+# oxide (TGO.b), and a wire brings its net to it.
+proc jeml::source::cmd_ntap {x0 y0 x1 y1} {
+    variable current
+    need_cell
+    dict lappend current ntaps [tie_rect ntap $x0 $y0 $x1 $y1]
+}
+
+proc jeml::source::tie_rect {kind x0 y0 x1 y1} {
     foreach value [list $x0 $y0 $x1 $y1] {
         if {![string is double -strict $value]} {
-            error "tap '$x0 $y0 $x1 $y1' is not numeric"
+            error "$kind '$x0 $y0 $x1 $y1' is not numeric"
         }
     }
     if {$x1 <= $x0 || $y1 <= $y0} {
-        error "tap '$x0 $y0 $x1 $y1' is empty"
+        error "$kind '$x0 $y0 $x1 $y1' is empty"
     }
-    dict lappend current taps [list $x0 $y0 $x1 $y1]
+    return [list $x0 $y0 $x1 $y1]
 }
 
 # Where a wire meets a device terminal, as "x y" in the cell.
@@ -309,5 +322,32 @@ proc jeml::source::check {cell} {
             error "$name: device $device reaches outside the cell ($outline)"
         }
     }
+
+    # device metal clear of the rails and the bias track
+    set blocked [dict create metal1 [jeml::template::rail_rects $sites] \
+        metal3 [jeml::template::track_rects $sites]]
+    dict for {device info} [dict get $cell devices] {
+        foreach shape [jeml::devices::metal_rects [dict get $info kind] [dict get $info params]] {
+            set layer [lindex $shape 0]
+            if {![dict exists $blocked $layer]} {
+                continue
+            }
+            set placed [jeml::devices::place_rect [lrange $shape 1 end] \
+                [dict get $info orientation] [dict get $info x] [dict get $info y]]
+            dict for {net rect} [dict get $blocked $layer] {
+                if {[touches $placed $rect]} {
+                    error "$name: device $device draws $layer onto $net\
+                        ([join [lmap value $placed {jeml::template::um [jeml::template::nm $value]}] { }])"
+                }
+            }
+        }
+    }
     return $cell
+}
+
+# Rectangles that overlap or share an edge are joined in the layout.
+proc jeml::source::touches {one other} {
+    lassign [lmap value $one {jeml::template::nm $value}] ax0 ay0 ax1 ay1
+    lassign [lmap value $other {jeml::template::nm $value}] bx0 by0 bx1 by1
+    return [expr {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1}]
 }

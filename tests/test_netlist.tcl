@@ -10,6 +10,12 @@ check netlist/pair-matches-case {
         "ecl_pair_1 netlist"
 }
 
+check netlist/hv-case-matches-case {
+    set cell [jeml::source::read [repo_path tests cases mos ecl_hvcase_1.tcl]]
+    expect_equal [jeml::netlist::text $cell] [read_text [repo_path tests cases mos ecl_hvcase_1.spice]] \
+        "ecl_hvcase_1 netlist"
+}
+
 check netlist/buf-matches-committed {
     set cell [jeml::source::read [repo_path cells ecl_buf_1.tcl]]
     expect_equal [jeml::netlist::text $cell] [read_text [repo_path netlist ecl_buf_1.spice]] \
@@ -55,4 +61,15 @@ check netlist/terminal-order {
     set lines [split [jeml::netlist::text $cell] \n]
     expect_equal [lindex $lines 4] "XQ1 C B E VEE npn13G2 Nx=1 le=0.90u we=0.07u"
     expect_equal [lindex $lines 5] "XR1 C E VEE rppd w=1.0u l=2.0u"
+}
+
+# Terminals go in the kit's order: d g s b, and the MIM's top plate first.
+check netlist/hv-terminal-order {
+    set cell [dict create name ecl_order_1 ports {} devices {
+        m1 {kind sg13_hv_pmos nets {b W s S g G d D} params {w 4.0 l 0.45 ng 2}}
+        c1 {kind cap_cmim nets {2 BOTTOM 1 TOP} params {w 5.0 l 5.0}}
+    }]
+    set lines [split [jeml::netlist::text $cell] \n]
+    expect_equal [lindex $lines 4] "XC1 TOP BOTTOM cap_cmim w=5.0u l=5.0u"
+    expect_equal [lindex $lines 5] "XM1 D G S W sg13_hv_pmos w=4.0u l=0.45u ng=2"
 }

@@ -35,6 +35,19 @@ proc read_source_text {slug text} {
     return [jeml::source::read [write_text [work_path source $slug.tcl] $text]]
 }
 
+# The same for the thick-oxide case.
+proc hv_variant {slug args} {
+    set text [read_text [repo_path tests cases mos ecl_hvcase_1.tcl]]
+    foreach {from to} $args {
+        set count [regexp -all -- "***=$from" $text]
+        if {$count != 1} {
+            error "variant $slug: '$from' occurs $count times in the thick-oxide case"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    return [jeml::source::read [write_text [work_path source $slug.tcl] $text]]
+}
+
 # ---- good sources ----------------------------------------------------------------
 
 check source/pair-reads {
@@ -322,3 +335,64 @@ fails source/via-array-zero {
 fails source/tap-empty {
     read_with tap-empty {tap 1.0 1.0 1.0 2.0}
 } {*tap '1.0 1.0 1.0 2.0' is empty}
+
+fails source/ntap-empty {
+    read_with ntap-empty {ntap 2.0 17.0 2.0 18.0}
+} {*ntap '2.0 17.0 2.0 18.0' is empty}
+
+fails source/ntap-not-numeric {
+    read_with ntap-word {ntap 2.0 17.0 wide 18.0}
+} {*ntap '2.0 17.0 wide 18.0' is not numeric}
+
+# ---- thick-oxide devices ---------------------------------------------------------
+
+check source/hv-case-reads {
+    set cell [jeml::source::read [repo_path tests cases mos ecl_hvcase_1.tcl]]
+    expect_equal [lsort [dict keys [dict get $cell devices]]] {cl mn mp}
+    expect_equal [dict get $cell devices mp orientation] 180
+    expect_equal [dict get $cell ntaps] {{4.80 17.00 5.40 19.00}}
+    expect_equal [dict get $cell taps] {{0.48 -0.30 13.92 0.30}}
+}
+
+# Terminal points turn with the device: the PMOS is turned over.
+check source/hv-case-terminal-points {
+    set cell [jeml::source::read [repo_path tests cases mos ecl_hvcase_1.tcl]]
+    lassign [dict get $cell wires] source_n source_p
+    expect_equal [lindex [dict get $source_n points] 0] {3.230 6.905}
+    expect_equal [lindex [dict get $source_p points] 0] {3.230 18.095}
+    expect_equal [lrange [lindex [dict get $cell vias] 0] 4 7] {x 10.000 y 15.710}
+}
+
+fails source/hv-term-b {
+    hv_variant term-b {[term mn s]} {[term mn b]}
+} {*sg13_hv_nmos has no drawn terminal 'b'}
+
+fails source/hv-l-below-least {
+    hv_variant hv-l {{w 2.0 l 0.45 ng 1}} {{w 2.0 l 0.44 ng 1}}
+} {*mn: sg13_hv_nmos l 0.44 um is below Gat.a3 (0.45 um)}
+
+fails source/hv-cmim-below-least {
+    hv_variant cmim-w {{w 5.0 l 5.0}} {{w 1.99 l 5.0}}
+} {*cl: cap_cmim w 1.99 um is below 2.00 um, *}
+
+# The NMOS's Metal1 ends 1.025 um under its origin, so at y = 2.025 it meets
+# the VEE rail's edge; 5 nm higher it is clear.
+fails source/hv-nmos-on-vee {
+    hv_variant nmos-on-vee {{2.815 7.000}} {{2.815 2.025}}
+} {ecl_hvcase_1: device mn draws metal1 onto VEE (2.270 1.000 3.360 3.230)}
+
+check source/hv-nmos-clear-of-vee {
+    hv_variant nmos-clear-of-vee {{2.815 7.000}} {{2.815 2.030}}
+}
+
+fails source/hv-pmos-on-vcc {
+    hv_variant pmos-on-vcc {{3.230 18.000 180}} {{3.230 22.800 180}}
+} {ecl_hvcase_1: device mp draws metal1 onto VCC *}
+
+fails source/hv-cmim-pad-on-vcs {
+    hv_variant cmim-on-vcs {{10.000 12.000}} {{10.000 6.160}}
+} {ecl_hvcase_1: device cl draws metal3 onto VCS (9.800 3.160 10.200 3.560)}
+
+fails source/hv-pmos-past-top {
+    hv_variant pmos-past-top {{3.230 18.000 180}} {{3.230 23.500 180}}
+} {ecl_hvcase_1: device mp reaches outside the cell (*)}
