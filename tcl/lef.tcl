@@ -51,7 +51,11 @@ proc jeml::lef::text {cell obstructions} {
             VCC     {set attributes {"DIRECTION INOUT ;" "USE POWER ;" "SHAPE ABUTMENT ;"}}
             VEE     {set attributes {"DIRECTION INOUT ;" "USE GROUND ;" "SHAPE ABUTMENT ;"}}
             VCS -
-            VREF    {set attributes {"DIRECTION INPUT ;" "USE ANALOG ;" "SHAPE ABUTMENT ;"}}
+            VREF    {
+                set driven [expr {[dict exists $cell drives] ? [dict get $cell drives] : {}}]
+                set direction [expr {$net in $driven ? "OUTPUT" : "INPUT"}]
+                set attributes [list "DIRECTION $direction ;" "USE ANALOG ;" "SHAPE ABUTMENT ;"]
+            }
             default {
                 set direction [string toupper [dict get $cell ports $net direction]]
                 set attributes [list "DIRECTION $direction ;" "USE SIGNAL ;"]

@@ -25,7 +25,7 @@ proc jeml::source::read {path} {
     set current {}
     set reader [interp create -safe]
     $reader alias cell ::jeml::source::cmd_cell $reader
-    foreach command {sites function port device wire via tap ntap} {
+    foreach command {sites function port drives device wire via tap ntap} {
         $reader alias $command ::jeml::source::cmd_$command
     }
     $reader alias term ::jeml::source::term
@@ -61,7 +61,7 @@ proc jeml::source::cmd_cell {reader name body} {
         error "cell name '$name' is not of the form ecl_<function>_<drive>"
     }
     set current [dict create name $name sites {} function {} ports {} \
-        devices {} wires {} vias {} taps {} ntaps {}]
+        devices {} wires {} vias {} taps {} ntaps {} drives {}]
     $reader eval $body
 }
 
@@ -181,6 +181,21 @@ proc jeml::source::cmd_via {kind net x y {columns 1} {rows 1}} {
         }
     }
     dict lappend current vias [dict create kind $kind net $net x $x y $y columns $columns rows $rows]
+}
+
+# Bias nets of the template that this cell drives, as the row's bias cell.
+proc jeml::source::cmd_drives {args} {
+    variable current
+    need_cell
+    foreach net $args {
+        if {$net ni {VCS VREF}} {
+            error "only the bias nets VCS and VREF can be driven, not '$net'"
+        }
+        if {$net in [dict get $current drives]} {
+            error "bias net $net is driven twice"
+        }
+        dict lappend current drives $net
+    }
 }
 
 # A substrate tie (ptap1) to VEE.

@@ -138,3 +138,12 @@ check lef/pin-shapes {
     expect_equal [lindex $shapes 4] {VCC Metal1 {0 24.200 19.200 26.200}}
     expect_equal [lindex $shapes 7] {VREF Metal3 {0 3.900 19.200 4.500}}
 }
+
+# The row's bias cell drives VCS and VREF, so the pins point out of it.
+check lef/driven-bias-output {
+    set cell [pair]
+    dict set cell drives {VCS}
+    set text [jeml::lef::text $cell {}]
+    expect_contains "    DIRECTION OUTPUT ;" [pin_block $text VCS] "PIN VCS"
+    expect_contains "    DIRECTION INPUT ;" [pin_block $text VREF] "PIN VREF"
+}

@@ -396,3 +396,17 @@ fails source/hv-cmim-pad-on-vcs {
 fails source/hv-pmos-past-top {
     hv_variant pmos-past-top {{3.230 18.000 180}} {{3.230 23.500 180}}
 } {ecl_hvcase_1: device mp reaches outside the cell (*)}
+
+# ---- bias nets driven by a cell ----------------------------------------------
+
+check source/drives-bias {
+    expect_equal [dict get [read_with drives-bias {drives VCS VREF}] drives] {VCS VREF}
+}
+
+fails source/drives-rail {
+    read_with drives-rail {drives VCC}
+} {*only the bias nets VCS and VREF can be driven, not 'VCC'}
+
+fails source/drives-twice {
+    read_with drives-twice {drives VCS VCS}
+} {*bias net VCS is driven twice}
