@@ -5,11 +5,14 @@
 TCLSH       ?= tclsh
 SIGNOFF     ?= signoff
 CELLS       := $(basename $(notdir $(wildcard cells/*.tcl)))
-LOGIC_CELLS := $(CELLS)
+LOGIC_CELLS := $(basename $(notdir $(shell grep -l "^ *function" cells/*.tcl)))
+OTHER_CELLS := $(filter-out $(LOGIC_CELLS),$(CELLS))
 
 # Each step prints its wall time, so CI shows where the budget goes.
 timed = start=$$(date +%s); $(1); status=$$?; \
         echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+timed_step = (start=$$(date +%s); $(1); status=$$?; \
+        echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status)
 
 .PHONY: all views lib verilog datasheet test own-tests signoff pending clean
 
@@ -23,11 +26,13 @@ views:
 # signoff's arcs check simulate the same parasitics.
 lib: views
 	@$(call timed,for cell in $(CELLS); do $(SIGNOFF) extract signoff/ecl.toml $$cell || exit 1; done \
-	    && $(TCLSH) char/char.tcl -out build/lib $(CELLS),characterise)
+	    && $(TCLSH) char/char.tcl -out build/lib $(LOGIC_CELLS),characterise)
 
-# Verilog models take their delays from the committed Liberty.
+# Verilog models take their delays from the committed Liberty; cells without
+# logic get their ports only.
 verilog:
-	@$(call timed,$(TCLSH) char/specify.tcl -lib lib/jeml_ecl_tt.lib -out build/verilog $(CELLS),verilog)
+	@$(call timed,$(TCLSH) char/specify.tcl -lib lib/jeml_ecl_tt.lib -out build/verilog $(LOGIC_CELLS) \
+	    $(if $(OTHER_CELLS),&& $(TCLSH) tcl/model.tcl -out build/verilog $(OTHER_CELLS)),verilog)
 
 # Datasheets take their figures from the committed Liberty and figures files.
 datasheet:
@@ -42,8 +47,12 @@ test:
 own-tests:
 	@$(call timed,$(TCLSH) tests/run.tcl,own tests)
 
+# Both configurations run whole; the second holds the hot-corner rows.
 signoff:
-	@$(call timed,$(SIGNOFF) run signoff/ecl.toml,signoff ecl)
+	@status=0; \
+	$(call timed_step,$(SIGNOFF) run signoff/ecl.toml,signoff ecl) || status=1; \
+	$(call timed_step,$(SIGNOFF) run signoff/ecl_corners.toml,signoff ecl_corners) || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

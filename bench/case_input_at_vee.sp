@@ -7,11 +7,8 @@ ecl_buf_1 with A_N tied to VEE as a constant, reverse Vbe of q2
 vcc vcc 0 {vdd}
 vee vee 0 0
 
-* bias stand-in: replica tail source held at V_R = 250 mV
-xqb   vcc vcs bias_e vee npn13G2 Nx=2 le=0.90u we=0.07u
-xrb   bias_e vee vee rppd w=1.0u l=1.34u
-evcs  vcs 0 vol='max(0, min(v(vcc), 1.0 + 1000 * (0.25 - v(bias_e))))'
-vref  vref 0 {vdd - 0.2}
+* row bias, PD tied to VEE
+xbias vee vcc vee vcs vref ecl_bias_1
 
 * A high at L0, A_N held at VEE
 va    a   0 {vdd}

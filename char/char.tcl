@@ -22,7 +22,7 @@ namespace eval jeml::char {
     variable thresholds {0.5 0.2 0.8}
 
     # time each output is given to settle after an input edge (s)
-    variable settle 1.0e-9
+    variable settle 0.5e-9
 }
 
 # ---- the cell --------------------------------------------------------------------
@@ -60,6 +60,32 @@ proc jeml::char::cell_setup {root config name netlist} {
     dict set setup inputs $inputs
     dict set setup outputs $outputs
     return $setup
+}
+
+# The extracted netlists a cell's decks include: its own first, then those of
+# the library cells that its fixture places.
+proc jeml::char::netlists {config cell folder} {
+    set result [list [file normalize [file join $folder $cell.spice]]]
+    set setup [jeml::config::cell $config $cell]
+    if {[dict exists $setup fixture]} {
+        foreach line [split [dict get $setup fixture] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {![string match -nocase x* [lindex $words 0]]} {
+                continue
+            }
+            set name [lindex [lsearch -all -inline -not -glob $words *=*] end]
+            if {[dict exists $config cells $name] && $name ne $cell} {
+                set path [file normalize [file join $folder $name.spice]]
+                if {![file readable $path]} {
+                    error "cell $cell: its fixture places $name, whose extracted netlist '$path' cannot be read"
+                }
+                if {$path ni $result} {
+                    lappend result $path
+                }
+            }
+        }
+    }
+    return $result
 }
 
 proc jeml::char::subckt_ports {netlist name} {
@@ -460,10 +486,10 @@ proc jeml::char::main {argv} {
     foreach corner_name $corner_names {
         set corner [jeml::config::corner $config $corner_name]
         foreach cell $cells {
-            set netlist [file normalize [file join build extracted $cell.spice]]
-            set setup [cell_setup $root $config $cell $netlist]
+            set netlists [netlists $config $cell build/extracted]
+            set setup [cell_setup $root $config $cell [lindex $netlists 0]]
             dict set setups $cell $setup
-            lappend runs {*}[plan $setup $corner $kit $netlist $work]
+            lappend runs {*}[plan $setup $corner $kit $netlists $work]
         }
     }
 

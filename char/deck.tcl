@@ -21,12 +21,16 @@ proc jeml::deck::supplies {setup vdd} {
     return $sources
 }
 
-proc jeml::deck::header {title kit corner netlist} {
+# NETLISTS holds the cell's own netlist and those of the cells its fixture
+# places.
+proc jeml::deck::header {title kit corner netlists} {
     set lines [list "* $title"]
     lappend lines [jeml::config::model_lines $kit $corner]
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd]"
-    lappend lines ".include \"$netlist\""
+    foreach netlist $netlists {
+        lappend lines ".include \"$netlist\""
+    }
     return [join $lines \n]
 }
 
@@ -122,8 +126,8 @@ proc jeml::deck::transition {setup corner kit netlist input side ramp load timin
         set node [string tolower $port]
         lappend saved v($node) i(vmeter_$node)
     }
-    set step [expr {min($ramp / 20.0, 1e-12)}]
-    lappend lines ".option reltol=1e-4 abstol=1e-12 vntol=1e-7 method=gear"
+    set step [expr {min($ramp / 20.0, 2e-12)}]
+    lappend lines ".option klu reltol=1e-4 abstol=1e-12 vntol=1e-7 method=gear"
     lappend lines ".control"
     lappend lines "set num_threads=1"
     lappend lines "set wr_singlescale"

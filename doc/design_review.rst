@@ -54,19 +54,19 @@ signoff/pending.
 | reference fault.                       |          | must pass before the fault is        |                                        |
 |                                        |          | claimed.                             |                                        |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
-| The powered Vce limit failed in        | medium   | Separate limits for the powered,     | In part by the spec row                |
-| power-down. With VCS clamped to VEE    |          | powered-down and release states,     | buf_vce_powered_down (pending:         |
-| the current-source collectors floated  |          | given in doc/spec.rst, section 3.    | ecl:spec:buf_vce_powered_down).        |
-| to 1.6 to 2.45 V, and during a slow    |          |                                      | Release bench at hot (pending:         |
-| release some sources conducted 38 to   |          |                                      | jeml:bench:release).                   |
-| 95 µA at 1.6 to 1.9 V.                 |          |                                      |                                        |
+| The powered Vce limit failed in        | medium   | Separate limits for the powered,     | Rows row_vce_max and                   |
+| power-down. With VCS clamped to VEE    |          | powered-down and release states,     | row_vce_powered_down with their cold   |
+| the current-source collectors floated  |          | given in doc/spec.rst, section 3.    | and hot rows, and row_release_hot, on  |
+| to 1.6 to 2.45 V, and during a slow    |          |                                      | the bias_cycle bench (ecl_bias_1 with  |
+| release some sources conducted 38 to   |          |                                      | ecl_buf_1) in both sign-off            |
+| 95 µA at 1.6 to 1.9 V.                 |          |                                      | configurations.                        |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
-| A hot corner in the library            | medium   | The library configuration keeps tt   | signoff/ecl.toml holds only tt and ss. |
-| configuration would need Liberty at    |          | and ss, and cold is ss at 0 °C       | The cold rows buf_vce_max_cold,        |
-| hot for every cell. That Liberty is    |          | through ``at``. Hot rows go to a     | buf_vce_on_min_cold and                |
-| not made, so sign-off could never      |          | second configuration without         | buf_reverse_vbe_cold pass in ``signoff |
-| pass, and making it would push CI past |          | Liberty.                             | run signoff/ecl.toml`` (pending:       |
-| its time limit.                        |          |                                      | jeml:config:ecl_corners).              |
+| A hot corner in the library            | medium   | The library configuration keeps tt   | signoff/ecl.toml holds tt and ss, with |
+| configuration would need Liberty at    |          | and ss, and cold is ss at 0 °C       | the cold rows through ``at``. The hot  |
+| hot for every cell. That Liberty is    |          | through ``at``. Hot rows go to a     | rows are in signoff/ecl_corners.toml,  |
+| not made, so sign-off could never      |          | second configuration without         | which has no Liberty. CI runs both     |
+| pass, and making it would push CI past |          | Liberty.                             | configurations whole.                  |
+| its time limit.                        |          |                                      |                                        |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
 | The CI budget summed to exactly 60     | high     | The run is budgeted in core-minutes  | .ci/run prints the time of each step.  |
 | minutes on 8 cores, and                |          | for two cores with 30 % slack (84    |                                        |

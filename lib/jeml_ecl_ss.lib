@@ -51,14 +51,14 @@ library (jeml_ecl_ss) {
 
     cell (ecl_buf_1) {
         area : 495.9360;
-        cell_leakage_power : 1.29595e+06;
+        cell_leakage_power : 1.32457e+06;
         leakage_power () {
             when  : "!A";
-            value : 1.29595e+06;
+            value : 1.32457e+06;
         }
         leakage_power () {
             when  : "A";
-            value : 1.29595e+06;
+            value : 1.32457e+06;
         }
         pg_pin (VCC) { pg_type : primary_power;  voltage_name : VCC; }
         pg_pin (VEE) { pg_type : primary_ground; voltage_name : VEE; }
@@ -68,17 +68,17 @@ library (jeml_ecl_ss) {
             direction          : input;
             related_power_pin  : VCC;
             related_ground_pin : VEE;
-            capacitance        : 0.0136742;
-            rise_capacitance   : 0.013671;
-            fall_capacitance   : 0.0136773;
+            capacitance        : 0.0123755;
+            rise_capacitance   : 0.0123817;
+            fall_capacitance   : 0.0123693;
         }
         pin (A_N) {
             direction          : input;
             related_power_pin  : VCC;
             related_ground_pin : VEE;
-            capacitance        : 0.014351;
-            rise_capacitance   : 0.0143498;
-            fall_capacitance   : 0.0143522;
+            capacitance        : 0.0130369;
+            rise_capacitance   : 0.0130454;
+            fall_capacitance   : 0.0130283;
         }
         pin (Y) {
             direction          : output;
@@ -91,38 +91,38 @@ library (jeml_ecl_ss) {
                 timing_type  : combinational;
                 cell_rise (slew_load_5x5) {
                     values ( \
-                        "0.00626181, 0.00942024, 0.0142628, 0.0243323, 0.0448199", \
-                        "0.00660581, 0.00941743, 0.0143983, 0.0243118, 0.0445232", \
-                        "0.00786905, 0.0106756, 0.0152955, 0.0249553, 0.0449456", \
-                        "0.00924539, 0.0125636, 0.0176123, 0.0271356, 0.0464827", \
-                        "0.0103159, 0.0142335, 0.0202348, 0.030986, 0.0505987" \
+                        "0.00629336, 0.00943979, 0.0142879, 0.0243649, 0.0448315", \
+                        "0.00660891, 0.00944403, 0.0144231, 0.0243324, 0.0445224", \
+                        "0.00779018, 0.0106213, 0.0152587, 0.0249111, 0.044869", \
+                        "0.00914313, 0.0124599, 0.0175112, 0.0270297, 0.0463238", \
+                        "0.0102435, 0.0141609, 0.0201601, 0.0309047, 0.0504885" \
                     );
                 }
                 rise_transition (slew_load_5x5) {
                     values ( \
-                        "0.014318, 0.0191604, 0.0286604, 0.0487003, 0.0898263", \
-                        "0.0177102, 0.0213845, 0.0298171, 0.0493125, 0.0899995", \
-                        "0.0202835, 0.0245319, 0.032888, 0.0507625, 0.090578", \
-                        "0.0281105, 0.0316283, 0.0386119, 0.0554516, 0.0926848", \
-                        "0.0475131, 0.0499764, 0.0551581, 0.0682117, 0.101119" \
+                        "0.0142207, 0.0191089, 0.0286453, 0.0487012, 0.0897359", \
+                        "0.0176792, 0.0214411, 0.0298969, 0.0493329, 0.0899076", \
+                        "0.0206599, 0.0248095, 0.033068, 0.0508679, 0.0905212", \
+                        "0.0285678, 0.0320517, 0.0389642, 0.0556636, 0.0927394", \
+                        "0.0479815, 0.0504734, 0.0556389, 0.0686131, 0.101355" \
                     );
                 }
                 cell_fall (slew_load_5x5) {
                     values ( \
-                        "0.00687132, 0.00893722, 0.013053, 0.0230297, 0.0437981", \
-                        "0.00770732, 0.0101939, 0.0140959, 0.0222657, 0.0426632", \
-                        "0.00846291, 0.0113315, 0.0157333, 0.0241699, 0.0417995", \
-                        "0.00905333, 0.012447, 0.017551, 0.0268476, 0.0448288", \
-                        "0.00923974, 0.0131693, 0.0192067, 0.0299926, 0.0493516" \
+                        "0.00689837, 0.00899816, 0.0132179, 0.0232152, 0.0438265", \
+                        "0.00783386, 0.0103516, 0.0142912, 0.0225566, 0.0427502", \
+                        "0.00861041, 0.0115064, 0.0159529, 0.0244394, 0.0419752", \
+                        "0.00916275, 0.0125702, 0.0176963, 0.0270195, 0.044955", \
+                        "0.00927811, 0.013213, 0.0192585, 0.0300551, 0.0494" \
                     );
                 }
                 fall_transition (slew_load_5x5) {
                     values ( \
-                        "0.00671858, 0.012613, 0.0237112, 0.0462382, 0.0893066", \
-                        "0.00914006, 0.0123115, 0.0210048, 0.0434797, 0.0873746", \
-                        "0.0137215, 0.016862, 0.022948, 0.0406095, 0.0848151", \
-                        "0.0233151, 0.0260212, 0.0315573, 0.0451318, 0.0826074", \
-                        "0.0435172, 0.0456179, 0.0500847, 0.0614773, 0.0906907" \
+                        "0.00693384, 0.0129789, 0.0239022, 0.0461429, 0.0890151", \
+                        "0.00947757, 0.0126594, 0.0214359, 0.0432929, 0.086962", \
+                        "0.0140487, 0.0172289, 0.0232908, 0.0404634, 0.0841349", \
+                        "0.0235869, 0.0262889, 0.0317941, 0.0451556, 0.0816935", \
+                        "0.0437558, 0.0458397, 0.0502783, 0.0615415, 0.0903686" \
                     );
                 }
             }
@@ -130,20 +130,20 @@ library (jeml_ecl_ss) {
                 related_pin : "A";
                 rise_power (energy_5x5) {
                     values ( \
-                        "-0.000341861, -0.000339455, -0.000338234, -0.000337768, -0.000338131", \
-                        "-0.000342791, -0.000341578, -0.000340649, -0.000340109, -0.000340316", \
-                        "-0.000344344, -0.000343761, -0.00034333, -0.000343121, -0.00034333", \
-                        "-0.000348572, -0.000348492, -0.000348342, -0.00034812, -0.000348062", \
-                        "-0.000356032, -0.000356023, -0.000356028, -0.000355914, -0.000355412" \
+                        "-0.000374306, -0.000371846, -0.000370494, -0.000369585, -0.00034855", \
+                        "-0.000384723, -0.000378959, -0.000374338, -0.000370817, -0.000349177", \
+                        "-0.00038369, -0.000379918, -0.000377002, -0.000374172, -0.00035579", \
+                        "-0.000383217, -0.000381321, -0.000379504, -0.000377159, -0.000382047", \
+                        "-0.000374857, -0.000372799, -0.000370464, -0.000388633, -0.000677984" \
                     );
                 }
                 fall_power (energy_5x5) {
                     values ( \
-                        "0.000327332, 0.00033047, 0.000332756, 0.00033541, 0.000339479", \
-                        "0.000334875, 0.000336541, 0.000338461, 0.000341088, 0.000345165", \
-                        "0.000328049, 0.000329182, 0.000330597, 0.000332881, 0.000336916", \
-                        "0.000329422, 0.000329994, 0.000331104, 0.000333395, 0.000337656", \
-                        "0.000327859, 0.000328392, 0.000329293, 0.000331425, 0.000335991" \
+                        "0.000361944, 0.000365205, 0.000367757, 0.000370953, 0.000390516", \
+                        "0.000353681, 0.000359924, 0.000365701, 0.000371542, 0.000387934", \
+                        "0.000357759, 0.000362019, 0.000365991, 0.000371055, 0.000377379", \
+                        "0.000363226, 0.000365832, 0.000368844, 0.000373441, 0.000342036", \
+                        "0.000380293, 0.000383091, 0.000386769, 0.000370406, 8.2211e-06" \
                     );
                 }
             }
@@ -159,38 +159,38 @@ library (jeml_ecl_ss) {
                 timing_type  : combinational;
                 cell_rise (slew_load_5x5) {
                     values ( \
-                        "0.00643208, 0.00955294, 0.0143967, 0.0244688, 0.0449576", \
-                        "0.00664145, 0.00945135, 0.0144371, 0.0243559, 0.044572", \
-                        "0.00774534, 0.0105333, 0.0151462, 0.0248153, 0.0448186", \
-                        "0.00884222, 0.0121305, 0.0171525, 0.0266588, 0.0460093", \
-                        "0.00932348, 0.0132188, 0.0191887, 0.0299016, 0.0494861" \
+                        "0.00645952, 0.00957044, 0.0144196, 0.0244988, 0.0449685", \
+                        "0.00664346, 0.00947536, 0.0144584, 0.0243731, 0.044572", \
+                        "0.00765311, 0.0104683, 0.0151027, 0.0247603, 0.0447388", \
+                        "0.00871158, 0.0119976, 0.0170233, 0.0265213, 0.045838", \
+                        "0.00919346, 0.0130884, 0.0190564, 0.0297611, 0.0493218" \
                     );
                 }
                 rise_transition (slew_load_5x5) {
                     values ( \
-                        "0.0146596, 0.0195796, 0.0291139, 0.0491674, 0.0902904", \
-                        "0.0180239, 0.0217592, 0.0302494, 0.0497737, 0.0904675", \
-                        "0.0206074, 0.024898, 0.0332785, 0.0512008, 0.0910405", \
-                        "0.0283888, 0.0319479, 0.0389716, 0.0558502, 0.0931279", \
-                        "0.0477044, 0.0502121, 0.0554368, 0.0685451, 0.101503" \
+                        "0.0145669, 0.0195319, 0.0291004, 0.049168, 0.0901956", \
+                        "0.017993, 0.0217934, 0.0303218, 0.0497927, 0.0903691", \
+                        "0.0209988, 0.0251875, 0.0334441, 0.0513013, 0.0909779", \
+                        "0.0288472, 0.0323466, 0.0393118, 0.0560395, 0.0931729", \
+                        "0.0482058, 0.0506991, 0.0558919, 0.0689458, 0.101735" \
                     );
                 }
                 cell_fall (slew_load_5x5) {
                     values ( \
-                        "0.00707896, 0.00912948, 0.0133157, 0.0232978, 0.0440668", \
-                        "0.00804005, 0.0104995, 0.0143782, 0.0226041, 0.0430193", \
-                        "0.00899438, 0.0118357, 0.0162105, 0.024629, 0.0423112", \
-                        "0.00994476, 0.0133106, 0.018387, 0.0276607, 0.0456201", \
-                        "0.0107838, 0.0146962, 0.0207094, 0.0314666, 0.0508061" \
+                        "0.007115, 0.00919811, 0.0134938, 0.0234997, 0.0441128", \
+                        "0.00818043, 0.0106625, 0.0145916, 0.0229184, 0.0431241", \
+                        "0.00915765, 0.0120328, 0.0164576, 0.0249127, 0.0424951", \
+                        "0.0100843, 0.0134653, 0.0185612, 0.027861, 0.0457701", \
+                        "0.0108821, 0.0148001, 0.0208218, 0.0315884, 0.0509146" \
                     );
                 }
                 fall_transition (slew_load_5x5) {
                     values ( \
-                        "0.00700207, 0.0130414, 0.0241692, 0.0466979, 0.0897302", \
-                        "0.00930464, 0.0124773, 0.0214375, 0.043951, 0.0878333", \
-                        "0.0138765, 0.0170481, 0.0231541, 0.0410915, 0.0852758", \
-                        "0.0234431, 0.0261994, 0.0317689, 0.0453664, 0.0831034", \
-                        "0.0435887, 0.0457403, 0.0502561, 0.0617117, 0.0909551" \
+                        "0.00723851, 0.0134346, 0.0243782, 0.0466243, 0.0894478", \
+                        "0.00965231, 0.0128318, 0.0218806, 0.0437788, 0.0874304", \
+                        "0.0142685, 0.0174226, 0.0234984, 0.0409642, 0.0846189", \
+                        "0.0236899, 0.026465, 0.0320033, 0.0453889, 0.0822173", \
+                        "0.0438302, 0.0459455, 0.0504527, 0.0617899, 0.0906466" \
                     );
                 }
             }
@@ -198,20 +198,20 @@ library (jeml_ecl_ss) {
                 related_pin : "A";
                 rise_power (energy_5x5) {
                     values ( \
-                        "0.000327332, 0.00033047, 0.000332756, 0.00033541, 0.000339479", \
-                        "0.000334875, 0.000336541, 0.000338461, 0.000341088, 0.000345165", \
-                        "0.000328049, 0.000329182, 0.000330597, 0.000332881, 0.000336916", \
-                        "0.000329422, 0.000329994, 0.000331104, 0.000333395, 0.000337656", \
-                        "0.000327859, 0.000328392, 0.000329293, 0.000331425, 0.000335991" \
+                        "0.000361944, 0.000365205, 0.000367757, 0.000370953, 0.000390516", \
+                        "0.000353681, 0.000359924, 0.000365701, 0.000371542, 0.000387934", \
+                        "0.000357759, 0.000362019, 0.000365991, 0.000371055, 0.000377379", \
+                        "0.000363226, 0.000365832, 0.000368844, 0.000373441, 0.000342036", \
+                        "0.000380293, 0.000383091, 0.000386769, 0.000370406, 8.2211e-06" \
                     );
                 }
                 fall_power (energy_5x5) {
                     values ( \
-                        "-0.000341861, -0.000339455, -0.000338234, -0.000337768, -0.000338131", \
-                        "-0.000342791, -0.000341578, -0.000340649, -0.000340109, -0.000340316", \
-                        "-0.000344344, -0.000343761, -0.00034333, -0.000343121, -0.00034333", \
-                        "-0.000348572, -0.000348492, -0.000348342, -0.00034812, -0.000348062", \
-                        "-0.000356032, -0.000356023, -0.000356028, -0.000355914, -0.000355412" \
+                        "-0.000374306, -0.000371846, -0.000370494, -0.000369585, -0.00034855", \
+                        "-0.000384723, -0.000378959, -0.000374338, -0.000370817, -0.000349177", \
+                        "-0.00038369, -0.000379918, -0.000377002, -0.000374172, -0.00035579", \
+                        "-0.000383217, -0.000381321, -0.000379504, -0.000377159, -0.000382047", \
+                        "-0.000374857, -0.000372799, -0.000370464, -0.000388633, -0.000677984" \
                     );
                 }
             }

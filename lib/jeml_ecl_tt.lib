@@ -51,14 +51,14 @@ library (jeml_ecl_tt) {
 
     cell (ecl_buf_1) {
         area : 495.9360;
-        cell_leakage_power : 1.48131e+06;
+        cell_leakage_power : 1.51183e+06;
         leakage_power () {
             when  : "!A";
-            value : 1.48131e+06;
+            value : 1.51183e+06;
         }
         leakage_power () {
             when  : "A";
-            value : 1.48131e+06;
+            value : 1.51183e+06;
         }
         pg_pin (VCC) { pg_type : primary_power;  voltage_name : VCC; }
         pg_pin (VEE) { pg_type : primary_ground; voltage_name : VEE; }
@@ -68,17 +68,17 @@ library (jeml_ecl_tt) {
             direction          : input;
             related_power_pin  : VCC;
             related_ground_pin : VEE;
-            capacitance        : 0.01071;
-            rise_capacitance   : 0.0107134;
-            fall_capacitance   : 0.0107066;
+            capacitance        : 0.0102729;
+            rise_capacitance   : 0.0102876;
+            fall_capacitance   : 0.0102582;
         }
         pin (A_N) {
             direction          : input;
             related_power_pin  : VCC;
             related_ground_pin : VEE;
-            capacitance        : 0.0113646;
-            rise_capacitance   : 0.011369;
-            fall_capacitance   : 0.0113603;
+            capacitance        : 0.0109161;
+            rise_capacitance   : 0.010932;
+            fall_capacitance   : 0.0109002;
         }
         pin (Y) {
             direction          : output;
@@ -91,38 +91,38 @@ library (jeml_ecl_tt) {
                 timing_type  : combinational;
                 cell_rise (slew_load_5x5) {
                     values ( \
-                        "0.00491049, 0.00777194, 0.0122245, 0.0213282, 0.0399245", \
-                        "0.00550568, 0.00792768, 0.0123408, 0.0214325, 0.0397639", \
-                        "0.00672811, 0.00918504, 0.0132822, 0.0219907, 0.0402485", \
-                        "0.00797241, 0.0109168, 0.0153825, 0.0238921, 0.0414873", \
-                        "0.00903805, 0.0125389, 0.0178585, 0.0273543, 0.0448926" \
+                        "0.00493222, 0.00778663, 0.0122415, 0.0213528, 0.0399426", \
+                        "0.00548598, 0.00795392, 0.0123493, 0.0214396, 0.0397552", \
+                        "0.00668126, 0.00915805, 0.013265, 0.0219439, 0.0401696", \
+                        "0.00792736, 0.0108738, 0.0153391, 0.0238339, 0.0413778", \
+                        "0.00901294, 0.0125161, 0.0178362, 0.027328, 0.0448396" \
                     );
                 }
                 rise_transition (slew_load_5x5) {
                     values ( \
-                        "0.0132262, 0.0172207, 0.0257537, 0.0440264, 0.0812977", \
-                        "0.0151083, 0.0189273, 0.0265979, 0.0444349, 0.0815135", \
-                        "0.0160656, 0.0203636, 0.0285227, 0.045388, 0.0818911", \
-                        "0.0220332, 0.0254131, 0.0322005, 0.0482456, 0.0831845", \
-                        "0.0371258, 0.0394863, 0.0444526, 0.0570666, 0.0884543" \
+                        "0.0131257, 0.0171729, 0.0257437, 0.0440254, 0.0812637", \
+                        "0.0152858, 0.0190937, 0.0266901, 0.0444632, 0.0814707", \
+                        "0.0165911, 0.020728, 0.0287531, 0.0454951, 0.0818725", \
+                        "0.0224065, 0.0257319, 0.0324972, 0.0484282, 0.0832251", \
+                        "0.0374648, 0.0398442, 0.0447911, 0.0573414, 0.0886119" \
                     );
                 }
                 cell_fall (slew_load_5x5) {
                     values ( \
-                        "0.00566741, 0.00765023, 0.0110943, 0.0201076, 0.0390562", \
-                        "0.00631048, 0.00859439, 0.0122384, 0.019501, 0.0380569", \
-                        "0.00692133, 0.00948774, 0.0134952, 0.0213388, 0.0373285", \
-                        "0.0074294, 0.0104424, 0.0149751, 0.0233779, 0.040013", \
-                        "0.00754058, 0.0110571, 0.0164121, 0.0259509, 0.0433437" \
+                        "0.00570294, 0.00771417, 0.0112356, 0.0202595, 0.0390698", \
+                        "0.0064359, 0.00874721, 0.0124107, 0.0197448, 0.0380861", \
+                        "0.00703525, 0.00962449, 0.0136624, 0.0215233, 0.0374191", \
+                        "0.00748624, 0.0105113, 0.015066, 0.023481, 0.0400532", \
+                        "0.00752207, 0.0110441, 0.0164078, 0.0259552, 0.0433316" \
                     );
                 }
                 fall_transition (slew_load_5x5) {
                     values ( \
-                        "0.00575263, 0.0104856, 0.0206576, 0.0412134, 0.0805641", \
-                        "0.00788741, 0.0109796, 0.0181904, 0.0388512, 0.0787185", \
-                        "0.0114351, 0.0145308, 0.0204883, 0.0360437, 0.0765138", \
-                        "0.0188266, 0.0215, 0.0269547, 0.0402267, 0.0739331", \
-                        "0.0345119, 0.0365697, 0.0409329, 0.0521118, 0.0804423" \
+                        "0.00588225, 0.0107858, 0.0207593, 0.0410759, 0.0803396", \
+                        "0.00816019, 0.0112919, 0.0184793, 0.0385942, 0.0783782", \
+                        "0.0117587, 0.014848, 0.0207279, 0.0358447, 0.0759522", \
+                        "0.0190575, 0.0217133, 0.0271267, 0.0402047, 0.0732051", \
+                        "0.0347128, 0.0367586, 0.0410858, 0.05217, 0.0801845" \
                     );
                 }
             }
@@ -130,20 +130,20 @@ library (jeml_ecl_tt) {
                 related_pin : "A";
                 rise_power (energy_5x5) {
                     values ( \
-                        "-0.000389565, -0.000385828, -0.000383848, -0.00038301, -0.000383273", \
-                        "-0.000391324, -0.000389132, -0.000387632, -0.000386824, -0.000386949", \
-                        "-0.000394098, -0.000393284, -0.000392833, -0.000392656, -0.00039293", \
-                        "-0.000403656, -0.00040321, -0.000402974, -0.00040287, -0.000402912", \
-                        "-0.00042116, -0.00042082, -0.000420505, -0.000420064, -0.000419325" \
+                        "-0.000416173, -0.000412532, -0.000410644, -0.000409896, -0.000404191", \
+                        "-0.000434228, -0.000424387, -0.000417159, -0.000412326, -0.000404776", \
+                        "-0.000431523, -0.000425632, -0.000421358, -0.000417909, -0.000412967", \
+                        "-0.000432765, -0.000429643, -0.000427448, -0.000425331, -0.000435904", \
+                        "-0.00043394, -0.000431169, -0.000427895, -0.000431298, -0.000646486" \
                     );
                 }
                 fall_power (energy_5x5) {
                     values ( \
-                        "0.00036356, 0.000367791, 0.000370459, 0.000372539, 0.000374519", \
-                        "0.00037027, 0.000372385, 0.000374368, 0.000376347, 0.000378481", \
-                        "0.000361088, 0.000362198, 0.000363229, 0.000364587, 0.000366575", \
-                        "0.000355624, 0.000356329, 0.000357093, 0.000358417, 0.000360643", \
-                        "0.000340811, 0.000341485, 0.00034236, 0.00034392, 0.000346949" \
+                        "0.000398224, 0.000402363, 0.000405019, 0.000407114, 0.000409911", \
+                        "0.00038172, 0.000391507, 0.000399467, 0.000405779, 0.000408761", \
+                        "0.000386367, 0.000392475, 0.000397282, 0.000402176, 0.000398994", \
+                        "0.000388045, 0.000391643, 0.000394617, 0.000398277, 0.00037112", \
+                        "0.00039203, 0.000395285, 0.000399406, 0.000397606, 0.000134286" \
                     );
                 }
             }
@@ -159,38 +159,38 @@ library (jeml_ecl_tt) {
                 timing_type  : combinational;
                 cell_rise (slew_load_5x5) {
                     values ( \
-                        "0.00502119, 0.00787894, 0.0123243, 0.0214323, 0.0400289", \
-                        "0.00546958, 0.00789387, 0.0123174, 0.0214187, 0.0397567", \
-                        "0.00649389, 0.00893476, 0.0130273, 0.0217472, 0.0400195", \
-                        "0.0073709, 0.0102857, 0.0147227, 0.0232226, 0.0408205", \
-                        "0.00767447, 0.0111516, 0.0164387, 0.0258956, 0.0434074" \
+                        "0.00503938, 0.00789024, 0.012339, 0.0214543, 0.0400451", \
+                        "0.00544642, 0.00791369, 0.0123202, 0.02142, 0.0397445", \
+                        "0.00643005, 0.00889168, 0.0129978, 0.0216755, 0.0399324", \
+                        "0.007287, 0.0101992, 0.0146376, 0.0231261, 0.0406749", \
+                        "0.00757201, 0.0110502, 0.0163388, 0.0257892, 0.0432748" \
                     );
                 }
                 rise_transition (slew_load_5x5) {
                     values ( \
-                        "0.013469, 0.0175826, 0.0261699, 0.0444506, 0.0817219", \
-                        "0.0153892, 0.0192676, 0.0270001, 0.0448572, 0.0819417", \
-                        "0.0164003, 0.020724, 0.0288938, 0.045797, 0.082314", \
-                        "0.0222883, 0.0257017, 0.0325329, 0.0486153, 0.083591", \
-                        "0.0372976, 0.0396939, 0.0447033, 0.0573692, 0.0888072" \
+                        "0.0133724, 0.0175376, 0.0261598, 0.0444503, 0.0816857", \
+                        "0.0155514, 0.0194363, 0.0270889, 0.0448797, 0.0818946", \
+                        "0.0168861, 0.0210328, 0.029101, 0.0459029, 0.0822951", \
+                        "0.0226377, 0.026066, 0.032799, 0.048783, 0.0836437", \
+                        "0.037652, 0.0400527, 0.0450305, 0.0576493, 0.0889641" \
                     );
                 }
                 cell_fall (slew_load_5x5) {
                     values ( \
-                        "0.00589821, 0.00785527, 0.0113563, 0.0203907, 0.0393431", \
-                        "0.00667125, 0.00893558, 0.0125599, 0.0198635, 0.038458", \
-                        "0.00752582, 0.0100646, 0.0140545, 0.0218818, 0.0379128", \
-                        "0.00847449, 0.0114623, 0.0159729, 0.0243605, 0.0409785", \
-                        "0.00940771, 0.0129078, 0.0182412, 0.0277602, 0.0451438" \
+                        "0.00594179, 0.00792791, 0.0115262, 0.0205632, 0.0393766", \
+                        "0.00681317, 0.00909327, 0.0127518, 0.0201264, 0.0385055", \
+                        "0.0076561, 0.0102395, 0.0142618, 0.0220927, 0.0380187", \
+                        "0.00857326, 0.0115737, 0.0161001, 0.0244974, 0.0410624", \
+                        "0.00946966, 0.0129756, 0.0183184, 0.0278456, 0.0452165" \
                     );
                 }
                 fall_transition (slew_load_5x5) {
                     values ( \
-                        "0.00593298, 0.0109054, 0.0211095, 0.041655, 0.0809656", \
-                        "0.00807152, 0.0111652, 0.0186124, 0.0393109, 0.079155", \
-                        "0.0116103, 0.0147318, 0.0206978, 0.0365255, 0.0769586", \
-                        "0.0189659, 0.02168, 0.0271814, 0.0404688, 0.0744371", \
-                        "0.0345919, 0.0366999, 0.0411197, 0.0523616, 0.0807161" \
+                        "0.00607739, 0.0112138, 0.0212264, 0.041538, 0.0807522", \
+                        "0.00838414, 0.0114354, 0.0189141, 0.0390579, 0.0788268", \
+                        "0.0119202, 0.0150513, 0.0209374, 0.0363397, 0.0764211", \
+                        "0.0191838, 0.0219143, 0.0273621, 0.0404308, 0.07374", \
+                        "0.034792, 0.0368905, 0.041275, 0.0524278, 0.0804755" \
                     );
                 }
             }
@@ -198,20 +198,20 @@ library (jeml_ecl_tt) {
                 related_pin : "A";
                 rise_power (energy_5x5) {
                     values ( \
-                        "0.00036356, 0.000367791, 0.000370459, 0.000372539, 0.000374519", \
-                        "0.00037027, 0.000372385, 0.000374368, 0.000376347, 0.000378481", \
-                        "0.000361088, 0.000362198, 0.000363229, 0.000364587, 0.000366575", \
-                        "0.000355624, 0.000356329, 0.000357093, 0.000358417, 0.000360643", \
-                        "0.000340811, 0.000341485, 0.00034236, 0.00034392, 0.000346949" \
+                        "0.000398224, 0.000402363, 0.000405019, 0.000407114, 0.000409911", \
+                        "0.00038172, 0.000391507, 0.000399467, 0.000405779, 0.000408761", \
+                        "0.000386367, 0.000392475, 0.000397282, 0.000402176, 0.000398994", \
+                        "0.000388045, 0.000391643, 0.000394617, 0.000398277, 0.00037112", \
+                        "0.00039203, 0.000395285, 0.000399406, 0.000397606, 0.000134286" \
                     );
                 }
                 fall_power (energy_5x5) {
                     values ( \
-                        "-0.000389565, -0.000385828, -0.000383848, -0.00038301, -0.000383273", \
-                        "-0.000391324, -0.000389132, -0.000387632, -0.000386824, -0.000386949", \
-                        "-0.000394098, -0.000393284, -0.000392833, -0.000392656, -0.00039293", \
-                        "-0.000403656, -0.00040321, -0.000402974, -0.00040287, -0.000402912", \
-                        "-0.00042116, -0.00042082, -0.000420505, -0.000420064, -0.000419325" \
+                        "-0.000416173, -0.000412532, -0.000410644, -0.000409896, -0.000404191", \
+                        "-0.000434228, -0.000424387, -0.000417159, -0.000412326, -0.000404776", \
+                        "-0.000431523, -0.000425632, -0.000421358, -0.000417909, -0.000412967", \
+                        "-0.000432765, -0.000429643, -0.000427448, -0.000425331, -0.000435904", \
+                        "-0.00043394, -0.000431169, -0.000427895, -0.000431298, -0.000646486" \
                     );
                 }
             }

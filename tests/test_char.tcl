@@ -156,8 +156,7 @@ check char/config-read-cell {
     expect_equal [dict get $cell levels Y]   {{vdd - 0.3} {vdd - 0.1}}
     expect_equal [dict get $cell levels Y_N] {{vdd - 0.3} {vdd - 0.1}}
     set fixture [split [string trim [dict get $cell fixture]] \n]
-    expect_contains "xqbias vcc vcs bias_e vee npn13G2 Nx=2 le=0.90u we=0.07u" $fixture fixture
-    expect_contains "xrbias bias_e vee vee rppd w=1.0u l=1.34u" $fixture fixture
+    expect_contains "xbias vee vcc vee vcs vref ecl_bias_1" $fixture fixture
 }
 
 fails char/config-missing {
@@ -235,16 +234,15 @@ check char/deck-meters {
 
 check char/deck-fixture {
     set lines [buf_deck]
-    expect_contains "xqbias vcc vcs bias_e vee npn13G2 Nx=2 le=0.90u we=0.07u" $lines deck
-    expect_contains "xrbias bias_e vee vee rppd w=1.0u l=1.34u" $lines deck
+    expect_contains "xbias vee vcc vee vcs vref ecl_bias_1" $lines deck
     expect_contains ".include \"[case_path ecl_buf_1.spice]\"" $lines deck
 }
 
-# VCS is "open", so the fixture alone drives it, while VREF gets vdd - 0.2.
+# VCS and VREF are "open", so the fixture's bias cell alone drives them.
 check char/deck-open-bias {
     set lines [buf_deck]
     expect_true {[lsearch -regexp $lines {^vvcs\s}] < 0} "no source on VCS"
-    expect_contains "vvref vref 0 2.3" $lines deck
+    expect_true {[lsearch -regexp $lines {^vvref\s}] < 0} "no source on VREF"
 }
 
 fails char/deck-no-complement {

@@ -113,13 +113,14 @@ check char-hand/energy-one-output {
     variable vcc
     variable swing
     set load 40e-15
-    set netlist [file normalize [repo_path build extracted ecl_buf_1.spice]]
     set config [jeml::config::read [repo_path signoff ecl.toml]]
+    set netlists [jeml::char::netlists $config ecl_buf_1 [repo_path build extracted]]
+    set netlist [lindex $netlists 0]
     set corner [jeml::config::corner $config tt]
     set setup [jeml::char::cell_setup [repo_path] $config ecl_buf_1 $netlist]
     set ramp [expr {0.020e-9 / 0.6}]
     set timing [jeml::char::timing $ramp]
-    set deck [jeml::deck::transition $setup $corner [jeml::tools::kit] $netlist A {} $ramp $load $timing]
+    set deck [jeml::deck::transition $setup $corner [jeml::tools::kit] $netlists A {} $ramp $load $timing]
     set count [regsub -line {^cload_y_n y_n 0 \S+$} $deck {cload_y_n y_n 0 0} deck]
     expect_equal $count 1 "complement loads taken off"
     set folder [work_path char_hand energy]

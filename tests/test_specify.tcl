@@ -29,6 +29,31 @@ proc variant {slug args} {
     return [write_text [work_path specify $slug.lib] $text]
 }
 
+# A number of the committed typical library read straight from its text, to
+# hold the reader to it without copying values that change at every
+# characterisation: the pin's capacitance, or row ROW, column COLUMN of the
+# first QUANTITY table under the pin.
+proc raw_number {pin what {row 0} {column 0}} {
+    variable typical
+    set text [read_text $typical]
+    set start [string first "pin ($pin)" $text]
+    if {$start < 0} {
+        error "no pin $pin in $typical"
+    }
+    set text [string range $text $start end]
+    if {$what eq "capacitance"} {
+        regexp {\mcapacitance\s*:\s*([-0-9.e]+)} $text -> value
+        return $value
+    }
+    set pattern [format {%s \(\w+\) \{\s*values \(([^;]+)\);} $what]
+    if {![regexp $pattern $text -> body]} {
+        error "no $what table under pin $pin"
+    }
+    set rows [regexp -all -inline {"[^"]+"} $body]
+    set numbers [split [string trim [lindex $rows $row] {"}] ,]
+    return [string trim [lindex $numbers $column]]
+}
+
 proc typical_arc {pin} {
     variable typical
     set library [jeml::libread::read $typical]
@@ -60,7 +85,7 @@ check specify/read-tt-pins {
     set pins [dict get [jeml::libread::read $typical] cells ecl_buf_1 pins]
     expect_equal [dict keys $pins] {VCS VREF A A_N Y Y_N}
     expect_equal [dict get $pins A_N direction] input
-    expect_values [dict get $pins A capacitance] 0.01071
+    expect_values [dict get $pins A capacitance] [raw_number A capacitance]
     expect_equal [dict get $pins Y direction] output
     expect_equal [dict get $pins Y function] A
     expect_equal [dict get $pins Y_N function] !(A)
@@ -76,7 +101,7 @@ check specify/read-tt-table {
     set table [dict get [typical_arc Y_N] tables cell_fall]
     expect_values [dict get $table index_1] {0.01 0.02 0.04 0.08 0.16}
     expect_values [dict get $table index_2] {0.004 0.01 0.02 0.04 0.08}
-    expect_equal [lindex [dict get $table values] 3 1] 0.0114623
+    expect_equal [lindex [dict get $table values] 3 1] [raw_number Y_N cell_fall 3 1]
 }
 
 # Liberty gives spacing and line breaks no meaning, so the case read from one
@@ -121,7 +146,7 @@ fails specify/read-non-numeric {
 
 check specify/lookup-grid-point {
     set table [dict get [typical_arc Y] tables cell_rise]
-    expect_equal [jeml::libread::lookup $table 0.08 0.01] 0.0109168
+    expect_equal [jeml::libread::lookup $table 0.08 0.01] [raw_number Y cell_rise 3 1]
 }
 
 # slew share 0.5 and load share 0.2: rows 2.2 and 7.8, so 5.0

@@ -22,9 +22,9 @@ the input states. The bias stand-in's own current is not included.
 ======================  ========  ========  ======
 Figure                  tt        ss        Unit
 ======================  ========  ========  ======
-Output swing            0.400     0.404     V
-Supply current          0.591     0.542     mA
-Static power            1.481     1.296     mW
+Output swing            0.408     0.413     V
+Supply current          0.604     0.554     mA
+Static power            1.512     1.325     mW
 ======================  ========  ========  ======
 
 The standby current with PD asserted needs ecl_bias_1 and is not measured
@@ -39,8 +39,8 @@ over the rising and falling edge.
 ======================  ========  ========  ======
 Pin                     tt        ss        Unit
 ======================  ========  ========  ======
-A                       10.71     13.67     fF
-A_N                     11.36     14.35     fF
+A                       10.27     12.38     fF
+A_N                     10.92     13.04     fF
 ======================  ========  ========  ======
 
 3. Timing
@@ -54,22 +54,22 @@ larger input capacitance of the cell at that corner.
 ============  ============  =======  ========  ========  ======
 Arc           Figure        Fanout   tt        ss        Unit
 ============  ============  =======  ========  ========  ======
-A to Y        Delay, rise   FO1      9.7       12.7      ps
-A to Y        Delay, fall   FO1      10.0      13.2      ps
-A to Y        Slew, rise    FO1      21.5      28.2      ps
-A to Y        Slew, fall    FO1      15.3      19.5      ps
-A to Y        Delay, rise   FO4      24.5      33.7      ps
-A to Y        Delay, fall   FO4      23.5      31.8      ps
-A to Y        Slew, rise    FO4      50.4      68.1      ps
-A to Y        Slew, fall    FO4      41.6      59.8      ps
-A to Y_N      Delay, rise   FO1      9.5       12.5      ps
-A to Y_N      Delay, fall   FO1      10.6      13.7      ps
-A to Y_N      Slew, rise    FO1      21.8      28.5      ps
-A to Y_N      Slew, fall    FO1      15.5      19.7      ps
-A to Y_N      Delay, rise   FO4      24.2      33.5      ps
-A to Y_N      Delay, fall   FO4      24.1      32.3      ps
-A to Y_N      Slew, rise    FO4      50.8      68.5      ps
-A to Y_N      Slew, fall    FO4      42.0      60.3      ps
+A to Y        Delay, rise   FO1      9.5       12.0      ps
+A to Y        Delay, fall   FO1      10.0      12.9      ps
+A to Y        Slew, rise    FO1      21.5      27.3      ps
+A to Y        Slew, fall    FO1      15.4      19.1      ps
+A to Y        Delay, rise   FO4      23.6      31.0      ps
+A to Y        Delay, fall   FO4      23.0      29.8      ps
+A to Y        Slew, rise    FO4      48.8      62.9      ps
+A to Y        Slew, fall    FO4      39.5      53.7      ps
+A to Y_N      Delay, rise   FO1      9.3       11.9      ps
+A to Y_N      Delay, fall   FO1      10.6      13.4      ps
+A to Y_N      Slew, rise    FO1      21.8      27.7      ps
+A to Y_N      Slew, fall    FO1      15.6      19.3      ps
+A to Y_N      Delay, rise   FO4      23.3      30.8      ps
+A to Y_N      Delay, fall   FO4      23.6      30.3      ps
+A to Y_N      Slew, rise    FO4      49.2      63.4      ps
+A to Y_N      Slew, fall    FO4      40.0      54.2      ps
 ============  ============  =======  ========  ========  ======
 
 4. Beside sg13g2_buf_1
@@ -83,11 +83,11 @@ the comparison is of speed and power, not of levels.
 ======================  ============  ============  ======
 Figure                  ecl_buf_1     sg13g2_buf_1  Unit
 ======================  ============  ============  ======
-Delay, rise, FO1        9.7           62.5          ps
+Delay, rise, FO1        9.5           62.5          ps
 Delay, fall, FO1        10.0          64.8          ps
-Delay, rise, FO4        24.5          82.5          ps
-Delay, fall, FO4        23.5          81.7          ps
-Input capacitance       11.36         2.26          fF
-Static power            1.481e+06     0.1103        nW
+Delay, rise, FO4        23.6          82.5          ps
+Delay, fall, FO4        23.0          81.7          ps
+Input capacitance       10.92         2.26          fF
+Static power            1.512e+06     0.1103        nW
 Area                    495.94        7.26          µm²
 ======================  ============  ============  ======

@@ -1,0 +1,80 @@
+ecl_bias_1 with ecl_buf_1: power-up with PD asserted, standby, release, settled bias
+* ============================================================================
+*  bias_cycle.sp    power-down, release and settled bias of a row
+* ============================================================================
+
+* The supplies ramp up from zero with PD asserted, so no operating point is
+* needed at the start. PD is released at 3 us and the row settles by 6 us.
+* Gear integration and a tight reltol keep the HBTs' self-heating nodes from
+* stalling the time step at 125 C.
+
+.option method=gear reltol=1e-4
+
+* supplies, each cell on its own meter
+vcc   vcc      0      pwl(0 0 1u {vdd})
+vee   vee      0      0
+vmb   vcc      vcc_b  0
+vmu   vcc      vcc_u  0
+vpd   pd       0      pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
+
+xbias pd vcc_b vee vcs vref ecl_bias_1
+
+* a buffer at L0, A high
+va    a        0      pwl(0 0 1u {vdd})
+van   a_n      0      pwl(0 0 1u {vdd - 0.4})
+xdut  a a_n y y_n vcc_u vee vcs vref ecl_buf_1
+
+.control
+save all
+save @q.xbias.xq1.qnpn13g2[ic] @q.xbias.xq2.qnpn13g2[ic] @q.xbias.xq3.qnpn13g2[ic]
+save @q.xbias.xqf.qnpn13g2[ic] @q.xbias.xqr.qnpn13g2[ic] @q.xbias.xqv.qnpn13g2[ic]
+save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq3.qnpn13g2[ic]
+tran 1n 6u 0 0.5n uic
+
+* ---- standby, PD asserted ----------------------------------------------------
+meas tran standby_bias_a find i(vmb) at=2.9u
+meas tran standby_buf_a find i(vmu) at=2.9u
+
+* ---- every HBT: Vce and collector current -------------------------------------
+let vce_b_q1 = v(xbias.q1c) - v(xbias.e)
+let vce_b_q2 = v(xbias.vgp) - v(xbias.e2)
+let vce_b_q3 = v(xbias.q3c) - v(xbias.vb)
+let vce_b_qf = v(xbias.qfc) - v(vcs)
+let vce_b_qr = v(vcs) - v(xbias.vsense)
+let vce_b_qv = v(xbias.vd) - v(xbias.vrefe)
+let vce_u_q1 = v(y_n) - v(xdut.tail)
+let vce_u_q2 = v(y) - v(xdut.tail)
+let vce_u_q3 = v(xdut.sink) - v(xdut.source)
+let ic_b_q1 = @q.xbias.xq1.qnpn13g2[ic]
+let ic_b_q2 = @q.xbias.xq2.qnpn13g2[ic]
+let ic_b_q3 = @q.xbias.xq3.qnpn13g2[ic]
+let ic_b_qf = @q.xbias.xqf.qnpn13g2[ic]
+let ic_b_qr = @q.xbias.xqr.qnpn13g2[ic]
+let ic_b_qv = @q.xbias.xqv.qnpn13g2[ic]
+let ic_u_q1 = @q.xdut.xq1.qnpn13g2[ic]
+let ic_u_q2 = @q.xdut.xq2.qnpn13g2[ic]
+let ic_u_q3 = @q.xdut.xq3.qnpn13g2[ic]
+
+* Vce powered down (2.9 us) and settled (5.99 us), and the time after the
+* release spent above 1.40 V with more than 10 % of the settled current
+foreach device b_q1 b_q2 b_q3 b_qf b_qr b_qv u_q1 u_q2 u_q3
+    meas tran vce_down find vce_$device at=2.9u
+    meas tran vce_on find vce_$device at=5.99u
+    meas tran ic_on find ic_$device at=5.99u
+    let over = (vce_$device gt 1.40) * (ic_$device gt 0.1 * ic_on)
+    meas tran over_s integ over from=3u to=6u
+    echo "hbt $device vce_down $&vce_down vce_on $&vce_on over_s $&over_s"
+end
+
+* ---- start-up and settled bias --------------------------------------------------
+meas tran vcs_final find v(vcs) at=5.99u
+let away = abs(v(vcs) - vcs_final) gt 0.01 * vcs_final
+meas tran settled_s when away=0.5 fall=last from=3u
+meas tran vr_v find v(xdut.source) at=5.99u
+meas tran vref_v find v(vref) at=5.99u
+meas tran vcc_v find v(vcc) at=5.99u
+meas tran low_v find v(y_n) at=5.99u
+meas tran supply_bias_a find i(vmb) at=5.99u
+meas tran vb_v find v(xbias.vb) at=5.99u
+.endc
+.end

@@ -1,0 +1,11 @@
+# past_limits.tcl    test input: scalar edits just past each bias row's bound
+#
+# figure            scalar         value
+set edits {
+    vr_error_pct    vr_v           0.25775
+    vr_error_pct    vr_v           0.24225
+    vref_error_mv   vref_v         2.301060
+    vref_error_mv   vref_v         2.290860
+    standby_bias_ua standby_bias_a 1.01e-6
+    standby_buf_na  standby_buf_a  50.5e-9
+}

@@ -1,0 +1,137 @@
+# ============================================================================
+#  test_bias.tcl    figures of the bias_cycle bench
+# ============================================================================
+
+proc bias_case {name} {
+    return [repo_path tests cases bias $name.out]
+}
+
+proc bias_figures {name} {
+    return [bias::reduce [bias::read_log [bias_case $name]]]
+}
+
+proc figure_value {figures name} {
+    return [lindex [dict get $figures $name] 0]
+}
+
+# {min max} of a spec row of a configuration, {} where a side is open.
+proc row_bounds {config row} {
+    set script {
+import sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    data = tomllib.load(handle)
+for spec in data.get("spec", []):
+    if spec["name"] == sys.argv[2]:
+        print(spec.get("min", ""), "|", spec.get("max", ""))
+        break
+else:
+    sys.exit("no row " + sys.argv[2])
+}
+    set text [exec python3 -c $script [repo_path signoff $config] $row]
+    lassign [split $text |] low high
+    return [list [string trim $low] [string trim $high]]
+}
+
+proc within {value bounds} {
+    lassign $bounds low high
+    if {$low ne {} && $value < $low} {
+        return 0
+    }
+    if {$high ne {} && $value > $high} {
+        return 0
+    }
+    return 1
+}
+
+# ---- reading ---------------------------------------------------------------------
+
+check bias/read-good {
+    set found [bias::read_log [bias_case good]]
+    expect_equal [dict keys [dict get $found hbts]] {b_q1 b_q2 b_q3 b_qf b_qr b_qv u_q1 u_q2 u_q3}
+    expect_equal [dict get $found hbts b_q3 vce_on] 1.20572
+    expect_equal [dict get $found scalars vr_v] 2.506320e-01
+}
+
+fails bias/read-missing-file {
+    bias::read_log [bias_case no_such_run]
+} {run log '*no_such_run.out' cannot be read}
+
+fails bias/read-garbled-hbt {
+    bias::read_log [bias_case garbled]
+} {vce_on of b_q3 is '1.20572x', no number}
+
+fails bias/read-short-hbt {
+    bias::read_log [bias_case short_hbt]
+} {garbled HBT line 'hbt b_q3 vce_down 2.5 over_s 3.73688E-08'}
+
+fails bias/read-lacking-scalar {
+    bias::read_log [bias_case lacking]
+} {run log '*lacking.out' does not print vref_v}
+
+fails bias/read-nan {
+    bias::read_log [bias_case nan]
+} {vr_v is 'nan', no number}
+
+fails bias/read-twice {
+    bias::read_log [bias_case twice]
+} {HBT b_q1 is printed twice}
+
+fails bias/read-no-hbt {
+    bias::read_log [bias_case no_hbt]
+} {run log '*no_hbt.out' holds no HBT line}
+
+fails bias/settled-before-release {
+    bias_figures early
+} {Vcs settles at 2.5 us, before PD is released}
+
+# ---- reduction -----------------------------------------------------------------------
+
+# Hand figures from the good log: V_R 0.250632 V, VREF against the middle of
+# 2.5 V and 2.091921 V, Vcs settled 83.6 ns after the release at 3 us.
+check bias/reduce-good {
+    set figures [bias_figures good]
+    expect_near [figure_value $figures vr_error_pct] 0.2528 1e-9 "V_R error"
+    expect_near [figure_value $figures vref_error_mv] [expr {(2.294926 - 2.2959605) * 1000}] 1e-6 "VREF error"
+    expect_near [figure_value $figures start_ns] 83.601 1e-6 "start-up"
+    expect_near [figure_value $figures standby_bias_ua] 1.614621e-4 1e-12 "bias standby"
+    expect_near [figure_value $figures standby_buf_na] 0.1544547 1e-9 "buffer standby"
+    expect_equal [dict get $figures vce_powered_max] {1.22774 b_qv}
+    expect_equal [dict get $figures release_over_ns] [list [expr {3.73688E-08 * 1e9}] b_q3]
+    expect_near [figure_value $figures supply_bias_ma] 0.7779202 1e-9 "bias supply current"
+}
+
+# Two HBTs with unequal figures, in both orders.
+check bias/largest-both-orders {
+    set first [dict create qa {vce_on 1.30 vce_down 2.0 over_s 0} qb {vce_on 1.20 vce_down 2.5 over_s 1e-9}]
+    set second [dict create qb {vce_on 1.20 vce_down 2.5 over_s 1e-9} qa {vce_on 1.30 vce_down 2.0 over_s 0}]
+    foreach hbts [list $first $second] {
+        expect_equal [bias::largest $hbts vce_on] {1.30 qa}
+        expect_equal [bias::largest $hbts vce_down] {2.5 qb}
+        expect_equal [bias::largest $hbts over_s] {1e-9 qb}
+    }
+}
+
+# ---- rows against figures just past their bounds ------------------------------------
+
+check bias/rows-hold-good {
+    set figures [bias_figures good]
+    foreach {row figure} {bias_vr_error vr_error_pct bias_vref_error vref_error_mv
+                          bias_standby standby_bias_ua buf_standby standby_buf_na} {
+        expect_true [within [figure_value $figures $figure] [row_bounds ecl.toml $row]] "$row holds on the good log"
+    }
+}
+
+check bias/rows-refuse-past {
+    source [repo_path tests cases bias past_limits.tcl]
+    set rows {vr_error_pct bias_vr_error vref_error_mv bias_vref_error
+              standby_bias_ua bias_standby standby_buf_na buf_standby}
+    set text [read_text [bias_case good]]
+    set index 0
+    foreach {figure scalar value} $edits {
+        set edited [regsub -line "^$scalar\\s*=.*$" $text "$scalar = $value"]
+        set path [write_text [work_path bias past_[incr index].out] $edited]
+        set got [figure_value [bias::reduce [bias::read_log $path]] $figure]
+        set bounds [row_bounds ecl.toml [dict get $rows $figure]]
+        expect_true [expr {![within $got $bounds]}] "$figure [format %.4g $got] refused by $bounds"
+    }
+}

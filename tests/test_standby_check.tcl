@@ -1,0 +1,86 @@
+# ============================================================================
+#  test_standby_check.tcl    standby cross-check outside signoff
+# ============================================================================
+
+proc standby_case {name} {
+    return [repo_path tests cases standby $name.out]
+}
+
+# ---- reading ---------------------------------------------------------------------
+
+check standby/read-good {
+    set figures [standby::read_log [standby_case good]]
+    expect_near [dict get $figures standby_bias_ua] 2.332098e-3 1e-12 "bias standby in uA"
+    expect_near [dict get $figures standby_buf_na] 0.4347447 1e-9 "buffer standby in nA"
+}
+
+fails standby/read-missing {
+    standby::read_log [standby_case no_such_run]
+} {standby log '*no_such_run.out' cannot be read}
+
+fails standby/read-lacking {
+    standby::read_log [standby_case lacking]
+} {standby log '*lacking.out' does not print buf_a}
+
+fails standby/read-garbled {
+    standby::read_log [standby_case garbled]
+} {standby log '*garbled.out' gives bias_a as '2.3320O8e-09', no number}
+
+check standby/signoff-line {
+    set text "bias_cycle hot: standby_bias_ua=0.00233, standby_buf_na=0.435, vce_down_max=2.625\n"
+    set figures [standby::signoff_figures $text bias_cycle hot]
+    expect_equal [dict get $figures standby_buf_na] 0.435
+}
+
+fails standby/signoff-line-missing {
+    standby::signoff_figures "bias_cycle tt: standby_bias_ua=0.1\n" bias_cycle hot
+} {signoff sim printed no single 'bias_cycle hot:' line}
+
+fails standby/signoff-item-garbled {
+    standby::signoff_figures "bias_cycle hot: standby_bias_ua=zero\n" bias_cycle hot
+} {signoff sim item 'standby_bias_ua=zero' does not parse}
+
+# ---- judging ----------------------------------------------------------------------
+
+check standby/judge-agrees {
+    standby::judge standby_bias_ua 0.00233 0.00240
+    standby::judge standby_bias_ua 0.00240 0.00233
+}
+
+# 10.1 % apart, in both orders
+fails standby/judge-apart-own-low {
+    standby::judge standby_buf_na 0.899 1.0
+} {standby_buf_na: the own run gives 0.899 and signoff 1, more than 10 % apart}
+
+fails standby/judge-apart-own-high {
+    standby::judge standby_buf_na 1.0 0.899
+} {standby_buf_na: the own run gives 1 and signoff 0.899, more than 10 % apart}
+
+fails standby/judge-bias-over {
+    standby::judge standby_bias_ua 1.01 1.0
+} {standby_bias_ua: the own run gives 1.01, over the limit of 1}
+
+fails standby/judge-buf-over {
+    standby::judge standby_buf_na 49.9 50.5
+} {standby_buf_na: signoff gives 50.5, over the limit of 50}
+
+# ---- the cross-check itself ---------------------------------------------------------
+
+# The own deck and signoff's bench agree at tt and at the hot corner.
+foreach {config corner} {ecl.toml tt ecl_corners.toml hot} {
+    check standby/cross-check-$corner [list apply {{config corner} {
+        set program [list tclsh [repo_path bench standby_check.tcl] -config signoff/$config -corner $corner]
+        if {[catch {exec {*}$program 2>@1} text]} {
+            error "standby_check at $corner failed: $text"
+        }
+        expect_match "*standby_bias_ua: own*" $text
+        expect_match "*standby_buf_na: own*" $text
+    }} $config $corner]
+}
+
+# A figure printed several times shows as a range and is passed over.
+check standby/signoff-line-range {
+    set text "bias_cycle tt: standby_bias_ua=0.00033, vce_down=-8.3e-09..2.5, standby_buf_na=0.2\n"
+    set figures [standby::signoff_figures $text bias_cycle tt]
+    expect_equal [lsort [dict keys $figures]] {standby_bias_ua standby_buf_na}
+}

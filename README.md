@@ -22,7 +22,7 @@ Two commands do all set-up and checking, from the top of a clone:
 | Command     | What it does                                                    |
 |-------------|-----------------------------------------------------------------|
 | `make`      | builds every cell and view from source into build/, Liberty too |
-| `make test` | runs the own tests, then `signoff run signoff/ecl.toml` whole   |
+| `make test` | runs the own tests, then `signoff run` on both configurations   |
 
 `make pending` prints the open sign-off items.
 
@@ -34,7 +34,10 @@ Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command
 `signoff`. `.ci/run` installs the Debian packages among them and stops with an
 error when any other tool is missing.
 
-The last line printed by `signoff` decides: only SIGNOFF PASS is signed off.
+The library configuration, signoff/ecl.toml, judges the cells, their Liberty
+and the rows at tt, ss and cold. signoff/ecl_corners.toml holds the rows that
+need the hot corner, and has no Liberty. The last line printed by `signoff`
+decides: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
 and no release is cut while that list holds a row.
 
@@ -42,9 +45,10 @@ and no release is cut while that list holds a row.
 
 The cells built so far are listed below.
 
-| Cell      | Function | Sites | Size (µm)      |
-|-----------|----------|-------|----------------|
-| ecl_buf_1 | Y = A    | 41    | 19.68 × 25.20  |
+| Cell       | Function                 | Sites | Size (µm)      |
+|------------|--------------------------|-------|----------------|
+| ecl_bias_1 | VCS and VREF, PD input   | 100   | 48.00 × 25.20  |
+| ecl_buf_1  | Y = A                    | 41    | 19.68 × 25.20  |
 
 ## Run time
 
