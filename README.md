@@ -53,16 +53,18 @@ The cells built so far are listed below.
 ## Run time
 
 CI prints the wall time of every step. The figures below are from a run of
-`.ci/run` on a clean clone (2026-12-19, 8 cores, 64 s in all).
+`.ci/run` on a clean clone (2026-12-20, 8 cores, 138 s in all).
 
-| Step                           | Time (s) |
-|--------------------------------|----------|
-| build                          | 9        |
-| characterise                   | 7        |
-| own tests (336 cases)          | 43       |
-| `signoff run signoff/ecl.toml` | 5        |
+| Step                                   | Time (s) |
+|----------------------------------------|----------|
+| build                                  | 20       |
+| characterise                           | 12       |
+| own tests (443 cases)                  | 87       |
+| `signoff run signoff/ecl.toml`         | 12       |
+| `signoff run signoff/ecl_corners.toml` | 7        |
 
-Characterising ecl_buf_1 at tt and ss takes 52 ngspice runs and 25 core-seconds
-in that run, and the extraction about 2 s more. Eleven cells at that rate
-take about 5 core-minutes against a budget of 30. The sequential cells will
-take more with their constraint searches.
+Characterising ecl_buf_1 at tt and ss takes 52 ngspice runs and 59
+core-seconds in that run, with the extracted ecl_bias_1 around it as its
+fixture, and the extraction of both cells a few seconds more. Eleven cells at
+that rate take about 11 core-minutes against a budget of 30. The sequential
+cells will take more with their constraint searches.
