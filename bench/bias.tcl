@@ -5,11 +5,13 @@
 # tclsh bench/bias.tcl [-release 3e-6] RUNLOG
 
 namespace eval bias {
-    # the instant the bench releases PD, and the nominal V_R
+    # the instant the bench releases PD, the nominal V_R, and the current
+    # pushed into VCS to read the clamp
     variable release 3e-6
     variable v_r     0.25
+    variable probe   10e-6
 
-    variable scalars {standby_bias_a standby_buf_a vcs_final settled_s vr_v vref_v vcc_v low_v supply_bias_a vb_v}
+    variable scalars {standby_bias_a standby_buf_a vcs_final settled_s vr_v vref_v vcc_v low_v supply_bias_a vb_v clamp_v}
 }
 
 proc bias::number {text what} {
@@ -76,6 +78,7 @@ proc bias::largest {hbts figure} {
 # {name {value where} ...} in the units of the specification.
 proc bias::reduce {found {release {}}} {
     variable v_r
+    variable probe
     if {$release eq {}} {
         set release $bias::release
     }
@@ -101,6 +104,7 @@ proc bias::reduce {found {release {}}} {
     dict set result supply_bias_ma [list [expr {[dict get $values supply_bias_a] * 1e3}] ecl_bias_1]
     dict set result vcs_v [list [dict get $values vcs_final] VCS]
     dict set result bandgap_v [list [dict get $values vb_v] "bases of q1 and q2"]
+    dict set result clamp_kohm [list [expr {[dict get $values clamp_v] / $probe / 1e3}] "mc, PD asserted"]
     return $result
 }
 

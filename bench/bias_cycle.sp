@@ -19,6 +19,9 @@ vpd   pd       0      pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
 
 xbias pd vcc_b vee vcs vref ecl_bias_1
 
+* 10 uA pushed into VCS while PD is asserted, to read the clamp's resistance
+iprobe 0 vcs pwl(0 0 2.2u 0 2.21u 10u 2.6u 10u 2.61u 0)
+
 * a buffer at L0, A high
 va    a        0      pwl(0 0 1u {vdd})
 van   a_n      0      pwl(0 0 1u {vdd - 0.4})
@@ -34,6 +37,7 @@ tran 1n 6u 0 0.5n uic
 * ---- standby, PD asserted ----------------------------------------------------
 meas tran standby_bias_a find i(vmb) at=2.9u
 meas tran standby_buf_a find i(vmu) at=2.9u
+meas tran clamp_v find v(vcs) at=2.5u
 
 * ---- every HBT: Vce and collector current -------------------------------------
 let vce_b_q1 = v(xbias.q1c) - v(xbias.e)

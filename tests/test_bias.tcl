@@ -49,7 +49,7 @@ check bias/read-good {
     set found [bias::read_log [bias_case good]]
     expect_equal [dict keys [dict get $found hbts]] {b_q1 b_q2 b_q3 b_qf b_qr b_qv u_q1 u_q2 u_q3}
     expect_equal [dict get $found hbts b_q3 vce_on] 1.20572
-    expect_equal [dict get $found scalars vr_v] 2.506320e-01
+    expect_equal [dict get $found scalars vr_v] 2.507128e-01
 }
 
 fails bias/read-missing-file {
@@ -62,7 +62,7 @@ fails bias/read-garbled-hbt {
 
 fails bias/read-short-hbt {
     bias::read_log [bias_case short_hbt]
-} {garbled HBT line 'hbt b_q3 vce_down 2.5 over_s 3.73688E-08'}
+} {garbled HBT line 'hbt b_q3 vce_down 2.5 over_s 4.35707E-08'}
 
 fails bias/read-lacking-scalar {
     bias::read_log [bias_case lacking]
@@ -86,18 +86,20 @@ fails bias/settled-before-release {
 
 # ---- reduction -----------------------------------------------------------------------
 
-# Hand figures from the good log: V_R 0.250632 V, VREF against the middle of
-# 2.5 V and 2.091921 V, Vcs settled 83.6 ns after the release at 3 us.
+# Hand figures from the good log: V_R 0.2507128 V, VREF against the middle
+# of 2.5 V and 2.091789 V, Vcs settled 86.123 ns after the release at 3 us.
 check bias/reduce-good {
     set figures [bias_figures good]
-    expect_near [figure_value $figures vr_error_pct] 0.2528 1e-9 "V_R error"
-    expect_near [figure_value $figures vref_error_mv] [expr {(2.294926 - 2.2959605) * 1000}] 1e-6 "VREF error"
-    expect_near [figure_value $figures start_ns] 83.601 1e-6 "start-up"
-    expect_near [figure_value $figures standby_bias_ua] 1.614621e-4 1e-12 "bias standby"
-    expect_near [figure_value $figures standby_buf_na] 0.1544547 1e-9 "buffer standby"
-    expect_equal [dict get $figures vce_powered_max] {1.22774 b_qv}
-    expect_equal [dict get $figures release_over_ns] [list [expr {3.73688E-08 * 1e9}] b_q3]
-    expect_near [figure_value $figures supply_bias_ma] 0.7779202 1e-9 "bias supply current"
+    expect_near [figure_value $figures vr_error_pct] 0.28512 1e-9 "V_R error"
+    expect_near [figure_value $figures vref_error_mv] [expr {(2.294860 - 2.2958945) * 1000}] 1e-6 "VREF error"
+    expect_near [figure_value $figures start_ns] 86.123 1e-6 "start-up"
+    expect_near [figure_value $figures standby_bias_ua] 1.863913e-4 1e-12 "bias standby"
+    expect_near [figure_value $figures standby_buf_na] 0.1606449 1e-9 "buffer standby"
+    expect_equal [dict get $figures vce_powered_max] {1.22733 b_qv}
+    expect_equal [dict get $figures vce_down_max] {2.5 b_q2}
+    expect_equal [dict get $figures release_over_ns] [list [expr {4.35707E-08 * 1e9}] b_q3]
+    expect_near [figure_value $figures supply_bias_ma] 0.8203711 1e-9 "bias supply current"
+    expect_near [figure_value $figures clamp_kohm] 1.790474 1e-9 "clamp resistance, 17.9 mV over 10 uA"
 }
 
 # Two HBTs with unequal figures, in both orders.
@@ -116,7 +118,8 @@ check bias/largest-both-orders {
 check bias/rows-hold-good {
     set figures [bias_figures good]
     foreach {row figure} {bias_vr_error vr_error_pct bias_vref_error vref_error_mv
-                          bias_standby standby_bias_ua buf_standby standby_buf_na} {
+                          bias_standby standby_bias_ua buf_standby standby_buf_na
+                          bias_clamp clamp_kohm} {
         expect_true [within [figure_value $figures $figure] [row_bounds ecl.toml $row]] "$row holds on the good log"
     }
 }
@@ -124,7 +127,8 @@ check bias/rows-hold-good {
 check bias/rows-refuse-past {
     source [repo_path tests cases bias past_limits.tcl]
     set rows {vr_error_pct bias_vr_error vref_error_mv bias_vref_error
-              standby_bias_ua bias_standby standby_buf_na buf_standby}
+              standby_bias_ua bias_standby standby_buf_na buf_standby
+              clamp_kohm bias_clamp}
     set text [read_text [bias_case good]]
     set index 0
     foreach {figure scalar value} $edits {

@@ -60,3 +60,27 @@ check bias-hand/vce-of-qv {
     set hand [expr {$vcc - $current * [rppd 1.0 2.36] - $current * [rppd 1.0 10.2] - $v_r}]
     expect_near [expr {[figure vce_powered_max] / $hand}] 1.0 0.01 "largest Vce over qv's hand figure ([format %.4f [figure vce_powered_max]] against [format %.4f $hand] V)"
 }
+
+# Second simulation of the clamp: mc alone (sg13_hv_nmos, w 1 l 0.45) with
+# its gate at VCC and the same 10 uA pushed into its drain.
+check bias-hand/clamp-alone {
+    variable vcc
+    set config [jeml::config::read [repo_path signoff ecl.toml]]
+    set corner [jeml::config::corner $config tt]
+    set kit [jeml::tools::kit]
+    set folder [work_path bias_hand clamp]
+    write_text [file join $folder deck.sp] [join [list \
+        "* mc alone, gate at VCC, 10 uA into the drain" \
+        [jeml::config::model_lines $kit $corner] \
+        ".temp [dict get $corner temp]" \
+        "vgate gate 0 $vcc" \
+        "iprobe 0 drain 10u" \
+        "xmc drain gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1" \
+        ".control" "op" "print v(drain)" ".endc" ".end"] \n]\n
+    jeml::pool::run [list [list $folder deck.sp clamp]] 1 $kit
+    if {![regexp -line {^v\(drain\)\s*=\s*(\S+)} [read_text [file join $folder run.out]] -> volts]} {
+        error "the clamp deck printed no v(drain)"
+    }
+    set alone [expr {$volts / 10e-6 / 1e3}]
+    expect_near [expr {[figure clamp_kohm] / $alone}] 1.0 0.05 "clamp in the cell over mc alone ([format %.3f [figure clamp_kohm]] against [format %.3f $alone] kohm)"
+}

@@ -65,10 +65,11 @@ peak to peak at the cold corner.
 
 The figures below are from the bias_cycle bench on the extracted netlists of
 ecl_bias_1 and one ecl_buf_1. The tt, ss and cold columns come from
-``signoff run signoff/ecl.toml`` and the hot column from
-``signoff run signoff/ecl_corners.toml``, both run on 2026-12-20 on the
-commit that added this cell. Each is also printed by ``signoff sim`` for the
-bench and corner.
+``signoff sim signoff/ecl.toml bias_cycle`` at tt, ss and ss with
+``--at temp=0``, and the hot column from
+``signoff sim signoff/ecl_corners.toml bias_cycle --corner hot``, all run on
+2026-12-20 on the commit that added this cell. The rows of both
+configurations judge the same figures in ``signoff run``.
 
 ==============================================  ========  ========  ========  ========  ===========
 Figure                                          tt        ss        cold      hot       Limit
@@ -77,7 +78,8 @@ V_R error across the Rcs of ecl_buf_1 (%)       +0.29     +0.61     +0.50     +0
 VREF less the middle of the swing (mV)          −1.03     +1.47     −0.19     −0.69     ± 5
 Start-up after PD release, VCS within 1 % (ns)  123       148       152       94        1000 cold
 Standby current, ecl_bias_1 (nA)                0.25      1.57      0.23      2.79      1000
-Standby current, ecl_buf_1 (nA)                 0.20      0.53      0.19      0.49      50
+Standby current, ecl_buf_1 (nA)                 0.20      0.55      0.20      0.50      50
+VCS clamp to VEE with PD asserted (kΩ)          1.79      2.85      1.79      2.24      10
 Largest Vce, settled (V)                        1.227     1.090     1.216     1.355     1.40
 Largest Vce, powered down (V)                   2.500     2.375     2.375     2.625     3.80
 Release, time above 1.40 V with current (ns)    52        59        68        34        100 hot
@@ -86,6 +88,16 @@ VCS (V)                                         1.076     0.996     1.107     0.
 Bandgap at the bases, vb (V)                    1.042     1.051     1.048     1.037
 ==============================================  ========  ========  ========  ========  ===========
 
+The clamp is read with 10 µA pushed into VCS while PD is asserted.
+
+Every node of the cell lies between the rails, so no terminal pair of a
+thick-oxide device sees more than the 2.625 V of the hot corner. That is
+inside the 3.0 V that the kit's model cards give for VGS, VGD and VDS. The
+same cards give 1.6 V for VDB and VSB, which the power-down inverters and
+switches exceed whenever their drain sits at the far rail from their bulk,
+as in any CMOS stage across the supply. This is not benched, and it stands
+in signoff/pending (jeml:spec:mos_junction) until the devices' junction
+rating is settled.
 The standby currents are read 1.9 µs after the supply is up. At tt they are
 still falling, so they are upper bounds there. bench/standby_check.tcl runs
 the same case in a deck of its own, with only the kit's model files, and the
