@@ -226,8 +226,8 @@ proc jeml::datasheet::write {cell_name lib_dir out kit} {
     lappend rows [list {*}$row mW]
     lappend lines [table $rows {22 8 8 6}]
     lappend lines ""
-    lappend lines "The standby current with PD asserted needs ecl_bias_1 and is not measured"
-    lappend lines "yet (jeml:bench:standby in signoff/pending)."
+    lappend lines "The standby current with PD asserted is measured with ecl_bias_1 in the"
+    lappend lines "bias_cycle bench, and is listed in doc/datasheet/ecl_bias_1.rst."
     lappend lines ""
 
     # pins

@@ -27,8 +27,8 @@ Supply current          0.604     0.554     mA
 Static power            1.512     1.325     mW
 ======================  ========  ========  ======
 
-The standby current with PD asserted needs ecl_bias_1 and is not measured
-yet (jeml:bench:standby in signoff/pending).
+The standby current with PD asserted is measured with ecl_bias_1 in the
+bias_cycle bench, and is listed in doc/datasheet/ecl_bias_1.rst.
 
 2. Pin Capacitance
 ==================
