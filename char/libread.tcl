@@ -312,6 +312,26 @@ proc jeml::libread::table {statement templates context} {
     return $result
 }
 
+# The tables of a timing or internal_power group, by name; any other group
+# inside it, or a table given twice, is refused.
+proc jeml::libread::tables {statement templates context allowed} {
+    set result [dict create]
+    foreach item [dict get $statement body] {
+        set name [dict get $item name]
+        if {[dict get $item kind] ne "group"} {
+            continue
+        }
+        if {$name ni $allowed} {
+            error "[where $item]: $context holds '$name', which this reader does not take"
+        }
+        if {[dict exists $result $name]} {
+            error "[where $item]: $context gives $name twice"
+        }
+        dict set result $name [table $item $templates $context]
+    }
+    return $result
+}
+
 proc jeml::libread::timing {statement templates pin} {
     variable timing_tables
     set context "a timing group of $pin"
@@ -324,20 +344,7 @@ proc jeml::libread::timing {statement templates pin} {
         }
     }
     set context "the arc from [dict get $attributes related_pin] to $pin"
-    dict set result tables {}
-    foreach item [dict get $statement body] {
-        set name [dict get $item name]
-        if {[dict get $item kind] ne "group"} {
-            continue
-        }
-        if {$name ni $timing_tables} {
-            error "[where $item]: $context holds '$name', which this reader does not take"
-        }
-        if {[dict exists $result tables $name]} {
-            error "[where $item]: $context gives $name twice"
-        }
-        dict set result tables $name [table $item $templates $context]
-    }
+    dict set result tables [tables $statement $templates $context $timing_tables]
     return $result
 }
 
@@ -350,20 +357,7 @@ proc jeml::libread::internal_power {statement templates pin} {
         dict set result related_pin [dict get $attributes related_pin]
         set context "$context from [dict get $attributes related_pin]"
     }
-    dict set result tables {}
-    foreach item [dict get $statement body] {
-        set name [dict get $item name]
-        if {[dict get $item kind] ne "group"} {
-            continue
-        }
-        if {$name ni $power_tables} {
-            error "[where $item]: $context holds '$name', which this reader does not take"
-        }
-        if {[dict exists $result tables $name]} {
-            error "[where $item]: $context gives $name twice"
-        }
-        dict set result tables $name [table $item $templates $context]
-    }
+    dict set result tables [tables $statement $templates $context $power_tables]
     return $result
 }
 

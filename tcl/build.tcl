@@ -7,16 +7,11 @@
 source [file join [file dirname [file normalize [info script]]] jeml.tcl]
 
 set root [file dirname $jeml::home]
-set out [file join $root build]
-set names {}
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set word [lindex $argv $index]
-    if {$word eq "-out"} {
-        set out [file normalize [lindex $argv [incr index]]]
-    } else {
-        lappend names $word
-    }
+if {[catch {jeml::tools::out_and_names $argv [file join $root build]} parsed]} {
+    puts stderr "build: $parsed"
+    exit 1
 }
+lassign $parsed out names
 if {![llength $names]} {
     foreach path [lsort [glob -nocomplain -directory [file join $root cells] *.tcl]] {
         lappend names [file rootname [file tail $path]]

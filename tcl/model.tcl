@@ -42,16 +42,7 @@ proc jeml::model::text {cell} {
 
 proc jeml::model::main {argv} {
     set root [file dirname $jeml::home]
-    set out [file join $root build verilog]
-    set names {}
-    for {set index 0} {$index < [llength $argv]} {incr index} {
-        set word [lindex $argv $index]
-        if {$word eq "-out"} {
-            set out [file normalize [lindex $argv [incr index]]]
-        } else {
-            lappend names $word
-        }
-    }
+    lassign [jeml::tools::out_and_names $argv [file join $root build verilog]] out names
     if {![llength $names]} {
         error "no cell named"
     }

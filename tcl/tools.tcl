@@ -72,3 +72,22 @@ proc jeml::tools::magic {log script_text} {
     }
     return $text
 }
+
+# {OUT NAMES} from the arguments "[-out DIR] NAME ...", OUT defaulting to
+# DEFAULT.
+proc jeml::tools::out_and_names {argv default} {
+    set out $default
+    set names {}
+    for {set index 0} {$index < [llength $argv]} {incr index} {
+        set word [lindex $argv $index]
+        if {$word eq "-out"} {
+            if {$index + 1 >= [llength $argv]} {
+                error "-out needs a folder"
+            }
+            set out [file normalize [lindex $argv [incr index]]]
+        } else {
+            lappend names $word
+        }
+    }
+    return [list $out $names]
+}

@@ -36,3 +36,16 @@ fails model/no-signal-port {
     dict set cell ports {}
     jeml::model::text $cell
 } {ecl_pair_1 has no signal port}
+
+# ---- arguments shared with tcl/build.tcl ---------------------------------------
+
+check model/arguments {
+    lassign [jeml::tools::out_and_names {ecl_a_1 -out /tmp/x ecl_b_1} /default] out names
+    expect_equal $out /tmp/x
+    expect_equal $names {ecl_a_1 ecl_b_1}
+    expect_equal [jeml::tools::out_and_names {ecl_a_1} /default] {/default ecl_a_1}
+}
+
+fails model/arguments-out-without-folder {
+    jeml::tools::out_and_names {ecl_a_1 -out} /default
+} {-out needs a folder}
