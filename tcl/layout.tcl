@@ -20,8 +20,9 @@ namespace eval jeml::layout {
     # Tie contacts sit on a lattice of the site pitch across and the Metal3
     # track pitch up.  Two cells that share a rail then put their cuts on the
     # same places; cuts centred in each tie overlap out of step (CntB.*).
-    variable cut_size   0.16
-    variable cut_pitch  {0.48 0.42}
+    variable cut_size       0.16
+    variable cut_pitch      {0.48 0.42}
+    variable cut_enclosure  0.05
 
     # Metal3 and Metal4 pads of the via stacks down from a MIM capacitor, kept
     # at the least Metal area (M3.d, M4.d) when nothing else is drawn on them
@@ -231,13 +232,15 @@ proc jeml::layout::tie_lines {rect active contact} {
     return $lines
 }
 
-# Centres of the lattice's cuts that fit inside RECT, um.
+# Centres of the lattice's cuts that fit inside RECT, um, each keeping the
+# Metal1 enclosure of M1.c1 from the edge of RECT.
 proc jeml::layout::tie_cuts {rect} {
     variable cut_size
     variable cut_pitch
+    variable cut_enclosure
     lassign [lmap value $rect {jeml::template::nm $value}] x0 y0 x1 y1
     lassign [lmap value $cut_pitch {jeml::template::nm $value}] step_x step_y
-    set half [expr {[jeml::template::nm $cut_size] / 2}]
+    set half [expr {[jeml::template::nm $cut_size] / 2 + [jeml::template::nm $cut_enclosure]}]
     set cuts {}
     set first_row [expr {int(ceil(($y0 + $half) / double($step_y)))}]
     set last_row [expr {int(floor(($y1 - $half) / double($step_y)))}]

@@ -318,3 +318,15 @@ fails layout/hv-generator-check-misses {
     file mkdir [work_path layout]
     jeml::tools::magic [work_path layout misses.log] [join $lines \n]
 } {Magic stopped on 'sg13_hv_nmos_w2p0_l0p45_ng1 has no metal1 at terminal d (-0.690 -0.095)'*}
+
+# A tie whose edge is off the lattice: every cut keeps 0.05 um of Metal1
+# around it (M1.c1), as in the n-well tie that first showed the fault.
+check layout/tie-cuts-keep-enclosure {
+    set inner {14.07 20.07 14.93 20.93}
+    foreach cut [jeml::layout::tie_cuts $inner] {
+        lassign $cut x y
+        foreach {low high value} [list 14.07 14.93 $x 20.07 20.93 $y] {
+            expect_true {$value - 0.08 - $low >= 0.05 - 1e-9 && $high - $value - 0.08 >= 0.05 - 1e-9} "cut $cut inside $inner"
+        }
+    }
+}
