@@ -294,6 +294,169 @@ MACRO ecl_bias_1
       RECT 2.320 23.595 2.480 23.930 ;
       RECT 7.740 23.595 7.900 23.930 ;
       RECT 28.390 23.870 46.970 24.200 ;
+    LAYER Via1 ;
+      RECT 37.025 1.565 37.215 1.755 ;
+      RECT 38.455 1.565 38.645 1.755 ;
+      RECT 45.825 1.565 46.015 1.755 ;
+      RECT 30.405 1.575 30.595 1.765 ;
+      RECT 33.945 1.575 34.135 1.765 ;
+      RECT 41.865 2.065 42.055 2.255 ;
+      RECT 29.505 2.390 29.695 2.580 ;
+      RECT 35.205 2.390 35.395 2.580 ;
+      RECT 37.440 2.705 37.630 2.895 ;
+      RECT 38.870 2.705 39.060 2.895 ;
+      RECT 46.240 2.705 46.430 2.895 ;
+      RECT 6.405 2.745 6.595 2.935 ;
+      RECT 43.845 2.905 44.035 3.095 ;
+      RECT 3.600 3.260 3.790 3.450 ;
+      RECT 4.010 3.260 4.200 3.450 ;
+      RECT 10.300 3.260 10.490 3.450 ;
+      RECT 10.710 3.260 10.900 3.450 ;
+      RECT 17.000 3.260 17.190 3.450 ;
+      RECT 17.410 3.260 17.600 3.450 ;
+      RECT 23.700 3.260 23.890 3.450 ;
+      RECT 24.110 3.260 24.300 3.450 ;
+      RECT 8.905 3.265 9.095 3.455 ;
+      RECT 15.605 3.265 15.795 3.455 ;
+      RECT 3.600 3.670 3.790 3.860 ;
+      RECT 4.010 3.670 4.200 3.860 ;
+      RECT 10.300 3.670 10.490 3.860 ;
+      RECT 10.710 3.670 10.900 3.860 ;
+      RECT 17.000 3.670 17.190 3.860 ;
+      RECT 17.410 3.670 17.600 3.860 ;
+      RECT 23.700 3.670 23.890 3.860 ;
+      RECT 24.110 3.670 24.300 3.860 ;
+      RECT 40.575 3.705 40.765 3.895 ;
+      RECT 3.600 4.080 3.790 4.270 ;
+      RECT 4.010 4.080 4.200 4.270 ;
+      RECT 10.300 4.080 10.490 4.270 ;
+      RECT 10.710 4.080 10.900 4.270 ;
+      RECT 17.000 4.080 17.190 4.270 ;
+      RECT 17.410 4.080 17.600 4.270 ;
+      RECT 23.700 4.080 23.890 4.270 ;
+      RECT 24.110 4.080 24.300 4.270 ;
+      RECT 3.600 4.490 3.790 4.680 ;
+      RECT 4.010 4.490 4.200 4.680 ;
+      RECT 10.300 4.490 10.490 4.680 ;
+      RECT 10.710 4.490 10.900 4.680 ;
+      RECT 17.000 4.490 17.190 4.680 ;
+      RECT 17.410 4.490 17.600 4.680 ;
+      RECT 23.700 4.490 23.890 4.680 ;
+      RECT 24.110 4.490 24.300 4.680 ;
+      RECT 2.305 5.015 2.495 5.205 ;
+      RECT 17.905 5.015 18.095 5.205 ;
+      RECT 26.105 5.015 26.295 5.205 ;
+      RECT 44.535 5.705 44.725 5.895 ;
+      RECT 30.405 7.630 30.595 7.820 ;
+      RECT 33.945 7.630 34.135 7.820 ;
+      RECT 8.065 8.685 8.255 8.875 ;
+      RECT 16.805 8.685 16.995 8.875 ;
+      RECT 5.745 10.085 5.935 10.275 ;
+      RECT 17.905 10.085 18.095 10.275 ;
+      RECT 10.105 11.235 10.295 11.425 ;
+      RECT 23.905 11.235 24.095 11.425 ;
+      RECT 4.315 12.135 4.505 12.325 ;
+      RECT 27.935 12.505 28.125 12.695 ;
+      RECT 29.715 12.920 29.905 13.110 ;
+      RECT 1.505 13.035 1.695 13.225 ;
+      RECT 12.835 13.935 13.025 14.125 ;
+      RECT 42.645 17.355 42.835 17.545 ;
+      RECT 44.315 17.355 44.505 17.545 ;
+      RECT 12.835 17.365 13.025 17.555 ;
+      RECT 24.555 17.365 24.745 17.555 ;
+      RECT 3.600 17.880 3.790 18.070 ;
+      RECT 4.010 17.880 4.200 18.070 ;
+      RECT 10.300 17.880 10.490 18.070 ;
+      RECT 10.710 17.880 10.900 18.070 ;
+      RECT 12.150 17.880 12.340 18.070 ;
+      RECT 12.560 17.880 12.750 18.070 ;
+      RECT 14.000 17.880 14.190 18.070 ;
+      RECT 14.410 17.880 14.600 18.070 ;
+      RECT 15.850 17.880 16.040 18.070 ;
+      RECT 16.260 17.880 16.450 18.070 ;
+      RECT 17.700 17.880 17.890 18.070 ;
+      RECT 18.110 17.880 18.300 18.070 ;
+      RECT 19.550 17.880 19.740 18.070 ;
+      RECT 19.960 17.880 20.150 18.070 ;
+      RECT 21.400 17.880 21.590 18.070 ;
+      RECT 21.810 17.880 22.000 18.070 ;
+      RECT 23.250 17.880 23.440 18.070 ;
+      RECT 23.660 17.880 23.850 18.070 ;
+      RECT 30.405 18.070 30.595 18.260 ;
+      RECT 33.945 18.070 34.135 18.260 ;
+      RECT 3.600 18.290 3.790 18.480 ;
+      RECT 4.010 18.290 4.200 18.480 ;
+      RECT 10.300 18.290 10.490 18.480 ;
+      RECT 10.710 18.290 10.900 18.480 ;
+      RECT 12.150 18.290 12.340 18.480 ;
+      RECT 12.560 18.290 12.750 18.480 ;
+      RECT 14.000 18.290 14.190 18.480 ;
+      RECT 14.410 18.290 14.600 18.480 ;
+      RECT 15.850 18.290 16.040 18.480 ;
+      RECT 16.260 18.290 16.450 18.480 ;
+      RECT 17.700 18.290 17.890 18.480 ;
+      RECT 18.110 18.290 18.300 18.480 ;
+      RECT 19.550 18.290 19.740 18.480 ;
+      RECT 19.960 18.290 20.150 18.480 ;
+      RECT 21.400 18.290 21.590 18.480 ;
+      RECT 21.810 18.290 22.000 18.480 ;
+      RECT 23.250 18.290 23.440 18.480 ;
+      RECT 23.660 18.290 23.850 18.480 ;
+      RECT 3.600 18.700 3.790 18.890 ;
+      RECT 4.010 18.700 4.200 18.890 ;
+      RECT 10.300 18.700 10.490 18.890 ;
+      RECT 10.710 18.700 10.900 18.890 ;
+      RECT 12.150 18.700 12.340 18.890 ;
+      RECT 12.560 18.700 12.750 18.890 ;
+      RECT 14.000 18.700 14.190 18.890 ;
+      RECT 14.410 18.700 14.600 18.890 ;
+      RECT 15.850 18.700 16.040 18.890 ;
+      RECT 16.260 18.700 16.450 18.890 ;
+      RECT 17.700 18.700 17.890 18.890 ;
+      RECT 18.110 18.700 18.300 18.890 ;
+      RECT 19.550 18.700 19.740 18.890 ;
+      RECT 19.960 18.700 20.150 18.890 ;
+      RECT 21.400 18.700 21.590 18.890 ;
+      RECT 21.810 18.700 22.000 18.890 ;
+      RECT 23.250 18.700 23.440 18.890 ;
+      RECT 23.660 18.700 23.850 18.890 ;
+      RECT 37.995 18.830 38.185 19.020 ;
+      RECT 39.975 18.830 40.165 19.020 ;
+      RECT 43.060 18.905 43.250 19.095 ;
+      RECT 3.600 19.110 3.790 19.300 ;
+      RECT 4.010 19.110 4.200 19.300 ;
+      RECT 10.300 19.110 10.490 19.300 ;
+      RECT 10.710 19.110 10.900 19.300 ;
+      RECT 12.150 19.110 12.340 19.300 ;
+      RECT 12.560 19.110 12.750 19.300 ;
+      RECT 14.000 19.110 14.190 19.300 ;
+      RECT 14.410 19.110 14.600 19.300 ;
+      RECT 15.850 19.110 16.040 19.300 ;
+      RECT 16.260 19.110 16.450 19.300 ;
+      RECT 17.700 19.110 17.890 19.300 ;
+      RECT 18.110 19.110 18.300 19.300 ;
+      RECT 19.550 19.110 19.740 19.300 ;
+      RECT 19.960 19.110 20.150 19.300 ;
+      RECT 21.400 19.110 21.590 19.300 ;
+      RECT 21.810 19.110 22.000 19.300 ;
+      RECT 23.250 19.110 23.440 19.300 ;
+      RECT 23.660 19.110 23.850 19.300 ;
+      RECT 25.205 19.745 25.395 19.935 ;
+      RECT 44.730 20.305 44.920 20.495 ;
+      RECT 35.325 21.070 35.515 21.260 ;
+      RECT 37.305 21.070 37.495 21.260 ;
+      RECT 40.665 21.070 40.855 21.260 ;
+      RECT 43.475 22.570 43.665 22.760 ;
+      RECT 45.145 22.570 45.335 22.760 ;
+      RECT 46.815 22.570 47.005 22.760 ;
+      RECT 41.355 23.290 41.545 23.480 ;
+      RECT 29.715 23.310 29.905 23.500 ;
+      RECT 2.305 23.355 2.495 23.545 ;
+      RECT 7.725 23.355 7.915 23.545 ;
+      RECT 26.105 23.355 26.295 23.545 ;
+      RECT 36.615 23.360 36.805 23.550 ;
+      RECT 30.405 24.605 30.595 24.795 ;
+      RECT 33.945 24.605 34.135 24.795 ;
     LAYER Metal2 ;
       RECT 37.020 1.515 37.220 3.505 ;
       RECT 38.450 1.515 38.650 6.545 ;
@@ -353,6 +516,42 @@ MACRO ecl_bias_1
       RECT 40.660 20.765 40.860 21.565 ;
       RECT 7.720 23.305 7.920 23.595 ;
       RECT 5.740 23.350 7.720 23.550 ;
+    LAYER Via2 ;
+      RECT 3.805 3.265 3.995 3.455 ;
+      RECT 8.905 3.265 9.095 3.455 ;
+      RECT 15.605 3.265 15.795 3.455 ;
+      RECT 37.025 3.265 37.215 3.455 ;
+      RECT 5.745 4.105 5.935 4.295 ;
+      RECT 8.065 5.105 8.255 5.295 ;
+      RECT 10.505 5.105 10.695 5.295 ;
+      RECT 36.615 5.105 36.805 5.295 ;
+      RECT 23.905 5.705 24.095 5.895 ;
+      RECT 41.355 5.705 41.545 5.895 ;
+      RECT 6.405 6.305 6.595 6.495 ;
+      RECT 35.205 6.305 35.395 6.495 ;
+      RECT 38.455 6.305 38.645 6.495 ;
+      RECT 43.845 6.305 44.035 6.495 ;
+      RECT 1.505 6.905 1.695 7.095 ;
+      RECT 29.505 6.905 29.695 7.095 ;
+      RECT 45.825 6.905 46.015 7.095 ;
+      RECT 37.995 7.505 38.185 7.695 ;
+      RECT 40.575 7.505 40.765 7.695 ;
+      RECT 39.975 8.105 40.165 8.295 ;
+      RECT 41.865 8.105 42.055 8.295 ;
+      RECT 44.535 8.105 44.725 8.295 ;
+      RECT 37.440 8.705 37.630 8.895 ;
+      RECT 38.870 8.705 39.060 8.895 ;
+      RECT 44.315 8.705 44.505 8.895 ;
+      RECT 46.240 8.705 46.430 8.895 ;
+      RECT 27.745 10.305 27.935 10.495 ;
+      RECT 43.060 10.305 43.250 10.495 ;
+      RECT 39.975 12.815 40.165 13.005 ;
+      RECT 25.205 19.745 25.395 19.935 ;
+      RECT 29.715 19.745 29.905 19.935 ;
+      RECT 46.815 19.745 47.005 19.935 ;
+      RECT 35.325 21.070 35.515 21.260 ;
+      RECT 37.305 21.070 37.495 21.260 ;
+      RECT 40.665 21.070 40.855 21.260 ;
     LAYER Metal3 ;
       RECT 8.010 5.050 36.860 5.350 ;
       RECT 23.850 5.650 41.600 5.950 ;
@@ -367,12 +566,20 @@ MACRO ecl_bias_1
       RECT 39.870 12.710 40.270 13.110 ;
       RECT 25.150 19.690 47.060 19.990 ;
       RECT 35.270 21.015 40.910 21.315 ;
+    LAYER Via3 ;
+      RECT 39.975 6.305 40.165 6.495 ;
+      RECT 39.975 12.815 40.165 13.005 ;
     LAYER Metal4 ;
       RECT 39.870 6.200 40.270 6.600 ;
       RECT 39.870 12.710 40.270 13.110 ;
+    LAYER Via4 ;
+      RECT 39.975 6.305 40.165 6.495 ;
+      RECT 39.975 12.815 40.165 13.005 ;
     LAYER Metal5 ;
       RECT 39.760 6.090 40.380 6.710 ;
       RECT 36.970 7.010 43.170 13.210 ;
+    LAYER TopVia1 ;
+      RECT 39.860 6.190 40.280 6.610 ;
     LAYER TopMetal1 ;
       RECT 39.250 5.770 40.890 7.810 ;
       RECT 37.770 7.810 42.370 12.410 ;

@@ -123,6 +123,46 @@ MACRO ecl_buf_1
       RECT 5.750 22.880 6.080 23.040 ;
       RECT 11.820 22.880 12.150 23.040 ;
       RECT 12.450 22.880 12.780 23.040 ;
+    LAYER Via1 ;
+      RECT 8.855 3.265 9.045 3.455 ;
+      RECT 16.755 3.355 16.945 3.545 ;
+      RECT 7.725 4.280 7.915 4.470 ;
+      RECT 8.135 4.280 8.325 4.470 ;
+      RECT 9.575 4.280 9.765 4.470 ;
+      RECT 9.985 4.280 10.175 4.470 ;
+      RECT 7.725 4.690 7.915 4.880 ;
+      RECT 8.135 4.690 8.325 4.880 ;
+      RECT 9.575 4.690 9.765 4.880 ;
+      RECT 9.985 4.690 10.175 4.880 ;
+      RECT 7.725 5.100 7.915 5.290 ;
+      RECT 8.135 5.100 8.325 5.290 ;
+      RECT 9.575 5.100 9.765 5.290 ;
+      RECT 9.985 5.100 10.175 5.290 ;
+      RECT 7.725 5.510 7.915 5.700 ;
+      RECT 8.135 5.510 8.325 5.700 ;
+      RECT 9.575 5.510 9.765 5.700 ;
+      RECT 9.985 5.510 10.175 5.700 ;
+      RECT 16.755 10.160 16.945 10.350 ;
+      RECT 1.345 10.305 1.535 10.495 ;
+      RECT 0.865 11.365 1.055 11.555 ;
+      RECT 5.300 11.880 5.490 12.070 ;
+      RECT 5.710 11.880 5.900 12.070 ;
+      RECT 12.000 11.880 12.190 12.070 ;
+      RECT 12.410 11.880 12.600 12.070 ;
+      RECT 5.300 12.290 5.490 12.480 ;
+      RECT 5.710 12.290 5.900 12.480 ;
+      RECT 12.000 12.290 12.190 12.480 ;
+      RECT 12.410 12.290 12.600 12.480 ;
+      RECT 5.300 12.700 5.490 12.890 ;
+      RECT 5.710 12.700 5.900 12.890 ;
+      RECT 12.000 12.700 12.190 12.890 ;
+      RECT 12.410 12.700 12.600 12.890 ;
+      RECT 5.300 13.110 5.490 13.300 ;
+      RECT 5.710 13.110 5.900 13.300 ;
+      RECT 12.000 13.110 12.190 13.300 ;
+      RECT 12.410 13.110 12.600 13.300 ;
+      RECT 18.145 13.635 18.335 13.825 ;
+      RECT 5.505 15.505 5.695 15.695 ;
     LAYER Metal2 ;
       RECT 8.800 3.050 9.100 3.830 ;
       RECT 16.650 3.250 17.050 5.200 ;
@@ -139,6 +179,8 @@ MACRO ecl_buf_1
       RECT 18.820 14.850 18.870 15.750 ;
       RECT 18.570 15.120 18.820 15.750 ;
       RECT 5.450 15.450 18.570 15.750 ;
+    LAYER Via2 ;
+      RECT 8.855 3.265 9.045 3.455 ;
   END
 END ecl_buf_1
 

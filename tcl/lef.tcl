@@ -81,7 +81,8 @@ proc jeml::lef::text {cell obstructions} {
     return [join $lines \n]
 }
 
-# Obstructions come from the built GDS: all metal outside the pin shapes.
+# Obstructions come from the built GDS: all metal outside the pin shapes,
+# and every via cut.
 proc jeml::lef::write {cell gds work path} {
     set name [dict get $cell name]
     set pin_file [file join $work pins.txt]
@@ -95,10 +96,12 @@ proc jeml::lef::write {cell gds work path} {
     set text [jeml::tools::klayout [file join $work obstruction.log] \
         [file join $jeml::home .. klayout obstruction.py] gds $gds cell $name pins $pin_file]
     set obstructions {}
-    foreach line [split $text \n] {
-        if {[regexp {^OBS (Metal[1-5]|TopMetal1) (\S+) (\S+) (\S+) (\S+)$} $line -> layer x0 y0 x1 y1]} {
-            lappend obstructions [list $layer [list $x0 $y0 $x1 $y1]]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^OBS (Metal[1-5]|Via[1-4]|TopVia1|TopMetal1) (\S+) (\S+) (\S+) (\S+)$} \
+                $line -> layer x0 y0 x1 y1]} {
+            error "$name: the obstruction step printed an unreadable line '$line'"
         }
+        lappend obstructions [list $layer [list $x0 $y0 $x1 $y1]]
     }
     if {![llength $obstructions]} {
         error "$name: the obstruction step found no metal outside the pins"
