@@ -14,10 +14,10 @@ timed = start=$$(date +%s); $(1); status=$$?; \
 timed_step = (start=$$(date +%s); $(1); status=$$?; \
         echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status)
 
-.PHONY: all views lib verilog datasheet test own-tests signoff pending clean
+.PHONY: all views lib verilog datasheet block test own-tests block-check signoff pending clean
 
 # ---- build -------------------------------------------------------------------
-all: views lib verilog datasheet
+all: views lib verilog datasheet block
 
 views:
 	@$(call timed,$(TCLSH) tcl/build.tcl $(CELLS),build)
@@ -38,14 +38,38 @@ verilog:
 datasheet:
 	@$(call timed,$(TCLSH) char/datasheet.tcl -lib lib -out build/doc/datasheet $(LOGIC_CELLS),datasheet)
 
+# The routed block goes through OpenROAD-flow-scripts with a platform that
+# block/block.tcl writes beside it; the flow's own work folders are emptied
+# first so that every build is a whole run.
+FLOW_HOME ?= /opt/orfs/flow
+block_cpu  = grep -o 'CPU time: user [0-9.]* sys [0-9.]*' $(BLOCK)/flow.log \
+             | awk '{cpu += $$4 + $$6} END {printf "block flow cpu: %.0f core-s\n", cpu}'
+BLOCK     := $(CURDIR)/build/block
+
+block: views
+	@$(call timed,rm -rf $(BLOCK) && $(TCLSH) block/block.tcl -out $(BLOCK) $(CELLS) \
+	    && env -u MAKEFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	        DESIGN_CONFIG=$(CURDIR)/block/config.mk BLOCK_DIR=$(BLOCK) WORK_HOME=$(BLOCK)/flow \
+	        > $(BLOCK)/flow.log 2>&1 || { tail -30 $(BLOCK)/flow.log; exit 1; }; \
+	    cp $(addprefix $(BLOCK)/flow/results/jeml/jeml_block/base/6_final.,odb gds def) $(BLOCK)/ \
+	    && RAIL_ODB=$(BLOCK)/6_final.odb RAIL_REPORT=$(BLOCK)/rail.rpt openroad -exit -no_init block/rail.tcl \
+	        > $(BLOCK)/rail.log 2>&1 || { cat $(BLOCK)/rail.log; exit 1; }; \
+	    grep -v '^#' $(BLOCK)/rail.rpt \
+	    && $(block_cpu),block)
+
 # ---- test --------------------------------------------------------------------
 # Both halves always run, and either one failing fails the target.
 test:
 	@status=0; $(MAKE) --no-print-directory own-tests || status=1; \
+	$(MAKE) --no-print-directory block-check || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 
 own-tests:
 	@$(call timed,$(TCLSH) tests/run.tcl,own tests)
+
+# Bias nets and strap pitch of the routed block, which signoff does not judge.
+block-check:
+	@$(call timed,$(TCLSH) block/check.tcl build/block/6_final.def,block check)
 
 # Both configurations run whole; the second holds the hot-corner rows.
 signoff:

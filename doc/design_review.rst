@@ -83,10 +83,11 @@ signoff/pending.
 | had no DC bias, and the common mode of |          | divider inside the cell. The rule is | jeml:cell:ecl_term50_1:ac_bias         |
 | the buffer behind it drifted down.     |          | in doc/spec.rst, section 10.         |                                        |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
-| No filler cell carried the bias track  | high     | Filler cells of 1, 2, 4 and 8 sites  | pending: jeml:cell:ecl_fill_1,         |
-| across placement gaps, which would     |          | and a routed-block LVS rule, given   | jeml:block:bias_continuity             |
-| leave VCS and VREF broken in a routed  |          | in doc/spec.rst, section 8.1.        |                                        |
-| row.                                   |          |                                      |                                        |
+| No filler cell carried the bias track  | high     | Filler cells of 1, 2, 4 and 8 sites  | pending: jeml:cell:ecl_fill_1. The LVS |
+| across placement gaps, which would     |          | and a routed-block LVS rule, given   | rule runs in the lvs item of signoff's |
+| leave VCS and VREF broken in a routed  |          | in doc/spec.rst, section 8.1.        | routed check, which takes one VCS and  |
+| row.                                   |          |                                      | one VREF net a row from the block's    |
+|                                        |          |                                      | DEF (make block).                      |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
 | No cell supplied a constant L0 low. An | high     | Tie cell ecl_tie_1 and the rule that | Stretch row case_input_at_vee of       |
 | input tied to VEE instead broke the    |          | inputs are never tied to VEE, given  | signoff/ecl.toml, printed on every     |

@@ -203,7 +203,7 @@ file delete -force $runner::work
 file mkdir $runner::work
 
 # product packages
-foreach product {tcl/jeml.tcl tcl/model.tcl bench/vce.tcl char/char.tcl char/specify.tcl char/datasheet.tcl bench/bias.tcl bench/standby_check.tcl} {
+foreach product {tcl/jeml.tcl tcl/model.tcl bench/vce.tcl char/char.tcl char/specify.tcl char/datasheet.tcl bench/bias.tcl bench/standby_check.tcl block/block.tcl block/check.tcl block/rail.tcl} {
     if {[catch {uplevel #0 [list source [repo_path $product]]} message]} {
         lappend runner::broken [list $product $message]
     }

@@ -14,15 +14,18 @@ Magic's generators), and writes GDS and LEF. The characteriser in char/ runs
 ngspice on the netlist that `signoff extract` writes and gives Liberty at tt
 and ss (lib/), the Verilog models' delays (verilog/) and the datasheets
 (doc/datasheet/).
+block/ places and routes every row cell in a small block with
+OpenROAD-flow-scripts, to show that the library abuts and routes
+(doc/spec.rst, section 8.2).
 
 ## Commands
 
 Two commands do all set-up and checking, from the top of a clone:
 
-| Command     | What it does                                                    |
-|-------------|-----------------------------------------------------------------|
-| `make`      | builds every cell and view from source into build/, Liberty too |
-| `make test` | runs the own tests, then `signoff run` on both configurations   |
+| Command     | What it does                                                                         |
+|-------------|--------------------------------------------------------------------------------------|
+| `make`      | builds every cell and view from source into build/, Liberty and the routed block too |
+| `make test` | runs the own tests and the block check, then `signoff run` on both configurations    |
 
 `make pending` prints the open sign-off items.
 
@@ -30,8 +33,9 @@ Two commands do all set-up and checking, from the top of a clone:
 
 The flow needs Tcl 8.6 with tcllib, GNU make, Python 3.11 or later (its
 tomllib reads the sign-off configuration), KLayout, Magic, netgen, ngspice 45,
-Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command
-`signoff`. `.ci/run` installs the Debian packages among them and stops with an
+Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under
+`FLOW_HOME`, GNU time, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off
+command `signoff`. `.ci/run` installs the Debian packages among them and stops with an
 error when any other tool is missing.
 
 The library configuration, signoff/ecl.toml, judges the cells, their Liberty
