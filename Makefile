@@ -67,9 +67,11 @@ test:
 own-tests:
 	@$(call timed,$(TCLSH) tests/run.tcl,own tests)
 
-# Bias nets and strap pitch of the routed block, which signoff does not judge.
+# Bias nets, strap pitch and rail report of the routed block, which signoff
+# does not judge.
 block-check:
-	@$(call timed,$(TCLSH) block/check.tcl build/block/6_final.def,block check)
+	@$(call timed,$(TCLSH) block/check.tcl build/block/6_final.def build/block/rail.rpt \
+	    build/block/platform/jeml.lef,block check)
 
 # Both configurations run whole; the second holds the hot-corner rows.
 signoff:

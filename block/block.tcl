@@ -168,34 +168,20 @@ proc jeml::block::netlist {macros plan} {
 
             lassign [pairs $macro INPUT] in_pairs in_singles
             lassign [pairs $macro OUTPUT] out_pairs out_singles
-            foreach pair $in_pairs {
-                if {$pair eq [lindex $in_pairs 0]} {
-                    lappend connections {*}[concat {*}[lmap pin $pair net $chain {list $pin $net}]]
-                } else {
-                    foreach pin $pair {
-                        lappend inputs ${instance}_$pin
-                        lappend connections $pin ${instance}_$pin
-                    }
-                }
+            if {[llength $in_pairs]} {
+                lappend connections {*}[join [lmap pin [lindex $in_pairs 0] net $chain {list $pin $net}]]
             }
-            foreach pin $in_singles {
+            foreach pin [concat {*}[lrange $in_pairs 1 end] $in_singles] {
                 lappend inputs ${instance}_$pin
                 lappend connections $pin ${instance}_$pin
             }
-            foreach pair $out_pairs {
-                if {$pair eq [lindex $out_pairs 0]} {
-                    incr stage
-                    set chain [list n$stage n${stage}_n]
-                    lappend wires {*}$chain
-                    lappend connections {*}[concat {*}[lmap pin $pair net $chain {list $pin $net}]]
-                } else {
-                    foreach pin $pair {
-                        lappend outputs ${instance}_$pin
-                        lappend connections $pin ${instance}_$pin
-                    }
-                }
+            if {[llength $out_pairs]} {
+                incr stage
+                set chain [list n$stage n${stage}_n]
+                lappend wires {*}$chain
+                lappend connections {*}[join [lmap pin [lindex $out_pairs 0] net $chain {list $pin $net}]]
             }
-            foreach pin $out_singles {
+            foreach pin [concat {*}[lrange $out_pairs 1 end] $out_singles] {
                 lappend outputs ${instance}_$pin
                 lappend connections $pin ${instance}_$pin
             }

@@ -1,12 +1,21 @@
 # ============================================================================
-#  check.tcl    bias nets and strap pitch of the routed block
+#  check.tcl    bias nets, straps and rail report of the block
 # ============================================================================
 #
-# tclsh block/check.tcl build/block/6_final.def
+# tclsh block/check.tcl build/block/6_final.def build/block/rail.rpt \
+#     build/block/platform/jeml.lef
+
+source [file join [file dirname [file normalize [info script]]] block.tcl]
+source [file join [file dirname [file normalize [info script]]] rail.tcl]
 
 namespace eval jeml::check {
     variable strap_limit 50.0
     variable strap_layer TopMetal1
+
+    # rail figures by hand: the kit's Metal1 sheet resistance and the
+    # template's rail width
+    variable sheet_ohm_sq  0.135
+    variable rail_width_um 2.00
 }
 
 # ---- DEF sections ------------------------------------------------------------
@@ -201,20 +210,73 @@ proc jeml::check::pitch {def} {
     return [list $lines $findings]
 }
 
+# ---- rail report ---------------------------------------------------------------
+
+# {name master x} of every placed component, x in um.
+proc jeml::check::components {def} {
+    set units [dict get $def units]
+    set found {}
+    foreach statement [section $def COMPONENTS] {
+        if {![regexp {^(\S+) (\S+) .*\+ (?:FIXED|PLACED|COVER) \( (-?\d+) (-?\d+) \)} $statement -> name master x]} {
+            error "unplaced or unreadable component '$statement'"
+        }
+        lappend found [list $name $master [expr {$x / double($units)}]]
+    }
+    return $found
+}
+
+# The rail report's farthest cell and resistance, worked again from the DEF
+# and the cells' LEF: centre of each component, nearest VCC strap, then the
+# sheet resistance times the distance over the rail width.
+proc jeml::check::rail {def report lef} {
+    variable sheet_ohm_sq
+    variable rail_width_um
+    set figures [jeml::rail::read $report]
+    set straps [straps $def VCC]
+    if {![llength $straps]} {
+        error "the DEF has no VCC strap"
+    }
+    set widths {}
+    set most -1.0
+    foreach component [components $def] {
+        lassign $component name master x
+        if {![dict exists $widths $master]} {
+            dict set widths $master [dict get [jeml::block::macro $lef $master] width]
+        }
+        set centre [expr {$x + [dict get $widths $master] / 2.0}]
+        set distance [tcl::mathfunc::min {*}[lmap strap $straps {expr {abs($centre - $strap)}}]]
+        if {$distance > $most} {
+            set most $distance
+        }
+    }
+    set resistance [expr {$sheet_ohm_sq * $most / $rail_width_um}]
+    set line [format "farthest cell %.3f um from a strap, %.4g ohm; the report gives %s um, %s ohm" \
+        $most $resistance [dict get $figures distance_um] [dict get $figures resistance_ohm]]
+    set findings {}
+    if {abs([dict get $figures distance_um] - $most) > 0.01 * $most + 0.005
+            || abs([dict get $figures resistance_ohm] - $resistance) > 0.01 * $resistance} {
+        lappend findings "the rail report disagrees with the DEF: $line"
+    }
+    return [list $line $findings]
+}
+
 # ---- main --------------------------------------------------------------------
 
 proc jeml::check::main {argv} {
-    if {[llength $argv] != 1} {
-        error "usage: tclsh block/check.tcl DEF"
+    if {[llength $argv] != 3} {
+        error "usage: tclsh block/check.tcl DEF RAIL_REPORT LEF"
     }
-    set def [read_def [lindex $argv 0]]
+    lassign $argv def_path report lef
+    set def [read_def $def_path]
     lassign [bias $def] nets bias_findings
     lassign [pitch $def] lines pitch_findings
+    lassign [rail $def $report $lef] rail_line rail_findings
     puts "block bias: $nets special nets, none routed, one a row"
     foreach line $lines {
         puts "block straps: $line"
     }
-    set findings [concat $bias_findings $pitch_findings]
+    puts "block rail: $rail_line"
+    set findings [concat $bias_findings $pitch_findings $rail_findings]
     foreach finding $findings {
         puts "block FAIL: $finding"
     }

@@ -132,3 +132,40 @@ fails check/def-without-specialnets {
 fails check/component-unplaced {
     findings_of unplaced
 } {unplaced or unreadable component 'r0_buf_1_1 ecl_buf_1'}
+
+# ---- rail report against the DEF ----------------------------------------------
+
+# One LEF of both cells, as the block's platform writes it.
+proc both_lef {} {
+    set text [jeml::block::merged_lef [repo_path lef ecl_site.lef] [repo_path lef] {ecl_bias_1 ecl_buf_1}]
+    return [write_text [work_path check both.lef] $text]
+}
+
+# Raises the findings of the rail comparison, or returns its line.
+proc rail_line {report} {
+    set def [jeml::check::read_def [def_case good]]
+    lassign [jeml::check::rail $def [repo_path tests cases block $report.rpt] [both_lef]] line findings
+    if {[llength $findings]} {
+        error [join $findings "; "]
+    }
+    return $line
+}
+
+# bias_0 has its centre at 33.60 um and the nearest strap at 19.60 um, so
+# 14.00 um and 0.135 * 14 / 2 = 0.945 ohm by hand.
+check check/rail-agrees {
+    expect_equal [rail_line rail_good] \
+        "farthest cell 14.000 um from a strap, 0.945 ohm; the report gives 14.000 um, 0.945 ohm"
+}
+
+fails check/rail-distance-doubled {
+    rail_line rail_double
+} {the rail report disagrees with the DEF: *the report gives 28.000 um, 1.890 ohm}
+
+fails check/rail-nearest-cell-reported {
+    rail_line rail_nearest
+} {the rail report disagrees with the DEF: *the report gives 2.480 um, 0.1674 ohm}
+
+fails check/rail-report-missing {
+    rail_line no_such
+} {rail report '*no_such.rpt' cannot be read}
