@@ -57,15 +57,21 @@ The cells built so far are listed below.
 ## Run time
 
 CI prints the wall time of every step. The figures below are from a run of
-`.ci/run` on a clean clone (2026-12-20, 8 cores, 138 s in all).
+`.ci/run` on a clean clone (2026-12-20, 8 cores, 166 s in all).
 
 | Step                                   | Time (s) |
 |----------------------------------------|----------|
-| build                                  | 20       |
-| characterise                           | 12       |
-| own tests (443 cases)                  | 87       |
+| build                                  | 17       |
+| characterise                           | 11       |
+| routed block                           | 30       |
+| own tests (502 cases)                  | 89       |
+| block check                            | 1        |
 | `signoff run signoff/ecl.toml`         | 12       |
-| `signoff run signoff/ecl_corners.toml` | 7        |
+| `signoff run signoff/ecl_corners.toml` | 6        |
+
+The routed block runs the flow with NUM_CORES = 2, so its 30 s are at most
+one core-minute against a budget of 8. The flow's own steps report 12
+core-seconds of CPU time in that run (`block flow cpu`).
 
 Characterising ecl_buf_1 at tt and ss takes 52 ngspice runs and 59
 core-seconds in that run, with the extracted ecl_bias_1 around it as its
