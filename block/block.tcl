@@ -5,6 +5,8 @@
 # tclsh block/block.tcl [-out build/block] [-lef build/lef] [-gds build/gds]
 #                       [-lib lib/jeml_ecl_tt.lib] CELL ...
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl jeml.tcl]
+
 namespace eval jeml::block {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -293,13 +295,6 @@ proc jeml::block::placement_text {placements rows} {
 
 # ---- platform ----------------------------------------------------------------
 
-proc jeml::block::write {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc jeml::block::read_text {path} {
     if {![file exists $path]} {
         error "$path does not exist"
@@ -308,18 +303,6 @@ proc jeml::block::read_text {path} {
     set text [read $handle]
     close $handle
     return $text
-}
-
-proc jeml::block::kit {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
-    if {![file isdirectory $kit]} {
-        error "the kit is not at $kit"
-    }
-    return $kit
 }
 
 # One LEF of the site and every macro, as the flow reads a single cell LEF.
@@ -380,7 +363,7 @@ proc jeml::block::stub_liberty {macros liberty} {
 }
 
 proc jeml::block::platform_config {out names gds_dir liberty} {
-    set kit [kit]
+    set kit [jeml::tools::kit]
     set gds [lmap name $names {file join $gds_dir $name.gds}]
     foreach path $gds {
         if {![file exists $path]} {
@@ -421,21 +404,21 @@ proc jeml::block::platform_config {out names gds_dir liberty} {
 proc jeml::block::platform {out macros lef_dir gds_dir liberty} {
     variable root
     set names [dict keys $macros]
-    set kit [kit]
+    set kit [jeml::tools::kit]
     set tech [file join $kit libs.tech klayout tech]
 
-    write [file join $out jeml.lef] [merged_lef [file join $root lef ecl_site.lef] $lef_dir $names]
-    write [file join $out jeml_stub.lib] [stub_liberty $macros $liberty]
-    write [file join $out config.mk] [platform_config $out $names $gds_dir $liberty]
-    write [file join $out tapcell.tcl] "# Each cell ties its own substrate under VEE, so the rows need no tap cell.\n"
-    write [file join $out setRC.tcl] "set_wire_rc -signal -layer Metal3\nset_wire_rc -clock -layer Metal3\n"
+    jeml::tools::write_file [file join $out jeml.lef] [merged_lef [file join $root lef ecl_site.lef] $lef_dir $names]
+    jeml::tools::write_file [file join $out jeml_stub.lib] [stub_liberty $macros $liberty]
+    jeml::tools::write_file [file join $out config.mk] [platform_config $out $names $gds_dir $liberty]
+    jeml::tools::write_file [file join $out tapcell.tcl] "# Each cell ties its own substrate under VEE, so the rows need no tap cell.\n"
+    jeml::tools::write_file [file join $out setRC.tcl] "set_wire_rc -signal -layer Metal3\nset_wire_rc -clock -layer Metal3\n"
 
     # The flow resolves a relative map file against its results folder.
     set lyt [read_text [file join $tech sg13g2.lyt]]
     if {![regsub {<map-file>[^<]*</map-file>} $lyt "<map-file>[file join $out sg13g2.map]</map-file>" lyt]} {
         error "[file join $tech sg13g2.lyt] names no map file"
     }
-    write [file join $out sg13g2.lyt] $lyt
+    jeml::tools::write_file [file join $out sg13g2.lyt] $lyt
     foreach name {sg13g2.lyp sg13g2.map} {
         file copy -force [file join $tech $name] [file join $out $name]
     }
@@ -468,9 +451,9 @@ proc jeml::block::main {argv} {
 
     lassign [plan $names [dict get $options -lef]] macros plan
     lassign [floorplan $macros $plan] die core placements
-    write [file join $out jeml_block.v] [netlist $macros $plan]
-    write [file join $out place.tcl] [placement_text $placements $rows]
-    write [file join $out block.mk] \
+    jeml::tools::write_file [file join $out jeml_block.v] [netlist $macros $plan]
+    jeml::tools::write_file [file join $out place.tcl] [placement_text $placements $rows]
+    jeml::tools::write_file [file join $out block.mk] \
         "# Written by block/block.tcl. Rebuild it with make block.\nexport DIE_AREA  = $die\nexport CORE_AREA = $core\n"
     platform [file join $out platform] $macros [dict get $options -lef] [dict get $options -gds] [dict get $options -lib]
     puts [format "jeml_block   %d instances in %d rows, core %s um" [llength $placements] $rows $core]

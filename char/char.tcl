@@ -249,7 +249,7 @@ proc jeml::char::plan {setup corner kit netlist work} {
                     set timing [timing $ramp]
                     set folder [file join $work $corner_name $cell [string map {/ _} $key]_s${slew_index}_l${load_index}]
                     set deck [jeml::deck::transition $setup $corner $kit $netlist $input $side $ramp [expr {$load * 1e-12}] $timing]
-                    write_file [file join $folder deck.sp] $deck
+                    jeml::tools::write_file [file join $folder deck.sp] $deck
                     lappend runs [dict create kind transition cell $cell corner $corner_name \
                         input $input side $side key $key slew_index $slew_index load_index $load_index \
                         folder $folder timing $timing settle $settle \
@@ -261,16 +261,9 @@ proc jeml::char::plan {setup corner kit netlist work} {
 
     set states [states [jeml::deck::input_pairs $setup]]
     set folder [file join $work $corner_name $cell leakage]
-    write_file [file join $folder deck.sp] [jeml::deck::leakage $setup $corner $kit $netlist $states]
+    jeml::tools::write_file [file join $folder deck.sp] [jeml::deck::leakage $setup $corner $kit $netlist $states]
     lappend runs [dict create kind leakage cell $cell corner $corner_name folder $folder states $states]
     return $runs
-}
-
-proc jeml::char::write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # ---- static power ---------------------------------------------------------------------

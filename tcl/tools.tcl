@@ -27,6 +27,15 @@ proc jeml::tools::kit {{name {}}} {
     return $kit
 }
 
+# Writes TEXT to PATH, making its folder first.
+proc jeml::tools::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 proc jeml::tools::progress {cell step {words {}}} {
     puts [format "%-12s %-9s %s" $cell $step $words]
     flush stdout
