@@ -531,15 +531,18 @@ proc jeml::devices::terminal_point {kind params terminal} {
     }
 }
 
-# Orientation as Magic's getcell names it; 90 turns clockwise.
+# Orientation as Magic's getcell names it; 90 turns clockwise, h mirrors left
+# to right and v top to bottom.
 proc jeml::devices::orient {orientation x y} {
     switch -- $orientation {
         0   {return [list $x $y]}
         90  {return [list $y [expr {-$x}]]}
         180 {return [list [expr {-$x}] [expr {-$y}]]}
         270 {return [list [expr {-$y}] $x]}
+        h   {return [list [expr {-$x}] $y]}
+        v   {return [list $x [expr {-$y}]]}
     }
-    error "orientation '$orientation' is not one of 0 90 180 270"
+    error "orientation '$orientation' is not one of 0 90 180 270 h v"
 }
 
 proc jeml::devices::place_rect {rect orientation x y} {

@@ -9,6 +9,12 @@ namespace eval jeml::source {
     variable vias     {via1 {metal1 metal2} via2 {metal2 metal3}}
     variable fixed    {VCC VEE VCS VREF}
     variable current  {}
+
+    # cores: blocks drawn once and placed by cells, read from core/ beside
+    # the source that places them
+    variable core_dir {}
+    variable reading  {}
+    variable mirrored {0 h 180 v}
 }
 
 # ---- reading -------------------------------------------------------------------
@@ -25,19 +31,31 @@ proc jeml::source::read {path} {
     set current {}
     set reader [interp create -safe]
     $reader alias cell ::jeml::source::cmd_cell $reader
-    foreach command {sites function port drives device wire via tap ntap} {
+    $reader alias core ::jeml::source::cmd_core
+    foreach command {sites function enable port pins drives device wire via tap ntap place} {
         $reader alias $command ::jeml::source::cmd_$command
     }
     $reader alias term ::jeml::source::term
-    if {[catch {$reader eval $text} message]} {
-        interp delete $reader
+    variable core_dir
+    variable reading
+    set saved [list $core_dir $reading]
+    set core_dir [file join [file dirname [file normalize $path]] core]
+    set reading {}
+    set failed [catch {$reader eval $text} message]
+    interp delete $reader
+    lassign $saved core_dir reading
+    if {$failed} {
+        set current {}
         error "$path: $message"
     }
-    interp delete $reader
     if {$current eq {}} {
         error "$path: no cell is defined"
     }
-    set cell $current
+    if {[dict get $current kind] ne "cell"} {
+        set current {}
+        error "$path: a core is read only where a cell places it"
+    }
+    set cell [dict remove $current kind pins]
     set current {}
     check $cell
     return $cell
@@ -47,6 +65,13 @@ proc jeml::source::need_cell {} {
     variable current
     if {$current eq {}} {
         error "a cell body command is used outside 'cell'"
+    }
+}
+
+proc jeml::source::need_kind {kind command} {
+    variable current
+    if {[dict get $current kind] ne $kind} {
+        error "'$command' belongs in a $kind, not in [dict get $current kind] [dict get $current name]"
     }
 }
 
@@ -60,9 +85,13 @@ proc jeml::source::cmd_cell {reader name body} {
     if {![regexp {^ecl_[a-z0-9]+_[0-9]+$} $name]} {
         error "cell name '$name' is not of the form ecl_<function>_<drive>"
     }
-    set current [dict create name $name sites {} function {} ports {} \
-        devices {} wires {} vias {} taps {} ntaps {} drives {}]
+    set current [empty cell $name]
     $reader eval $body
+}
+
+proc jeml::source::empty {kind name} {
+    return [dict create kind $kind name $name sites {} function {} enable {} ports {} pins {} \
+        devices {} wires {} vias {} taps {} ntaps {} drives {}]
 }
 
 proc jeml::source::cmd_sites {count} {
@@ -75,13 +104,26 @@ proc jeml::source::cmd_sites {count} {
 proc jeml::source::cmd_function {text} {
     variable current
     need_cell
+    need_kind cell function
     dict set current function $text
+}
+
+# A latch: the function holds while PIN is 0 and is followed while it is 1.
+proc jeml::source::cmd_enable {pin} {
+    variable current
+    need_cell
+    need_kind cell enable
+    if {[dict get $current enable] ne {}} {
+        error "enable is given twice"
+    }
+    dict set current enable $pin
 }
 
 proc jeml::source::cmd_port {name direction track} {
     variable current
     variable fixed
     need_cell
+    need_kind cell port
     if {$name in $fixed} {
         error "port $name belongs to the template and is not declared"
     }
@@ -187,6 +229,7 @@ proc jeml::source::cmd_via {kind net x y {columns 1} {rows 1}} {
 proc jeml::source::cmd_drives {args} {
     variable current
     need_cell
+    need_kind cell drives
     foreach net $args {
         if {$net ni {VCS VREF}} {
             error "only the bias nets VCS and VREF can be driven, not '$net'"
@@ -224,6 +267,220 @@ proc jeml::source::tie_rect {kind x0 y0 x1 y1} {
         error "$kind '$x0 $y0 $x1 $y1' is empty"
     }
     return [list $x0 $y0 $x1 $y1]
+}
+
+# ---- cores -----------------------------------------------------------------------
+
+# A core is read only through 'place'; its file is core/NAME.tcl beside the
+# source that places it and holds one 'core NAME {...}'.
+proc jeml::source::cmd_core {name body} {
+    error "core $name is read only where a cell places it"
+}
+
+proc jeml::source::cmd_pins {args} {
+    variable current
+    variable fixed
+    need_cell
+    need_kind core pins
+    foreach pin $args {
+        if {$pin in $fixed} {
+            error "pin $pin belongs to the template and is not declared"
+        }
+        if {$pin in [dict get $current pins]} {
+            error "pin $pin is declared twice"
+        }
+        dict lappend current pins $pin
+    }
+}
+
+# place INSTANCE CORE {X Y ?ORIENTATION?} {PIN NET ...}: devices become
+# INSTANCE_<device>, inner nets INSTANCE_<net>, and each pin takes the net
+# the map gives it.  The template's nets pass through.
+proc jeml::source::cmd_place {instance name position nets} {
+    variable current
+    need_cell
+    if {![regexp {^[a-z][a-z0-9]*$} $instance]} {
+        error "place: instance name '$instance' is not a lower-case word"
+    }
+    set core [read_core $name]
+    lassign $position x y orientation
+    if {$orientation eq {}} {
+        set orientation 0
+    }
+    if {$orientation ni {0 MY}} {
+        error "place $instance: orientation '$orientation' is not 0 or MY"
+    }
+    foreach {value step what} [list $x $jeml::template::pitch across $y $jeml::template::track_pitch up] {
+        if {![string is double -strict $value] || [jeml::template::nm $value] % [jeml::template::nm $step]} {
+            error "place $instance: '$position' is off the template grid ($step um $what)"
+        }
+    }
+    if {[llength $nets] % 2} {
+        error "place $instance: nets '$nets' are not pin and net pairs"
+    }
+    foreach pin [dict keys $nets] {
+        if {$pin ni [dict get $core pins]} {
+            error "place $instance: core $name has no pin $pin"
+        }
+    }
+    foreach pin [dict get $core pins] {
+        if {![dict exists $nets $pin]} {
+            error "place $instance: pin $pin of core $name is given no net"
+        }
+    }
+    set width [jeml::template::width [dict get $core sites]]
+    set map [list [list $instance $nets] [list $orientation $x $y $width]]
+
+    dict for {device info} [dict get $core devices] {
+        set placed ${instance}_$device
+        if {[dict exists $current devices $placed]} {
+            error "place $instance: device $placed is declared twice"
+        }
+        set net_map [dict create]
+        dict for {terminal net} [dict get $info nets] {
+            dict set net_map $terminal [map_net $map $net]
+        }
+        lassign [map_point $map [list [dict get $info x] [dict get $info y]]] dx dy
+        set turned [map_orientation $orientation [dict get $info orientation] $placed]
+        dict set current devices $placed [dict merge $info \
+            [dict create nets $net_map x $dx y $dy orientation $turned]]
+    }
+    foreach wire [dict get $core wires] {
+        dict lappend current wires [dict merge $wire [dict create net [map_net $map [dict get $wire net]] \
+            points [lmap point [dict get $wire points] {map_point $map $point}]]]
+    }
+    foreach via [dict get $core vias] {
+        lassign [map_point $map [list [dict get $via x] [dict get $via y]]] vx vy
+        if {$orientation eq "MY"} {
+            set pitch [expr {[dict get $jeml::layout::via_size [dict get $via kind]] + $jeml::layout::via_space}]
+            set vx [round [expr {$vx - ([dict get $via columns] - 1) * $pitch}]]
+        }
+        dict lappend current vias [dict merge $via [dict create net [map_net $map [dict get $via net]] x $vx y $vy]]
+    }
+    foreach kind {taps ntaps} {
+        foreach rect [dict get $core $kind] {
+            lassign $rect x0 y0 x1 y1
+            lassign [map_point $map [list $x0 $y0]] ax ay
+            lassign [map_point $map [list $x1 $y1]] bx by
+            dict lappend current $kind [list [expr {min($ax, $bx)}] $ay [expr {max($ax, $bx)}] $by]
+        }
+    }
+}
+
+proc jeml::source::map_net {map net} {
+    variable fixed
+    lassign [lindex $map 0] instance nets
+    if {[dict exists $nets $net]} {
+        return [dict get $nets $net]
+    }
+    if {$net in $fixed} {
+        return $net
+    }
+    return ${instance}_$net
+}
+
+proc jeml::source::map_point {map point} {
+    lassign [lindex $map 1] orientation x y width
+    lassign $point px py
+    if {$orientation eq "MY"} {
+        set px [expr {$width - $px}]
+    }
+    return [list [round [expr {$px + $x}]] [round [expr {$py + $y}]]]
+}
+
+# Mirroring a core flips each device left to right, which only a device at 0
+# or 180 can take as one of the orientations that Magic places.
+proc jeml::source::map_orientation {orientation device_orientation device} {
+    variable mirrored
+    if {$orientation eq "0"} {
+        return $device_orientation
+    }
+    if {![dict exists $mirrored $device_orientation]} {
+        error "place: device $device at $device_orientation cannot be mirrored"
+    }
+    return [dict get $mirrored $device_orientation]
+}
+
+# The core NAME as a dict, read in a reader of its own.
+proc jeml::source::read_core {name} {
+    variable current
+    variable core_dir
+    variable reading
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "place: core name '$name' is not a lower-case word"
+    }
+    if {$name in $reading} {
+        error "core $name places itself (through [join [concat $reading $name] { > }])"
+    }
+    set path [file join $core_dir $name.tcl]
+    if {![file readable $path]} {
+        error "place: core $name has no source '$path'"
+    }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+
+    set saved [list $current $reading $core_dir]
+    set current {}
+    lappend reading $name
+    set reader [interp create -safe]
+    $reader alias core ::jeml::source::core_body $reader $name
+    $reader alias cell ::jeml::source::cmd_cell_in_core
+    foreach command {sites function enable port pins drives device wire via tap ntap place} {
+        $reader alias $command ::jeml::source::cmd_$command
+    }
+    $reader alias term ::jeml::source::term
+    set failed [catch {$reader eval $text} message]
+    interp delete $reader
+    set core $current
+    lassign $saved current reading core_dir
+    if {$failed} {
+        error "core $name: $message"
+    }
+    if {$core eq {}} {
+        error "core $name: '$path' defines no core"
+    }
+    check_core $core
+    return $core
+}
+
+proc jeml::source::core_body {reader wanted name body} {
+    variable current
+    if {$current ne {}} {
+        error "a source holds one core, and '[dict get $current name]' came first"
+    }
+    if {$name ne $wanted} {
+        error "core/$wanted.tcl defines core '$name'"
+    }
+    set current [empty core $name]
+    $reader eval $body
+}
+
+proc jeml::source::cmd_cell_in_core {args} {
+    error "a core source holds a core, not a cell"
+}
+
+proc jeml::source::check_core {core} {
+    set name [dict get $core name]
+    if {[dict get $core sites] eq {}} {
+        error "core $name: 'sites' is missing"
+    }
+    if {![dict size [dict get $core devices]]} {
+        error "core $name: no devices"
+    }
+    if {![llength [dict get $core pins]]} {
+        error "core $name: no pins"
+    }
+    set width [jeml::template::nm [jeml::template::width [dict get $core sites]]]
+    dict for {device info} [dict get $core devices] {
+        set outline [jeml::devices::place_rect \
+            [jeml::devices::outline [dict get $info kind] [dict get $info params]] \
+            [dict get $info orientation] [dict get $info x] [dict get $info y]]
+        lassign [lmap value $outline {jeml::template::nm $value}] x0 y0 x1 y1
+        if {$x0 < 0 || $x1 > $width || $y0 < 0 || $y1 > [jeml::template::nm $jeml::template::height]} {
+            error "core $name: device $device reaches outside the core ($outline)"
+        }
+    }
 }
 
 # Where a wire meets a device terminal, as "x y" in the cell.
@@ -294,6 +551,19 @@ proc jeml::source::check {cell} {
             set left [dict get $cell ports $true track]
             if {[dict get $info track] != $left + 1} {
                 error "$name: $port must sit on the track right of $true"
+            }
+        }
+    }
+
+    # the enable of a latch is an input pair
+    set enable [dict get $cell enable]
+    if {$enable ne {}} {
+        if {[dict get $cell function] eq {}} {
+            error "$name: enable $enable is given to a cell with no function"
+        }
+        foreach pin [list $enable ${enable}_N] {
+            if {![dict exists $cell ports $pin] || [dict get $cell ports $pin direction] ne "input"} {
+                error "$name: enable $enable needs input ports $enable and ${enable}_N"
             }
         }
     }

@@ -16,6 +16,7 @@ namespace eval jeml::template {
 
     # bias track on Metal3
     variable track_width  0.60
+    variable track_pitch  0.42
     variable tracks       {VCS 3.36 VREF 4.20}
 
     # pin band and signal pins on Metal2

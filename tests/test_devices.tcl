@@ -458,7 +458,7 @@ check devices/orient {
 
 fails devices/orient-45 {
     jeml::devices::orient 45 1 2
-} {orientation '45' is not one of 0 90 180 270}
+} {orientation '45' is not one of 0 90 180 270 h v}
 
 check devices/place-rect {
     expect_equal [jeml::devices::place_rect {-1 -2 3 4} 0 10 20] {9 18 13 24}
@@ -469,4 +469,4 @@ check devices/place-rect {
 
 fails devices/place-rect-bad-orientation {
     jeml::devices::place_rect {-1 -2 3 4} 360 10 20
-} {orientation '360' is not one of 0 90 180 270}
+} {orientation '360' is not one of 0 90 180 270 h v}

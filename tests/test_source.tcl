@@ -115,8 +115,8 @@ fails source/syntax-error {
 } {*syntax-error.tcl: missing "}
 
 fails source/unknown-command {
-    read_with unknown-command {pins 4}
-} {*unknown-command.tcl: invalid command name "pins"}
+    read_with unknown-command {pads 4}
+} {*unknown-command.tcl: invalid command name "pads"}
 
 # Sources are read in a safe interpreter and cannot run programs.
 check source/no-exec {
@@ -288,7 +288,7 @@ fails source/place-missing-y {
 
 fails source/bad-orientation {
     read_variant orientation-45 {{13.325 21.500}} {{13.325 21.500 45}}
-} {*orientation-45.tcl: orientation '45' is not one of 0 90 180 270}
+} {*orientation-45.tcl: orientation '45' is not one of 0 90 180 270 h v}
 
 # ---- wires, vias and taps --------------------------------------------------------
 
