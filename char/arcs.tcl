@@ -94,3 +94,74 @@ proc jeml::arcs::functions {function} {
     lassign [parse $function] output expression
     return [list $output $expression ${output}_N "!($expression)"]
 }
+
+# ---- latches --------------------------------------------------------------------
+
+# Arcs of a latch that follows FUNCTION while ENABLE is 1: those of the
+# function with ENABLE at 1 beside every side state, and the opening edge of
+# ENABLE to the output and its complement. Each arc carries its timing type.
+proc jeml::arcs::latch_arcs {function enable} {
+    lassign [parse $function] output expression
+    if {$enable in [inputs $expression]} {
+        error "enable $enable is also an input of '$function'"
+    }
+    set arcs {}
+    foreach arc [list_arcs $function] {
+        lassign $arc pin input sense sides
+        set open {}
+        foreach side $sides {
+            lappend open [dict merge $side [dict create $enable 1]]
+        }
+        lappend arcs [list $pin $input $sense $open combinational]
+    }
+    foreach pin [list $output ${output}_N] {
+        lappend arcs [list $pin $enable non_unate {{}} rising_edge]
+    }
+    return $arcs
+}
+
+# Liberty's view of a latch: its outputs as the stored state and its
+# complement, and the latch group itself.
+proc jeml::arcs::latch_functions {function} {
+    lassign [parse $function] output expression
+    return [list $output IQ ${output}_N IQN]
+}
+
+proc jeml::arcs::latch_group {function enable} {
+    lassign [parse $function] output expression
+    return [dict create state {IQ IQN} enable $enable data_in $expression]
+}
+
+# Two assignments of the inputs of FUNCTION, the first giving 0 and the
+# second 1.
+proc jeml::arcs::both_values {function} {
+    lassign [parse $function] output expression
+    set found [dict create]
+    foreach values [assignments [inputs $expression]] {
+        set value [evaluate $expression $values]
+        if {![dict exists $found $value]} {
+            dict set found $value $values
+        }
+    }
+    if {[dict size $found] < 2} {
+        error "function '$function' is constant, so a latch of it stores nothing"
+    }
+    return [list [dict get $found 0] [dict get $found 1]]
+}
+
+# Every legal static state of a latch: the inputs of FUNCTION, ENABLE and the
+# stored output. With ENABLE at 1 the output follows the function; at 0 it
+# holds either value.
+proc jeml::arcs::latch_states {function enable} {
+    lassign [parse $function] output expression
+    set states {}
+    foreach values [assignments [inputs $expression]] {
+        foreach open {1 0} {
+            set stored [expr {$open ? [list [evaluate $expression $values]] : {0 1}}]
+            foreach value $stored {
+                lappend states [dict merge $values [dict create $enable $open $output $value]]
+            }
+        }
+    }
+    return $states
+}

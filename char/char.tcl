@@ -3,11 +3,12 @@
 # ============================================================================
 #
 # tclsh char/char.tcl [-config signoff/ecl.toml] [-out build/lib] [-jobs N]
-#                     [-corners tt,ss] [CELL ...]
+#                     [-corners tt,ss] [-cells cells] [-extracted build/extracted]
+#                     [-work build/char] [CELL ...]
 
 set char_home [file dirname [file normalize [info script]]]
 source [file join [file dirname $char_home] tcl jeml.tcl]
-foreach part {measure config arcs pool deck liberty} {
+foreach part {measure config arcs pool deck liberty search} {
     source [file join $char_home $part.tcl]
 }
 
@@ -23,18 +24,55 @@ namespace eval jeml::char {
 
     # time each output is given to settle after an input edge (s)
     variable settle 0.5e-9
+
+    # constraint grid: enable and data slews (ns)
+    variable constraint_slews {0.010 0.040 0.160}
+
+    # A setup entry passes when every output is within capture_band of the
+    # swing of its captured level from capture_window after the closing ramp
+    # ends to the end of the run. A hold entry passes when no output crosses
+    # its configured level (the highest low or lowest high) by more than
+    # hold_disturbance of the gap between the two levels, beyond what the
+    # closing edge alone does where the data move long after. Both leave the
+    # cell storing its value at the entry, while a data edge 30 % nearer the
+    # closing edge loses the value (setup) or pushes the held output further
+    # past its level (hold).
+    variable capture_band     0.1
+    variable capture_window   0.1e-9
+    variable hold_disturbance 0.1
+
+    # Search ends, as the gap between 50 % points (s). Both edges lie in the
+    # middle half of the enable's ramp, so the ends are a quarter ramp and
+    # a margin out, and a search moves an end that misses. The passing end
+    # of a hold search is its reference, so the data ramp starts well after
+    # the closing ramp ends.
+    variable end_margins {pass 40e-12 fail 10e-12 reference 100e-12}
+
+    # bracket width at which a search stops (s), and its run limit
+    variable search_tolerance 1e-12
+    variable search_limit     20
+
+    # what the searches of a run share: setups, kit, jobs, runs and core-seconds
+    variable searching {}
 }
 
 # ---- the cell --------------------------------------------------------------------
 
 # What characterisation needs of a cell: ports in netlist order, the true
 # inputs and outputs, the function and the arcs.
-proc jeml::char::cell_setup {root config name netlist} {
-    set cell [jeml::source::read [file join $root cells $name.tcl]]
+proc jeml::char::cell_setup {root config name netlist {sources {}}} {
+    if {$sources eq {}} {
+        set sources [file join $root cells]
+    }
+    set cell [jeml::source::read [file join $sources $name.tcl]]
     if {![dict exists $cell function] || [dict get $cell function] eq {}} {
         error "cell $name has no function to characterise"
     }
     set function [dict get $cell function]
+    set enable {}
+    if {[dict exists $cell enable]} {
+        set enable [dict get $cell enable]
+    }
     set setup [jeml::config::cell $config $name]
     foreach key {levels} {
         if {![dict exists $setup $key]} {
@@ -43,8 +81,15 @@ proc jeml::char::cell_setup {root config name netlist} {
     }
     dict set setup name $name
     dict set setup function $function
-    dict set setup arcs [jeml::arcs::list_arcs $function]
-    dict set setup functions [jeml::arcs::functions $function]
+    dict set setup enable $enable
+    if {$enable eq {}} {
+        dict set setup arcs [jeml::arcs::list_arcs $function]
+        dict set setup functions [jeml::arcs::functions $function]
+    } else {
+        dict set setup arcs [jeml::arcs::latch_arcs $function $enable]
+        dict set setup functions [jeml::arcs::latch_functions $function]
+        dict set setup latch [jeml::arcs::latch_group $function $enable]
+    }
     dict set setup ports [subckt_ports $netlist $name]
     dict set setup area [expr {[jeml::template::width [dict get $cell sites]] * $jeml::template::height}]
     set inputs {}
@@ -104,16 +149,15 @@ proc jeml::char::subckt_ports {netlist name} {
 
 # ---- one run's figures -------------------------------------------------------------
 
-# Delays, slews and energies of both edges of a transition run, for every
-# output, and the charge of every switched input.
+# Delays, slews and energies of the measured edges of a transition or clock
+# run, for every output, and the charge of every switched input.
 proc jeml::char::measure_run {run setup corner} {
     variable thresholds
     set table [jeml::measure::read_table [file join [dict get $run folder] wave.txt]]
     set times [jeml::measure::column $table time]
     set vdd [dict get $corner vdd]
     set input [string tolower [dict get $run input]]
-    set timing [dict get $run timing]
-    lassign $timing rise_start rise_end fall_start fall_end stop
+    set stop [lindex [dict get $run timing] end]
     if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
         error [format "the run ends at %.4g ns, short of its stop at %.4g ns" [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
     }
@@ -128,19 +172,18 @@ proc jeml::char::measure_run {run setup corner} {
     set result [dict create]
     foreach output [dict get $run outputs] {
         set wave [jeml::measure::column $table v([string tolower $output])]
-        set before [jeml::measure::at $times $wave $rise_start]
-        set middle [jeml::measure::at $times $wave $fall_start]
-        set after  [lindex $wave end]
         lassign [dict get $setup levels $output] highest_low lowest_high
         set highest_low [jeml::config::volts $highest_low $vdd]
         set lowest_high [jeml::config::volts $lowest_high $vdd]
-        foreach {edge in_direction start end from to} [list \
-                first rise $rise_start $fall_start $before $middle \
-                second fall $fall_start $stop $middle $after] {
+        set edges [run_edges $run]
+        foreach edge $edges ordinal [lrange {first second} 0 [llength $edges]-1] {
+            lassign $edge start in_direction end
+            set from [level_at $times $wave $start]
+            set to   [level_at $times $wave $end]
             set low  [expr {min($from, $to)}]
             set high [expr {max($from, $to)}]
             if {$low > $highest_low || $high < $lowest_high} {
-                error [format "%s does not switch between its levels after the %s input edge (%.4f to %.4f V)" $output $edge $from $to]
+                error [format "%s does not switch between its levels after the %s input edge (%.4f to %.4f V)" $output $ordinal $from $to]
             }
             set direction [expr {$to > $from ? "rise" : "fall"}]
             set figures [jeml::measure::edge $times $in_wave $wave $in_mid $in_direction $low $high $direction $start $thresholds]
@@ -158,7 +201,7 @@ proc jeml::char::measure_run {run setup corner} {
         }
         set current [jeml::measure::column $table $name]
         set charges {}
-        foreach {start end} [list $rise_start $fall_start $fall_start $stop] {
+        foreach start [run_charges $run] {
             set window_end [expr {$start + [dict get $run settle]}]
             lappend charges [expr {abs([edge_energy $times $current $start $window_end])}]
         }
@@ -166,6 +209,52 @@ proc jeml::char::measure_run {run setup corner} {
         dict set result swing $pin [expr {$in_high - $in_low}]
     }
     return $result
+}
+
+# The figures of two runs that measure one point, each giving one direction
+# of every output; the input charge is taken from the first.
+proc jeml::char::merge_parts {old new key} {
+    set result $old
+    dict for {name value} $new {
+        if {$name in {charge swing}} {
+            continue
+        }
+        dict for {direction figures} $value {
+            if {[dict exists $old $name $direction]} {
+                error "$key: $name ${direction}s in two runs"
+            }
+            dict set result $name $direction $figures
+        }
+    }
+    return $result
+}
+
+# The measured edges of a run, {start input_direction end} each, the output
+# having settled by the end. A transition run measures its rise and fall.
+proc jeml::char::run_edges {run} {
+    if {[dict exists $run edges]} {
+        return [dict get $run edges]
+    }
+    lassign [dict get $run timing] rise_start rise_end fall_start fall_end stop
+    return [list [list $rise_start rise $fall_start] [list $fall_start fall $stop]]
+}
+
+# Starts of the windows in which the input's charge is taken: its rise, then
+# its fall.
+proc jeml::char::run_charges {run} {
+    if {[dict exists $run charges]} {
+        return [dict get $run charges]
+    }
+    lassign [dict get $run timing] rise_start rise_end fall_start
+    return [list $rise_start $fall_start]
+}
+
+# The run's last sample stands for its stop, which it may miss by rounding.
+proc jeml::char::level_at {times wave time} {
+    if {$time >= [lindex $times end]} {
+        return [lindex $wave end]
+    }
+    return [jeml::measure::at $times $wave $time]
 }
 
 # Power drawn by the cell through its rail and bias ports, per sample.
@@ -219,8 +308,18 @@ proc jeml::char::states {pairs} {
     return [jeml::arcs::assignments $pairs]
 }
 
+# Times of a clock run: the opening ramp, the closing ramp and the stop.
+proc jeml::char::clock_timing {ramp} {
+    variable settle
+    set open  0.1e-9
+    set close [expr {$open + $ramp + $settle}]
+    set stop  [expr {$close + $ramp + $settle}]
+    return [list $open $close $stop]
+}
+
 # Transition runs of a cell at a corner, one per switched input, side state,
-# slew and load, and one run of static power.
+# slew and load, a clock run per slew and load for a latch, and one run of
+# static power.
 proc jeml::char::plan {setup corner kit netlist work} {
     variable slews
     variable loads
@@ -234,7 +333,7 @@ proc jeml::char::plan {setup corner kit netlist work} {
 
     set done {}
     foreach arc [dict get $setup arcs] {
-        lassign $arc output input sense sides
+        lassign $arc output input sense sides type
         set side_index 0
         foreach side $sides {
             set key "$input/$side_index"
@@ -246,22 +345,51 @@ proc jeml::char::plan {setup corner kit netlist work} {
             foreach slew $slews slew_index {0 1 2 3 4} {
                 foreach load $loads load_index {0 1 2 3 4} {
                     set ramp [expr {$slew * 1e-9 / $ramp_share}]
-                    set timing [timing $ramp]
                     set folder [file join $work $corner_name $cell [string map {/ _} $key]_s${slew_index}_l${load_index}]
-                    set deck [jeml::deck::transition $setup $corner $kit $netlist $input $side $ramp [expr {$load * 1e-12}] $timing]
-                    jeml::tools::write_file [file join $folder deck.sp] $deck
-                    lappend runs [dict create kind transition cell $cell corner $corner_name \
+                    set run [dict create kind transition cell $cell corner $corner_name \
                         input $input side $side key $key slew_index $slew_index load_index $load_index \
-                        folder $folder timing $timing settle $settle \
+                        folder $folder settle $settle \
                         outputs [dict get $setup outputs] rails [jeml::deck::rails $setup]]
+                    # The opening edge of a latch is slowest when the data
+                    # have stood still through the hold, because the data
+                    # pair's emitters then float furthest from where the
+                    # opened pair needs them. Each stored value therefore
+                    # gets a run of its own that starts from the operating
+                    # point of the hold, with the new data already there.
+                    if {$type eq "rising_edge"} {
+                        set timing [clock_timing $ramp]
+                        lassign $timing open close stop
+                        dict set run timing $timing
+                        dict set run edges [list [list $open rise $close]]
+                        dict set run charges [list $open $close]
+                        foreach data [jeml::arcs::both_values [dict get $setup function]] part {to0 to1} {
+                            set deck [jeml::deck::clock $setup $corner $kit $netlist $data $ramp [expr {$load * 1e-12}] $timing]
+                            set part_folder ${folder}_$part
+                            jeml::tools::write_file [file join $part_folder deck.sp] $deck
+                            lappend runs [dict merge $run [dict create folder $part_folder]]
+                        }
+                        continue
+                    } else {
+                        set timing [timing $ramp]
+                        set deck [jeml::deck::transition $setup $corner $kit $netlist $input $side $ramp [expr {$load * 1e-12}] $timing]
+                    }
+                    dict set run timing $timing
+                    jeml::tools::write_file [file join $folder deck.sp] $deck
+                    lappend runs $run
                 }
             }
         }
     }
 
-    set states [states [jeml::deck::input_pairs $setup]]
     set folder [file join $work $corner_name $cell leakage]
-    jeml::tools::write_file [file join $folder deck.sp] [jeml::deck::leakage $setup $corner $kit $netlist $states]
+    if {[dict get $setup enable] eq {}} {
+        set states [states [jeml::deck::input_pairs $setup]]
+        set deck [jeml::deck::leakage $setup $corner $kit $netlist $states]
+    } else {
+        set states [jeml::arcs::latch_states [dict get $setup function] [dict get $setup enable]]
+        set deck [jeml::deck::latch_static $setup $corner $kit $netlist $states 20e-12 1e-9]
+    }
+    jeml::tools::write_file [file join $folder deck.sp] $deck
     lappend runs [dict create kind leakage cell $cell corner $corner_name folder $folder states $states]
     return $runs
 }
@@ -353,17 +481,255 @@ proc jeml::char::write_figures {path library} {
     close $handle
 }
 
+# ---- constraints -----------------------------------------------------------------------
+
+# Start times of the enable's closing ramp and the data ramp, and the stop, of
+# a constraint run with its 50 % points GAP apart: the data first for setup,
+# the enable first for hold.
+proc jeml::char::constraint_timing {kind gap close_ramp move_ramp} {
+    variable capture_window
+    set offset [expr {$kind eq "setup" ? -$gap : $gap}]
+    set close [expr {-0.5 * $close_ramp}]
+    set move  [expr {$offset - 0.5 * $move_ramp}]
+    set shift [expr {0.1e-9 - min($close, $move)}]
+    set close [expr {$close + $shift}]
+    set move  [expr {$move + $shift}]
+    set stop  [expr {max($close + $close_ramp, $move + $move_ramp) + 2.0 * $capture_window}]
+    return [list $close $move $stop]
+}
+
+# The figure of a constraint run that its search holds to a limit. Setup: the
+# time from the end of the closing ramp at which the last output comes within
+# capture_band of the swing of its captured level, the stop where it never
+# does; the levels are those the outputs start at. Hold: how far any output
+# goes past its configured level from the start of the closing ramp, as a
+# share of the gap between the levels, and 0 where none does.
+proc jeml::char::measure_constraint {run setup corner} {
+    variable capture_band
+    set table [jeml::measure::read_table [file join [dict get $run folder] wave.txt]]
+    set times [jeml::measure::column $table time]
+    set stop [dict get $run stop]
+    if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
+        error [format "the run ends at %.4g ns, short of its stop at %.4g ns" [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+    set vdd [dict get $corner vdd]
+    set close [dict get $run close]
+    set quiet [expr {0.5 * min($close, [dict get $run move])}]
+
+    # levels at the start, before either ramp
+    set waves [dict create]
+    set starts {}
+    foreach output [dict get $run outputs] {
+        dict set waves $output [jeml::measure::column $table v([string tolower $output])]
+        lappend starts [jeml::measure::at $times [dict get $waves $output] $quiet]
+    }
+    set low  [tcl::mathfunc::min {*}$starts]
+    set high [tcl::mathfunc::max {*}$starts]
+    set levels [dict create]
+    foreach output [dict get $run outputs] value $starts {
+        lassign [dict get $setup levels $output] highest_low lowest_high
+        set highest_low [jeml::config::volts $highest_low $vdd]
+        set lowest_high [jeml::config::volts $lowest_high $vdd]
+        if {$value > $highest_low && $value < $lowest_high} {
+            error [format "%s starts at %.4f V, between its levels" $output $value]
+        }
+        dict set levels $output [list $highest_low $lowest_high]
+    }
+    set swing [expr {$high - $low}]
+
+    # the stored value: the data after their move for setup, before for hold
+    lassign [jeml::arcs::parse [dict get $setup function]] stored expression
+    set data [dict merge [dict get $run side] [dict create [dict get $run pin] [dict get $run value]]]
+    if {[dict get $run kind] eq "setup"} {
+        dict set data [dict get $run pin] [expr {![dict get $run value]}]
+    }
+    set value [jeml::arcs::evaluate $expression $data]
+
+    set worst {}
+    foreach output [dict get $run outputs] {
+        set expected [expr {$output eq $stored ? $value : !$value}]
+        set wave [dict get $waves $output]
+        if {[dict get $run kind] eq "setup"} {
+            set centre [expr {$expected ? $high : $low}]
+            set ramp_end [expr {$close + [dict get $run close_ramp]}]
+            set settled [jeml::measure::settled $times $wave $centre [expr {$capture_band * $swing}] $ramp_end]
+            lappend worst [expr {$settled - $ramp_end}]
+        } else {
+            lassign [dict get $levels $output] highest_low lowest_high
+            set gap [expr {$lowest_high - $highest_low}]
+            if {$expected} {
+                set inverted [lmap v $wave {expr {-$v}}]
+                set past [expr {($lowest_high + [jeml::measure::highest $times $inverted $close]) / $gap}]
+            } else {
+                set past [expr {([jeml::measure::highest $times $wave $close] - $highest_low) / $gap}]
+            }
+            lappend worst [expr {max(0.0, $past)}]
+        }
+    }
+    return [jeml::measure::worst $worst]
+}
+
+# Searches of every setup and hold entry of a latch at a corner: for each data
+# input, side state, direction and pair of enable and data slews.
+proc jeml::char::constraint_searches {setup corner kit netlist work} {
+    variable constraint_slews
+    variable thresholds
+    variable end_margins
+    variable capture_window
+    variable hold_disturbance
+    variable search_tolerance
+    variable search_limit
+    variable loads
+    variable searching
+    set cell [dict get $setup name]
+    set corner_name [dict get $corner name]
+    set enable [dict get $setup enable]
+    set ramp_share [expr {[lindex $thresholds 2] - [lindex $thresholds 1]}]
+    set searches [dict create]
+
+    set done {}
+    foreach arc [dict get $setup arcs] {
+        lassign $arc output pin sense sides type
+        if {$type ne "combinational" || $pin in $done} {
+            continue
+        }
+        lappend done $pin
+        set side_index 0
+        foreach side $sides {
+            set side [dict remove $side $enable]
+            foreach kind {setup hold} {
+                foreach direction {rise fall} {
+                    foreach close_slew $constraint_slews close_index {0 1 2} {
+                        foreach move_slew $constraint_slews move_index {0 1 2} {
+                            set close_ramp [expr {$close_slew * 1e-9 / $ramp_share}]
+                            set move_ramp [expr {$move_slew * 1e-9 / $ramp_share}]
+                            set fail [expr {-0.25 * $close_ramp - [dict get $end_margins fail]}]
+                            if {$kind eq "setup"} {
+                                set pass [expr {0.25 * $close_ramp + [dict get $end_margins pass]}]
+                            } else {
+                                set pass [expr {0.5 * ($close_ramp + $move_ramp) + [dict get $end_margins reference]}]
+                            }
+                            set key "$pin/$side_index/$kind/$direction/$close_index/$move_index"
+                            set name "$cell $corner_name $key"
+                            if {$kind eq "setup"} {
+                                set search [jeml::search::create $name $pass $fail $capture_window $search_tolerance $search_limit]
+                            } else {
+                                set search [jeml::search::create $name $pass $fail $hold_disturbance $search_tolerance $search_limit 1]
+                            }
+                            dict set searches $name $search
+
+                            # every output carries the lightest load of the delay grid
+                            dict set searching runs $name [dict create kind $kind cell $cell corner $corner_name \
+                                pin $pin side $side value [expr {$direction eq "rise" ? 0 : 1}] key $key \
+                                close_ramp $close_ramp move_ramp $move_ramp load [expr {[lindex $loads 0] * 1e-12}] \
+                                outputs [dict get $setup outputs] netlist $netlist \
+                                folder [file join $work $corner_name $cell [string map {/ _} $key]]]
+                        }
+                    }
+                }
+            }
+            incr side_index
+        }
+    }
+    return $searches
+}
+
+# One round of the searches: a deck for every wanted point, all run through
+# the pool, and the measure of each.
+proc jeml::char::evaluate_constraints {round wanted} {
+    variable searching
+    set kit [dict get $searching kit]
+    set pool {}
+    set runs {}
+    set count [dict create]
+    foreach item $wanted {
+        lassign $item name gap
+        set run [dict get $searching runs $name]
+        set setup [dict get $searching setups [dict get $run cell]]
+        set corner [dict get $searching corners [dict get $run corner]]
+        lassign [constraint_timing [dict get $run kind] $gap [dict get $run close_ramp] [dict get $run move_ramp]] close move stop
+        dict incr count $name
+        set label "[dict get $run cell] [dict get $run corner] [file tail [dict get $run folder]] r${round}_[dict get $count $name]"
+        set folder [file join [dict get $run folder] r${round}_[dict get $count $name]]
+        dict set run folder $folder
+        dict set run close $close
+        dict set run move $move
+        dict set run stop $stop
+        dict set run gap $gap
+        set deck [jeml::deck::constraint $setup $corner $kit [dict get $run netlist] [dict get $run pin] \
+            [dict get $run value] [dict get $run side] $close [dict get $run close_ramp] \
+            $move [dict get $run move_ramp] [dict get $run load] $stop]
+        jeml::tools::write_file [file join $folder deck.sp] $deck
+        lappend pool [list $folder deck.sp $label]
+        lappend runs $name $run
+    }
+    jeml::pool::run $pool [dict get $searching jobs] $kit
+    tally $pool
+
+    set measured [dict create]
+    foreach {name run} $runs {
+        set setup [dict get $searching setups [dict get $run cell]]
+        set corner [dict get $searching corners [dict get $run corner]]
+        if {[catch {measure_constraint $run $setup $corner} value]} {
+            error "$name at [format %.4g [expr {[dict get $run gap] * 1e12}]] ps: $value"
+        }
+        dict lappend measured $name $value
+    }
+    return $measured
+}
+
+# Runs and core-seconds of each cell, from the pool's times of RUNS.
+proc jeml::char::tally {runs} {
+    variable searching
+    foreach run $runs {
+        set label [lindex $run 2]
+        set cell [lindex $label 0]
+        if {![dict exists $jeml::pool::times $label]} {
+            error "the pool kept no time for run '$label'"
+        }
+        foreach {key amount} [list count 1 ms [dict get $jeml::pool::times $label]] {
+            set sum 0
+            if {[dict exists $searching $key $cell]} {
+                set sum [dict get $searching $key $cell]
+            }
+            dict set searching $key $cell [expr {$sum + $amount}]
+        }
+    }
+}
+
+# Every search's points and measures, in the order they were run.
+proc jeml::char::write_searches {path searches} {
+    set lines [list "# [file tail $path]    written by char/char.tcl: search, runs, then gap (ps) and measure of each run"]
+    dict for {name search} $searches {
+        set points {}
+        foreach item [dict get $search history] {
+            lassign $item gap value
+            lappend points [format "%.4f %.6g" [expr {$gap * 1e12}] $value]
+        }
+        lappend lines "$name  [dict get $search runs]  [join $points {  }]"
+    }
+    jeml::tools::write_file $path [join $lines \n]\n
+}
+
 # ---- tables ------------------------------------------------------------------------------
 
-# Liberty groups of one cell at one corner from its measured runs.
-proc jeml::char::cell_tables {setup measured leakage} {
+# Liberty groups of one cell at one corner from its measured runs and, for a
+# latch, its constraint searches.
+proc jeml::char::cell_tables {setup measured leakage {constraints {}}} {
     variable thresholds
     set cell [dict get $setup name]
     set result [dict create area [dict get $setup area] functions [dict get $setup functions] \
         inputs [dict get $setup inputs] outputs [dict get $setup outputs] leakage $leakage arcs {}]
+    if {[dict exists $setup latch]} {
+        dict set result latch [dict get $setup latch]
+        dict set result constraints [constraint_tables $setup $constraints]
+    }
 
     foreach arc [dict get $setup arcs] {
-        lassign $arc output input sense sides
+        lassign $arc output input sense sides type
+        if {$type eq {}} {
+            set type combinational
+        }
         set tables [dict create]
         foreach quantity {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
             dict set tables $quantity {}
@@ -383,9 +749,9 @@ proc jeml::char::cell_tables {setup measured leakage} {
                     }
                     foreach direction {rise fall} {
                         set figures [dict get $run $output $direction]
-                        set expected [expect_input $sense $direction]
+                        set expected [expect_input $sense $direction $type]
                         if {$expected ne {} && [dict get $figures input_direction] ne $expected} {
-                            error "$cell: $output ${direction}s on the input's [dict get $figures input_direction], against the $sense arc from $input"
+                            error "$cell: $output ${direction}s on the input's [dict get $figures input_direction], against the [expr {$type eq "combinational" ? $sense : $type}] arc from $input"
                         }
                         dict lappend values cell_$direction [dict get $figures delay]
                         dict lappend values ${direction}_transition [dict get $figures slew]
@@ -400,7 +766,7 @@ proc jeml::char::cell_tables {setup measured leakage} {
                 dict lappend tables $quantity $row
             }
         }
-        dict lappend result arcs [dict create output $output input $input sense $sense tables $tables]
+        dict lappend result arcs [dict create output $output input $input sense $sense type $type tables $tables]
     }
 
     set capacitance [dict create]
@@ -428,12 +794,57 @@ proc jeml::char::cell_tables {setup measured leakage} {
     return $result
 }
 
-proc jeml::char::expect_input {sense output_direction} {
+proc jeml::char::expect_input {sense output_direction {type combinational}} {
+    if {$type eq "rising_edge"} {
+        return rise
+    }
     switch -- $sense {
         positive_unate { return $output_direction }
         negative_unate { return [expr {$output_direction eq "rise" ? "fall" : "rise"}] }
         default        { return {} }
     }
+}
+
+# Setup and hold tables of every data input of a latch from CONSTRAINTS,
+# keyed pin/side/kind/direction/close/move. Rows go by the enable's slew and
+# columns by the data slew; an entry takes the greatest over the side states.
+proc jeml::char::constraint_tables {setup constraints} {
+    variable constraint_slews
+    set cell [dict get $setup name]
+    set enable [dict get $setup enable]
+    set result {}
+    set done {}
+    foreach arc [dict get $setup arcs] {
+        lassign $arc output pin sense sides type
+        if {$type ne "combinational" || $pin in $done} {
+            continue
+        }
+        lappend done $pin
+        foreach kind {setup hold} {
+            set tables [dict create]
+            foreach direction {rise fall} {
+                set rows {}
+                for {set close_index 0} {$close_index < [llength $constraint_slews]} {incr close_index} {
+                    set row {}
+                    for {set move_index 0} {$move_index < [llength $constraint_slews]} {incr move_index} {
+                        set values {}
+                        for {set side_index 0} {$side_index < [llength $sides]} {incr side_index} {
+                            set key "$pin/$side_index/$kind/$direction/$close_index/$move_index"
+                            if {![dict exists $constraints $key]} {
+                                error "$cell: no $kind search for $pin [expr {$direction eq "rise" ? "rising" : "falling"}] at side $side_index, $enable slew $close_index, $pin slew $move_index"
+                            }
+                            lappend values [dict get $constraints $key]
+                        }
+                        lappend row [jeml::measure::worst $values]
+                    }
+                    lappend rows $row
+                }
+                dict set tables ${direction}_constraint $rows
+            }
+            lappend result [dict create pin $pin related $enable type ${kind}_falling tables $tables]
+        }
+    }
+    return $result
 }
 
 # ---- main -----------------------------------------------------------------------------------
@@ -442,19 +853,27 @@ proc jeml::char::main {argv} {
     variable slews
     variable loads
     variable thresholds
+    variable constraint_slews
+    variable searching
     set root [file dirname [file dirname [file normalize [info script]]]]
     set config_path signoff/ecl.toml
     set out build/lib
     set jobs [jeml::pool::cores]
     set corner_names {tt ss}
+    set sources [file join $root cells]
+    set extracted build/extracted
+    set work build/char
     set cells {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set word [lindex $argv $index]
         switch -- $word {
-            -config  { set config_path [lindex $argv [incr index]] }
-            -out     { set out [lindex $argv [incr index]] }
-            -jobs    { set jobs [lindex $argv [incr index]] }
-            -corners { set corner_names [split [lindex $argv [incr index]] ,] }
+            -config    { set config_path [lindex $argv [incr index]] }
+            -out       { set out [lindex $argv [incr index]] }
+            -jobs      { set jobs [lindex $argv [incr index]] }
+            -corners   { set corner_names [split [lindex $argv [incr index]] ,] }
+            -cells     { set sources [lindex $argv [incr index]] }
+            -extracted { set extracted [lindex $argv [incr index]] }
+            -work      { set work [lindex $argv [incr index]] }
             default  {
                 if {[string match -* $word]} {
                     error "unknown option $word"
@@ -471,18 +890,25 @@ proc jeml::char::main {argv} {
         set cells [dict keys [dict get $config cells]]
     }
     set kit [jeml::tools::kit]
-    set work [file normalize [file join build char]]
+    set work [file normalize $work]
     file delete -force $work
 
     set runs {}
     set setups [dict create]
+    set searches [dict create]
+    set searching [dict create kit $kit jobs $jobs setups {} corners {} runs {} count {} ms {}]
     foreach corner_name $corner_names {
         set corner [jeml::config::corner $config $corner_name]
+        dict set searching corners $corner_name $corner
         foreach cell $cells {
-            set netlists [netlists $config $cell build/extracted]
-            set setup [cell_setup $root $config $cell [lindex $netlists 0]]
+            set netlists [netlists $config $cell $extracted]
+            set setup [cell_setup $root $config $cell [lindex $netlists 0] $sources]
             dict set setups $cell $setup
+            dict set searching setups $cell $setup
             lappend runs {*}[plan $setup $corner $kit $netlists $work]
+            if {[dict get $setup enable] ne {}} {
+                set searches [dict merge $searches [constraint_searches $setup $corner $kit $netlists $work]]
+            }
         }
     }
 
@@ -491,7 +917,10 @@ proc jeml::char::main {argv} {
     foreach run $runs {
         lappend pool [list [dict get $run folder] deck.sp "[dict get $run cell] [dict get $run corner] [file tail [dict get $run folder]]"]
     }
-    set core_seconds [jeml::pool::run $pool $jobs $kit]
+    jeml::pool::run $pool $jobs $kit
+    tally $pool
+    set searches [jeml::search::rounds $searches jeml::char::evaluate_constraints]
+    write_searches [file join $work searches.txt] $searches
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     foreach corner_name $corner_names {
@@ -515,24 +944,57 @@ proc jeml::char::main {argv} {
                 if {[catch {measure_run $run $setup $corner} figures]} {
                     error "$cell $corner_name [file tail [dict get $run folder]]: $figures"
                 }
-                dict set measured "[dict get $run key]/[dict get $run slew_index]/[dict get $run load_index]" $figures
+                set key "[dict get $run key]/[dict get $run slew_index]/[dict get $run load_index]"
+                if {[dict exists $measured $key]} {
+                    set figures [merge_parts [dict get $measured $key] $figures $key]
+                }
+                dict set measured $key $figures
             }
-            set tables [cell_tables $setup $measured $leakage]
+            set own [dict create]
+            dict for {name search} $searches {
+                set run [dict get $searching runs $name]
+                if {[dict get $run cell] eq $cell && [dict get $run corner] eq $corner_name} {
+                    dict set own [dict get $run key] [jeml::search::result $search]
+                }
+            }
+            set tables [cell_tables $setup $measured $leakage $own]
             foreach arc [dict get $tables arcs] {
                 set delays [concat {*}[dict get $arc tables cell_rise] {*}[dict get $arc tables cell_fall]]
                 puts [format "char  %-12s %-3s %s->%-4s %s  delay %.1f to %.1f ps" $cell $corner_name \
                     [dict get $arc input] [dict get $arc output] [dict get $arc sense] \
                     [expr {[tcl::mathfunc::min {*}$delays] * 1e12}] [expr {[tcl::mathfunc::max {*}$delays] * 1e12}]]
             }
+            if {[dict exists $tables constraints]} {
+                foreach group [dict get $tables constraints] {
+                    set values [concat {*}[dict values [dict get $group tables]]]
+                    set values [concat {*}$values]
+                    puts [format "char  %-12s %-3s %s %-12s %.1f to %.1f ps" $cell $corner_name \
+                        [dict get $group pin] [dict get $group type] \
+                        [expr {[tcl::mathfunc::min {*}$values] * 1e12}] [expr {[tcl::mathfunc::max {*}$values] * 1e12}]]
+                }
+            }
             dict set tables dc [dc_figures $static [dict get $setup outputs]]
             dict set library $cell $tables
         }
         set path [file join $out jeml_ecl_$corner_name.lib]
-        jeml::liberty::write $path jeml_ecl_$corner_name $corner $library $slews $loads $thresholds
+        jeml::liberty::write $path jeml_ecl_$corner_name $corner $library $slews $loads $thresholds $constraint_slews
         puts "char  wrote $path"
         write_figures [file rootname $path].csv $library
     }
-    puts [format "char  %d ngspice runs, %.1f core-s, %.1f s on %d jobs" [llength $runs] $core_seconds $seconds $jobs]
+
+    set total_runs 0
+    set total_ms 0
+    foreach cell $cells {
+        if {![dict exists $searching count $cell]} {
+            continue
+        }
+        set count [dict get $searching count $cell]
+        set ms [dict get $searching ms $cell]
+        incr total_runs $count
+        set total_ms [expr {$total_ms + $ms}]
+        puts [format "char  %-12s %d ngspice runs, %.1f core-s" $cell $count [expr {$ms / 1000.0}]]
+    }
+    puts [format "char  %d ngspice runs, %.1f core-s, %.1f s on %d jobs" $total_runs [expr {$total_ms / 1000.0}] $seconds $jobs]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -2,7 +2,7 @@
 #  datasheet.tcl    cell datasheets from the Liberty files
 # ============================================================================
 #
-# tclsh char/datasheet.tcl [-lib lib] [-out doc/datasheet] CELL ...
+# tclsh char/datasheet.tcl [-lib lib] [-out doc/datasheet] [-bench FIGURES] CELL ...
 
 set datasheet_home [file dirname [file normalize [info script]]]
 source [file join [file dirname $datasheet_home] tcl jeml.tcl]
@@ -16,8 +16,21 @@ namespace eval jeml::datasheet {
     variable fanouts     {1 4}
 
     # kit cell of the same function, and its typical library
-    variable kit_cells   {ecl_buf_1 sg13g2_buf_1}
+    variable kit_cells   {ecl_buf_1 sg13g2_buf_1 ecl_latch_1 sg13g2_dlhq_1}
     variable kit_library sg13g2_stdcell_typ_1p20V_25C
+
+    # bench figures that a latch datasheet lists
+    variable bench_figures {
+        tail_current    "Tail current"
+        standby_current "Standby current"
+    }
+
+    variable timing_labels {
+        cell_rise       "Delay, rise"
+        cell_fall       "Delay, fall"
+        rise_transition "Slew, rise"
+        fall_transition "Slew, fall"
+    }
 }
 
 # ---- inputs ----------------------------------------------------------------------
@@ -53,15 +66,94 @@ proc jeml::datasheet::read_figures {path} {
     return $result
 }
 
-# Figures of a kit cell from the kit's Liberty: input capacitance, leakage and
-# its four timing tables. The kit's tables carry their own index lines.
-proc jeml::datasheet::kit_cell {path cell} {
+# {cell {figure {corner {value unit run}}}} from a bench figures file.
+proc jeml::datasheet::read_bench {path} {
+    if {$path eq {}} {
+        error "no bench figures file is given (-bench)"
+    }
+    if {![file readable $path]} {
+        error "bench figures file '$path' cannot be read"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set result [dict create]
+    set header 0
+    foreach line $lines {
+        if {[string match #* $line] || [string trim $line] eq {}} {
+            continue
+        }
+        if {$line eq "cell,figure,corner,value,unit,run"} {
+            set header 1
+            continue
+        }
+        set fields [csv_fields $line]
+        lassign $fields cell figure corner value unit run
+        if {!$header || [llength $fields] != 6 || ![string is double -strict $value]
+                || "" in [list $cell $figure $corner $unit [string trim $run]]} {
+            error "bench figures file '$path' has a garbled line '$line'"
+        }
+        if {[dict exists $result $cell $figure $corner]} {
+            error "bench figures file '$path' gives $figure of $cell at $corner twice"
+        }
+        dict set result $cell $figure $corner [list $value $unit [string trim $run]]
+    }
+    return $result
+}
+
+# Fields of one CSV line, where a field may be quoted and a quote inside it
+# doubled. A line whose quotes do not close gives no list.
+proc jeml::datasheet::csv_fields {line} {
+    set fields {}
+    set rest $line
+    while 1 {
+        if {[string index $rest 0] eq "\""} {
+            if {![regexp {^"((?:[^"]|"")*)"(,|$)} $rest whole field comma]} {
+                return {}
+            }
+            lappend fields [string map {\"\" \"} $field]
+        } else {
+            if {![regexp {^([^,"]*)(,|$)} $rest whole field comma]} {
+                return {}
+            }
+            lappend fields $field
+        }
+        set rest [string range $rest [string length $whole] end]
+        if {$comma eq {}} {
+            if {$rest ne {}} {
+                return {}
+            }
+            return $fields
+        }
+    }
+}
+
+proc jeml::datasheet::bench_figure {bench path cell figure corner} {
+    if {![dict exists $bench $cell $figure $corner]} {
+        error "bench figures file '$path' has no $figure of $cell at $corner"
+    }
+    return [dict get $bench $cell $figure $corner]
+}
+
+# The kit library's text, once its units are checked.
+proc jeml::datasheet::kit_text {path} {
     if {![file readable $path]} {
         error "kit library '$path' cannot be read"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    if {![regexp {leakage_power_unit\s*:\s*"1pW"} $text]} {
+        error "kit library '$path' gives leakage in a unit other than 1pW"
+    }
+    if {![regexp {time_unit\s*:\s*"1ns"} $text] || ![regexp {capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} $text]} {
+        error "kit library '$path' gives time or load in units other than 1ns and 1pf"
+    }
+    return $text
+}
+
+# The text of cell CELL in TEXT, from its name to its closing brace.
+proc jeml::datasheet::kit_body {text path cell} {
     set start [string first "cell ($cell)" $text]
     if {$start < 0} {
         error "kit library '$path' has no cell $cell"
@@ -79,13 +171,19 @@ proc jeml::datasheet::kit_cell {path cell} {
             }
         }
     }
-    set body [string range $text $open $index]
-    if {![regexp {leakage_power_unit\s*:\s*"1pW"} $text]} {
-        error "kit library '$path' gives leakage in a unit other than 1pW"
+    if {$depth != 0} {
+        error "kit library '$path' never closes cell $cell"
     }
-    if {![regexp {time_unit\s*:\s*"1ns"} $text] || ![regexp {capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} $text]} {
-        error "kit library '$path' gives time or load in units other than 1ns and 1pf"
-    }
+    return [list $start $index]
+}
+
+# Figures of a kit cell from the kit's Liberty: input capacitance, leakage and
+# its four timing tables. The kit's tables carry their own index lines.
+proc jeml::datasheet::kit_cell {path cell} {
+    set text [kit_text $path]
+    lassign [kit_body $text $path $cell] start end
+    set open [string first "\{" $text $start]
+    set body [string range $text $open $end]
     set result [dict create]
     if {![regexp {cell_leakage_power\s*:\s*([-0-9.eE+]+)} $body -> leakage]} {
         error "kit cell $cell has no cell_leakage_power"
@@ -106,6 +204,156 @@ proc jeml::datasheet::kit_cell {path cell} {
         }
         dict set result $quantity [dict create index_1 [split [string map {" " ""} $index_1] ,] \
             index_2 [split [string map {" " ""} $index_2] ,] values $rows]
+    }
+    return $result
+}
+
+# ---- kit latch -----------------------------------------------------------------------
+
+# The kit latch's group, parsed by the project's own Liberty reader. Newlines
+# before the cell keep the reader's line numbers those of the kit file.
+proc jeml::datasheet::kit_group {path cell} {
+    set text [kit_text $path]
+    lassign [kit_body $text $path $cell] start end
+    set before [regexp -all \n [string range $text 0 $start]]
+    set wrapped "library (kit) \{[string repeat \n $before][string range $text $start $end]\n\}"
+    set jeml::libread::path $path
+    set top [jeml::libread::parse $wrapped]
+    return [lindex [dict get $top body] 0]
+}
+
+proc jeml::datasheet::groups {statement name} {
+    set found {}
+    foreach item [dict get $statement body] {
+        if {[dict get $item kind] eq "group" && [dict get $item name] eq $name} {
+            lappend found $item
+        }
+    }
+    return $found
+}
+
+proc jeml::datasheet::attribute {statement name what} {
+    set attributes [jeml::libread::simple [dict get $statement body] $what]
+    if {![dict exists $attributes $name]} {
+        error "[jeml::libread::where $statement]: $what has no $name"
+    }
+    return [dict get $attributes $name]
+}
+
+# {index_1 index_2 values} of a kit table that carries its own index lines.
+proc jeml::datasheet::kit_table {statement what} {
+    set path $jeml::libread::path
+    set table [dict create]
+    foreach key {index_1 index_2 values} {
+        set item [jeml::libread::complex [dict get $statement body] $key]
+        if {$item eq {}} {
+            error "[jeml::libread::where $statement]: $what has no $key"
+        }
+        if {$key eq "values"} {
+            set rows {}
+            foreach row [dict get $item args] at [dict get $item lines] {
+                lappend rows [jeml::libread::numbers $row "$path line $at"]
+            }
+            dict set table values $rows
+        } else {
+            dict set table $key [jeml::libread::index $item]
+        }
+    }
+    foreach row [dict get $table values] {
+        if {[llength [dict get $table values]] != [llength [dict get $table index_1]]
+                || [llength $row] != [llength [dict get $table index_2]]} {
+            error "[jeml::libread::where $statement]: $what does not fit its index"
+        }
+    }
+    return $table
+}
+
+# The timing group of PIN from RELATED whose timing_type is TYPE.
+proc jeml::datasheet::kit_timing {pin related type what} {
+    set found {}
+    foreach timing [groups $pin timing] {
+        set attributes [jeml::libread::simple [dict get $timing body] $what]
+        set here combinational
+        if {[dict exists $attributes timing_type]} {
+            set here [dict get $attributes timing_type]
+        }
+        if {[dict exists $attributes related_pin] && [dict get $attributes related_pin] eq $related && $here eq $type} {
+            if {$found ne {}} {
+                error "[jeml::libread::where $timing]: $what has two $type arcs from $related"
+            }
+            set found $timing
+        }
+    }
+    if {$found eq {}} {
+        error "$what has no $type arc from $related"
+    }
+    return $found
+}
+
+# Figures of a kit latch: its data and enable pins, area, leakage, the larger
+# input capacitance of the two, delay tables from data and enable to the
+# output that follows data, and its setup and hold tables.
+proc jeml::datasheet::kit_latch {path cell} {
+    set group [kit_group $path $cell]
+    set latches [groups $group latch]
+    if {[llength $latches] != 1} {
+        error "kit cell $cell has [llength $latches] latch groups, not one"
+    }
+    set latch [lindex $latches 0]
+    set data [attribute $latch data_in "the latch of $cell"]
+    set enable [attribute $latch enable "the latch of $cell"]
+    set state [lindex [dict get $latch args] 0]
+
+    set pins [dict create]
+    foreach pin [groups $group pin] {
+        dict set pins [jeml::libread::one_arg $pin] $pin
+    }
+    set output {}
+    dict for {name pin} $pins {
+        set attributes [jeml::libread::simple [dict get $pin body] "pin $name of $cell"]
+        if {[dict exists $attributes function] && [dict get $attributes function] eq $state} {
+            set output $name
+        }
+    }
+    if {$output eq {}} {
+        error "kit cell $cell has no output whose function is $state"
+    }
+
+    set result [dict create data $data enable $enable output $output]
+    dict set result area [jeml::libread::number [attribute $group area "kit cell $cell"] "kit cell $cell area"]
+    dict set result leakage [jeml::libread::number [attribute $group cell_leakage_power "kit cell $cell"] \
+        "kit cell $cell cell_leakage_power"]
+    set capacitances {}
+    foreach name [list $data $enable] {
+        if {![dict exists $pins $name]} {
+            error "kit cell $cell has no pin $name"
+        }
+        lappend capacitances [jeml::libread::number \
+            [attribute [dict get $pins $name] capacitance "pin $name of $cell"] "pin $name of $cell capacitance"]
+    }
+    dict set result capacitance [tcl::mathfunc::max {*}$capacitances]
+
+    foreach {related type} [list $data combinational $enable rising_edge] {
+        set what "the arc from $related to $output of $cell"
+        set timing [kit_timing [dict get $pins $output] $related $type $what]
+        foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
+            set tables [groups $timing $quantity]
+            if {[llength $tables] != 1} {
+                error "$what has [llength $tables] $quantity tables, not one"
+            }
+            dict set result $related $quantity [kit_table [lindex $tables 0] "$quantity of $what"]
+        }
+    }
+    foreach type {setup_falling hold_falling} {
+        set what "the $type of $data of $cell"
+        set timing [kit_timing [dict get $pins $data] $enable $type $what]
+        foreach quantity {rise_constraint fall_constraint} {
+            set tables [groups $timing $quantity]
+            if {[llength $tables] != 1} {
+                error "$what has [llength $tables] $quantity tables, not one"
+            }
+            dict set result $type $quantity [kit_table [lindex $tables 0] "$quantity of $what"]
+        }
     }
     return $result
 }
@@ -135,6 +383,55 @@ proc jeml::datasheet::ps {value} {
     return [format %.1f $value]
 }
 
+proc jeml::datasheet::pins {cell direction} {
+    set found {}
+    dict for {pin info} [dict get $cell pins] {
+        if {[dict get $info direction] eq $direction
+                && ($direction ne "input" || [dict exists $info capacitance])} {
+            lappend found $pin
+        }
+    }
+    return $found
+}
+
+# The larger capacitance of INPUTS, the load of one fanout.
+proc jeml::datasheet::largest_input {cell inputs} {
+    set caps {}
+    foreach pin $inputs {
+        lappend caps [dict get $cell pins $pin capacitance]
+    }
+    return [tcl::mathfunc::max {*}$caps]
+}
+
+# The constraint arcs of CELL as {pin related type tables}, in file order.
+proc jeml::datasheet::constraints {cell} {
+    set found {}
+    dict for {pin info} [dict get $cell pins] {
+        foreach timing [dict get $info timing] {
+            if {[dict exists $timing timing_type] && [regexp {^(setup|hold)_} [dict get $timing timing_type]]} {
+                lappend found [list $pin [dict get $timing related_pin] [dict get $timing timing_type] [dict get $timing tables]]
+            }
+        }
+    }
+    return $found
+}
+
+# A leakage state such as "!D&CK&IQ" as "D = 0, CK = 1, Q = 1".
+proc jeml::datasheet::state_text {when names} {
+    set terms {}
+    foreach term [split $when &] {
+        set term [string trim $term]
+        if {![regexp {^(!?)([A-Za-z_]\w*)$} $term -> negated name]} {
+            error "leakage state '$when' is no plain conjunction of pins"
+        }
+        if {[dict exists $names $name]} {
+            set name [dict get $names $name]
+        }
+        lappend terms "$name = [expr {$negated eq "!" ? 0 : 1}]"
+    }
+    return [join $terms ", "]
+}
+
 # ---- writing --------------------------------------------------------------------------
 
 proc jeml::datasheet::table {rows widths} {
@@ -160,13 +457,44 @@ proc jeml::datasheet::table {rows widths} {
     return [join $lines \n]
 }
 
-proc jeml::datasheet::write {cell_name lib_dir out kit} {
-    variable corners
-    variable input_slew
-    variable fanouts
-    variable kit_cells
-    variable kit_library
+# WIDTHS widened where a cell of ROWS needs it.
+proc jeml::datasheet::fit {rows widths} {
+    set result {}
+    set column 0
+    foreach width $widths {
+        foreach row $rows {
+            set width [expr {max($width, [string length [lindex $row $column]])}]
+        }
+        lappend result $width
+        incr column
+    }
+    return $result
+}
 
+# TEXT as lines of at most WIDTH characters, then a blank line.
+proc jeml::datasheet::paragraph {text {width 78}} {
+    set lines {}
+    set line {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne {} && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq {}} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line ""
+    return $lines
+}
+
+proc jeml::datasheet::heading {text} {
+    return [list $text [string repeat = [string length $text]] ""]
+}
+
+proc jeml::datasheet::corner_data {cell_name lib_dir} {
+    variable corners
     set data [dict create]
     foreach corner $corners {
         set library [jeml::libread::read [file join $lib_dir jeml_ecl_$corner.lib]]
@@ -180,34 +508,39 @@ proc jeml::datasheet::write {cell_name lib_dir out kit} {
         dict set data $corner cell [dict get $library cells $cell_name]
         dict set data $corner figures [dict get $figures $cell_name]
     }
-    set source [jeml::source::read [file join [file dirname $lib_dir] cells $cell_name.tcl]]
-    set function [dict get $source function]
+    return $data
+}
 
-    set lines {}
+# The generator's note, wrapped as the comment that opens the sheet, then
+# the title.
+proc jeml::datasheet::title {cell_name out {sources lib/}} {
     set title "$cell_name Datasheet"
-    lappend lines ".. [file tail $out] is written by char/datasheet.tcl from lib/. Rebuild it"
-    lappend lines "   rather than editing it."
+    set note [paragraph ".. [file tail $out] is written by char/datasheet.tcl from $sources.\
+        Rebuild it rather than editing it." 74]
+    set lines [list [lindex $note 0]]
+    foreach line [lrange $note 1 end-1] {
+        lappend lines "   $line"
+    }
     lappend lines ""
     lappend lines [string repeat = [string length $title]]
     lappend lines $title
     lappend lines [string repeat = [string length $title]]
     lappend lines ""
-    lappend lines "$cell_name is a CML cell with the function $function, on differential"
-    lappend lines "pins at level L0. Every figure below comes from lib/jeml_ecl_tt.lib and"
-    lappend lines "lib/jeml_ecl_ss.lib, or from the figures files beside them, which"
-    lappend lines "char/char.tcl writes in the ``make lib`` run on the netlist that"
-    lappend lines "``signoff extract`` gives. signoff's rebuilt check holds the committed"
-    lappend lines "files within 1 % of the files that each CI run writes again."
-    lappend lines ""
+    return $lines
+}
 
-    # DC
-    lappend lines "1. DC Figures"
-    lappend lines "============="
-    lappend lines ""
-    lappend lines "The static figures are listed below. The swing is the least of the outputs,"
-    lappend lines "and the supply current, drawn through the cell's VCC port, is the larger of"
-    lappend lines "the input states. The bias stand-in's own current is not included."
-    lappend lines ""
+proc jeml::datasheet::provenance {} {
+    return {
+        "Every figure below comes from lib/jeml_ecl_tt.lib and"
+        "lib/jeml_ecl_ss.lib, or from the figures files beside them, which"
+        "char/char.tcl writes in the ``make lib`` run on the netlist that"
+        "``signoff extract`` gives. signoff's rebuilt check holds the committed"
+        "files within 1 % of the files that each CI run writes again."
+    }
+}
+
+proc jeml::datasheet::dc_rows {data} {
+    variable corners
     set rows [list {Figure tt ss Unit}]
     set row [list "Output swing"]
     foreach corner $corners {
@@ -224,22 +557,12 @@ proc jeml::datasheet::write {cell_name lib_dir out kit} {
         lappend row [format %.3f [expr {[dict get $data $corner cell cell_leakage_power] * 1e-6}]]
     }
     lappend rows [list {*}$row mW]
-    lappend lines [table $rows {22 8 8 6}]
-    lappend lines ""
-    lappend lines "The standby current with PD asserted is measured with ecl_bias_1 in the"
-    lappend lines "bias_cycle bench, and is listed in doc/datasheet/ecl_bias_1.rst."
-    lappend lines ""
+    return $rows
+}
 
-    # pins
-    set inputs {}
-    dict for {pin info} [dict get $data tt cell pins] {
-        if {[dict get $info direction] eq "input" && [dict exists $info capacitance]} {
-            lappend inputs $pin
-        }
-    }
-    lappend lines "2. Pin Capacitance"
-    lappend lines "=================="
-    lappend lines ""
+proc jeml::datasheet::pin_lines {number data inputs} {
+    variable corners
+    set lines [heading "$number. Pin Capacitance"]
     lappend lines "The input capacitance is the charge drawn over one input swing, averaged"
     lappend lines "over the rising and falling edge."
     lappend lines ""
@@ -253,37 +576,25 @@ proc jeml::datasheet::write {cell_name lib_dir out kit} {
     }
     lappend lines [table $rows {22 8 8 6}]
     lappend lines ""
+    return $lines
+}
 
-    # timing
-    lappend lines "3. Timing"
-    lappend lines "========="
-    lappend lines ""
-    lappend lines "Delays run from the crossing of the input pair to the output's 50 % point,"
-    lappend lines "and slews are taken between 20 % and 80 % of the output swing. The input"
-    lappend lines "slew is [format %.0f [expr {$input_slew * 1e3}]] ps. A fanout of n loads each output with n times the"
-    lappend lines "larger input capacitance of the cell at that corner."
-    lappend lines ""
+# Rows of every delay arc into OUTPUTS at each fanout and corner.
+proc jeml::datasheet::timing_rows {data inputs outputs} {
+    variable corners
+    variable fanouts
+    variable timing_labels
     set rows [list {Arc Figure Fanout tt ss Unit}]
-    set outputs {}
-    dict for {pin info} [dict get $data tt cell pins] {
-        if {[dict get $info direction] eq "output"} {
-            lappend outputs $pin
-        }
-    }
     foreach output $outputs {
         foreach timing_group [dict get $data tt cell pins $output timing] {
             set related [dict get $timing_group related_pin]
             foreach fanout $fanouts {
                 set values [dict create]
                 foreach corner $corners {
-                    set caps {}
-                    foreach pin $inputs {
-                        lappend caps [dict get $data $corner cell pins $pin capacitance]
-                    }
-                    set load [expr {$fanout * [tcl::mathfunc::max {*}$caps]}]
+                    set load [expr {$fanout * [largest_input [dict get $data $corner cell] $inputs]}]
                     dict set values $corner [timing [arc [dict get $data $corner cell] $output $related] $load]
                 }
-                foreach {quantity label} {cell_rise "Delay, rise" cell_fall "Delay, fall" rise_transition "Slew, rise" fall_transition "Slew, fall"} {
+                foreach {quantity label} $timing_labels {
                     set row [list "$related to $output" $label FO$fanout]
                     foreach corner $corners {
                         lappend row [ps [dict get $values $corner $quantity]]
@@ -293,7 +604,63 @@ proc jeml::datasheet::write {cell_name lib_dir out kit} {
             }
         }
     }
-    lappend lines [table $rows {12 12 7 8 8 6}]
+    return $rows
+}
+
+proc jeml::datasheet::write {cell_name lib_dir out kit {bench_path {}}} {
+    set data [corner_data $cell_name $lib_dir]
+    if {[dict exists $data tt cell latch]} {
+        set lines [latch_lines $cell_name $data $out $kit $bench_path]
+    } else {
+        set lines [logic_lines $cell_name $data $lib_dir $out $kit]
+    }
+    file mkdir [file dirname $out]
+    set handle [open $out w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+}
+
+# ---- logic cells ----------------------------------------------------------------------
+
+proc jeml::datasheet::logic_lines {cell_name data lib_dir out kit} {
+    variable input_slew
+    variable fanouts
+    variable kit_cells
+    variable kit_library
+
+    set source [jeml::source::read [file join [file dirname $lib_dir] cells $cell_name.tcl]]
+    set function [dict get $source function]
+
+    set lines [title $cell_name $out]
+    lappend lines "$cell_name is a CML cell with the function $function, on differential"
+    lappend lines "pins at level L0. [lindex [provenance] 0]"
+    lappend lines {*}[lrange [provenance] 1 end]
+    lappend lines ""
+
+    # DC
+    lappend lines {*}[heading "1. DC Figures"]
+    lappend lines "The static figures are listed below. The swing is the least of the outputs,"
+    lappend lines "and the supply current, drawn through the cell's VCC port, is the larger of"
+    lappend lines "the input states. The bias stand-in's own current is not included."
+    lappend lines ""
+    lappend lines [table [dc_rows $data] {22 8 8 6}]
+    lappend lines ""
+    lappend lines "The standby current with PD asserted is measured with ecl_bias_1 in the"
+    lappend lines "bias_cycle bench, and is listed in doc/datasheet/ecl_bias_1.rst."
+    lappend lines ""
+
+    set inputs [pins [dict get $data tt cell] input]
+    set outputs [pins [dict get $data tt cell] output]
+    lappend lines {*}[pin_lines 2 $data $inputs]
+
+    # timing
+    lappend lines {*}[heading "3. Timing"]
+    lappend lines "Delays run from the crossing of the input pair to the output's 50 % point,"
+    lappend lines "and slews are taken between 20 % and 80 % of the output swing. The input"
+    lappend lines "slew is [format %.0f [expr {$input_slew * 1e3}]] ps. A fanout of n loads each output with n times the"
+    lappend lines "larger input capacitance of the cell at that corner."
+    lappend lines ""
+    lappend lines [table [timing_rows $data $inputs $outputs] {12 12 7 8 8 6}]
     lappend lines ""
 
     # kit comparison
@@ -302,9 +669,7 @@ proc jeml::datasheet::write {cell_name lib_dir out kit} {
         set kit_path [file join $kit libs.ref sg13g2_stdcell lib $kit_library.lib]
         set kit_data [kit_cell $kit_path $kit_name]
         set kit_cap [dict get $kit_data capacitance]
-        lappend lines "4. Beside $kit_name"
-        lappend lines [string repeat = [string length "4. Beside $kit_name"]]
-        lappend lines ""
+        lappend lines {*}[heading "4. Beside $kit_name"]
         lappend lines "The kit's CMOS buffer $kit_name is listed below from its own typical"
         lappend lines "library ($kit_library), at the same input slew and with its own"
         lappend lines "input capacitance for the fanout. Its output swings the full 1.20 V rail, so"
@@ -312,11 +677,7 @@ proc jeml::datasheet::write {cell_name lib_dir out kit} {
         lappend lines ""
         set rows [list [list Figure $cell_name $kit_name Unit]]
         set ours [dict get $data tt cell]
-        set caps {}
-        foreach pin $inputs {
-            lappend caps [dict get $ours pins $pin capacitance]
-        }
-        set our_cap [tcl::mathfunc::max {*}$caps]
+        set our_cap [largest_input $ours $inputs]
         set first_output [lindex $outputs 0]
         set first_related [dict get [lindex [dict get $ours pins $first_output timing] 0] related_pin]
         foreach fanout $fanouts {
@@ -336,11 +697,228 @@ proc jeml::datasheet::write {cell_name lib_dir out kit} {
         lappend lines [table $rows {22 12 12 6}]
         lappend lines ""
     }
+    return $lines
+}
 
-    file mkdir [file dirname $out]
-    set handle [open $out w]
-    puts -nonewline $handle [join $lines \n]
-    close $handle
+# ---- latches --------------------------------------------------------------------------
+
+proc jeml::datasheet::latch_lines {cell_name data out kit bench_path} {
+    variable corners
+    variable input_slew
+    variable fanouts
+    variable kit_cells
+    variable kit_library
+    variable bench_figures
+
+    set bench [read_bench $bench_path]
+    set cell [dict get $data tt cell]
+    set latch [dict get $cell latch]
+    foreach corner $corners {
+        if {![dict exists $data $corner cell latch] || [dict get $data $corner cell latch] ne $latch} {
+            error "$cell_name has another latch group at $corner than at tt"
+        }
+    }
+    set enable [dict get $latch enable]
+    set data_in [dict get $latch data_in]
+    foreach key {enable data_in} {
+        if {![dict exists $cell pins [dict get $latch $key]]} {
+            error "the latch of $cell_name takes $key from '[dict get $latch $key]', not from a single pin"
+        }
+    }
+    set inputs [pins $cell input]
+    set outputs [pins $cell output]
+    set follower {}
+    set complement {}
+    foreach pin $outputs {
+        switch -- [dict get $cell pins $pin function] [list \
+            [dict get $latch state]   { lappend follower $pin } \
+            [dict get $latch negated] { lappend complement $pin } \
+            default { error "output $pin of $cell_name is neither the latch state nor its negation" } \
+        ]
+    }
+    if {[llength $follower] != 1 || [llength $complement] != 1} {
+        error "$cell_name has no single output pair that holds the latch state"
+    }
+    set follower [lindex $follower 0]
+    set complement [lindex $complement 0]
+    set slew_ps [format %.0f [expr {$input_slew * 1e3}]]
+
+    set lines [title $cell_name $out "lib/ and the bench figures"]
+    lappend lines {*}[paragraph "$cell_name is a CML latch on differential pins at level L0.\
+        $follower follows $data_in while $enable is 1 and holds its level while $enable is 0, and\
+        $complement is its complement. Apart from the tail and standby currents, every figure\
+        below comes from lib/jeml_ecl_tt.lib and lib/jeml_ecl_ss.lib, or from the figures files\
+        beside them, which char/char.tcl writes in the ``make lib`` run on the netlist that\
+        ``signoff extract`` gives. signoff's rebuilt check holds the committed files within\
+        1 % of the files that each CI run writes again. The tail and standby currents come\
+        from the bench figures file, in which each figure names the run that made it."]
+
+    # DC
+    lappend lines {*}[heading "1. DC Figures"]
+    lappend lines {*}[paragraph "The static figures are listed below. The swing is the least of\
+        the outputs, and the supply current, drawn through the cell's VCC port, is the largest over\
+        the states that the characteriser measures. The bias stand-in's own current is not included."]
+    lappend lines [table [dc_rows $data] {22 8 8 6}]
+    lappend lines ""
+    lappend lines {*}[paragraph "The tail current and the standby current with PD asserted are\
+        measured by the project's benches, as listed below."]
+    set rows [list {Figure Corner Value Unit Run}]
+    dict for {figure label} $bench_figures {
+        set units {}
+        foreach corner $corners {
+            lassign [bench_figure $bench $bench_path $cell_name $figure $corner] value unit run
+            lappend rows [list $label $corner [format %#.3g $value] $unit $run]
+            lappend units $unit
+        }
+        if {[llength [lsort -unique $units]] != 1} {
+            error "bench figures file '$bench_path' gives $figure of $cell_name in [join [lsort -unique $units] { and }]"
+        }
+    }
+    lappend lines [table $rows [fit $rows {22 8 8 6 6}]]
+    lappend lines ""
+
+    lappend lines {*}[pin_lines 2 $data $inputs]
+
+    # timing
+    lappend lines {*}[heading "3. Timing"]
+    lappend lines {*}[paragraph "Delays run from the crossing of the input pair to the output's\
+        50 % point, and slews are taken between 20 % and 80 % of the output swing. The arcs from\
+        $data_in are taken with $enable held at 1, and the arcs from $enable start at its rising\
+        edge, which opens the latch. The input slew is $slew_ps ps. A fanout of n loads each\
+        output with n times the larger input capacitance of the cell at that corner."]
+    lappend lines [table [timing_rows $data $inputs $outputs] {12 12 7 8 8 6}]
+    lappend lines ""
+
+    # setup and hold
+    set arcs [constraints $cell]
+    if {![llength $arcs]} {
+        error "$cell_name has no setup or hold in lib/jeml_ecl_tt.lib"
+    }
+    set edges [lsort -unique [lmap arc $arcs {lindex [split [lindex $arc 2] _] 1}]]
+    set clocks [lsort -unique [lmap arc $arcs {lindex $arc 1}]]
+    if {[llength $edges] != 1 || [llength $clocks] != 1} {
+        error "$cell_name takes its setup and hold against more than one edge"
+    }
+    lappend lines {*}[heading "4. Setup and Hold"]
+    lappend lines {*}[paragraph "Setup and hold are taken against the [lindex $edges 0] edge of\
+        $clocks, which closes the latch, with both the clock and the data slew at $slew_ps ps.\
+        A rise constraint holds for a rising data input and a fall constraint for a falling\
+        one. A negative hold lets the data change before the edge. The figures are listed below."]
+    set rows [list {Constraint Data Edge tt ss Unit}]
+    foreach arc $arcs {
+        lassign $arc pin related type
+        set kind [string totitle [lindex [split $type _] 0]]
+        foreach {quantity edge} {rise_constraint rise fall_constraint fall} {
+            set row [list $kind $pin $edge]
+            foreach corner $corners {
+                lappend row [ps [expr {[constraint_at [dict get $data $corner cell] $pin $related $type $quantity] * 1e3}]]
+            }
+            lappend rows [list {*}$row ps]
+        }
+    }
+    lappend lines [table $rows {12 6 6 8 8 6}]
+    lappend lines ""
+
+    # static power by state
+    lappend lines {*}[heading "5. Static Power by State"]
+    lappend lines {*}[paragraph "The static power of each legal state of the inputs and the\
+        stored level is listed below."]
+    set names [dict create [dict get $latch state] $follower]
+    set rows [list {State tt ss Unit}]
+    set states {}
+    foreach corner $corners {
+        set here {}
+        foreach leakage [dict get $data $corner cell leakage_power] {
+            if {![dict exists $leakage when]} {
+                error "a leakage state of $cell_name at $corner has no when"
+            }
+            dict set here [dict get $leakage when] [dict get $leakage value]
+        }
+        dict set states $corner $here
+    }
+    foreach corner $corners {
+        if {[lsort [dict keys [dict get $states $corner]]] ne [lsort [dict keys [dict get $states tt]]]} {
+            error "$cell_name has other leakage states at $corner than at tt"
+        }
+    }
+    if {![dict size [dict get $states tt]]} {
+        error "$cell_name has no leakage states"
+    }
+    dict for {when value} [dict get $states tt] {
+        set row [list [state_text $when $names]]
+        foreach corner $corners {
+            lappend row [format %.3f [expr {[dict get $states $corner $when] * 1e-6}]]
+        }
+        lappend rows [list {*}$row mW]
+    }
+    lappend lines [table $rows [fit $rows {22 8 8 6}]]
+    lappend lines ""
+
+    # kit comparison
+    if {[dict exists $kit_cells $cell_name]} {
+        set kit_name [dict get $kit_cells $cell_name]
+        set kit_path [file join $kit libs.ref sg13g2_stdcell lib $kit_library.lib]
+        set kit_data [kit_latch $kit_path $kit_name]
+        set kit_cap [dict get $kit_data capacitance]
+        set kit_enable [dict get $kit_data enable]
+        lappend lines {*}[heading "6. Beside $kit_name"]
+        lappend lines {*}[paragraph "The kit's CMOS latch $kit_name is listed below from its own\
+            typical library ($kit_library), at the same input slew and with the larger input\
+            capacitance of its [dict get $kit_data data] and $kit_enable pins for the fanout. Its\
+            $kit_enable pin is the enable that $enable is here."]
+        lappend lines {*}[paragraph "The figures differ in kind. $kit_name is full-rail CMOS at\
+            1.20 V, which draws current only while it switches, so its static power is leakage\
+            and its delay is set by charging each node through the full rail. $cell_name steers\
+            a constant tail current through a differential pair with a 400 mV swing, which keeps\
+            it fast but draws that current in every state."]
+        set ours [dict get $data tt cell]
+        set our_cap [largest_input $ours $inputs]
+        set rows [list [list Figure $cell_name $kit_name Unit]]
+        foreach {related kit_related} [list $data_in [dict get $kit_data data] $enable $kit_enable] {
+            foreach fanout $fanouts {
+                set our [timing [arc $ours $follower $related] [expr {$fanout * $our_cap}]]
+                foreach {quantity label} {cell_rise rise cell_fall fall} {
+                    set their [jeml::libread::lookup [dict get $kit_data $kit_related $quantity] \
+                        $input_slew [expr {$fanout * $kit_cap}]]
+                    lappend rows [list "$related to $follower, $label, FO$fanout" \
+                        [ps [dict get $our $quantity]] [ps [expr {$their * 1e3}]] ps]
+                }
+            }
+        }
+
+        # Both slews are the same, so the kit's constraint templates, which
+        # vary the constrained pin's slew first, are read in either order.
+        foreach type {setup_falling hold_falling} {
+            set kind [string totitle [lindex [split $type _] 0]]
+            foreach {quantity edge} {rise_constraint rise fall_constraint fall} {
+                set our [constraint_at $ours $data_in $enable $type $quantity]
+                set their [jeml::libread::constraint [dict get $kit_data $type $quantity] $input_slew $input_slew]
+                lappend rows [list "$kind, $data_in $edge" [ps [expr {$our * 1e3}]] [ps [expr {$their * 1e3}]] ps]
+            }
+        }
+        lappend rows [list "Input capacitance" [format %.2f [expr {$our_cap * 1e3}]] [format %.2f [expr {$kit_cap * 1e3}]] fF]
+        lappend rows [list "Static power" [format %.4g [dict get $ours cell_leakage_power]] \
+            [format %.4g [expr {[dict get $kit_data leakage] * 1e-3}]] nW]
+        lappend rows [list "Area" [format %.2f [dict get $ours area]] [format %.2f [dict get $kit_data area]] "µm²"]
+        lappend lines [table $rows [fit $rows {22 12 12 6}]]
+        lappend lines ""
+    }
+    return $lines
+}
+
+# QUANTITY of the TYPE constraint of PIN against RELATED at the input slew, in ns.
+proc jeml::datasheet::constraint_at {cell pin related type quantity} {
+    variable input_slew
+    foreach timing [dict get $cell pins $pin timing] {
+        if {[dict get $timing related_pin] eq $related && [dict exists $timing timing_type]
+                && [dict get $timing timing_type] eq $type} {
+            if {![dict exists $timing tables $quantity]} {
+                error "the $type of $pin to $related has no $quantity"
+            }
+            return [jeml::libread::constraint [dict get $timing tables $quantity] $input_slew $input_slew]
+        }
+    }
+    error "$pin has no $type against $related"
 }
 
 proc jeml::datasheet::kit_area {path cell} {
@@ -357,12 +935,14 @@ proc jeml::datasheet::main {argv} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     set lib_dir [file join $root lib]
     set out_dir [file join $root doc datasheet]
+    set bench {}
     set cells {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set word [lindex $argv $index]
         switch -- $word {
             -lib    { set lib_dir [file normalize [lindex $argv [incr index]]] }
             -out    { set out_dir [file normalize [lindex $argv [incr index]]] }
+            -bench  { set bench [file normalize [lindex $argv [incr index]]] }
             default {
                 if {[string match -* $word]} {
                     error "unknown option $word"
@@ -376,7 +956,7 @@ proc jeml::datasheet::main {argv} {
     }
     foreach cell $cells {
         set path [file join $out_dir $cell.rst]
-        write $cell $lib_dir $path [jeml::tools::kit]
+        write $cell $lib_dir $path [jeml::tools::kit] $bench
         puts "datasheet  wrote $path"
     }
 }

@@ -114,6 +114,11 @@ proc jeml::deck::transition {setup corner kit netlist input side ramp load timin
             lappend lines "v${node}_n ${node}_n 0 [expr {$value ? $low : $high}]"
         }
     }
+    if {[dict exists $setup enable] && [dict get $setup enable] ne {}} {
+        lassign [jeml::arcs::parse [dict get $setup function]] stored expression
+        set values [dict merge $side [dict create $input 0]]
+        lappend lines [nodesets $setup $vdd [jeml::arcs::evaluate $expression [dict remove $values [dict get $setup enable]]]]
+    }
     set saved {}
     foreach output [dict get $setup outputs] {
         set node [string tolower $output]
@@ -127,6 +132,14 @@ proc jeml::deck::transition {setup corner kit netlist input side ramp load timin
         lappend saved v($node) i(vmeter_$node)
     }
     set step [expr {min($ramp / 20.0, 2e-12)}]
+    lappend lines {*}[transient $step $stop $saved]
+    return [join $lines \n]\n
+}
+
+# Control lines of a transient that writes SAVED to wave.txt, at most STEP
+# apart.
+proc jeml::deck::transient {step stop saved} {
+    set lines {}
     lappend lines ".option klu reltol=1e-4 abstol=1e-12 vntol=1e-7 method=gear"
     lappend lines ".control"
     lappend lines "set num_threads=1"
@@ -135,6 +148,220 @@ proc jeml::deck::transition {setup corner kit netlist input side ramp load timin
     lappend lines "option numdgt=9"
     lappend lines [format "tran %.6g %.12g 0 %.6g" $step $stop $step]
     lappend lines "wrdata wave.txt [join $saved { }]"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return $lines
+}
+
+# ---- latches --------------------------------------------------------------------
+
+# Sources of a true input and its complement that start at VALUE and take
+# each {time value} of CHANGES by a ramp of RAMP seconds from that time.
+proc jeml::deck::steps {setup pin vdd value changes ramp stop} {
+    lassign [levels $setup $pin $vdd] low high
+    set true_points [list 0 [expr {$value ? $high : $low}]]
+    set complement_points [list 0 [expr {$value ? $low : $high}]]
+    set last 0
+    foreach change $changes {
+        lassign $change time next
+        if {$time < $last} {
+            error "input $pin changes at [format %.4g [expr {$time * 1e9}]] ns, before its last ramp ends"
+        }
+        lappend true_points $time [expr {$value ? $high : $low}] \
+            [expr {$time + $ramp}] [expr {$next ? $high : $low}]
+        lappend complement_points $time [expr {$value ? $low : $high}] \
+            [expr {$time + $ramp}] [expr {$next ? $low : $high}]
+        set value $next
+        set last [expr {$time + $ramp}]
+    }
+    lappend true_points $stop [expr {$value ? $high : $low}]
+    lappend complement_points $stop [expr {$value ? $low : $high}]
+    set node [string tolower $pin]
+    return [list [pwl $node $true_points] [pwl ${node}_n $complement_points]]
+}
+
+# Starting guesses for the outputs of a latch, from the stored VALUE: a latch
+# holds either value, and at the slow corner the operating point can fail to
+# find the one that its inputs give.
+proc jeml::deck::nodesets {setup vdd value} {
+    lassign [jeml::arcs::parse [dict get $setup function]] stored expression
+    set words {}
+    foreach output [dict get $setup outputs] {
+        lassign [dict get $setup levels $output] highest_low lowest_high
+        set level [expr {($output eq $stored) == $value ? $lowest_high : $highest_low}]
+        lappend words [format "v(%s)=%.6g" [string tolower $output] [jeml::config::volts $level $vdd]]
+    }
+    return ".nodeset [join $words { }]"
+}
+
+proc jeml::deck::loads {setup load} {
+    set lines {}
+    foreach output [dict get $setup outputs] {
+        set node [string tolower $output]
+        lappend lines "cload_$node $node 0 $load"
+    }
+    return $lines
+}
+
+proc jeml::deck::saved_nodes {setup pins} {
+    set saved {}
+    foreach output [dict get $setup outputs] {
+        lappend saved v([string tolower $output])
+    }
+    foreach pin $pins {
+        set node [string tolower $pin]
+        lappend saved v($node) v(${node}_n) i(v$node) i(v${node}_n)
+    }
+    foreach port [rails $setup] {
+        set node [string tolower $port]
+        lappend saved v($node) i(vmeter_$node)
+    }
+    return $saved
+}
+
+# Clock run of a latch: it starts in the hold, from the operating point with
+# DATA at the inputs and the other value stored, and the enable opens at OPEN
+# and closes at CLOSE.
+proc jeml::deck::clock {setup corner kit netlist data ramp load timing} {
+    lassign $timing open close stop
+    set vdd [dict get $corner vdd]
+    set enable [dict get $setup enable]
+    lassign [jeml::arcs::parse [dict get $setup function]] stored expression
+    set value [jeml::arcs::evaluate $expression $data]
+    set title [format "%s %s opening edge to %d, ramp %.4g ps, load %.4g fF, %s" \
+        [dict get $setup name] $enable $value [expr {$ramp * 1e12}] [expr {$load * 1e15}] [dict get $corner name]]
+    set lines [list [header $title $kit $corner $netlist] [harness $setup $vdd]]
+
+    foreach true [input_pairs $setup] {
+        if {$true eq $enable} {
+            lappend lines {*}[steps $setup $true $vdd 0 [list [list $open 1] [list $close 0]] $ramp $stop]
+        } elseif {[dict exists $data $true]} {
+            lappend lines {*}[steps $setup $true $vdd [dict get $data $true] {} $ramp $stop]
+        } else {
+            error "the clock run gives no value for input $true"
+        }
+    }
+    lappend lines [held $setup $vdd [expr {!$value}]]
+    lappend lines {*}[loads $setup $load]
+    set step [expr {min($ramp / 20.0, 2e-12)}]
+    lappend lines {*}[transient $step $stop [saved_nodes $setup [list $enable]]]
+    return [join $lines \n]\n
+}
+
+# The outputs of a latch holding VALUE, at the L0 levels of its enable. The
+# operating point is found with them held there, because from a mere guess
+# it can settle at the latch's balance point instead.
+proc jeml::deck::held {setup vdd value} {
+    lassign [jeml::arcs::parse [dict get $setup function]] stored expression
+    lassign [levels $setup [dict get $setup enable] $vdd] low high
+    set words {}
+    foreach output [dict get $setup outputs] {
+        set level [expr {($output eq $stored) == $value ? $high : $low}]
+        lappend words [format "v(%s)=%.6g" [string tolower $output] $level]
+    }
+    return ".ic [join $words { }]"
+}
+
+# Constraint run of a latch: the enable's closing ramp starts at CLOSE and
+# PIN's ramp at MOVE, from VALUE to its other level, with the other data
+# inputs held at SIDE.
+proc jeml::deck::constraint {setup corner kit netlist pin value side close close_ramp move move_ramp load stop} {
+    set vdd [dict get $corner vdd]
+    set enable [dict get $setup enable]
+    set title [format "%s %s %s against the closing %s, ramps %.4g and %.4g ps, %s" \
+        [dict get $setup name] $pin [expr {$value ? "falling" : "rising"}] $enable \
+        [expr {$move_ramp * 1e12}] [expr {$close_ramp * 1e12}] [dict get $corner name]]
+    set lines [list [header $title $kit $corner $netlist] [harness $setup $vdd]]
+
+    foreach true [input_pairs $setup] {
+        if {$true eq $enable} {
+            lappend lines {*}[steps $setup $true $vdd 1 [list [list $close 0]] $close_ramp $stop]
+        } elseif {$true eq $pin} {
+            lappend lines {*}[steps $setup $true $vdd $value [list [list $move [expr {!$value}]]] $move_ramp $stop]
+        } elseif {[dict exists $side $true]} {
+            lappend lines {*}[steps $setup $true $vdd [dict get $side $true] {} $move_ramp $stop]
+        } else {
+            error "side state gives no value for input $true"
+        }
+    }
+    lassign [jeml::arcs::parse [dict get $setup function]] stored expression
+    lappend lines [nodesets $setup $vdd [jeml::arcs::evaluate $expression [dict merge $side [dict create $pin $value]]]]
+    lappend lines {*}[loads $setup $load]
+    set step [expr {min(min($close_ramp, $move_ramp) / 20.0, 2e-12)}]
+    lappend lines {*}[transient $step $stop [saved_nodes $setup [list $enable $pin]]]
+    return [join $lines \n]\n
+}
+
+# Static power of a latch. Operating points would settle a holding latch at
+# either value, so one transient walks through the STATES: each opens the
+# enable with data that give the stored value, closes it where the state
+# holds, sets the data, and is measured at its end. Prints as the leakage
+# deck does.
+proc jeml::deck::latch_static {setup corner kit netlist states ramp span} {
+    set vdd [dict get $corner vdd]
+    set enable [dict get $setup enable]
+    set function [dict get $setup function]
+    lassign [jeml::arcs::parse $function] output expression
+    set title [format "%s static power, %s" [dict get $setup name] [dict get $corner name]]
+    set lines [list [header $title $kit $corner $netlist] [harness $setup $vdd]]
+    set pairs [input_pairs $setup]
+    set givers [jeml::arcs::both_values $function]
+
+    set changes [dict create]
+    set samples {}
+    set start 0.0
+    foreach state $states {
+        set giving [lindex $givers [dict get $state $output]]
+        set plan [list [list 0.0 [dict merge $giving [dict create $enable 1]]]]
+        if {![dict get $state $enable]} {
+            lappend plan [list [expr {0.25 * $span}] [dict create $enable 0]]
+        }
+        lappend plan [list [expr {0.5 * $span}] [dict remove $state $output]]
+        foreach step $plan {
+            lassign $step offset values
+            dict for {pin value} $values {
+                dict lappend changes $pin [list [expr {$start + $offset}] $value]
+            }
+        }
+        set start [expr {$start + $span}]
+        lappend samples [list $state [expr {$start - 0.05 * $span}]]
+    }
+    set stop $start
+
+    foreach true $pairs {
+        if {![dict exists $changes $true]} {
+            error "the static run gives no value for input $true"
+        }
+        set list [dict get $changes $true]
+        set value [lindex $list 0 1]
+        lappend lines {*}[steps $setup $true $vdd $value [lrange $list 1 end] $ramp $stop]
+    }
+    lappend lines [nodesets $setup $vdd [dict get [lindex $states 0] $output]]
+
+    set terms [list [rail_power $setup]]
+    foreach true $pairs {
+        set node [string tolower $true]
+        lappend terms "-v($node) * i(v$node)" "-v(${node}_n) * i(v${node}_n)"
+    }
+    lappend lines ".option klu reltol=1e-4 abstol=1e-12 vntol=1e-7 method=gear"
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines [format "tran %.6g %.12g 0 %.6g" [expr {$ramp / 4.0}] $stop [expr {$ramp / 4.0}]]
+    lappend lines "let cell_power = [join $terms { + }]"
+    lappend lines "let cell_current = i(vmeter_vcc)"
+    foreach sample $samples {
+        lassign $sample state time
+        set name [state_name $state]
+        lappend lines [format "meas tran power_%s find cell_power at=%.12g" $name $time]
+        lappend lines "print power_$name"
+        lappend lines [format "meas tran current_%s find cell_current at=%.12g" $name $time]
+        lappend lines "print current_$name"
+        foreach pin [dict get $setup outputs] {
+            set node [string tolower $pin]
+            lappend lines [format "meas tran level_%s_%s find v(%s) at=%.12g" $node $name $node $time]
+            lappend lines "print level_${node}_$name"
+        }
+    }
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n

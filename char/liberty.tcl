@@ -42,7 +42,8 @@ proc jeml::liberty::when {state} {
 }
 
 # LIBRARY is a dict of cell to the tables of jeml::char::cell_tables.
-proc jeml::liberty::write {path name corner library slews loads thresholds} {
+# CONSTRAINT_SLEWS index the setup and hold tables of latches.
+proc jeml::liberty::write {path name corner library slews loads thresholds {constraint_slews {}}} {
     lassign $thresholds delay_share lower_share upper_share
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
@@ -95,6 +96,23 @@ proc jeml::liberty::write {path name corner library slews loads thresholds} {
     lappend lines "        index_1 (\"[numbers $slews 1]\");"
     lappend lines "        index_2 (\"[numbers $loads 1]\");"
     lappend lines "    \}"
+    set constrained 0
+    dict for {cell data} $library {
+        if {[dict exists $data constraints] && [llength [dict get $data constraints]]} {
+            set constrained 1
+        }
+    }
+    if {$constrained} {
+        if {[llength $constraint_slews] != 3} {
+            error "the setup and hold tables need three slews, got '$constraint_slews'"
+        }
+        lappend lines "    lu_table_template (constraint_3x3) \{"
+        lappend lines "        variable_1 : related_pin_transition;"
+        lappend lines "        variable_2 : constrained_pin_transition;"
+        lappend lines "        index_1 (\"[numbers $constraint_slews 1]\");"
+        lappend lines "        index_2 (\"[numbers $constraint_slews 1]\");"
+        lappend lines "    \}"
+    }
 
     foreach cell [lsort [dict keys $library]] {
         lappend lines ""
@@ -141,6 +159,20 @@ proc jeml::liberty::cell_lines {cell data} {
         lappend lines "            capacitance        : [format %.6g [expr {0.5 * ($rise + $fall)}]];"
         lappend lines "            rise_capacitance   : [format %.6g $rise];"
         lappend lines "            fall_capacitance   : [format %.6g $fall];"
+        if {[dict exists $data constraints]} {
+            foreach group [dict get $data constraints] {
+                if {[dict get $group pin] ne $pin} {
+                    continue
+                }
+                lappend lines "            timing () \{"
+                lappend lines "                related_pin  : \"[dict get $group related]\";"
+                lappend lines "                timing_type  : [dict get $group type];"
+                foreach quantity {rise_constraint fall_constraint} {
+                    lappend lines [table 16 $quantity constraint_3x3 [dict get $group tables $quantity] 1e9]
+                }
+                lappend lines "            \}"
+            }
+        }
         lappend lines "        \}"
     }
 
@@ -162,7 +194,11 @@ proc jeml::liberty::cell_lines {cell data} {
             lappend lines "            timing () \{"
             lappend lines "                related_pin  : \"[dict get $arc input]\";"
             lappend lines "                timing_sense : [dict get $arc sense];"
-            lappend lines "                timing_type  : combinational;"
+            set type combinational
+            if {[dict exists $arc type]} {
+                set type [dict get $arc type]
+            }
+            lappend lines "                timing_type  : $type;"
             foreach quantity {cell_rise rise_transition cell_fall fall_transition} {
                 lappend lines [table 16 $quantity slew_load_5x5 [dict get $tables $quantity] 1e9]
             }
@@ -174,6 +210,13 @@ proc jeml::liberty::cell_lines {cell data} {
             }
             lappend lines "            \}"
         }
+        lappend lines "        \}"
+    }
+    if {[dict exists $data latch]} {
+        set latch [dict get $data latch]
+        lappend lines "        latch ([join [dict get $latch state] {, }]) \{"
+        lappend lines "            enable  : \"[dict get $latch enable]\";"
+        lappend lines "            data_in : \"[dict get $latch data_in]\";"
         lappend lines "        \}"
     }
     lappend lines "    \}"

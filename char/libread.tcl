@@ -17,8 +17,18 @@ namespace eval jeml::libread {
     variable slew_variables {input_net_transition input_transition_time}
     variable load_variables {total_output_net_capacitance}
 
-    variable timing_tables {cell_rise cell_fall rise_transition fall_transition}
-    variable power_tables  {rise_power fall_power}
+    # constraint tables vary the related pin's slew first, the constrained pin's second
+    variable related_variable     related_pin_transition
+    variable constrained_variable constrained_pin_transition
+
+    variable timing_tables     {cell_rise cell_fall rise_transition fall_transition}
+    variable constraint_tables {rise_constraint fall_constraint}
+    variable power_tables      {rise_power fall_power}
+
+    # timing types by the tables they carry
+    variable delay_types      {combinational rising_edge falling_edge}
+    variable constraint_types {setup_rising setup_falling hold_rising hold_falling}
+    variable senses           {positive_unate negative_unate non_unate}
 
     # scanner state of the file being read
     variable path   {}
@@ -248,18 +258,24 @@ proc jeml::libread::index {statement} {
 proc jeml::libread::template {statement} {
     variable slew_variables
     variable load_variables
+    variable related_variable
+    variable constrained_variable
     set name [one_arg $statement]
     set context "template $name"
     set body [dict get $statement body]
     set attributes [simple $body $context]
     need $attributes {variable_1 variable_2} $context $statement
-    if {[dict get $attributes variable_1] ni $slew_variables
-            || [dict get $attributes variable_2] ni $load_variables} {
-        error "[where $statement]: $context varies [dict get $attributes variable_1] and\
-            [dict get $attributes variable_2], not an input slew and then an output load"
+    set first [dict get $attributes variable_1]
+    set second [dict get $attributes variable_2]
+    if {$first in $slew_variables && $second in $load_variables} {
+        set kind slew_load
+    } elseif {$first eq $related_variable && $second eq $constrained_variable} {
+        set kind constraint
+    } else {
+        error "[where $statement]: $context varies $first and $second, not an input slew and\
+            then an output load, nor the related pin's slew and then the constrained pin's"
     }
-    set result [dict create variable_1 [dict get $attributes variable_1] \
-        variable_2 [dict get $attributes variable_2]]
+    set result [dict create variable_1 $first variable_2 $second kind $kind]
     foreach key {index_1 index_2} {
         set item [complex $body $key]
         if {$item eq {}} {
@@ -272,10 +288,16 @@ proc jeml::libread::template {statement} {
 
 # {index_1 index_2 values} of one table, checked against its index.
 proc jeml::libread::table {statement templates context} {
+    variable constraint_tables
     set name [dict get $statement name]
     set template [one_arg $statement]
     if {![dict exists $templates $template]} {
         error "[where $statement]: $name of $context uses the unknown template '$template'"
+    }
+    set wanted [expr {$name in $constraint_tables ? "constraint" : "slew_load"}]
+    if {[dict get $templates $template kind] ne $wanted} {
+        error "[where $statement]: $name of $context uses template '$template', which varies\
+            [dict get $templates $template variable_1] and [dict get $templates $template variable_2]"
     }
     set body [dict get $statement body]
     set result [dict create]
@@ -332,11 +354,33 @@ proc jeml::libread::tables {statement templates context allowed} {
     return $result
 }
 
+# A delay arc (combinational or from a clock edge) or a setup or hold
+# constraint. A group with no timing_type is combinational.
 proc jeml::libread::timing {statement templates pin} {
     variable timing_tables
+    variable constraint_tables
+    variable delay_types
+    variable constraint_types
+    variable senses
     set context "a timing group of $pin"
     set attributes [simple [dict get $statement body] $context]
-    need $attributes {related_pin timing_sense} $context $statement
+    need $attributes related_pin $context $statement
+    set type combinational
+    if {[dict exists $attributes timing_type]} {
+        set type [dict get $attributes timing_type]
+    }
+    if {$type in $delay_types} {
+        need $attributes timing_sense $context $statement
+        if {[dict get $attributes timing_sense] ni $senses} {
+            error "[where $statement]: $context has timing_sense '[dict get $attributes timing_sense]',\
+                not one of [join $senses {, }]"
+        }
+        set allowed $timing_tables
+    } elseif {$type in $constraint_types} {
+        set allowed $constraint_tables
+    } else {
+        error "[where $statement]: $context has timing_type '$type', which this reader does not take"
+    }
     set result [dict create]
     foreach key {related_pin timing_sense timing_type when} {
         if {[dict exists $attributes $key]} {
@@ -344,7 +388,7 @@ proc jeml::libread::timing {statement templates pin} {
         }
     }
     set context "the arc from [dict get $attributes related_pin] to $pin"
-    dict set result tables [tables $statement $templates $context $timing_tables]
+    dict set result tables [tables $statement $templates $context $allowed]
     return $result
 }
 
@@ -439,12 +483,62 @@ proc jeml::libread::cell {statement templates} {
                 }
                 dict set result pins $pin [pin $item $templates $name]
             }
+            latch {
+                if {[dict exists $result latch]} {
+                    error "[where $item]: $context gives a second latch group"
+                }
+                set latch_group $item
+                dict set result latch [latch $item $name]
+            }
             default {
                 error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
             }
         }
     }
+
+    # The latch group may come before the pins it names.
+    if {[dict exists $result latch]} {
+        foreach key {enable data_in} {
+            foreach word [regexp -all -inline {[A-Za-z_]\w*} [dict get $result latch $key]] {
+                if {![dict exists $result pins $word] || [dict get $result pins $word direction] ne "input"} {
+                    error "[where $latch_group]: the latch of $name takes $key from $word, which is no input pin"
+                }
+            }
+        }
+    }
     return $result
+}
+
+# {state STATE negated NEGATED enable EXPRESSION data_in EXPRESSION} of a
+# latch group such as latch (IQ, IQN).
+proc jeml::libread::latch {statement cell} {
+    set context "the latch of $cell"
+    set names [dict get $statement args]
+    if {[llength $names] != 2} {
+        error "[where $statement]: $context takes a state and its negation, not '[join $names {, }]'"
+    }
+    foreach word $names {
+        if {![regexp {^[A-Za-z_]\w*$} $word]} {
+            error "[where $statement]: $context names its state '$word', which is no identifier"
+        }
+    }
+    if {[lindex $names 0] eq [lindex $names 1]} {
+        error "[where $statement]: $context gives its state and negation one name, [lindex $names 0]"
+    }
+    set attributes [simple [dict get $statement body] $context]
+    need $attributes {enable data_in} $context $statement
+    foreach key {enable data_in} {
+        if {[string trim [dict get $attributes $key]] eq {}} {
+            error "[where $statement]: $context has an empty $key"
+        }
+    }
+    foreach item [dict get $statement body] {
+        if {[dict get $item kind] ne "simple" || [dict get $item name] ni {enable data_in}} {
+            error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
+        }
+    }
+    return [dict create state [lindex $names 0] negated [lindex $names 1] \
+        enable [dict get $attributes enable] data_in [dict get $attributes data_in]]
 }
 
 # ---- the library ---------------------------------------------------------------
@@ -539,11 +633,13 @@ proc jeml::libread::bracket {index value what unit} {
     return [list $low $high $share]
 }
 
-# Bilinear value of TABLE at SLEW (ns) and LOAD (pF). Neighbours are weighted
-# as (1 - t) * a + t * b, so a grid point returns its entry exactly.
-proc jeml::libread::lookup {table slew load} {
-    lassign [bracket [dict get $table index_1] $slew slew ns] row_low row_high row_share
-    lassign [bracket [dict get $table index_2] $load load pF] column_low column_high column_share
+# Bilinear value of TABLE at SLEW (ns) and LOAD (pF), or at the related and
+# constrained pin's slews of a constraint table, named so by AXES. Neighbours
+# are weighted as (1 - t) * a + t * b, so a grid point returns its entry exactly.
+proc jeml::libread::lookup {table slew load {axes {{slew ns} {load pF}}}} {
+    lassign $axes first second
+    lassign [bracket [dict get $table index_1] $slew {*}$first] row_low row_high row_share
+    lassign [bracket [dict get $table index_2] $load {*}$second] column_low column_high column_share
     set values [dict get $table values]
     set sides {}
     foreach row [list $row_low $row_high] {
@@ -553,4 +649,10 @@ proc jeml::libread::lookup {table slew load} {
     }
     lassign $sides a b
     return [expr {(1.0 - $row_share) * $a + $row_share * $b}]
+}
+
+# Constraint TABLE at the related pin's slew RELATED and the constrained
+# pin's slew CONSTRAINED, both in ns.
+proc jeml::libread::constraint {table related constrained} {
+    return [lookup $table $related $constrained {{{related slew} ns} {{constrained slew} ns}}]
 }

@@ -168,6 +168,51 @@ proc jeml::measure::edge {times input output in_mid in_direction low high out_di
     return [dict create delay [expr {$t_out - $t_in}] slew $slew t_in $t_in t_out $t_out]
 }
 
+# ---- settling -----------------------------------------------------------------------
+
+# Last time after FROM at which VALUES lies more than BAND from CENTRE, found
+# where it last enters the band, by linear interpolation. FROM when it stays
+# inside throughout; the end of the run when it never comes back.
+proc jeml::measure::settled {times values centre band from} {
+    if {$band <= 0} {
+        error [format "settling band %.4g is not positive" $band]
+    }
+    if {$from < [lindex $times 0] || $from >= [lindex $times end]} {
+        error [format "time %.4g ns is outside the run" [expr {$from * 1e9}]]
+    }
+    set count [llength $times]
+    if {abs([lindex $values end] - $centre) > $band} {
+        return [lindex $times end]
+    }
+    for {set index [expr {$count - 1}]} {$index > 0} {incr index -1} {
+        set t0 [lindex $times $index-1]
+        if {[lindex $times $index] <= $from} {
+            break
+        }
+        set v0 [lindex $values $index-1]
+        if {abs($v0 - $centre) <= $band} {
+            continue
+        }
+        set v1 [lindex $values $index]
+        set t1 [lindex $times $index]
+        set edge [expr {$v0 > $centre ? $centre + $band : $centre - $band}]
+        set t [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        return [expr {max($t, $from)}]
+    }
+    return $from
+}
+
+# Highest of VALUES at or after FROM.
+proc jeml::measure::highest {times values from} {
+    set result [at $times $values $from]
+    foreach t $times v $values {
+        if {$t > $from && $v > $result} {
+            set result $v
+        }
+    }
+    return $result
+}
+
 # ---- picking ------------------------------------------------------------------------
 
 # The greatest of VALUES, as the slowest of several side states.

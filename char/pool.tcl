@@ -9,6 +9,7 @@ namespace eval jeml::pool {
     variable done 0
     variable started {}
     variable core_ms 0
+    variable times {}
 }
 
 proc jeml::pool::cores {} {
@@ -21,13 +22,15 @@ proc jeml::pool::cores {} {
 # Runs every deck of RUNS ({folder deck label} each) with ngspice in batch mode,
 # at most JOBS at a time, each in its own folder with the kit's .spiceinit.
 # Every run must end with status 0 and leave its log; the failures are
-# reported together. Returns the core-seconds the runs took.
+# reported together. Returns the core-seconds the runs took, and leaves the
+# milliseconds of each label in times.
 proc jeml::pool::run {runs jobs kit} {
     variable running
     variable failures
     variable done
     variable started
     variable core_ms
+    variable times
     global env
 
     if {[auto_execok ngspice] eq {}} {
@@ -45,6 +48,7 @@ proc jeml::pool::run {runs jobs kit} {
     set done 0
     set started [dict create]
     set core_ms 0
+    set times [dict create]
     set queue $runs
     set total [llength $runs]
     while {[llength $queue] || $running} {
@@ -73,6 +77,7 @@ proc jeml::pool::finished {channel folder label} {
     variable done
     variable started
     variable core_ms
+    variable times
     read $channel
     if {![eof $channel]} {
         return
@@ -101,7 +106,9 @@ proc jeml::pool::finished {channel folder label} {
             lappend failures "$label: $line ($log)"
         }
     }
-    incr core_ms [expr {[clock milliseconds] - [dict get $started $channel]}]
+    set ms [expr {[clock milliseconds] - [dict get $started $channel]}]
+    incr core_ms $ms
+    dict set times $label $ms
     dict unset started $channel
     incr done
     incr running -1

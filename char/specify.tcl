@@ -46,26 +46,42 @@ proc jeml::specify::expression {function inputs context} {
 
 # ---- delays --------------------------------------------------------------------
 
-# {slew load} at the third entry of both indexes, shared by every delay
-# table of the cell.
-proc jeml::specify::centre {cell name} {
+proc jeml::specify::is_constraint {arc} {
+    return [expr {[dict exists $arc timing_type] && [regexp {^(setup|hold)_} [dict get $arc timing_type]]}]
+}
+
+# {first second} at the middle entry of both indexes of TABLE.
+proc jeml::specify::middle {table what} {
+    set point {}
+    foreach key {index_1 index_2} {
+        set index [dict get $table $key]
+        if {[llength $index] < 3 || [llength $index] % 2 == 0} {
+            error "$what has [llength $index] entries in $key, so no centre point"
+        }
+        lappend point [lindex $index [expr {[llength $index] / 2}]]
+    }
+    return $point
+}
+
+# The centre point shared by the tables QUANTITIES of every arc that
+# WANTED accepts (delay arcs or constraints).
+proc jeml::specify::centre {cell name quantities wanted} {
     set point {}
     dict for {pin info} [dict get $cell pins] {
         foreach arc [dict get $info timing] {
-            foreach quantity {cell_rise cell_fall} {
+            if {[is_constraint $arc] != ($wanted eq "constraint")} {
+                continue
+            }
+            set from [dict get $arc related_pin]
+            foreach quantity $quantities {
                 if {![dict exists $arc tables $quantity]} {
-                    error "cell $name: the arc from [dict get $arc related_pin] to $pin has no $quantity table"
+                    error "cell $name: the arc from $from to $pin has no $quantity table"
                 }
-                set table [dict get $arc tables $quantity]
-                if {[llength [dict get $table index_1]] < 3 || [llength [dict get $table index_2]] < 3} {
-                    error "cell $name: $quantity from [dict get $arc related_pin] to $pin has fewer\
-                        than three index entries, so no centre point"
-                }
-                set here [list [lindex [dict get $table index_1] 2] [lindex [dict get $table index_2] 2]]
+                set here [middle [dict get $arc tables $quantity] "cell $name: $quantity from $from to $pin"]
                 if {$point eq {}} {
                     set point $here
                 } elseif {$here ne $point} {
-                    error "cell $name: $quantity from [dict get $arc related_pin] to $pin is centred\
+                    error "cell $name: $quantity from $from to $pin is centred\
                         at [join $here /], other tables at [join $point /]"
                 }
             }
@@ -106,42 +122,107 @@ proc jeml::specify::model {library name liberty} {
         error "cell $name has no output in $liberty"
     }
 
+    # latch state
+    set names $inputs
+    set state {}
+    set negated {}
+    if {[dict exists $cell latch]} {
+        set latch [dict get $cell latch]
+        set state [dict get $latch state]
+        set negated [dict get $latch negated]
+        foreach word [list $state $negated] {
+            if {$word in $inputs || $word in $outputs} {
+                error "cell $name: the latch state $word is also a pin"
+            }
+        }
+        set enable [expression [dict get $latch enable] $inputs "cell $name latch enable"]
+        set data [expression [dict get $latch data_in] $inputs "cell $name latch data_in"]
+        lappend names $state $negated
+    }
+
     set width 0
     foreach pin $outputs {
         set width [expr {max($width, [string length $pin])}]
     }
     set assigns {}
+    set functions {}
     foreach pin $outputs {
         set info [dict get $cell pins $pin]
         if {![dict exists $info function]} {
             error "cell $name: output $pin has no function in $liberty"
         }
-        set verilog [expression [dict get $info function] $inputs "cell $name output $pin"]
+        set verilog [expression [dict get $info function] $names "cell $name output $pin"]
+        dict set functions $pin $verilog
         lappend assigns [format "    assign %-*s = %s;" $width $pin $verilog]
     }
 
     # path delays
-    set point [centre $cell $name]
+    set point [centre $cell $name {cell_rise cell_fall} delay]
     lassign $point slew load
     set paths {}
     foreach pin $outputs {
         set seen {}
         foreach arc [dict get $cell pins $pin timing] {
             set from [dict get $arc related_pin]
-            if {[dict exists $arc timing_type] && [dict get $arc timing_type] ne "combinational"} {
-                error "cell $name: the arc from $from to $pin is [dict get $arc timing_type], not combinational"
+            set type combinational
+            if {[dict exists $arc timing_type]} {
+                set type [dict get $arc timing_type]
             }
             if {$from ni $inputs} {
                 error "cell $name: the arc to $pin comes from $from, which is no input of the cell"
             }
-            if {$from in $seen} {
-                error "cell $name: $pin has two arcs from $from"
+            switch -- $type {
+                combinational {
+                    set connection "($from => $pin)"
+                }
+                rising_edge - falling_edge {
+                    set edge [expr {$type eq "rising_edge" ? "posedge" : "negedge"}]
+                    set connection "($edge $from => ($pin [polarity $functions $pin $name $state $negated]: $data))"
+                }
+                default {
+                    error "cell $name: the arc from $from to $pin is $type, which the model cannot time"
+                }
             }
-            lappend seen $from
+            if {[list $from $type] in $seen} {
+                error "cell $name: $pin has two $type arcs from $from"
+            }
+            lappend seen [list $from $type]
             set rise [jeml::libread::lookup [dict get $arc tables cell_rise] $slew $load]
             set fall [jeml::libread::lookup [dict get $arc tables cell_fall] $slew $load]
-            lappend paths [list "($from => $pin)" [format %.6g $rise] [format %.6g $fall]]
+            lappend paths [list $connection [format %.6g $rise] [format %.6g $fall]]
         }
+    }
+
+    # setup and hold, the larger of the rise and fall constraint
+    set checks {}
+    set steps [centre $cell $name {rise_constraint fall_constraint} constraint]
+    lassign $steps related_slew constrained_slew
+    foreach pin $inputs {
+        foreach arc [dict get $cell pins $pin timing] {
+            if {![is_constraint $arc]} {
+                continue
+            }
+            set from [dict get $arc related_pin]
+            set type [dict get $arc timing_type]
+            if {$from ni $inputs} {
+                error "cell $name: the $type of $pin is taken against $from, which is no input of the cell"
+            }
+            set limits {}
+            foreach quantity {rise_constraint fall_constraint} {
+                lappend limits [jeml::libread::constraint [dict get $arc tables $quantity] $related_slew $constrained_slew]
+            }
+            set limit [format %.6g [tcl::mathfunc::max {*}$limits]]
+            lassign [split $type _] kind direction
+            set edge [expr {$direction eq "rising" ? "posedge" : "negedge"}]
+            if {$kind eq "setup"} {
+                lappend checks "\$setup($pin, $edge $from, $limit);"
+            } else {
+                lappend checks "\$hold($edge $from, $pin, $limit);"
+            }
+        }
+    }
+    if {[llength $checks] && $state eq {}} {
+        error "cell $name has setup or hold constraints but no latch group in $liberty"
     }
 
     # text
@@ -165,24 +246,61 @@ proc jeml::specify::model {library name liberty} {
     lappend lines [join $ports ",\n"]
     lappend lines ");"
     lappend lines ""
+    if {$state ne {}} {
+        lappend lines "    // $state powers up at 0, the state that Liberty gives the start nets of"
+        lappend lines "    // signoff's logic check. always_latch runs once at time zero, so an"
+        lappend lines "    // enable that is already high at power-up is followed."
+        lappend lines "    reg  $state = 1'b0;"
+        lappend lines "    wire $negated = ~$state;"
+        lappend lines ""
+        lappend lines "    always_latch"
+        lappend lines "        if ($enable)"
+        lappend lines "            $state <= $data;"
+        lappend lines ""
+    }
     lappend lines {*}$assigns
-    if {[llength $paths]} {
+    if {[llength $paths] || [llength $checks]} {
         set width 0
         foreach path $paths {
             set width [expr {max($width, [string length [lindex $path 0]])}]
         }
         lappend lines ""
-        lappend lines "    // delays at the grid centre, input slew $slew ns and load $load pF"
+        if {[llength $paths]} {
+            lappend lines "    // delays at the grid centre, input slew $slew ns and load $load pF"
+        }
+        if {[llength $checks]} {
+            lappend lines "    // setup and hold at the grid centre, clock slew $related_slew ns and data"
+            lappend lines "    // slew $constrained_slew ns, each the larger of its rise and fall constraint"
+        }
         lappend lines "    specify"
         foreach path $paths {
             lassign $path connection rise fall
             lappend lines [format "        %-*s = (%s, %s);" $width $connection $rise $fall]
+        }
+        foreach check $checks {
+            lappend lines "        $check"
         }
         lappend lines "    endspecify"
     }
     lappend lines ""
     lappend lines "endmodule"
     return "[join $lines \n]\n"
+}
+
+# + where output PIN is the latch state, - where it is its negation.
+proc jeml::specify::polarity {functions pin name state negated} {
+    if {$state eq {}} {
+        error "cell $name: $pin has an arc from a clock edge, and the cell has no latch group"
+    }
+    set function [dict get $functions $pin]
+    if {$function in [list $state ~$negated]} {
+        return +
+    }
+    if {$function in [list $negated ~$state]} {
+        return -
+    }
+    error "cell $name: $pin has an arc from a clock edge, and its function\
+        $function is neither the latch state nor its negation"
 }
 
 # Every model is made before any file is written, so a failing cell leaves

@@ -525,3 +525,412 @@ fails char/pool-no-ngspice {
 fails char/run-ends-early {
     jeml::char::measure_run [wave_run short] [wave_setup] {vdd 2.5}
 } {the run ends at 8 ns, short of its stop at 9 ns}
+
+# ---- latch: arcs and states --------------------------------------------------------
+
+check char/arcs-latch {
+    expect_equal [jeml::arcs::latch_arcs "Q = D" CK] [list \
+        {Q D positive_unate {{CK 1}} combinational} \
+        {Q_N D negative_unate {{CK 1}} combinational} \
+        {Q CK non_unate {{}} rising_edge} \
+        {Q_N CK non_unate {{}} rising_edge}]
+}
+
+check char/arcs-latch-states {
+    expect_equal [jeml::arcs::latch_states "Q = D" CK] [list \
+        {D 0 CK 1 Q 0} {D 0 CK 0 Q 0} {D 0 CK 0 Q 1} \
+        {D 1 CK 1 Q 1} {D 1 CK 0 Q 0} {D 1 CK 0 Q 1}]
+}
+
+check char/arcs-both-values {
+    expect_equal [jeml::arcs::both_values "Q = D & E"] {{D 0 E 0} {D 1 E 1}}
+}
+
+fails char/arcs-enable-in-function {
+    jeml::arcs::latch_arcs "Q = D & CK" CK
+} {enable CK is also an input of 'Q = D & CK'}
+
+fails char/arcs-constant-latch {
+    jeml::arcs::both_values "Q = D & !D"
+} {function 'Q = D & !D' is constant, so a latch of it stores nothing}
+
+# The latch source under tests/cases/char/cells stands in for the cell's own.
+proc latch_setup {} {
+    set config [signoff_config]
+    return [jeml::char::cell_setup [repo_path] $config ecl_latch_1 [case_path ecl_latch_1.spice] [case_path cells]]
+}
+
+check char/latch-setup {
+    set setup [latch_setup]
+    expect_equal [dict get $setup enable] CK enable
+    expect_equal [dict get $setup functions] {Q IQ Q_N IQN} functions
+    expect_equal [dict get $setup latch] {state {IQ IQN} enable CK data_in D} latch
+    expect_equal [dict get $setup ports] {D D_N CK CK_N Q Q_N VCC VEE VCS VREF} ports
+    expect_equal [lsearch -all -inline -index 4 [dict get $setup arcs] rising_edge] \
+        {{Q CK non_unate {{}} rising_edge} {Q_N CK non_unate {{}} rising_edge}} "clock arcs"
+}
+
+check char/buf-setup-no-enable {
+    set setup [buf_setup]
+    expect_equal [dict get $setup enable] {} enable
+    expect_true {![dict exists $setup latch]} "no latch group"
+}
+
+# ---- latch: decks ------------------------------------------------------------------
+
+# Clock deck at tt with 20 ps ramps: the run starts in the hold with D high
+# and Q low, and the enable opens at 0.1 ns and closes at 1 ns.
+proc clock_deck {{data {D 1}} {timing {1e-10 1e-09 2e-09}}} {
+    set corner [jeml::config::corner [signoff_config] tt]
+    set deck [jeml::deck::clock [latch_setup] $corner /pdk/ihp-sg13g2 [case_path ecl_latch_1.spice] \
+        $data 2e-11 1e-14 $timing]
+    return [split $deck \n]
+}
+
+check char/deck-clock-edges {
+    set lines [clock_deck]
+    expect_contains "vck ck 0 pwl(0 2.1 1e-10 2.1 1.2e-10 2.5 1e-09 2.5 1.02e-09 2.1 2e-09 2.1)" $lines deck
+    expect_contains "vck_n ck_n 0 pwl(0 2.5 1e-10 2.5 1.2e-10 2.1 1e-09 2.1 1.02e-09 2.5 2e-09 2.5)" $lines deck
+    expect_contains "vd d 0 pwl(0 2.5 2e-09 2.5)" $lines deck
+    expect_contains "vd_n d_n 0 pwl(0 2.1 2e-09 2.1)" $lines deck
+}
+
+# The held value is the other one than the data give, and the operating
+# point is found with the outputs held there: D high holds Q low, D low
+# holds Q high.
+check char/deck-clock-held {
+    expect_contains ".ic v(q)=2.1 v(q_n)=2.5" [clock_deck] deck
+    expect_contains ".ic v(q)=2.5 v(q_n)=2.1" [clock_deck {D 0}] deck
+}
+
+fails char/deck-clock-overlap {
+    clock_deck {D 1} {1e-10 1.1e-10 2e-09}
+} {input CK changes at 0.11 ns, before its last ramp ends}
+
+fails char/deck-clock-no-data {
+    clock_deck {E 1}
+} {no value for input D}
+
+# D falls against the closing CK: CK's ramp at 0.1 ns, D's at 0.12 ns.
+check char/deck-constraint {
+    set corner [jeml::config::corner [signoff_config] tt]
+    set lines [split [jeml::deck::constraint [latch_setup] $corner /pdk/ihp-sg13g2 [case_path ecl_latch_1.spice] \
+        D 1 {} 1e-10 2e-11 1.2e-10 5e-11 4e-15 5e-10] \n]
+    expect_contains "vck ck 0 pwl(0 2.5 1e-10 2.5 1.2e-10 2.1 5e-10 2.1)" $lines deck
+    expect_contains "vd d 0 pwl(0 2.5 1.2e-10 2.5 1.7e-10 2.1 5e-10 2.1)" $lines deck
+    expect_contains ".nodeset v(q)=2.4 v(q_n)=2.2" $lines deck
+    expect_contains "cload_q q 0 4e-15" $lines deck
+}
+
+check char/deck-latch-static {
+    set corner [jeml::config::corner [signoff_config] tt]
+    set setup [latch_setup]
+    set states [jeml::arcs::latch_states [dict get $setup function] CK]
+    set lines [split [jeml::deck::latch_static $setup $corner /pdk/ihp-sg13g2 [case_path ecl_latch_1.spice] $states 2e-11 1e-9] \n]
+    foreach state $states {
+        set name [jeml::deck::state_name $state]
+        foreach figure [list power_$name current_$name level_q_$name level_q_n_$name] {
+            expect_contains "print $figure" $lines deck
+        }
+    }
+    expect_contains "meas tran power_d0_ck1_q0 find cell_power at=9.5e-10" $lines deck
+    expect_contains "meas tran power_d1_ck0_q1 find cell_power at=5.95e-09" $lines deck
+}
+
+# State d0_ck0_q1 is reached by opening the latch with D at 1, closing it at
+# a quarter of its span and setting D to 0 at half: from 2 ns.
+check char/deck-latch-static-walk {
+    set corner [jeml::config::corner [signoff_config] tt]
+    set setup [latch_setup]
+    set lines [split [jeml::deck::latch_static $setup $corner /pdk/ihp-sg13g2 [case_path ecl_latch_1.spice] \
+        {{D 0 CK 1 Q 0} {D 0 CK 0 Q 1}} 2e-11 1e-9] \n]
+    expect_contains "vd d 0 pwl(0 2.1 5e-10 2.1 5.2e-10 2.1 1e-09 2.1 1.02e-09 2.5 1.5e-09 2.5 1.52e-09 2.1 2e-09 2.1)" $lines deck
+    expect_contains "vck ck 0 pwl(0 2.5 5e-10 2.5 5.2e-10 2.5 1e-09 2.5 1.02e-09 2.5 1.25e-09 2.5 1.27e-09 2.1 1.5e-09 2.1 1.52e-09 2.1 2e-09 2.1)" $lines deck
+}
+
+# ---- latch: static power -----------------------------------------------------------
+
+check char/latch-static-read {
+    set states [jeml::arcs::latch_states "Q = D" CK]
+    set power [jeml::char::read_leakage [case_path latch_static_good.out] $states]
+    expect_equal [llength $power] 12 "states and figures"
+    expect_near [dict get $power {D 0 CK 0 Q 1}] 3.028952e-03 1e-12 power_d0_ck0_q1
+    set static [jeml::char::read_static [case_path latch_static_good.out] $states {Q Q_N}]
+    expect_near [dict get $static {D 1 CK 0 Q 0} levels Q] 2.093868 1e-9 level_q_d1_ck0_q0
+    expect_near [dict get $static {D 1 CK 1 Q 1} current] 1.209311e-03 1e-12 current_d1_ck1_q1
+}
+
+fails char/latch-static-lacking {
+    jeml::char::read_leakage [case_path latch_static_lacking.out] [jeml::arcs::latch_states "Q = D" CK]
+} {static-power log '*latch_static_lacking.out' does not print power_d1_ck0_q1}
+
+# ---- latch: clock runs -------------------------------------------------------------
+
+# CK rises through 2.3 V at 1.5 and 5.5 ns; Q crosses it at 2.5 ns rising and
+# at 6.5 ns falling.
+proc clock_run {} {
+    return [dict create input CK outputs {Q Q_N} rails {VCC} folder [case_path clock] \
+        timing {0 0 1e-9 3e-9 0 5e-9 7e-9} settle 2e-9 \
+        edges {{1e-9 rise 3e-9} {5e-9 rise 7e-9}} charges {1e-9 3e-9}]
+}
+
+proc clock_levels {} {
+    set input  {{vdd - 0.4} vdd}
+    set output {{vdd - 0.3} {vdd - 0.1}}
+    return [dict create levels [dict create CK $input CK_N $input Q $output Q_N $output]]
+}
+
+check char/run-clock-delays {
+    set result [jeml::char::measure_run [clock_run] [clock_levels] {vdd 2.5}]
+    expect_near [dict get $result Q rise delay] 1e-9 1e-15 "Q rise delay"
+    expect_near [dict get $result Q fall delay] 1e-9 1e-15 "Q fall delay"
+    expect_near [dict get $result Q_N rise delay] 1e-9 1e-15 "Q_N rise delay"
+    expect_equal [dict get $result Q fall input_direction] rise "input edge of the Q fall"
+}
+
+# i(vck) dips 0.1 mA at 2 ns and peaks 0.1 mA at 4 ns: 0.1 pC each.
+check char/run-clock-charge {
+    set result [jeml::char::measure_run [clock_run] [clock_levels] {vdd 2.5}]
+    expect_values [dict get $result charge CK] {1e-13 1e-13}
+}
+
+# A clock arc takes both output edges from the opening edge.
+fails char/tables-clock-arc-on-fall {
+    set setup [dict create name ecl_test_1 area 10.0 functions {Q IQ} inputs {CK CK_N} outputs {Q} \
+        arcs [list [list Q CK non_unate [list {}] rising_edge]]]
+    set measured [dict create]
+    for {set slew 0} {$slew < 5} {incr slew} {
+        for {set load 0} {$load < 5} {incr load} {
+            set run [dict create charge {CK {1e-15 2e-15} CK_N {3e-15 4e-15}} swing {CK 0.4 CK_N 0.4}]
+            foreach direction {rise fall} {
+                dict set run Q $direction [dict create delay 1 slew 1 energy 1 input_direction rise]
+            }
+            dict set measured CK/0/$slew/$load $run
+        }
+    }
+    dict set measured CK/0/1/1 Q fall input_direction fall
+    jeml::char::cell_tables $setup $measured {}
+} {ecl_test_1: Q falls on the input's fall, against the rising_edge arc from CK}
+
+# ---- latch: constraint runs --------------------------------------------------------
+
+# CK's ramp runs 0.1 to 0.2 ns; the outputs start at 2.1 and 2.5 V.
+proc constraint_run {kind folder} {
+    return [dict create kind $kind pin D value 0 side {} close 1e-10 close_ramp 1e-10 \
+        move 6e-11 stop 5e-10 outputs {Q Q_N} folder [case_path constraint $folder]]
+}
+
+proc constraint_setup {} {
+    set output {{vdd - 0.3} {vdd - 0.1}}
+    return [dict create function {Q = D} levels [dict create Q $output Q_N $output]]
+}
+
+# Q comes within 40 mV of 2.5 V at 0.29 ns and Q_N of 2.1 V at 0.33 ns, or
+# the other way round: either way the later, 0.13 ns past the ramp's end.
+check char/constraint-setup-q-first {
+    set value [jeml::char::measure_constraint [constraint_run setup setup_q_first] [constraint_setup] {vdd 2.5}]
+    expect_near $value 0.13e-9 1e-15 "setup measure"
+}
+
+check char/constraint-setup-q-n-first {
+    set value [jeml::char::measure_constraint [constraint_run setup setup_qn_first] [constraint_setup] {vdd 2.5}]
+    expect_near $value 0.13e-9 1e-15 "setup measure"
+}
+
+# Q falls back and ends outside the band, so it counts as settling at the stop.
+check char/constraint-setup-lost {
+    set value [jeml::char::measure_constraint [constraint_run setup setup_lost] [constraint_setup] {vdd 2.5}]
+    expect_near $value 0.3e-9 1e-15 "setup measure"
+}
+
+# The levels are 2.2 and 2.4 V. Q rises 50 mV past 2.2 V and Q_N falls 20 mV
+# past 2.4 V, or the other way round: either way 0.25 of the 0.2 V between.
+check char/constraint-hold-q-worse {
+    set value [jeml::char::measure_constraint [constraint_run hold hold_q_worse] [constraint_setup] {vdd 2.5}]
+    expect_near $value 0.25 1e-12 "hold measure"
+}
+
+check char/constraint-hold-q-n-worse {
+    set value [jeml::char::measure_constraint [constraint_run hold hold_qn_worse] [constraint_setup] {vdd 2.5}]
+    expect_near $value 0.25 1e-12 "hold measure"
+}
+
+# Both outputs stay inside their levels.
+check char/constraint-hold-inside {
+    set value [jeml::char::measure_constraint [constraint_run hold hold_inside] [constraint_setup] {vdd 2.5}]
+    expect_near $value 0.0 1e-12 "hold measure"
+}
+
+fails char/constraint-word {
+    jeml::char::measure_constraint [constraint_run setup word] [constraint_setup] {vdd 2.5}
+} {waveform table '*word/wave.txt' line 4 holds '2.3OOOOOOOe+00', no number}
+
+fails char/constraint-nan {
+    jeml::char::measure_constraint [constraint_run setup nan] [constraint_setup] {vdd 2.5}
+} {waveform table '*nan/wave.txt' line 4 holds 'nan', no number}
+
+fails char/constraint-no-complement {
+    jeml::char::measure_constraint [constraint_run setup no_complement] [constraint_setup] {vdd 2.5}
+} {waveform table has no column 'v(q_n)'}
+
+fails char/constraint-cut {
+    jeml::char::measure_constraint [constraint_run setup cut] [constraint_setup] {vdd 2.5}
+} {the run ends at 0.35 ns, short of its stop at 0.5 ns}
+
+fails char/constraint-cut-line {
+    jeml::char::measure_constraint [constraint_run setup cut_line] [constraint_setup] {vdd 2.5}
+} {waveform table '*cut_line/wave.txt' line 7 has 2 values for 3 columns}
+
+fails char/constraint-no-file {
+    jeml::char::measure_constraint [constraint_run setup no_such_run] [constraint_setup] {vdd 2.5}
+} {waveform table '*no_such_run/wave.txt' cannot be read}
+
+fails char/constraint-start-between {
+    jeml::char::measure_constraint [constraint_run setup between] [constraint_setup] {vdd 2.5}
+} {Q starts at 2.3000 V, between its levels}
+
+# Setup puts D's 50 % point 5 ps before CK's, hold 5 ps after; the earlier
+# ramp starts at 0.1 ns.
+check char/constraint-timing-setup {
+    lassign [jeml::char::constraint_timing setup 5e-12 1e-10 5e-11] close move stop
+    expect_near [expr {($close + 0.5e-10) - ($move + 0.25e-10)}] 5e-12 1e-18 "gap"
+    expect_near $close 1e-10 1e-18 "closing ramp start"
+}
+
+check char/constraint-timing-hold {
+    lassign [jeml::char::constraint_timing hold 5e-12 1e-10 5e-11] close move stop
+    expect_near [expr {($move + 0.25e-10) - ($close + 0.5e-10)}] 5e-12 1e-18 "gap"
+    expect_near $stop [expr {$close + 1e-10 + 2 * $jeml::char::capture_window}] 1e-18 "stop"
+}
+
+# ---- latch: constraint tables ------------------------------------------------------
+
+# A latch of Q = D ^ E: D has two side states of E. Every entry is its grid
+# position, plus 100 ps on side state SLOW.
+proc xor_setup {} {
+    return [dict create name ecl_test_1 enable CK \
+        arcs [jeml::arcs::latch_arcs "Q = D ^ E" CK]]
+}
+
+proc constraint_grid {slow} {
+    set result [dict create]
+    foreach pin {D E} {
+        foreach side {0 1} {
+            foreach kind {setup hold} {
+                foreach direction {rise fall} {
+                    for {set close 0} {$close < 3} {incr close} {
+                        for {set move 0} {$move < 3} {incr move} {
+                            set value [expr {(3 * $close + $move + ($side == $slow ? 100 : 0)) * 1e-12}]
+                            dict set result $pin/$side/$kind/$direction/$close/$move $value
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $result
+}
+
+proc slow_constraint_rows {} {
+    set rows {}
+    for {set close 0} {$close < 3} {incr close} {
+        set row {}
+        for {set move 0} {$move < 3} {incr move} {
+            lappend row [expr {(3 * $close + $move + 100) * 1e-12}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+check char/constraint-tables-worse-side-first {
+    set groups [jeml::char::constraint_tables [xor_setup] [constraint_grid 0]]
+    expect_equal [llength $groups] 4 "groups"
+    set group [lindex $groups 0]
+    expect_equal [dict get $group type] setup_falling type
+    expect_equal [dict get $group related] CK related
+    expect_values [concat {*}[dict get $group tables rise_constraint]] [concat {*}[slow_constraint_rows]] rise_constraint
+}
+
+check char/constraint-tables-worse-side-second {
+    set groups [jeml::char::constraint_tables [xor_setup] [constraint_grid 1]]
+    set group [lindex $groups 1]
+    expect_equal [dict get $group type] hold_falling type
+    expect_values [concat {*}[dict get $group tables fall_constraint]] [concat {*}[slow_constraint_rows]] fall_constraint
+}
+
+fails char/constraint-tables-missing {
+    set grid [constraint_grid 0]
+    dict unset grid D/1/hold/fall/2/1
+    jeml::char::constraint_tables [xor_setup] $grid
+} {ecl_test_1: no hold search for D falling at side 1, CK slew 2, D slew 1}
+
+# ---- latch: Liberty ----------------------------------------------------------------
+
+proc made_latch {} {
+    set tables [made_tables 1e-11]
+    set rows {{1e-11 2e-11 3e-11} {4e-11 5e-11 6e-11} {7e-11 8e-11 9e-11}}
+    return [dict create area 30.0 functions {Q IQ Q_N IQN} inputs {D D_N CK CK_N} outputs {Q Q_N} \
+        leakage {{D 0 CK 1 Q 0} 1e-3 {D 0 CK 0 Q 1} 2e-3} \
+        capacitance {D {0.002 0.004} D_N {0.003 0.003} CK {0.002 0.002} CK_N {0.002 0.002}} \
+        latch {state {IQ IQN} enable CK data_in D} \
+        constraints [list \
+            [dict create pin D related CK type setup_falling tables [dict create rise_constraint $rows fall_constraint $rows]] \
+            [dict create pin D related CK type hold_falling tables [dict create rise_constraint $rows fall_constraint $rows]]] \
+        arcs [list \
+            [dict create output Q input D sense positive_unate type combinational tables $tables] \
+            [dict create output Q input CK sense non_unate type rising_edge tables $tables] \
+            [dict create output Q_N input CK sense non_unate type rising_edge tables $tables]]]
+}
+
+proc latch_library {} {
+    set path [work_path char latch.lib]
+    jeml::liberty::write $path jeml_made {name tt vdd 2.5 temp 27} \
+        [dict create ecl_latch_1 [made_latch]] {0.01 0.02} {0.004 0.01} {0.5 0.2 0.8} {0.01 0.04 0.16}
+    return [split [read_text $path] \n]
+}
+
+check char/liberty-latch-group {
+    set lines [latch_library]
+    set start [lsearch -exact $lines "        latch (IQ, IQN) \{"]
+    expect_true {$start >= 0} "a latch group"
+    expect_equal [lrange $lines $start+1 $start+3] [list {            enable  : "CK";} {            data_in : "D";} "        \}"] "latch group"
+    expect_contains {            function           : "IQ";} $lines library
+    expect_contains {            function           : "IQN";} $lines library
+}
+
+check char/liberty-latch-clock-arc {
+    set lines [latch_library]
+    set pin [lsearch -exact $lines "        pin (Q) \{"]
+    set start [lsearch -start $pin -exact $lines {                related_pin  : "CK";}]
+    expect_true {$pin >= 0 && $start >= 0} "an arc from CK under Q"
+    expect_equal [lindex $lines $start+1] "                timing_sense : non_unate;" "CK arc sense"
+    expect_equal [lindex $lines $start+2] "                timing_type  : rising_edge;" "CK arc type"
+}
+
+check char/liberty-latch-constraints {
+    set lines [latch_library]
+    expect_contains "        variable_1 : related_pin_transition;" $lines library
+    expect_contains "        variable_2 : constrained_pin_transition;" $lines library
+    expect_contains {        index_1 ("0.01, 0.04, 0.16");} $lines library
+    set start [lsearch -exact $lines "                timing_type  : setup_falling;"]
+    expect_true {$start >= 0} "a setup_falling group"
+    expect_equal [lindex $lines $start-1] {                related_pin  : "CK";} "related pin"
+    expect_equal [lindex $lines $start+1] "                rise_constraint (constraint_3x3) \{" "rise_constraint"
+    expect_equal [lindex $lines $start+4] "                        \"0.04, 0.05, 0.06\", \\" "second row in ns"
+    set pin [lsearch -exact $lines "        pin (D) \{"]
+    set next [lsearch -exact $lines "        pin (D_N) \{"]
+    expect_true {$pin < $start && $start < $next} "setup_falling under pin D"
+    expect_true {[lsearch -exact $lines "                timing_type  : hold_falling;"] > $start} "a hold_falling group"
+}
+
+check char/liberty-no-constraint-template {
+    set lines [made_library {Y A Y_N !(A)}]
+    expect_true {[lsearch -glob $lines "*constraint_3x3*"] < 0} "no constraint template"
+    expect_true {[lsearch -glob $lines "*latch (*"] < 0} "no latch group"
+}
+
+fails char/liberty-constraint-slews {
+    jeml::liberty::write [work_path char bad.lib] jeml_made {name tt vdd 2.5 temp 27} \
+        [dict create ecl_latch_1 [made_latch]] {0.01 0.02} {0.004 0.01} {0.5 0.2 0.8} {0.01 0.04}
+} {the setup and hold tables need three slews, got '0.01 0.04'}

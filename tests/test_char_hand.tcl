@@ -102,6 +102,23 @@ check char-hand/leakage {
     expect_near [expr {$leakage / $hand}] 1.0 0.05 "leakage over VCC times V_R / Rcs ([format %.4g $leakage] against [format %.4g $hand] nW)"
 }
 
+# The latch draws its tail and two followers at half the tail current each,
+# all from VCC, in every state, held or open.
+check char-hand/latch-leakage {
+    variable vcc
+    variable rcs
+    variable v_r
+    set cell [tt_cell ecl_latch_1]
+    set hand [expr {$vcc * 2 * $v_r / $rcs * 1e9}]
+    set states [dict get $cell leakage_power]
+    expect_equal [llength $states] 6 "leakage states"
+    foreach state $states {
+        set value [dict get $state value]
+        expect_near [expr {$value / $hand}] 1.0 0.05 \
+            "leakage [dict get $state when] over 2 VCC V_R / Rcs ([format %.4g $value] against [format %.4g $hand] nW)"
+    }
+}
+
 # ---- energy ------------------------------------------------------------------------
 
 # Second simulation with the load on Y alone. A rising Y takes C times Vs
@@ -132,4 +149,173 @@ check char-hand/energy-one-output {
     set hand [expr {$vcc * $load * $swing}]
     expect_near [expr {[dict get $figures Y rise energy] / $hand}] 1.0 0.15 "rising Y over VCC C Vs"
     expect_near [expr {[dict get $figures Y fall energy] / -$hand}] 1.0 0.15 "falling Y over -VCC C Vs"
+}
+
+# The same for ecl_latch_1 open (CK high), D switching and the load on Q
+# alone: the latch's data edges are a CML pair's edges.
+check char-hand/latch-energy-one-output {
+    variable vcc
+    variable swing
+    set load 40e-15
+    set config [jeml::config::read [repo_path signoff ecl.toml]]
+    set netlists [jeml::char::netlists $config ecl_latch_1 [repo_path build extracted]]
+    set netlist [lindex $netlists 0]
+    set corner [jeml::config::corner $config tt]
+    set setup [jeml::char::cell_setup [repo_path] $config ecl_latch_1 $netlist]
+    set ramp [expr {0.020e-9 / 0.6}]
+    set timing [jeml::char::timing $ramp]
+    set deck [jeml::deck::transition $setup $corner [jeml::tools::kit] $netlists D {CK 1} $ramp $load $timing]
+    set count [regsub -line {^cload_q_n q_n 0 \S+$} $deck {cload_q_n q_n 0 0} deck]
+    expect_equal $count 1 "complement loads taken off"
+    set folder [work_path char_hand latch_energy]
+    write_text [file join $folder deck.sp] $deck
+    jeml::pool::run [list [list $folder deck.sp latch_energy]] 1 [jeml::tools::kit]
+    set run [dict create folder $folder input D timing $timing settle $jeml::char::settle \
+        outputs {Q Q_N} rails [jeml::deck::rails $setup]]
+    set figures [jeml::char::measure_run $run $setup $corner]
+    set hand [expr {$vcc * $load * $swing}]
+    expect_near [expr {[dict get $figures Q rise energy] / $hand}] 1.0 0.15 "rising Q over VCC C Vs"
+    expect_near [expr {[dict get $figures Q fall energy] / -$hand}] 1.0 0.15 "falling Q over -VCC C Vs"
+}
+
+# ---- latch: opening edge ----------------------------------------------------------
+
+# Output node Q of ecl_latch_1 while CK opens with D steady (fF). Device
+# capacitances from the same npn13G2 card: the collector of qd2, whose base
+# is steady; the collector of qh2 and the base of qh1, each across to Q_N
+# and so doubled; the collector-substrate junctions of qd2 and qh2; the
+# base-emitter junction of qh1 at half its zero-bias 2.16 fF; and rc2. The
+# wiring comes from the extracted netlist.
+variable latch_devices [expr {(0.59 + 0.36) + 2 * (0.59 + 0.36) + 2 * (0.59 + 0.36) + 2 * 1.02 + 1.08 + 0.25}]
+
+# follower, lower pair and upper pair, 1 ps each
+variable latch_switching 3.0
+
+# Capacitance on NODE of an extracted netlist (fF), a coupling to PARTNER
+# counted twice because the two move opposite.
+proc node_wiring {path node partner} {
+    if {![file readable $path]} {
+        error "extracted netlist '$path' cannot be read"
+    }
+    set total 0.0
+    set found 0
+    foreach line [split [read_text $path] \n] {
+        if {![string match -nocase c* $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
+            error "extracted netlist '$path' has a capacitor line that does not read: '$line'"
+        }
+        lassign $words name first second farads
+        if {$node ni [list $first $second]} {
+            continue
+        }
+        set other [expr {$first eq $node ? $second : $first}]
+        set total [expr {$total + $farads * ($other eq $partner ? 2.0 : 1.0) * 1e15}]
+        incr found
+    }
+    if {!$found} {
+        error "extracted netlist '$path' has no capacitor on $node"
+    }
+    return $total
+}
+
+# The output that the data pair pulls down waits while the tail current
+# brings that pair's emitters (core_ed) down from where they float while the
+# latch holds, about 0.4 V above their on level in the static run. Devices
+# on core_ed: the base-emitter junctions of qd1 and qd2 at half their
+# zero-bias 2.16 fF, and the collector of qc1; wiring from the extracted
+# netlist.
+variable emitter_devices [expr {2 * 1.08 + (0.59 + 0.36) + 1.02}]
+variable emitter_float   0.4
+
+# At the largest load the opening edge is the load resistor charging (Q
+# released) or the tail discharging (Q pulled) the node, ln 2 time
+# constants either way, after the follower and both pairs have switched.
+check char-hand/latch-ck-to-q-at-80ff {
+    variable rc
+    variable rcs
+    variable v_r
+    variable latch_devices
+    variable latch_switching
+    variable emitter_devices
+    variable emitter_float
+    variable close
+    set extracted [repo_path build extracted ecl_latch_1.spice]
+    set node [expr {$latch_devices + [node_wiring $extracted Q Q_N]}]
+    set emitters [expr {$emitter_devices + [node_wiring $extracted core_ed {}]}]
+    set tau [expr {$rc * (80.0 + $node) * 1e-15}]
+    set released [expr {log(2) * $tau + $latch_switching * 1e-12}]
+    set pulled [expr {$released + $emitters * 1e-15 * $emitter_float / ($v_r / $rcs)}]
+    set cell [tt_cell ecl_latch_1]
+    foreach {quantity hand} [list cell_rise $released cell_fall $pulled] {
+        set delay [expr {[jeml::libread::lookup [arc_table $cell Q CK $quantity] 0.010 0.080] * 1e-9}]
+        expect_near [expr {$delay / $hand}] 1.0 $close "CK to Q $quantity over hand ([format %.2f [expr {$delay * 1e12}]] against [format %.2f [expr {$hand * 1e12}]] ps)"
+    }
+}
+
+# At a light load the pulled edge is the faster, as in ecl_buf_1, though by
+# less, so the bar is 0.8 of the rise; swapped rise and fall tables show here.
+check char-hand/latch-ck-fall-faster-at-4ff {
+    set cell [tt_cell ecl_latch_1]
+    set rise [jeml::libread::lookup [arc_table $cell Q CK rise_transition] 0.010 0.004]
+    set fall [jeml::libread::lookup [arc_table $cell Q CK fall_transition] 0.010 0.004]
+    expect_true [expr {$fall < 0.8 * $rise}] "CK to Q fall slew [format %.2f [expr {$fall * 1e3}]] ps well under rise slew [format %.2f [expr {$rise * 1e3}]] ps"
+}
+
+fails char-hand/node-wiring-garbled {
+    node_wiring [repo_path tests cases char extracted_garbled.spice] Q Q_N
+} {extracted netlist '*extracted_garbled.spice' has a capacitor line that does not read: 'Cw3 Q VEE 2.4O7e-16'}
+
+fails char-hand/node-wiring-missing {
+    node_wiring [repo_path tests cases char no_such.spice] Q Q_N
+} {extracted netlist '*no_such.spice' cannot be read}
+
+# Cw1 couples Q to Q_N and counts twice: 2 x 1 fF + 0.5 fF.
+check char-hand/node-wiring {
+    expect_near [node_wiring [repo_path tests cases char extracted_good.spice] Q Q_N] 2.5 1e-9 wiring
+}
+
+# ---- latch: the hold's history -----------------------------------------------------
+
+# CK to Q falling at 80 ps and 10 fF, from the settled hold as the table
+# takes it and with D changed 2 ns before the opening edge. The data pair's
+# emitters float in the hold, so the edge is slower the longer D has stood
+# still: the table must hold the settled run within 1 %, and the run after
+# 2 ns must be faster by less than 15 %.
+proc latch_fall_delay {config corner setup netlists lead} {
+    set ramp [expr {0.080e-9 / 0.6}]
+    set open [expr {0.1e-9 + $lead}]
+    set timing [list $open [expr {$open + $ramp + 0.5e-9}] [expr {$open + 2 * $ramp + 1e-9}]]
+    set deck [jeml::deck::clock $setup $corner [jeml::tools::kit] $netlists {D 0} $ramp 10e-15 $timing]
+    if {$lead > 0} {
+        lassign [jeml::deck::levels $setup D [dict get $corner vdd]] low high
+        set stop [lindex $timing end]
+        set count 0
+        incr count [regsub -line {^vd d 0 .*$} $deck [jeml::deck::pwl d [list 0 $high 0.1e-9 $high [expr {0.1e-9 + $ramp}] $low $stop $low]] deck]
+        incr count [regsub -line {^vd_n d_n 0 .*$} $deck [jeml::deck::pwl d_n [list 0 $low 0.1e-9 $low [expr {0.1e-9 + $ramp}] $high $stop $high]] deck]
+        expect_equal $count 2 "D sources changed"
+    }
+    set folder [work_path char_hand history_[format %.0f [expr {$lead * 1e12}]]]
+    write_text [file join $folder deck.sp] $deck
+    jeml::pool::run [list [list $folder deck.sp history]] 1 [jeml::tools::kit]
+    set run [dict create folder $folder input CK timing $timing settle $jeml::char::settle \
+        edges [list [list $open rise [lindex $timing 1]]] charges [list $open [lindex $timing 1]] \
+        outputs {Q Q_N} rails [jeml::deck::rails $setup]]
+    return [dict get [jeml::char::measure_run $run $setup $corner] Q fall delay]
+}
+
+check char-hand/latch-hold-history {
+    set config [jeml::config::read [repo_path signoff ecl.toml]]
+    set netlists [jeml::char::netlists $config ecl_latch_1 [repo_path build extracted]]
+    set corner [jeml::config::corner $config tt]
+    set setup [jeml::char::cell_setup [repo_path] $config ecl_latch_1 [lindex $netlists 0]]
+    set settled [latch_fall_delay $config $corner $setup $netlists 0]
+    set early [latch_fall_delay $config $corner $setup $netlists 2e-9]
+    set table [expr {[jeml::libread::lookup [arc_table [tt_cell ecl_latch_1] Q CK cell_fall] 0.080 0.010] * 1e-9}]
+    expect_near [expr {$table / $settled}] 1.0 0.01 \
+        "table over the settled run ([format %.2f [expr {$table * 1e12}]] against [format %.2f [expr {$settled * 1e12}]] ps)"
+    expect_true {$early < $settled && $early > 0.85 * $settled} \
+        "run after 2 ns ([format %.2f [expr {$early * 1e12}]] ps) faster than the settled run by less than 15 %"
 }

@@ -64,3 +64,342 @@ fails datasheet/kit-cell-missing {
 fails datasheet/cell-missing {
     jeml::datasheet::write ecl_nocell_1 [repo_path lib] [work_path datasheet nocell.rst] [jeml::tools::kit]
 } {lib/jeml_ecl_tt.lib has no cell ecl_nocell_1}
+
+# ---- latch datasheet ------------------------------------------------------------
+
+proc latch_folder {} {
+    return [repo_path tests cases datasheet latch]
+}
+
+proc bench_case {} {
+    return [file join [latch_folder] bench_figures.csv]
+}
+
+# A copy of the latch case folder with, in FILE, each FROM replaced by its TO.
+# Each FROM must occur exactly once.
+proc latch_copy {slug file args} {
+    set folder [work_path datasheet latch_$slug]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob -directory [latch_folder] *] {
+        file copy $path $folder
+    }
+    set path [file join $folder $file]
+    set text [read_text $path]
+    foreach {from to} $args {
+        set count [regexp -all -- "***=$from" $text]
+        if {$count != 1} {
+            error "latch copy $slug: '$from' occurs $count times in $file"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    write_text $path $text
+    return $folder
+}
+
+# Lines of the latch datasheet written from FOLDER with the bench figures BENCH.
+proc latch_sheet {{folder {}} {bench {}}} {
+    if {$folder eq {}} {
+        set folder [latch_folder]
+    }
+    if {$bench eq {}} {
+        set bench [bench_case]
+    }
+    set out [work_path datasheet sheets [file tail $folder] ecl_latch_1.rst]
+    jeml::datasheet::write ecl_latch_1 $folder $out [jeml::tools::kit] $bench
+    return [split [read_text $out] \n]
+}
+
+# The table row of LINES that starts with the words of FIRST, less them. With
+# several such rows, PLACE picks one of them by its order in the sheet.
+proc row {lines first {place {}}} {
+    set found [lsearch -all -inline -regexp $lines "^[string map {. \\.} $first]\\s{2}"]
+    if {$place ne {}} {
+        set found [lrange $found $place $place]
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] rows start with '$first'"
+    }
+    return [regexp -all -inline {\S+} [string range [lindex $found 0] [string length $first] end]]
+}
+
+check datasheet/latch-sections {
+    set headings [lsearch -all -inline -regexp [latch_sheet] {^[0-9]+\. }]
+    expect_equal $headings {{1. DC Figures} {2. Pin Capacitance} {3. Timing} {4. Setup and Hold} {5. Static Power by State} {6. Beside sg13g2_dlhq_1}}
+}
+
+check datasheet/latch-dc {
+    set lines [latch_sheet]
+    expect_equal [row $lines "Output swing"] {0.406 0.411 V}
+    expect_equal [row $lines "Supply current"] {1.221 1.063 mA}
+    expect_equal [row $lines "Static power" 0] {3.035 2.630 mW}
+}
+
+check datasheet/latch-bench-figures {
+    set lines [latch_sheet]
+    expect_equal [row $lines "Tail current            tt"] {0.603 mA signoff sim signoff/ecl.toml swing_tail}
+    expect_equal [row $lines "Tail current            ss"] {0.552 mA signoff sim signoff/ecl.toml swing_tail --corner ss}
+    expect_equal [row $lines "Standby current         tt"] {12.4 nA signoff sim signoff/ecl.toml bias_cycle}
+    expect_equal [row $lines "Standby current         ss"] {3.10 nA signoff sim signoff/ecl.toml bias_cycle --corner ss}
+}
+
+check datasheet/latch-pins {
+    set lines [latch_sheet]
+    expect_equal [row $lines D] {10.50 12.80 fF}
+    expect_equal [row $lines CK_N] {11.90 14.50 fF}
+}
+
+# The load of one fanout is the larger input capacitance: CK (12.1 fF) at
+# tt and CK_N (14.5 fF) at ss. D to Q rise is 1.28 * (8 + 4 + 0.45 C) ps at ss.
+check datasheet/latch-timing {
+    set lines [latch_sheet]
+    expect_equal [row $lines "D to Q        Delay, rise   FO1"] {17.4 23.7 ps}
+    expect_equal [row $lines "CK to Q_N     Delay, fall   FO4"] {38.0 53.9 ps}
+    expect_equal [row $lines "CK to Q       Slew, rise    FO1"] {22.9 32.1 ps}
+}
+
+# With D made the largest input at tt (13.0 fF), D to Q rise is 17.85 ps.
+check datasheet/latch-load-from-data {
+    set folder [latch_copy data_largest jeml_ecl_tt.lib "capacitance        : 0.0105;" "capacitance        : 0.0130;"]
+    expect_equal [row [latch_sheet $folder] "D to Q        Delay, rise   FO1"] {17.9 23.7 ps}
+}
+
+check datasheet/latch-setup-hold {
+    set lines [latch_sheet]
+    expect_equal [row $lines "Setup         D       rise"] {13.0 16.6 ps}
+    expect_equal [row $lines "Setup         D       fall"] {10.2 13.1 ps}
+    expect_equal [row $lines "Hold          D       rise"] {-7.6 -9.7 ps}
+    expect_equal [row $lines "Hold          D       fall"] {-4.2 -5.4 ps}
+}
+
+check datasheet/latch-states {
+    set lines [latch_sheet]
+    expect_equal [row $lines "D = 1, CK = 0, Q = 0"] {3.050 2.640 mW}
+    expect_equal [row $lines "D = 1, CK = 1, Q = 1"] {3.060 2.650 mW}
+}
+
+# The kit's figures of sg13g2_dlhq_1 are checked by hand from its tables in
+# datasheet/kit-latch; here they only have to land in the right rows.
+check datasheet/latch-beside-kit {
+    set lines [latch_sheet]
+    expect_equal [row $lines "D to Q, rise, FO1"] {17.4 189.5 ps}
+    expect_equal [row $lines "CK to Q, fall, FO4"] {38.7 190.6 ps}
+    expect_equal [row $lines "Setup, D rise"] {13.0 106.8 ps}
+    expect_equal [row $lines "Hold, D fall"] {-4.2 -36.4 ps}
+    expect_equal [row $lines "Input capacitance"] {12.10 2.28 fF}
+    expect_equal [row $lines "Static power" 1] {3.035e+06 0.3685 nW}
+    expect_equal [row $lines "Area"] {749.95 30.84 µm²}
+}
+
+# A table opens with a rule of several columns after a blank line, and the
+# sentence before that blank line introduces it.
+check datasheet/latch-tables-introduced {
+    set lines [latch_sheet]
+    set tables 0
+    for {set index 2} {$index < [llength $lines]} {incr index} {
+        if {[regexp {^=+(  =+)+$} [lindex $lines $index]] && [lindex $lines $index-1] eq {}} {
+            expect_match {*.} [lindex $lines $index-2] "line before the table at line [expr {$index + 1}]"
+            incr tables
+        }
+    }
+    expect_equal $tables 7 "table count"
+}
+
+check datasheet/buf-unchanged-by-bench {
+    set out [work_path datasheet with_bench ecl_buf_1.rst]
+    jeml::datasheet::write ecl_buf_1 [repo_path lib] $out [jeml::tools::kit] [bench_case]
+    expect_equal [read_text $out] [read_text [repo_path doc datasheet ecl_buf_1.rst]] "doc/datasheet/ecl_buf_1.rst"
+}
+
+# ---- bench figures -----------------------------------------------------------------
+
+fails datasheet/latch-bench-not-given {
+    jeml::datasheet::write ecl_latch_1 [latch_folder] [work_path datasheet none.rst] [jeml::tools::kit]
+} {no bench figures file is given (-bench)}
+
+fails datasheet/latch-bench-missing-file {
+    latch_sheet [latch_folder] [repo_path tests cases datasheet no_such_bench.csv]
+} {bench figures file '*no_such_bench.csv' cannot be read}
+
+fails datasheet/latch-bench-row-missing {
+    set folder [latch_copy no_standby_ss bench_figures.csv \
+        "ecl_latch_1,standby_current,ss,3.1,nA,signoff sim signoff/ecl.toml bias_cycle --corner ss\n" {}]
+    latch_sheet $folder [file join $folder bench_figures.csv]
+} {bench figures file '*latch_no_standby_ss/bench_figures.csv' has no standby_current of ecl_latch_1 at ss}
+
+fails datasheet/latch-bench-other-cell-only {
+    set folder [latch_copy buf_only bench_figures.csv \
+        "ecl_latch_1,tail_current,tt,0.6034" "ecl_buf_1,tail_current,ss,0.6034"]
+    latch_sheet $folder [file join $folder bench_figures.csv]
+} {bench figures file '*latch_buf_only/bench_figures.csv' has no tail_current of ecl_latch_1 at tt}
+
+fails datasheet/bench-value-garbled {
+    set folder [latch_copy garbled bench_figures.csv ",12.4,nA," ",12.4x,nA,"]
+    jeml::datasheet::read_bench [file join $folder bench_figures.csv]
+} {bench figures file '*' has a garbled line 'ecl_latch_1,standby_current,tt,12.4x,nA,signoff sim signoff/ecl.toml bias_cycle'}
+
+fails datasheet/bench-run-blank {
+    set folder [latch_copy run_blank bench_figures.csv ",nA,signoff sim signoff/ecl.toml bias_cycle\n" ",nA, \n"]
+    jeml::datasheet::read_bench [file join $folder bench_figures.csv]
+} {bench figures file '*' has a garbled line 'ecl_latch_1,standby_current,tt,12.4,nA, '}
+
+fails datasheet/bench-field-missing {
+    set folder [latch_copy field_missing bench_figures.csv ",3.1,nA,signoff" ",3.1,signoff"]
+    jeml::datasheet::read_bench [file join $folder bench_figures.csv]
+} {bench figures file '*' has a garbled line 'ecl_latch_1,standby_current,ss,3.1,signoff sim signoff/ecl.toml bias_cycle --corner ss'}
+
+fails datasheet/bench-no-header {
+    set folder [latch_copy no_header bench_figures.csv "cell,figure,corner,value,unit,run\n" {}]
+    jeml::datasheet::read_bench [file join $folder bench_figures.csv]
+} {bench figures file '*' has a garbled line 'ecl_buf_1,tail_current,tt,0.6012,mA,signoff sim signoff/ecl.toml swing_tail'}
+
+# bench/figures.tcl quotes a run name that holds a comma or a quote.
+check datasheet/bench-run-quoted {
+    set folder [latch_copy quoted bench_figures.csv ",nA,signoff sim signoff/ecl.toml bias_cycle\n" \
+        ",nA,\"build/signoff/ecl, \"\"tt\"\"\"\n"]
+    set bench [jeml::datasheet::read_bench [file join $folder bench_figures.csv]]
+    expect_equal [dict get $bench ecl_latch_1 standby_current tt] {12.4 nA {build/signoff/ecl, "tt"}}
+    expect_equal [row [latch_sheet $folder [file join $folder bench_figures.csv]] "Standby current         tt"] \
+        [list 12.4 nA build/signoff/ecl, {"tt"}]
+}
+
+fails datasheet/bench-run-unclosed {
+    set folder [latch_copy unclosed bench_figures.csv ",nA,signoff sim signoff/ecl.toml bias_cycle\n" ",nA,\"build, tt\n"]
+    jeml::datasheet::read_bench [file join $folder bench_figures.csv]
+} {bench figures file '*' has a garbled line 'ecl_latch_1,standby_current,tt,12.4,nA,"build, tt'}
+
+fails datasheet/bench-twice {
+    set folder [latch_copy twice bench_figures.csv "ecl_latch_1,tail_current,ss" "ecl_latch_1,tail_current,tt"]
+    jeml::datasheet::read_bench [file join $folder bench_figures.csv]
+} {bench figures file '*' gives tail_current of ecl_latch_1 at tt twice}
+
+fails datasheet/bench-units-differ {
+    set folder [latch_copy units bench_figures.csv ",3.1,nA," ",0.0031,uA,"]
+    latch_sheet $folder [file join $folder bench_figures.csv]
+} {bench figures file '*' gives standby_current of ecl_latch_1 in nA and uA}
+
+# ---- latch Liberty faults ----------------------------------------------------------
+
+fails datasheet/latch-states-differ {
+    set folder [latch_copy states_differ jeml_ecl_ss.lib "when  : \"D&CK&IQ\";" "when  : \"D&CK&!IQ\";"]
+    latch_sheet $folder
+} {ecl_latch_1 has other leakage states at ss than at tt}
+
+# pin D without its two constraint groups
+fails datasheet/latch-without-constraints {
+    set folder [latch_copy no_constraints jeml_ecl_tt.lib]
+    set path [file join $folder jeml_ecl_tt.lib]
+    set text [read_text $path]
+    set start [string first "            timing () \{\n                related_pin : \"CK\";" $text]
+    set end [string first "        pin (D_N)" $text]
+    expect_true {$start > 0 && $end > $start} "constraint groups found"
+    write_text $path "[string range $text 0 $start-1]        \}\n[string range $text $end end]"
+    latch_sheet $folder
+} {ecl_latch_1 has no setup or hold in lib/jeml_ecl_tt.lib}
+
+fails datasheet/latch-group-differs {
+    set folder [latch_copy group_differs jeml_ecl_ss.lib "data_in : \"D\";" "data_in : \"D_N\";"]
+    latch_sheet $folder
+} {ecl_latch_1 has another latch group at ss than at tt}
+
+fails datasheet/latch-figures-missing {
+    set folder [latch_copy no_figures jeml_ecl_ss.csv "ecl_latch_1,swing,0.4113,V\necl_latch_1,vcc_current,1.0630,mA\n" "ecl_buf_1,swing,0.4113,V\n"]
+    latch_sheet $folder
+} {lib/jeml_ecl_ss.csv has no figures of ecl_latch_1}
+
+check datasheet/state-text {
+    expect_equal [jeml::datasheet::state_text "!D&CK&IQ" {IQ Q}] "D = 0, CK = 1, Q = 1"
+    expect_equal [jeml::datasheet::state_text " D & !CK " {IQ Q}] "D = 1, CK = 0"
+}
+
+fails datasheet/state-text-not-conjunction {
+    jeml::datasheet::state_text "D|CK" {IQ Q}
+} {leakage state 'D|CK' is no plain conjunction of pins}
+
+# ---- kit latch -------------------------------------------------------------------
+
+proc kit_case {{slug {}} args} {
+    set path [repo_path tests cases datasheet kit_latch.lib]
+    if {$slug eq {}} {
+        return $path
+    }
+    set text [read_text $path]
+    foreach {from to} $args {
+        set count [regexp -all -- "***=$from" $text]
+        if {$count != 1} {
+            error "kit case $slug: '$from' occurs $count times"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    return [write_text [work_path datasheet kit_$slug.lib] $text]
+}
+
+# Grid points of the kit's own tables, from its typical library.
+check datasheet/kit-latch {
+    set data [jeml::datasheet::kit_latch [kit_typical] sg13g2_dlhq_1]
+    expect_equal [list [dict get $data data] [dict get $data enable] [dict get $data output]] {D GATE Q}
+    expect_near [dict get $data capacitance] 0.00228336 1e-12 "larger of D and GATE"
+    expect_near [dict get $data area] 30.8448 1e-9 area
+    expect_near [dict get $data leakage] 368.537 1e-9 leakage
+    expect_near [jeml::libread::lookup [dict get $data D cell_rise] 0.0186 0.001] 0.17648 1e-12 "D to Q cell_rise"
+    expect_near [jeml::libread::lookup [dict get $data GATE cell_fall] 0.0966 0.0234] 0.251575 1e-12 "GATE to Q cell_fall"
+    expect_near [jeml::libread::lookup [dict get $data setup_falling rise_constraint] 0.0186 0.0186] 0.102698 1e-12 "setup rise"
+    expect_near [jeml::libread::lookup [dict get $data hold_falling fall_constraint] 0.0186 0.51636] 0.0796199 1e-12 "hold fall"
+}
+
+# D (3 fF) over GATE (2 fF) in the case, then GATE (4 fF) over D.
+check datasheet/kit-latch-data-larger {
+    expect_near [dict get [jeml::datasheet::kit_latch [kit_case] sg13g2_dlhq_1] capacitance] 0.003 1e-12
+}
+
+check datasheet/kit-latch-enable-larger {
+    set path [kit_case enable_larger "capacitance : 0.002;" "capacitance : 0.004;"]
+    expect_near [dict get [jeml::datasheet::kit_latch $path sg13g2_dlhq_1] capacitance] 0.004 1e-12
+}
+
+# setup rise 0.10 at the first grid point, hold fall 0.08 at the corner
+check datasheet/kit-latch-constraint-tables {
+    set data [jeml::datasheet::kit_latch [kit_case] sg13g2_dlhq_1]
+    expect_near [jeml::libread::lookup [dict get $data setup_falling rise_constraint] 0.02 0.02] 0.10 1e-12
+    expect_near [jeml::libread::lookup [dict get $data hold_falling fall_constraint] 0.02 0.5] 0.08 1e-12
+}
+
+fails datasheet/kit-latch-garbled {
+    jeml::datasheet::kit_latch [kit_case garbled {"0.05, -0.07"} {"0.05, -0.o7"}] sg13g2_dlhq_1
+} {*kit_garbled.lib line 137: '-0.o7' is no number}
+
+fails datasheet/kit-latch-short-row {
+    jeml::datasheet::kit_latch [kit_case short_row {"0.16, 0.26"} {"0.16"}] sg13g2_dlhq_1
+} {*kit_short_row.lib line 80: cell_fall of the arc from GATE to Q of sg13g2_dlhq_1 does not fit its index}
+
+fails datasheet/kit-latch-no-index {
+    jeml::datasheet::kit_latch [kit_case no_index "          index_2 (\"0.02, 0.5\");\n          values ( \\\n            \"0.10, 0.09\"" \
+        "          values ( \\\n            \"0.10, 0.09\""] sg13g2_dlhq_1
+} {*kit_no_index.lib line 125: rise_constraint of the setup_falling of D of sg13g2_dlhq_1 has no index_2}
+
+fails datasheet/kit-latch-no-setup {
+    jeml::datasheet::kit_latch [kit_case no_setup "timing_type : setup_falling;" "timing_type : setup_rising;"] sg13g2_dlhq_1
+} {the setup_falling of D of sg13g2_dlhq_1 has no setup_falling arc from GATE}
+
+fails datasheet/kit-latch-not-a-latch {
+    jeml::datasheet::kit_latch [kit_typical] sg13g2_buf_1
+} {kit cell sg13g2_buf_1 has 0 latch groups, not one}
+
+fails datasheet/kit-latch-absent {
+    jeml::datasheet::kit_latch [kit_case] sg13g2_nokit_1
+} {kit library '*kit_latch.lib' has no cell sg13g2_nokit_1}
+
+fails datasheet/kit-latch-wrong-units {
+    jeml::datasheet::kit_latch [kit_case units {leakage_power_unit : "1pW";} {leakage_power_unit : "1nW";}] sg13g2_dlhq_1
+} {kit library '*kit_units.lib' gives leakage in a unit other than 1pW}
+
+# The invented libraries are those that their generator writes.
+check datasheet/latch-case-generated {
+    set folder [work_path datasheet generated]
+    file mkdir $folder
+    exec [info nameofexecutable] [file join [latch_folder] make_lib.tcl] $folder
+    foreach corner {tt ss} {
+        expect_equal [read_text [file join $folder jeml_ecl_$corner.lib]] \
+            [read_text [file join [latch_folder] jeml_ecl_$corner.lib]] "jeml_ecl_$corner.lib"
+    }
+}

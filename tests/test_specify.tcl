@@ -76,7 +76,7 @@ check specify/read-tt-library {
     expect_equal [dict get $library time_unit] 1ns
     expect_values [dict get $library capacitive_load_unit] {1 pf}
     expect_values [dict get $library thresholds slew_upper_threshold_pct_fall] 80
-    expect_equal [dict keys [dict get $library cells]] ecl_buf_1
+    expect_equal [dict keys [dict get $library cells]] {ecl_buf_1 ecl_latch_1}
     expect_values [dict get $library cells ecl_buf_1 area] 495.936
 }
 
@@ -212,3 +212,214 @@ fails specify/cell-absent {
 fails specify/output-without-function {
     jeml::specify::write [variant no_function "function  : \"!A\";" {}] [work_path specify no_function] ecl_inv_1
 } {cell ecl_inv_1: output Y has no function in *no_function.lib}
+
+# ---- latch models ----------------------------------------------------------------
+
+variable latch_case [file join tests cases datasheet latch jeml_ecl_tt.lib]
+
+# A copy of the latch case with each FROM, which must occur exactly once,
+# replaced by its TO.
+proc latch_variant {slug args} {
+    variable latch_case
+    set text [read_text [repo_path $latch_case]]
+    foreach {from to} $args {
+        set count [regexp -all -- "***=$from" $text]
+        if {$count != 1} {
+            error "variant $slug: '$from' occurs $count times in the latch case"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    return [write_text [work_path specify latch $slug.lib] $text]
+}
+
+proc latch_model {{liberty {}}} {
+    variable latch_case
+    if {$liberty eq {}} {
+        set liberty $latch_case
+    }
+    return [model_lines $liberty ecl_latch_1]
+}
+
+# The STEP lines of the latch testbench run on the model of LIBERTY, compiled
+# with the iverilog options OPTIONS.
+proc latch_steps {options {liberty {}}} {
+    variable latch_case
+    if {$liberty eq {}} {
+        set liberty $latch_case
+    }
+    set folder [work_path specify iverilog [join [list run {*}$options] _]]
+    file mkdir $folder
+    jeml::specify::write $liberty $folder ecl_latch_1
+    set program [file join $folder bench.vvp]
+    exec iverilog -g2012 {*}$options -s latch_bench -o $program \
+        [file join $folder ecl_latch_1.v] [repo_path tests cases specify latch_bench.v] 2>@1
+    set output [exec vvp -n $program]
+    set steps [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^STEP (\S+) ([01xz]) ([01xz])$} $line -> step q q_n]} {
+            dict set steps $step "$q$q_n"
+        }
+    }
+    if {![dict size $steps]} {
+        error "the latch testbench printed no step: $output"
+    }
+    return $steps
+}
+
+# Every line from the timescale on, with the invented tt figures of the case.
+check specify/latch-model-text {
+    set lines [latch_model]
+    set start [lsearch -exact $lines "`timescale 1ns / 1ps"]
+    expect_true {$start > 0} "the timescale line"
+    set want {
+`timescale 1ns / 1ps
+
+module ecl_latch_1 (
+    input  wire D,
+    input  wire D_N,
+    input  wire CK,
+    input  wire CK_N,
+    output wire Q,
+    output wire Q_N
+);
+
+    // IQ powers up at 0, the state that Liberty gives the start nets of
+    // signoff's logic check. always_latch runs once at time zero, so an
+    // enable that is already high at power-up is followed.
+    reg  IQ = 1'b0;
+    wire IQN = ~IQ;
+
+    always_latch
+        if (CK)
+            IQ <= D;
+
+    assign Q   = IQ;
+    assign Q_N = IQN;
+
+    // delays at the grid centre, input slew 0.04 ns and load 0.02 pF
+    // setup and hold at the grid centre, clock slew 0.04 ns and data
+    // slew 0.04 ns, each the larger of its rise and fall constraint
+    specify
+        (D => Q)                   = (0.021, 0.0206);
+        (posedge CK => (Q +: D))   = (0.0258, 0.0268);
+        (D => Q_N)                 = (0.0214, 0.0211);
+        (posedge CK => (Q_N -: D)) = (0.0263, 0.0258);
+        $setup(D, negedge CK, 0.013);
+        $hold(negedge CK, D, -0.0042);
+    endspecify
+
+endmodule
+}
+    expect_equal [join [lrange $lines $start end] \n] [string range $want 1 end] "latch model"
+}
+
+check specify/latch-header {
+    variable latch_case
+    expect_equal [lindex [latch_model] 3] "//  Written by char/specify.tcl from $latch_case."
+}
+
+# setup: rise 0.013 over fall 0.0102 in the case, then fall 0.0152 over rise
+check specify/latch-setup-rise-larger {
+    expect_contains "        \$setup(D, negedge CK, 0.013);" [latch_model] model
+}
+
+check specify/latch-setup-fall-larger {
+    set path [latch_variant setup_fall {"0.0048, 0.0102, 0.0318"} {"0.0048, 0.0152, 0.0318"}]
+    expect_contains "        \$setup(D, negedge CK, 0.0152);" [latch_model $path] model
+}
+
+# hold: fall -0.0042 over rise -0.0076 in the case, then rise -0.0012 over fall
+check specify/latch-hold-fall-larger {
+    expect_contains "        \$hold(negedge CK, D, -0.0042);" [latch_model] model
+}
+
+check specify/latch-hold-rise-larger {
+    set path [latch_variant hold_rise {"-0.0046, -0.0076, -0.0196"} {"-0.0046, -0.0012, -0.0196"}]
+    expect_contains "        \$hold(negedge CK, D, -0.0012);" [latch_model $path] model
+}
+
+check specify/latch-setup-rising {
+    set path [latch_variant setup_rising "timing_type : setup_falling;" "timing_type : setup_rising;"]
+    expect_contains "        \$setup(D, posedge CK, 0.013);" [latch_model $path] model
+}
+
+check specify/latch-falling-edge-arc {
+    set path [latch_variant falling_edge "timing_sense : non_unate;\n                timing_type  : rising_edge;\n                cell_rise (slew_load_5x5) \{\n                    values ( \\\n                        \"0.015," \
+        "timing_sense : non_unate;\n                timing_type  : falling_edge;\n                cell_rise (slew_load_5x5) \{\n                    values ( \\\n                        \"0.015,"]
+    expect_contains "        (negedge CK => (Q +: D))   = (0.0258, 0.0268);" [latch_model $path] model
+}
+
+# The buffer, with no constraint, keeps its model to the byte.
+check specify/buf-model-as-committed {
+    set out [work_path specify committed]
+    jeml::specify::write lib/jeml_ecl_tt.lib $out ecl_buf_1
+    expect_equal [read_text [file join $out ecl_buf_1.v]] [read_text [repo_path verilog ecl_buf_1.v]] "ecl_buf_1.v"
+}
+
+check specify/latch-compiles {
+    latch_steps {}
+}
+
+check specify/latch-power-up {
+    set steps [latch_steps {}]
+    expect_equal [dict get $steps power-up] 01 "Q and Q_N at power-up"
+    expect_equal [dict get $steps early] 10 "Q and Q_N with CK and D high from time zero"
+}
+
+check specify/latch-follows-and-holds {
+    set steps [latch_steps {}]
+    set want {closed 01 opened 10 follows-0 01 follows-1 10 closed-1 10 holds-1 10 ck_n-alone 10 opened-0 01 holds-0 01}
+    dict for {step levels} $want {
+        expect_equal [dict get $steps $step] $levels "Q and Q_N at $step"
+    }
+}
+
+# D to Q rises 0.021 ns after D, CK to Q falls 0.0268 ns after CK.
+check specify/latch-path-delays {
+    set steps [latch_steps -gspecify]
+    expect_equal [dict get $steps d-before] 01 "Q and Q_N 20 ps after D rises"
+    expect_equal [dict get $steps d-after] 10 "Q and Q_N 22 ps after D rises"
+    expect_equal [dict get $steps ck-before] 10 "Q and Q_N 25 ps after CK rises"
+    expect_equal [dict get $steps ck-after] 01 "Q and Q_N 27 ps after CK rises"
+}
+
+# Without the specify option the paths take no time, which the delay case
+# must tell apart.
+check specify/latch-untimed-apart {
+    set steps [latch_steps {}]
+    expect_equal [dict get $steps d-before] 10 "Q and Q_N 20 ps after D rises, untimed"
+}
+
+fails specify/edge-arc-without-latch {
+    jeml::specify::write [variant edge_arc "timing_sense : negative_unate;" "timing_sense : negative_unate;\n                timing_type  : rising_edge;"] \
+        [work_path specify edge_arc] ecl_inv_1
+} {cell ecl_inv_1: Y has an arc from a clock edge, and the cell has no latch group}
+
+fails specify/edge-arc-other-function {
+    set path [latch_variant other_function "function           : \"IQN\";" "function           : \"IQN&D\";"]
+    jeml::specify::write $path [work_path specify other_function] ecl_latch_1
+} {cell ecl_latch_1: Q_N has an arc from a clock edge, and its function IQN&D is neither the latch state nor its negation}
+
+fails specify/function-names-state-without-latch {
+    set group "        latch (IQ, IQN) \{\n            enable  : \"CK\";\n            data_in : \"D\";\n        \}\n"
+    jeml::specify::write [latch_variant no_latch $group {}] [work_path specify no_latch] ecl_latch_1
+} {cell ecl_latch_1 output Q: function "IQ" names IQ, which is no input of the cell}
+
+fails specify/constraint-without-fall {
+    set path [latch_variant no_fall "                fall_constraint (constraint_3x3) \{\n                    values ( \\\n                        \"0.0063, 0.0117, 0.0333\", \\\n                        \"0.0048, 0.0102, 0.0318\", \\\n                        \"-0.0012, 0.0042, 0.0258\" \\\n                    );\n                \}\n" {}]
+    jeml::specify::write $path [work_path specify no_fall] ecl_latch_1
+} {cell ecl_latch_1: the arc from CK to D has no fall_constraint table}
+
+fails specify/constraint-off-centre {
+    set path [latch_variant off_centre "rise_constraint (constraint_3x3) \{\n                    values ( \\\n                        \"0.0085," \
+        "rise_constraint (constraint_3x3) \{\n                    index_2 (\"0.01, 0.05, 0.16\");\n                    values ( \\\n                        \"0.0085,"]
+    jeml::specify::write $path [work_path specify off_centre] ecl_latch_1
+} {cell ecl_latch_1: fall_constraint from CK to D is centred at 0.04/0.04, other tables at 0.04/0.05}
+
+fails specify/centre-even-index {
+    jeml::specify::middle {index_1 {0.01 0.02 0.04 0.08} index_2 {0.01 0.04 0.16}} "cell x: setup"
+} {cell x: setup has 4 entries in index_1, so no centre point}
+
+fails specify/centre-short-index {
+    jeml::specify::middle {index_1 {0.01 0.04 0.16} index_2 {0.04}} "cell x: setup"
+} {cell x: setup has 1 entries in index_2, so no centre point}

@@ -1,0 +1,229 @@
+# ============================================================================
+#  test_libread.tcl    Liberty reader on latch groups and constraints
+# ============================================================================
+
+proc latch_case {} {
+    return [repo_path tests cases datasheet latch jeml_ecl_tt.lib]
+}
+
+# A copy of the latch case with each FROM replaced by its TO. Each FROM must
+# occur exactly once, since an edit that missed would pass unnoticed.
+proc latch_variant {slug args} {
+    set text [read_text [latch_case]]
+    foreach {from to} $args {
+        set text [replace $slug $text $from $to 1]
+    }
+    return [write_text [work_path libread $slug.lib] $text]
+}
+
+# The same with FROM replaced at each of its COUNT places.
+proc latch_variant_all {slug count from to} {
+    set text [replace $slug [read_text [latch_case]] $from $to $count]
+    return [write_text [work_path libread $slug.lib] $text]
+}
+
+proc replace {slug text from to count} {
+    set found [regexp -all -- "***=$from" $text]
+    if {$found != $count} {
+        error "variant $slug: '$from' occurs $found times in the latch case, not $count"
+    }
+    return [string map [list $from $to] $text]
+}
+
+proc latch_cell {} {
+    return [dict get [jeml::libread::read [latch_case]] cells ecl_latch_1]
+}
+
+proc arc_of {cell pin related type} {
+    foreach arc [dict get $cell pins $pin timing] {
+        if {[dict get $arc related_pin] eq $related && [dict get $arc timing_type] eq $type} {
+            return $arc
+        }
+    }
+    error "no $type arc from $related to $pin"
+}
+
+proc expect_false_key {dictionary key} {
+    if {[dict exists $dictionary $key]} {
+        error "key $key is present, with '[dict get $dictionary $key]'"
+    }
+}
+
+# ---- the latch case ----------------------------------------------------------------
+
+check libread/latch-group {
+    expect_equal [dict get [latch_cell] latch] {state IQ negated IQN enable CK data_in D}
+}
+
+check libread/latch-pins {
+    set pins [dict get [latch_cell] pins]
+    expect_equal [dict keys $pins] {VCS VREF D D_N CK CK_N Q Q_N}
+    expect_equal [dict get $pins Q function] IQ
+    expect_equal [dict get $pins Q_N function] IQN
+    expect_values [dict get $pins CK_N capacitance] 0.0119
+    expect_values [dict get $pins D rise_capacitance] 0.010521
+}
+
+check libread/latch-edge-arc {
+    set arc [arc_of [latch_cell] Q_N CK rising_edge]
+    expect_equal [dict get $arc timing_sense] non_unate
+    expect_equal [dict keys [dict get $arc tables]] {cell_rise cell_fall rise_transition fall_transition}
+    expect_values [lindex [dict get $arc tables cell_fall values] 2 2] 0.0258
+}
+
+check libread/latch-data-arc {
+    set arc [arc_of [latch_cell] Q D combinational]
+    expect_equal [dict get $arc timing_sense] positive_unate
+    expect_values [lindex [dict get $arc tables cell_rise values] 2 2] 0.021
+}
+
+check libread/latch-constraints {
+    set cell [latch_cell]
+    set setup [arc_of $cell D CK setup_falling]
+    set hold [arc_of $cell D CK hold_falling]
+    expect_false_key $setup timing_sense
+    expect_equal [dict keys [dict get $setup tables]] {rise_constraint fall_constraint}
+    expect_values [dict get $setup tables rise_constraint index_1] {0.01 0.04 0.16}
+    expect_values [lindex [dict get $setup tables fall_constraint values] 1] {0.0048 0.0102 0.0318}
+    expect_values [lindex [dict get $hold tables rise_constraint values] 2] {0.0026 -0.0004 -0.0124}
+}
+
+check libread/latch-leakage-states {
+    set states [lmap item [dict get [latch_cell] leakage_power] {dict get $item when}]
+    expect_equal $states {!D&!CK&!IQ !D&!CK&IQ D&!CK&!IQ D&!CK&IQ !D&CK&!IQ D&CK&IQ}
+}
+
+# Spacing and line breaks carry no meaning in Liberty.
+check libread/latch-one-line {
+    set text [read_text [latch_case]]
+    set text [regsub -all {\\\s*\n} $text { }]
+    set text [regsub -all {\s+} $text { }]
+    set flat [write_text [work_path libread one_line.lib] $text]
+    expect_equal [jeml::libread::read $flat] [jeml::libread::read [latch_case]]
+}
+
+# The latch group is read wherever it stands among the pins.
+check libread/latch-after-pins {
+    set group "        latch (IQ, IQN) \{\n            enable  : \"CK\";\n            data_in : \"D\";\n        \}\n"
+    set path [latch_variant after_pins $group {} \
+        "        pin (VCS)" "$group        pin (VCS)"]
+    expect_equal [dict get [jeml::libread::read $path] cells ecl_latch_1 latch enable] CK
+}
+
+# ---- constraint lookup -------------------------------------------------------------
+
+# related share 0.5 and constrained share 0.25: rows 0.01 and 0.0085, so 0.00925
+check libread/constraint-between {
+    set table [dict get [arc_of [latch_cell] D CK setup_falling] tables rise_constraint]
+    expect_near [jeml::libread::constraint $table 0.025 0.0175] 0.00925 1e-12
+}
+
+check libread/constraint-axes-apart {
+    set table [dict get [arc_of [latch_cell] D CK setup_falling] tables rise_constraint]
+    expect_values [jeml::libread::constraint $table 0.01 0.16] 0.0385
+    expect_values [jeml::libread::constraint $table 0.16 0.01] 0.001
+}
+
+fails libread/constraint-related-outside {
+    set table [dict get [arc_of [latch_cell] D CK hold_falling] tables fall_constraint]
+    jeml::libread::constraint $table 0.160001 0.04
+} {related slew 0.160001 ns lies outside the table's range 0.01 to 0.16 ns}
+
+fails libread/constraint-constrained-outside {
+    set table [dict get [arc_of [latch_cell] D CK hold_falling] tables fall_constraint]
+    jeml::libread::constraint $table 0.04 0.009999
+} {constrained slew 0.009999 ns lies outside the table's range 0.01 to 0.16 ns}
+
+# ---- faulty latch groups -----------------------------------------------------------
+
+fails libread/latch-without-enable {
+    jeml::libread::read [latch_variant no_enable "            enable  : \"CK\";\n" {}]
+} {*no_enable.lib line 68: the latch of ecl_latch_1 has no 'enable'}
+
+fails libread/latch-without-data-in {
+    jeml::libread::read [latch_variant no_data_in "            data_in : \"D\";\n" {}]
+} {*no_data_in.lib line 68: the latch of ecl_latch_1 has no 'data_in'}
+
+fails libread/latch-empty-enable {
+    jeml::libread::read [latch_variant empty_enable "enable  : \"CK\";" "enable  : \"\";"]
+} {*empty_enable.lib line 68: the latch of ecl_latch_1 has an empty enable}
+
+fails libread/latch-one-name {
+    jeml::libread::read [latch_variant one_name "latch (IQ, IQN)" "latch (IQ)"]
+} {*one_name.lib line 68: the latch of ecl_latch_1 takes a state and its negation, not 'IQ'}
+
+fails libread/latch-enable-no-pin {
+    jeml::libread::read [latch_variant enable_no_pin "enable  : \"CK\";" "enable  : \"CLK\";"]
+} {*enable_no_pin.lib line 68: the latch of ecl_latch_1 takes enable from CLK, which is no input pin}
+
+fails libread/latch-data-from-output {
+    jeml::libread::read [latch_variant data_output "data_in : \"D\";" "data_in : \"Q_N\";"]
+} {*data_output.lib line 68: the latch of ecl_latch_1 takes data_in from Q_N, which is no input pin}
+
+fails libread/latch-with-clear {
+    jeml::libread::read [latch_variant with_clear "data_in : \"D\";" "data_in : \"D\";\n            clear : \"R\";"]
+} {*with_clear.lib line 71: the latch of ecl_latch_1 holds 'clear', which this reader does not take}
+
+fails libread/latch-twice {
+    set group "        latch (IQ, IQN) \{\n            enable  : \"CK\";\n            data_in : \"D\";\n        \}\n"
+    jeml::libread::read [latch_variant twice $group "$group$group"]
+} {*twice.lib line 72: cell ecl_latch_1 gives a second latch group}
+
+# ---- faulty constraints and arcs ---------------------------------------------------
+
+fails libread/constraint-template-missing {
+    jeml::libread::read [latch_variant no_template \
+        "    lu_table_template (constraint_3x3) \{\n        variable_1 : related_pin_transition;\n        variable_2 : constrained_pin_transition;\n        index_1 (\"0.01, 0.04, 0.16\");\n        index_2 (\"0.01, 0.04, 0.16\");\n    \}\n" {}]
+} {*no_template.lib line 78: rise_constraint of the arc from CK to D uses the unknown template 'constraint_3x3'}
+
+fails libread/constraint-template-unnamed {
+    jeml::libread::read [latch_variant_all unnamed 2 {rise_constraint (constraint_3x3)} "rise_constraint ()"]
+} {*unnamed.lib line 84: 'rise_constraint' takes one name, not ''}
+
+fails libread/constraint-on-delay-template {
+    jeml::libread::read [latch_variant_all on_delay 2 {fall_constraint (constraint_3x3)} "fall_constraint (slew_load_5x5)"]
+} {*on_delay.lib line 91: fall_constraint of the arc from CK to D uses template 'slew_load_5x5', which varies input_net_transition and total_output_net_capacitance}
+
+fails libread/delay-on-constraint-template {
+    jeml::libread::read [latch_variant_all on_constraint 4 {cell_rise (slew_load_5x5)} "cell_rise (constraint_3x3)"]
+} {*on_constraint.lib line 143: cell_rise of the arc from D to Q uses template 'constraint_3x3', which varies related_pin_transition and constrained_pin_transition}
+
+fails libread/constraint-template-swapped {
+    jeml::libread::read [latch_variant swapped \
+        "variable_1 : related_pin_transition;\n        variable_2 : constrained_pin_transition;" \
+        "variable_1 : constrained_pin_transition;\n        variable_2 : related_pin_transition;"]
+} {*swapped.lib line 34: template constraint_3x3 varies constrained_pin_transition and related_pin_transition, not an input slew and then an output load, nor the related pin's slew and then the constrained pin's}
+
+fails libread/constraint-garbled-value {
+    jeml::libread::read [latch_variant garbled_value {"0.007, 0.013, 0.037"} {"0.007, 0.0l3, 0.037"}]
+} {*garbled_value.lib line 87: '0.0l3' is no number}
+
+fails libread/constraint-empty-value {
+    jeml::libread::read [latch_variant empty_value {"0.0048, 0.0102, 0.0318"} {"0.0048, , 0.0318"}]
+} {*empty_value.lib line 94: '' is no number}
+
+fails libread/constraint-short-row {
+    jeml::libread::read [latch_variant short_row {"-0.0046, -0.0076, -0.0196"} {"-0.0046, -0.0076"}]
+} {*short_row.lib line 105: row 2 of rise_constraint of the arc from CK to D has 2 values, where index_2 has 3}
+
+fails libread/timing-type-unknown {
+    jeml::libread::read [latch_variant unknown_type "timing_type : hold_falling;" "timing_type : hold_fallen;"]
+} {*unknown_type.lib line 99: a timing group of D has timing_type 'hold_fallen', which this reader does not take}
+
+fails libread/timing-type-unread {
+    jeml::libread::read [latch_variant recovery "timing_type : setup_falling;" "timing_type : recovery_falling;"]
+} {*recovery.lib line 81: a timing group of D has timing_type 'recovery_falling', which this reader does not take}
+
+fails libread/edge-arc-without-sense {
+    jeml::libread::read [latch_variant_all no_sense 2 {timing_sense : non_unate;} {}]
+} {*no_sense.lib line 180: a timing group of Q has no 'timing_sense'}
+
+fails libread/sense-unknown {
+    jeml::libread::read [latch_variant bad_sense "timing_sense : positive_unate;" "timing_sense : positive;"]
+} {*bad_sense.lib line 139: a timing group of Q has timing_sense 'positive', not one of positive_unate, negative_unate, non_unate}
+
+# A constraint group holds constraint tables only.
+fails libread/delay-table-in-constraint {
+    jeml::libread::read [latch_variant_all delay_in_constraint 2 \
+        {rise_constraint (constraint_3x3)} "cell_rise (constraint_3x3)"]
+} {*delay_in_constraint.lib line 84: the arc from CK to D holds 'cell_rise', which this reader does not take}
