@@ -11,7 +11,7 @@ namespace eval bias {
     variable v_r     0.25
     variable probe   10e-6
 
-    variable scalars {standby_bias_a standby_buf_a vcs_final settled_s vr_v vref_v vcc_v low_v supply_bias_a vb_v clamp_v}
+    variable scalars {standby_bias_a standby_buf_a standby_latch_a vcs_final settled_s vr_v vref_v vcc_v low_v supply_bias_a vb_v clamp_v}
 }
 
 proc bias::number {text what} {
@@ -21,7 +21,8 @@ proc bias::number {text what} {
     return $text
 }
 
-# {scalars {NAME VALUE ...} hbts {DEVICE {vce_down V vce_on V over_s S} ...}}
+# {scalars {NAME VALUE ...} hbts {DEVICE {vce_down V vce_on V over_s S} ...}}.
+# An hbt_vce line gives an HBT without its current, so it has no over_s.
 proc bias::read_log {path} {
     variable scalars
     if {![file readable $path]} {
@@ -50,6 +51,16 @@ proc bias::read_log {path} {
                 vce_down [number $down "vce_down of $device"] \
                 vce_on   [number $on "vce_on of $device"] \
                 over_s   [number $over "over_s of $device"]]
+        } elseif {[string match "hbt_vce *" $line]} {
+            if {![regexp {^hbt_vce (\w+) vce_down (\S+) vce_on (\S+)\s*$} $line -> device down on]} {
+                error "garbled HBT line '$line'"
+            }
+            if {[dict exists $hbts $device]} {
+                error "HBT $device is printed twice"
+            }
+            dict set hbts $device [dict create \
+                vce_down [number $down "vce_down of $device"] \
+                vce_on   [number $on "vce_on of $device"]]
         }
     }
     foreach name $scalars {
@@ -63,14 +74,21 @@ proc bias::read_log {path} {
     return [dict create scalars $values hbts $hbts]
 }
 
-# The greatest of one HBT figure over the devices, with the device.
+# The greatest of one HBT figure over the devices that have it, with the
+# device.
 proc bias::largest {hbts figure} {
     set best {}
     dict for {device figures} $hbts {
+        if {![dict exists $figures $figure]} {
+            continue
+        }
         set value [dict get $figures $figure]
         if {$best eq {} || $value > [lindex $best 0]} {
             set best [list $value $device]
         }
+    }
+    if {$best eq {}} {
+        error "no HBT has a $figure figure"
     }
     return $best
 }
@@ -88,6 +106,7 @@ proc bias::reduce {found {release {}}} {
 
     dict set result standby_bias_ua [list [expr {[dict get $values standby_bias_a] * 1e6}] ecl_bias_1]
     dict set result standby_buf_na [list [expr {[dict get $values standby_buf_a] * 1e9}] ecl_buf_1]
+    dict set result standby_latch_na [list [expr {[dict get $values standby_latch_a] * 1e9}] ecl_latch_1]
     dict set result vce_down_max [largest $hbts vce_down]
     dict set result vce_powered_max [largest $hbts vce_on]
     lassign [largest $hbts over_s] seconds device

@@ -1,4 +1,4 @@
-ecl_bias_1 with ecl_buf_1: power-up with PD asserted, standby, release, settled bias
+ecl_bias_1 with ecl_buf_1 and ecl_latch_1: power-up with PD asserted, standby, release, settled bias
 * ============================================================================
 *  bias_cycle.sp    power-down, release and settled bias of a row
 * ============================================================================
@@ -15,6 +15,7 @@ vcc   vcc      0      pwl(0 0 1u {vdd})
 vee   vee      0      0
 vmb   vcc      vcc_b  0
 vmu   vcc      vcc_u  0
+vml   vcc      vcc_l  0
 vpd   pd       0      pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
 
 xbias pd vcc_b vee vcs vref ecl_bias_1
@@ -27,6 +28,9 @@ va    a        0      pwl(0 0 1u {vdd})
 van   a_n      0      pwl(0 0 1u {vdd - 0.4})
 xdut  a a_n y y_n vcc_u vee vcs vref ecl_buf_1
 
+* a latch, transparent with D high
+xlat  a a_n a a_n q q_n vcc_l vee vcs vref ecl_latch_1
+
 .control
 save all
 save @q.xbias.xq1.qnpn13g2[ic] @q.xbias.xq2.qnpn13g2[ic] @q.xbias.xq3.qnpn13g2[ic]
@@ -37,6 +41,7 @@ tran 1n 6u 0 0.5n uic
 * ---- standby, PD asserted ----------------------------------------------------
 meas tran standby_bias_a find i(vmb) at=2.9u
 meas tran standby_buf_a find i(vmu) at=2.9u
+meas tran standby_latch_a find i(vml) at=2.9u
 meas tran clamp_v find v(vcs) at=2.5u
 
 * ---- every HBT: Vce and collector current -------------------------------------
@@ -68,6 +73,26 @@ foreach device b_q1 b_q2 b_q3 b_qf b_qr b_qv u_q1 u_q2 u_q3
     let over = (vce_$device gt 1.40) * (ic_$device gt 0.1 * ic_on)
     meas tran over_s integ over from=3u to=6u
     echo "hbt $device vce_down $&vce_down vce_on $&vce_on over_s $&over_s"
+end
+
+* The latch's device currents are not read, because the extracted netlist
+* renumbers its devices, so its HBTs give Vce alone and stay out of the
+* release figure.
+let vce_l_qc1 = v(xlat.core_ed) - v(xlat.core_tail)
+let vce_l_qc2 = v(xlat.core_eh) - v(xlat.core_tail)
+let vce_l_qd1 = v(q_n) - v(xlat.core_ed)
+let vce_l_qd2 = v(q) - v(xlat.core_ed)
+let vce_l_qh1 = v(q_n) - v(xlat.core_eh)
+let vce_l_qh2 = v(q) - v(xlat.core_eh)
+let vce_l_qt  = v(xlat.core_tail) - v(xlat.core_source)
+let vce_l_qf1 = v(vcc_l) - v(xlat.ckl)
+let vce_l_qf2 = v(vcc_l) - v(xlat.ckl_n)
+let vce_l_qs1 = v(xlat.sink1) - v(xlat.source1)
+let vce_l_qs2 = v(xlat.sink2) - v(xlat.source2)
+foreach device l_qc1 l_qc2 l_qd1 l_qd2 l_qh1 l_qh2 l_qt l_qf1 l_qf2 l_qs1 l_qs2
+    meas tran vce_down find vce_$device at=2.9u
+    meas tran vce_on find vce_$device at=5.99u
+    echo "hbt_vce $device vce_down $&vce_down vce_on $&vce_on"
 end
 
 * ---- start-up and settled bias --------------------------------------------------

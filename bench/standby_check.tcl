@@ -4,8 +4,8 @@
 #
 # tclsh bench/standby_check.tcl -config signoff/ecl.toml -corner tt
 #
-# Simulates the extracted ecl_bias_1 and ecl_buf_1 with PD asserted in a deck
-# of its own, with only the kit's model files, and compares the standby
+# Simulates the extracted ecl_bias_1, ecl_buf_1 and ecl_latch_1 with PD
+# asserted in a deck of its own, with only the kit's model files, and compares the standby
 # currents with those that signoff sim prints for the bias_cycle bench.
 
 set standby_home [file dirname [file normalize [info script]]]
@@ -17,7 +17,7 @@ foreach part {config pool} {
 namespace eval standby {
     # agreement with signoff's figure, and the specification's limits
     variable tolerance 0.10
-    variable limits    {standby_bias_ua 1.0 standby_buf_na 50.0}
+    variable limits    {standby_bias_ua 1.0 standby_buf_na 50.0 standby_latch_na 50.0}
 
     # PD held asserted while the supply ramps over 1 us; read at 2.9 us
     variable read_at   2.9e-6
@@ -26,7 +26,7 @@ namespace eval standby {
 proc standby::deck {kit corner netlists} {
     variable read_at
     set vdd [dict get $corner vdd]
-    set lines [list "* standby of ecl_bias_1 and ecl_buf_1, PD asserted, [dict get $corner name]"]
+    set lines [list "* standby of ecl_bias_1, ecl_buf_1 and ecl_latch_1, PD asserted, [dict get $corner name]"]
     lappend lines [jeml::config::model_lines $kit $corner]
     lappend lines ".temp [dict get $corner temp]"
     foreach netlist $netlists {
@@ -41,16 +41,20 @@ proc standby::deck {kit corner netlists} {
         "vin in 0 pwl(0 0 1u $vdd)" \
         "vin_n in_n 0 pwl(0 0 1u [expr {$vdd - 0.4}])" \
         "xbuf in in_n out out_n vcc_buf 0 vcs vref ecl_buf_1" \
+        "vmeter_latch supply vcc_latch 0" \
+        "xlatch in in_n in in_n q q_n vcc_latch 0 vcs vref ecl_latch_1" \
         ".control" \
         "tran 1n [expr {$read_at + 0.1e-6}] 0 0.5n uic" \
         "meas tran bias_a find i(vmeter_bias) at=$read_at" \
         "meas tran buf_a find i(vmeter_buf) at=$read_at" \
+        "meas tran latch_a find i(vmeter_latch) at=$read_at" \
         ".endc" \
         ".end"
     return [join $lines \n]\n
 }
 
-# {standby_bias_ua X standby_buf_na Y} from the log of the deck above.
+# {standby_bias_ua X standby_buf_na Y standby_latch_na Z} from the log of the
+# deck above.
 proc standby::read_log {path} {
     if {![file readable $path]} {
         error "standby log '$path' cannot be read"
@@ -59,7 +63,7 @@ proc standby::read_log {path} {
     set text [read $handle]
     close $handle
     set result {}
-    foreach {name figure scale} {bias_a standby_bias_ua 1e6 buf_a standby_buf_na 1e9} {
+    foreach {name figure scale} {bias_a standby_bias_ua 1e6 buf_a standby_buf_na 1e9 latch_a standby_latch_na 1e9} {
         if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
             error "standby log '$path' does not print $name"
         }
@@ -129,7 +133,7 @@ proc standby::main {argv} {
     set kit [jeml::tools::kit]
 
     set netlists {}
-    foreach cell {ecl_bias_1 ecl_buf_1} {
+    foreach cell {ecl_bias_1 ecl_buf_1 ecl_latch_1} {
         set path [file normalize [file join build extracted $cell.spice]]
         if {![file readable $path]} {
             error "extracted netlist '$path' cannot be read; run signoff extract first"
@@ -150,7 +154,7 @@ proc standby::main {argv} {
         error "signoff sim bias_cycle failed: $text"
     }
     set theirs [signoff_figures $text bias_cycle $corner_name]
-    foreach name {standby_bias_ua standby_buf_na} {
+    foreach name {standby_bias_ua standby_buf_na standby_latch_na} {
         if {![dict exists $theirs $name]} {
             error "signoff sim printed no $name"
         }

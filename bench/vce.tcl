@@ -2,17 +2,24 @@
 #  vce.tcl    worst junction voltages of a Vce bench run
 # ============================================================================
 #
-# tclsh bench/vce.tcl [-upper q1,q2] [-on 30e-6] RUNLOG
+# tclsh bench/vce.tcl [-upper q1,q2] [-tail q3] [-on 30e-6 | -on-vbe 0.6] RUNLOG
 #
-# The deck prints vce_, vbe_ and ic_<device>_<state> for every HBT.
+# The deck prints vce_, vbe_ and ic_<device>_<state> for every HBT. With
+# -on-vbe the ic_ figures may be left out.
 
 namespace eval vce {
     # on state: collector current above 10 % of the 0.3 mA per-emitter current
     variable on_current 30e-6
+
+    # In a switched CML cell every HBT carries 0.3 mA or more, or sits a swing
+    # below its partner, or has no emitter current. A Vbe within this band of
+    # the -on-vbe threshold means the bench is not in the state it claims.
+    variable vbe_guard 0.05
 }
 
-# {device {state {vce vbe ic}}} from the lines of an ngspice log.
-proc vce::read_log {path} {
+# {device {state {vce vbe ic}}} from the lines of an ngspice log. NEEDS lists
+# the quantities that every device must have in every state.
+proc vce::read_log {path {needs {vce vbe ic}}} {
     if {![file readable $path]} {
         error "run log '$path' cannot be read"
     }
@@ -41,7 +48,7 @@ proc vce::read_log {path} {
     }
     dict for {device states} $found {
         dict for {state figures} $states {
-            foreach quantity {vce vbe ic} {
+            foreach quantity $needs {
                 if {![dict exists $figures $quantity]} {
                     error "$device in state $state has no $quantity figure"
                 }
@@ -51,9 +58,24 @@ proc vce::read_log {path} {
     return $found
 }
 
-# {vce_max vce_on_min vce_upper_on_min vbe_reverse_max}, each with the device and
-# state that set it.
-proc vce::reduce {found upper {on_current {}}} {
+# 1 when the HBT is on, by its collector current or, with ON_VBE given, by
+# its Vbe.
+proc vce::is_on {figures where on_current on_vbe} {
+    variable vbe_guard
+    if {$on_vbe eq {}} {
+        return [expr {[dict get $figures ic] > $on_current}]
+    }
+    set vbe [dict get $figures vbe]
+    if {abs($vbe - $on_vbe) < $vbe_guard} {
+        error [format "%s has Vbe %.4g V, within %g V of the on threshold %g V" \
+            $where $vbe $vbe_guard $on_vbe]
+    }
+    return [expr {$vbe > $on_vbe}]
+}
+
+# {vce_max vce_on_min vce_upper_on_min vbe_reverse_max}, and vce_tail_min with
+# a tail device, each with the device and state that set it.
+proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tail {}}} {
     if {$on_current eq {}} {
         set on_current $vce::on_current
     }
@@ -62,14 +84,17 @@ proc vce::reduce {found upper {on_current {}}} {
             error "upper-pair device $device is not in the run"
         }
     }
+    if {$tail ne {} && ![dict exists $found $tail]} {
+        error "tail device $tail is not in the run"
+    }
     set largest {}
     set least {}
     set upper_least {}
+    set tail_least {}
     set reverse {}
     dict for {device states} $found {
         dict for {state figures} $states {
             set volts [dict get $figures vce]
-            set amperes [dict get $figures ic]
             set where "$device $state"
             if {$largest eq {} || $volts > [lindex $largest 0]} {
                 set largest [list $volts $where]
@@ -78,8 +103,11 @@ proc vce::reduce {found upper {on_current {}}} {
             if {$reverse eq {} || $backwards > [lindex $reverse 0]} {
                 set reverse [list $backwards $where]
             }
-            if {$amperes <= $on_current} {
+            if {![is_on $figures $where $on_current $on_vbe]} {
                 continue
+            }
+            if {$device eq $tail && ($tail_least eq {} || $volts < [lindex $tail_least 0])} {
+                set tail_least [list $volts $where]
             }
             if {$device in $upper} {
                 if {$upper_least eq {} || $volts < [lindex $upper_least 0]} {
@@ -93,9 +121,15 @@ proc vce::reduce {found upper {on_current {}}} {
     if {$least eq {}} {
         error "no HBT outside the upper pair is on"
     }
+    if {$tail ne {} && $tail_least eq {}} {
+        error "tail device $tail is on in no state"
+    }
     set result [dict create vce_max $largest vce_on_min $least]
     if {$upper_least ne {}} {
         dict set result vce_upper_on_min $upper_least
+    }
+    if {$tail ne {}} {
+        dict set result vce_tail_min $tail_least
     }
     # A forward-biased junction has no reverse voltage, so the figure stops at 0.
     if {[lindex $reverse 0] < 0} {
@@ -107,19 +141,44 @@ proc vce::reduce {found upper {on_current {}}} {
 
 proc vce::main {argv} {
     set upper {}
+    set tail {}
     set on_current {}
+    set on_vbe {}
     set path {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
-        switch -- [lindex $argv $index] {
+        set argument [lindex $argv $index]
+        if {$argument in {-upper -tail -on -on-vbe} && $index + 1 >= [llength $argv]} {
+            error "$argument needs a value"
+        }
+        switch -- $argument {
             -upper  {set upper [split [lindex $argv [incr index]] ,]}
+            -tail   {set tail [lindex $argv [incr index]]}
             -on     {set on_current [lindex $argv [incr index]]}
-            default {set path [lindex $argv $index]}
+            -on-vbe {set on_vbe [lindex $argv [incr index]]}
+            default {
+                if {[string match -* $argument] || $path ne {}} {
+                    error "unknown argument '$argument'"
+                }
+                set path $argument
+            }
         }
     }
     if {$path eq {}} {
-        error "usage: tclsh bench/vce.tcl \[-upper q1,q2\] \[-on amperes\] RUNLOG"
+        error "usage: tclsh bench/vce.tcl \[-upper q1,q2\] \[-tail q3\] \[-on amperes | -on-vbe volts\] RUNLOG"
     }
-    dict for {name figure} [reduce [read_log $path] $upper $on_current] {
+    foreach {option value} [list -on $on_current -on-vbe $on_vbe] {
+        if {$value ne {} && (![string is double -strict $value] || $value <= 0)} {
+            error "$option needs a positive number, not '$value'"
+        }
+    }
+    if {$on_current ne {} && $on_vbe ne {}} {
+        error "-on and -on-vbe exclude each other"
+    }
+    set needs {vce vbe ic}
+    if {$on_vbe ne {}} {
+        set needs {vce vbe}
+    }
+    dict for {name figure} [reduce [read_log $path $needs] $upper $on_current $on_vbe $tail] {
         lassign $figure volts where
         puts "* $name from $where"
         puts [format "%s = %.6g" $name $volts]

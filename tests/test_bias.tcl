@@ -47,7 +47,10 @@ proc within {value bounds} {
 
 check bias/read-good {
     set found [bias::read_log [bias_case good]]
-    expect_equal [dict keys [dict get $found hbts]] {b_q1 b_q2 b_q3 b_qf b_qr b_qv u_q1 u_q2 u_q3}
+    set devices [list b_q1 b_q2 b_q3 b_qf b_qr b_qv u_q1 u_q2 u_q3 \
+        l_qc1 l_qc2 l_qd1 l_qd2 l_qh1 l_qh2 l_qt l_qf1 l_qf2 l_qs1 l_qs2]
+    expect_equal [dict keys [dict get $found hbts]] $devices
+    expect_equal [dict get $found hbts l_qt] {vce_down 1.65434 vce_on 0.571463}
     expect_equal [dict get $found hbts b_q3 vce_on] 1.20572
     expect_equal [dict get $found scalars vr_v] 2.507128e-01
 }
@@ -95,6 +98,7 @@ check bias/reduce-good {
     expect_near [figure_value $figures start_ns] 86.123 1e-6 "start-up"
     expect_near [figure_value $figures standby_bias_ua] 1.863913e-4 1e-12 "bias standby"
     expect_near [figure_value $figures standby_buf_na] 0.1606449 1e-9 "buffer standby"
+    expect_near [figure_value $figures standby_latch_na] 0.4306772 1e-9 "latch standby"
     expect_equal [dict get $figures vce_powered_max] {1.22733 b_qv}
     expect_equal [dict get $figures vce_down_max] {2.5 b_q2}
     expect_equal [dict get $figures release_over_ns] [list [expr {4.35707E-08 * 1e9}] b_q3]
@@ -119,7 +123,7 @@ check bias/rows-hold-good {
     set figures [bias_figures good]
     foreach {row figure} {bias_vr_error vr_error_pct bias_vref_error vref_error_mv
                           bias_standby standby_bias_ua buf_standby standby_buf_na
-                          bias_clamp clamp_kohm} {
+                          latch_standby standby_latch_na bias_clamp clamp_kohm} {
         expect_true [within [figure_value $figures $figure] [row_bounds ecl.toml $row]] "$row holds on the good log"
     }
 }
@@ -128,7 +132,7 @@ check bias/rows-refuse-past {
     source [repo_path tests cases bias past_limits.tcl]
     set rows {vr_error_pct bias_vr_error vref_error_mv bias_vref_error
               standby_bias_ua bias_standby standby_buf_na buf_standby
-              clamp_kohm bias_clamp}
+              standby_latch_na latch_standby clamp_kohm bias_clamp}
     set text [read_text [bias_case good]]
     set index 0
     foreach {figure scalar value} $edits {
@@ -137,5 +141,65 @@ check bias/rows-refuse-past {
         set got [figure_value [bias::reduce [bias::read_log $path]] $figure]
         set bounds [row_bounds ecl.toml [dict get $rows $figure]]
         expect_true [expr {![within $got $bounds]}] "$figure [format %.4g $got] refused by $bounds"
+    }
+}
+
+# ---- HBTs without a current ----------------------------------------------------------
+
+fails bias/read-garbled-hbt-vce {
+    set text [read_text [bias_case good]]
+    set text [regsub -line {^hbt_vce l_qt .*$} $text {hbt_vce l_qt vce_down 1.65434 over_s 0}]
+    bias::read_log [write_text [work_path bias hbt_vce_garbled.out] $text]
+} {garbled HBT line 'hbt_vce l_qt vce_down 1.65434 over_s 0'}
+
+fails bias/read-hbt-vce-not-number {
+    set text [read_text [bias_case good]]
+    set text [regsub -line {^hbt_vce l_qt vce_down 1.65434} $text {hbt_vce l_qt vce_down 1.6543x}]
+    bias::read_log [write_text [work_path bias hbt_vce_number.out] $text]
+} {vce_down of l_qt is '1.6543x', no number}
+
+fails bias/read-hbt-vce-twice {
+    set text [read_text [bias_case good]]
+    set text [regsub -line {^hbt_vce l_qt .*$} $text "&\n&"]
+    bias::read_log [write_text [work_path bias hbt_vce_twice.out] $text]
+} {HBT l_qt is printed twice}
+
+# A latch HBT clashing with a buffer's name is a second print as well.
+fails bias/read-hbt-vce-clash {
+    set text [read_text [bias_case good]]
+    set text [regsub -line {^hbt_vce l_qt } $text {hbt_vce u_q3 }]
+    bias::read_log [write_text [work_path bias hbt_vce_clash.out] $text]
+} {HBT u_q3 is printed twice}
+
+fails bias/read-lacking-latch-standby {
+    set text [read_text [bias_case good]]
+    set text [regsub -line {^standby_latch_a.*\n} $text {}]
+    bias::read_log [write_text [work_path bias lacking_latch.out] $text]
+} {run log '*lacking_latch.out' does not print standby_latch_a}
+
+# HBTs without over_s count for Vce, in both orders, and never for the release.
+check bias/largest-with-vce-only-hbts {
+    set first [dict create qa {vce_on 1.30 vce_down 2.0} qb {vce_on 1.20 vce_down 2.5 over_s 1e-9}]
+    set second [dict create qb {vce_on 1.20 vce_down 2.5 over_s 1e-9} qa {vce_on 1.30 vce_down 2.0}]
+    foreach hbts [list $first $second] {
+        expect_equal [bias::largest $hbts vce_on] {1.30 qa}
+        expect_equal [bias::largest $hbts vce_down] {2.5 qb}
+        expect_equal [bias::largest $hbts over_s] {1e-9 qb}
+    }
+}
+
+fails bias/largest-no-hbt-with-figure {
+    bias::largest [dict create qa {vce_on 1.30 vce_down 2.0}] over_s
+} {no HBT has a over_s figure}
+
+# The latch's Vce alone sets the largest settled Vce once it is the largest.
+check bias/latch-sets-vce-max {
+    set text [read_text [bias_case good]]
+    set text [regsub -line {^hbt_vce l_qf2 vce_down 0.802514 vce_on 1.22446} $text {hbt_vce l_qf2 vce_down 3.81 vce_on 1.41}]
+    set figures [bias::reduce [bias::read_log [write_text [work_path bias latch_high.out] $text]]]
+    expect_equal [dict get $figures vce_powered_max] {1.41 l_qf2}
+    expect_equal [dict get $figures vce_down_max] {3.81 l_qf2}
+    foreach {row figure} {row_vce_max vce_powered_max row_vce_powered_down vce_down_max} {
+        expect_true [expr {![within [figure_value $figures $figure] [row_bounds ecl.toml $row]]}] "$row refuses the latch's figure"
     }
 }

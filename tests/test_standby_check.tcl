@@ -12,7 +12,12 @@ check standby/read-good {
     set figures [standby::read_log [standby_case good]]
     expect_near [dict get $figures standby_bias_ua] 2.332098e-3 1e-12 "bias standby in uA"
     expect_near [dict get $figures standby_buf_na] 0.4347447 1e-9 "buffer standby in nA"
+    expect_near [dict get $figures standby_latch_na] 0.637 1e-9 "latch standby in nA"
 }
+
+fails standby/read-no-latch {
+    standby::read_log [standby_case no_latch]
+} {standby log '*no_latch.out' does not print latch_a}
 
 fails standby/read-missing {
     standby::read_log [standby_case no_such_run]
@@ -60,6 +65,10 @@ fails standby/judge-bias-over {
     standby::judge standby_bias_ua 1.01 1.0
 } {standby_bias_ua: the own run gives 1.01, over the limit of 1}
 
+fails standby/judge-latch-over {
+    standby::judge standby_latch_na 50.2 49.9
+} {standby_latch_na: the own run gives 50.2, over the limit of 50}
+
 fails standby/judge-buf-over {
     standby::judge standby_buf_na 49.9 50.5
 } {standby_buf_na: signoff gives 50.5, over the limit of 50}
@@ -75,6 +84,7 @@ foreach {config corner} {ecl.toml tt ecl_corners.toml hot} {
         }
         expect_match "*standby_bias_ua: own*" $text
         expect_match "*standby_buf_na: own*" $text
+        expect_match "*standby_latch_na: own*" $text
     }} $config $corner]
 }
 

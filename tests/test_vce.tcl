@@ -200,3 +200,146 @@ check vce/command-line {
 fails vce/command-line-bad-log {
     exec [info nameofexecutable] [repo_path bench vce.tcl] -upper q1,q2 [log_path nan]
 } {vce.tcl: figure vce_q1_s1 is 'nan', no number*}
+
+# ---- on state by Vbe, without currents ---------------------------------------------
+
+proc by_vbe {name args} {
+    return [vce::reduce [vce::read_log [log_path $name] {vce vbe}] {q1 q2} {} 0.6 {*}$args]
+}
+
+check vce/read-without-current {
+    set found [vce::read_log [log_path vbe_larger_first] {vce vbe}]
+    expect_equal [dict keys $found] {qt qa q1 q2}
+    expect_equal [dict get $found qt s2] {vce 3.800000e-01 vbe 8.000000e-01}
+}
+
+fails vce/read-current-needed {
+    vce::read_log [log_path vbe_larger_first]
+} {qt in state s1 has no ic figure}
+
+foreach order {first second} {
+    check vce/vbe-picks-larger-$order [list apply {{order} {
+        set result [by_vbe vbe_larger_$order qt]
+        expect_pick $result vce_max 1.20 "qa s1"
+        expect_pick $result vce_on_min 0.38 "qt s2"
+        expect_pick $result vce_upper_on_min 0.43 "q2 s2"
+        expect_pick $result vce_tail_min 0.38 "qt s2"
+        expect_pick $result vbe_reverse_max 0.25 "q1 s2"
+    } ::tests::test_vce} $order]
+}
+
+# qt in s3 has the least Vce of all but is off, so neither least counts it.
+check vce/vbe-off-tail-left-out {
+    set result [by_vbe vbe_larger_first qt]
+    lassign [dict get $result vce_tail_min] value
+    expect_true {$value > 0.20} "the off state s3 of qt stays out of vce_tail_min"
+}
+
+check vce/vbe-without-tail {
+    set result [by_vbe vbe_larger_first]
+    expect_true {![dict exists $result vce_tail_min]} "no vce_tail_min"
+}
+
+fails vce/tail-not-in-run {
+    by_vbe vbe_larger_first q9
+} {tail device q9 is not in the run}
+
+fails vce/tail-never-on {
+    set text [read_text [log_path vbe_larger_first]]
+    set text [regsub -all -line {^(vbe_qt_s\d\s*=\s*).*$} $text {\18.000000e-02}]
+    set path [write_text [work_path vce tail_off.out] $text]
+    vce::reduce [vce::read_log $path {vce vbe}] {q1 q2} {} 0.6 qt
+} {tail device qt is on in no state}
+
+# The band of 0.05 V either side of the threshold is refused, just past its
+# edges the HBT is plainly on or off.
+check vce/vbe-just-past-guard {
+    expect_equal [vce::is_on {vce 0.5 vbe 0.6501} "qa s1" {} 0.6] 1
+    expect_equal [vce::is_on {vce 0.5 vbe 0.5499} "qa s1" {} 0.6] 0
+}
+
+fails vce/vbe-inside-guard-above {
+    vce::is_on {vce 0.5 vbe 0.6499} "qa s1" {} 0.6
+} {qa s1 has Vbe 0.6499 V, within 0.05 V of the on threshold 0.6 V}
+
+fails vce/vbe-inside-guard-below {
+    vce::is_on {vce 0.5 vbe 0.5501} "qa s1" {} 0.6
+} {qa s1 has Vbe 0.5501 V, within 0.05 V of the on threshold 0.6 V}
+
+# Without a Vbe threshold the collector current decides, even where Vbe is
+# close to 0.6 V.
+check vce/current-decides-without-vbe {
+    expect_equal [vce::is_on {vce 0.5 vbe 0.6 ic 3.01e-5} "qa s1" 3e-5 {}] 1
+    expect_equal [vce::is_on {vce 0.5 vbe 0.6 ic 3.0e-5} "qa s1" 3e-5 {}] 0
+}
+
+# ---- the latch bench run log -------------------------------------------------------
+
+proc latch_found {} {
+    return [vce::read_log [log_path latch_cold] {vce vbe}]
+}
+
+# The HBTs that each state turns on, from the latch's logic.
+check vce/latch-on-sets {
+    set always {core_qt qf1 qf2 qs1 qs2}
+    set want [dict create \
+        sd1 [lsort [list core_qc1 core_qd1 {*}$always]] \
+        sd0 [lsort [list core_qc1 core_qd2 {*}$always]] \
+        sh1 [lsort [list core_qc2 core_qh1 {*}$always]] \
+        sh0 [lsort [list core_qc2 core_qh2 {*}$always]]]
+    set found [latch_found]
+    dict for {state devices} $want {
+        set on {}
+        dict for {device states} $found {
+            if {[vce::is_on [dict get $states $state] "$device $state" {} 0.6]} {
+                lappend on $device
+            }
+        }
+        expect_equal [lsort $on] $devices "HBTs on in $state"
+    }
+}
+
+check vce/latch-run-log-figures {
+    set result [vce::reduce [latch_found] {core_qd1 core_qd2 core_qh1 core_qh2} {} 0.6 core_qt]
+    expect_pick $result vce_max 1.254888 "qf1 sh1"
+    expect_pick $result vce_on_min 0.3853835 "core_qt sh1"
+    expect_pick $result vce_upper_on_min 0.4768253 "core_qd1 sd1"
+    expect_pick $result vce_tail_min 0.3853835 "core_qt sh1"
+    lassign [dict get $result vbe_reverse_max] value
+    expect_equal $value 0.0 vbe_reverse_max
+}
+
+# ---- command line with the new options ----------------------------------------------
+
+check vce/command-line-vbe {
+    set text [exec [info nameofexecutable] [repo_path bench vce.tcl] -upper q1,q2 -tail qt -on-vbe 0.6 \
+        [log_path vbe_larger_first]]
+    set lines [split $text \n]
+    foreach line {
+        "* vce_tail_min from qt s2"      "vce_tail_min = 0.38"
+        "* vce_on_min from qt s2"        "vce_on_min = 0.38"
+        "* vbe_reverse_max from q1 s2"   "vbe_reverse_max = 0.25"
+    } {
+        expect_contains $line $lines "vce.tcl output"
+    }
+}
+
+fails vce/command-line-vbe-not-number {
+    exec [info nameofexecutable] [repo_path bench vce.tcl] -on-vbe high [log_path vbe_larger_first]
+} {vce.tcl: -on-vbe needs a positive number, not 'high'*}
+
+fails vce/command-line-both-thresholds {
+    exec [info nameofexecutable] [repo_path bench vce.tcl] -on 3e-5 -on-vbe 0.6 [log_path larger_first]
+} {vce.tcl: -on and -on-vbe exclude each other*}
+
+fails vce/command-line-unknown-option {
+    exec [info nameofexecutable] [repo_path bench vce.tcl] -tails qt [log_path larger_first]
+} {vce.tcl: unknown argument '-tails'*}
+
+fails vce/command-line-two-logs {
+    exec [info nameofexecutable] [repo_path bench vce.tcl] [log_path larger_first] [log_path states]
+} {vce.tcl: unknown argument '*states.out'*}
+
+fails vce/command-line-option-without-value {
+    exec [info nameofexecutable] [repo_path bench vce.tcl] [log_path larger_first] -on-vbe
+} {vce.tcl: -on-vbe needs a value*}

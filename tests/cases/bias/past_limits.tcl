@@ -8,5 +8,6 @@ set edits {
     vref_error_mv   vref_v         2.290860
     standby_bias_ua standby_bias_a 1.01e-6
     standby_buf_na  standby_buf_a  50.5e-9
+    standby_latch_na standby_latch_a 50.5e-9
     clamp_kohm      clamp_v        0.101
 }

@@ -1,0 +1,95 @@
+ecl_buf_1 and ecl_latch_1 swing and tail current, powered
+* ============================================================================
+*  swing_tail.sp    swing and tail current of ecl_buf_1 and ecl_latch_1
+* ============================================================================
+
+* The tail current is the current through Rcs. Device currents are not read,
+* because the extracted netlist renumbers its devices, so each Rcs has a
+* replica rppd of the same w and l that a B source holds at the cell's V_R.
+* The replica's meter gives the tail current, on the schematic and on the
+* extracted netlist alike.
+*
+* The inputs walk as in vce_latch.sp, one DC sweep, because a fresh op puts a
+* holding latch at its metastable point. A of the buffer follows D.
+*
+*   walk   0    2    4    6    8    10   12   14   16   18
+*   D      1    0    1    1    0    1    1    0    0    1
+*   CK     1    1    1    0    0    0    1    1    0    0
+*   read   sd1  sd0            sh1                      sh0
+
+.param vs = 0.4
+
+* supplies, each cell on its own meter
+vcc   vcc      0      {vdd}
+vee   vee      0      0
+vmu   vcc      vcc_u  0
+vml   vcc      vcc_l  0
+
+* row bias, PD tied to VEE
+xbias vee vcc vee vcs vref ecl_bias_1
+
+* inputs at L0, each flat over [2k, 2k+1] and ramped over the next unit
+vwalk walk 0 0
+bd    d    0 v = vdd - vs * pwl(v(walk), 0,0, 1,0, 2,1, 3,1, 4,0, 5,0, 6,0, 7,0, 8,1, 9,1,
++                                         10,0, 11,0, 12,0, 13,0, 14,1, 15,1, 16,1, 17,1, 18,0, 19,0)
+bdn   d_n  0 v = vdd - vs * pwl(v(walk), 0,1, 1,1, 2,0, 3,0, 4,1, 5,1, 6,1, 7,1, 8,0, 9,0,
++                                         10,1, 11,1, 12,1, 13,1, 14,0, 15,0, 16,0, 17,0, 18,1, 19,1)
+bck   ck   0 v = vdd - vs * pwl(v(walk), 0,0, 1,0, 2,0, 3,0, 4,0, 5,0, 6,1, 7,1, 8,1, 9,1,
++                                         10,1, 11,1, 12,0, 13,0, 14,0, 15,0, 16,1, 17,1, 18,1, 19,1)
+bckn  ck_n 0 v = vdd - vs * pwl(v(walk), 0,1, 1,1, 2,1, 3,1, 4,1, 5,1, 6,0, 7,0, 8,0, 9,0,
++                                         10,0, 11,0, 12,1, 13,1, 14,1, 15,1, 16,0, 17,0, 18,0, 19,0)
+
+xbuf  d d_n y y_n vcc_u vee vcs vref ecl_buf_1
+xdut  d d_n ck ck_n q q_n vcc_l vee vcs vref ecl_latch_1
+
+* replicas of Rcs (xrcs of ecl_buf_1, xcore_rcs of ecl_latch_1)
+breb  reb      0      v = v(xbuf.source) - v(vee)
+vmrb  reb      reb_r  0
+xrepb reb_r    vee    vee    rppd w=1.0u l=1.34u
+brel  rel      0      v = v(xdut.core_source) - v(vee)
+vmrl  rel      rel_r  0
+xrepl rel_r    vee    vee    rppd w=1.0u l=1.34u
+
+.control
+set num_threads=1
+dc vwalk 0 19 0.05
+
+* Points 10, 50, 170 and 370 of the sweep are walk = 0.5, 2.5, 8.5 and 18.5,
+* the middle of the flat stretches of sd1, sd0, sh1 and sh0.
+
+* ---- swing, the high output less the low one -----------------------------------
+let buf_out = 1000 * (v(y) - v(y_n))
+let latch_out = 1000 * (v(q) - v(q_n))
+let buf_swing_mv = buf_out[10]
+print buf_swing_mv
+let buf_swing_mv = -buf_out[50]
+print buf_swing_mv
+let latch_swing_mv = latch_out[10]
+print latch_swing_mv
+let latch_swing_mv = -latch_out[50]
+print latch_swing_mv
+let latch_swing_mv = latch_out[170]
+print latch_swing_mv
+let latch_swing_mv = -latch_out[370]
+print latch_swing_mv
+
+* ---- tail current, V_R and supply current, sd1 -------------------------------------
+let buf_replica = 1000 * i(vmrb)
+let latch_replica = 1000 * i(vmrl)
+let buf_rcs = 1000 * (v(xbuf.source) - v(vee))
+let latch_rcs = 1000 * (v(xdut.core_source) - v(vee))
+let buf_meter = 1000 * i(vmu)
+let latch_meter = 1000 * i(vml)
+let walk = v(walk)
+let buf_tail_ma = buf_replica[10]
+let latch_tail_ma = latch_replica[10]
+let buf_vr_mv = buf_rcs[10]
+let latch_vr_mv = latch_rcs[10]
+let buf_supply_ma = buf_meter[10]
+let latch_supply_ma = latch_meter[10]
+let walk_sd1 = walk[10]
+let walk_sh0 = walk[370]
+print buf_tail_ma latch_tail_ma buf_vr_mv latch_vr_mv buf_supply_ma latch_supply_ma
+print walk_sd1 walk_sh0
+.endc
+.end

@@ -1,0 +1,193 @@
+# ============================================================================
+#  test_figures_bench.tcl    bench figures for the datasheets
+# ============================================================================
+
+uplevel #0 [list source [repo_path bench figures.tcl]]
+
+proc values_case {name} {
+    return [repo_path tests cases figures $name.csv]
+}
+
+# The good values file with one line replaced by its edit, as a new case.
+proc edited {name pattern replacement} {
+    set text [read_text [values_case good]]
+    set changed [regsub -line $pattern $text $replacement]
+    if {$changed eq $text} {
+        error "the edit '$pattern' changes nothing"
+    }
+    return [write_text [work_path figures $name.csv] $changed]
+}
+
+proc figures_of {path} {
+    return [figures::pick [figures::read_values $path]]
+}
+
+# ---- picking ---------------------------------------------------------------------
+
+check figures/pick-good {
+    set picked [figures_of [values_case good]]
+    expect_equal [llength $picked] 8
+    expect_equal [lindex $picked 0] {ecl_buf_1 tail_current tt 0.60517794272 mA schematic}
+    expect_equal [lindex $picked 3] {ecl_buf_1 standby_current ss 0.49335 nA schematic}
+    expect_equal [lindex $picked 5] {ecl_latch_1 tail_current ss 0.55756048214 mA schematic}
+    expect_equal [lindex $picked 7] {ecl_latch_1 standby_current ss 1.43527 nA schematic}
+}
+
+# The cold row's place, "ss temp=0", is not the ss corner.
+check figures/cold-is-not-ss {
+    set path [edited no_ss_tail {^buf_tail,ss,.*\n} {}]
+    if {![catch {figures_of $path} message]} {
+        error "a values file without buf_tail at ss was taken"
+    }
+    expect_equal $message "no row buf_tail at ss in the values file"
+}
+
+check figures/write-good {
+    set out [figures::write [values_case good] [work_path figures out.csv] "signoff sim of the test"]
+    set lines [split [string trimright [read_text $out] \n] \n]
+    expect_equal [lindex $lines 0] "# out.csv    written by bench/figures.tcl from [values_case good]"
+    expect_equal [lindex $lines 1] cell,figure,corner,value,unit,run
+    expect_equal [lindex $lines 2] "ecl_buf_1,tail_current,tt,0.60517794272,mA,signoff sim of the test"
+    expect_equal [lindex $lines 9] "ecl_latch_1,standby_current,ss,1.43527,nA,signoff sim of the test"
+    expect_equal [llength $lines] 10
+}
+
+check figures/run-from-file {
+    set out [figures::write [values_case good] [work_path figures named.csv]]
+    set line [lindex [split [read_text $out] \n] 2]
+    set date [clock format [file mtime [values_case good]] -format %Y-%m-%d]
+    set name [file tail [file dirname [file dirname [values_case good]]]]
+    expect_equal [lindex [split $line ,] 5] "signoff run signoff/$name.toml of $date (schematic netlist)"
+}
+
+check figures/run-with-comma-quoted {
+    set out [figures::write [values_case good] [work_path figures quoted.csv] {run "A", tt}]
+    set line [lindex [split [read_text $out] \n] 2]
+    expect_equal $line {ecl_buf_1,tail_current,tt,0.60517794272,mA,"run ""A"", tt"}
+}
+
+check figures/extracted-netlist {
+    set text [string map {,schematic ,layout} [read_text [values_case good]]]
+    set path [write_text [work_path figures layout.csv] $text]
+    expect_match "signoff run signoff/*.toml of * (extracted netlist)" [figures::run_name $path [figures_of $path]]
+}
+
+# ---- refused inputs -----------------------------------------------------------------
+
+fails figures/missing-file {
+    figures::read_values [values_case no_such]
+} {values file '*no_such.csv' cannot be read}
+
+fails figures/no-header {
+    figures::read_values [edited no_header {^row,where,value,unit,netlist$} {row,where,value}]
+} {values file '*no_header.csv' does not start with the header row,where,value,unit,netlist}
+
+fails figures/garbled-line {
+    figures::read_values [edited garbled {^latch_tail,tt,.*$} {latch_tail,tt,0.6029}]
+} {values file '*garbled.csv' has a garbled line 'latch_tail,tt,0.6029'}
+
+fails figures/missing-row {
+    figures_of [edited missing {^latch_standby,tt,.*\n} {}]
+} {no row latch_standby at tt in the values file}
+
+fails figures/not-numeric {
+    figures_of [edited text {^latch_standby_ss,ss,1.43527,} {latch_standby_ss,ss,1.4352?,}]
+} {row latch_standby_ss at ss is '1.4352?', no number}
+
+fails figures/nan {
+    figures_of [edited nan {^buf_tail,tt,0.60517794272,} {buf_tail,tt,nan,}]
+} {row buf_tail at tt is 'nan', no number}
+
+fails figures/empty-value {
+    figures_of [edited empty {^buf_tail,tt,0.60517794272,} {buf_tail,tt,,}]
+} {row buf_tail at tt is '', no number}
+
+fails figures/wrong-unit {
+    figures_of [edited unit {^buf_standby,tt,0.160647,nA,} {buf_standby,tt,0.160647,uA,}]
+} {row buf_standby at tt is in 'uA', not nA}
+
+fails figures/two-values {
+    figures_of [edited two {^latch_tail,tt,.*$} "&\nlatch_tail,tt,0.61,mA,schematic"]
+} {row latch_tail at tt has 2 values, not one}
+
+fails figures/mixed-netlists {
+    set path [edited mixed {^latch_tail,ss,(.*),schematic$} {latch_tail,ss,\1,layout}]
+    figures::run_name $path [figures_of $path]
+} {the figures come from more than one netlist (layout, schematic)}
+
+fails figures/unknown-netlist {
+    set path [write_text [work_path figures unknown.csv] [string map {,schematic ,spice} [read_text [values_case good]]]]
+    figures::run_name $path [figures_of $path]
+} {netlist 'spice' is neither layout nor schematic}
+
+# ---- command line ----------------------------------------------------------------------
+
+check figures/command-line {
+    set out [work_path figures command.csv]
+    set text [exec [info nameofexecutable] [repo_path bench figures.tcl] -values [values_case good] -out $out]
+    expect_equal $text $out
+    expect_equal [llength [split [string trimright [read_text $out] \n] \n]] 10
+}
+
+fails figures/command-line-missing-row {
+    exec [info nameofexecutable] [repo_path bench figures.tcl] -values [edited cli_missing {^buf_tail,ss,.*\n} {}] \
+        -out [work_path figures cli.csv]
+} {figures.tcl: no row buf_tail at ss in the values file*}
+
+fails figures/command-line-lone-option {
+    exec [info nameofexecutable] [repo_path bench figures.tcl] -values
+} {figures.tcl: usage: *}
+
+fails figures/command-line-unknown-option {
+    exec [info nameofexecutable] [repo_path bench figures.tcl] -value [values_case good]
+} {figures.tcl: unknown argument '-value'*}
+
+# ---- committed figures against a new run -------------------------------------------
+
+# The figures file written from the good values, with one value changed.
+proc committed {name {from {}} {to {}}} {
+    set out [figures::write [values_case good] [work_path figures committed_$name.csv] "signoff run of the test"]
+    if {$from eq {}} {
+        return $out
+    }
+    set text [read_text $out]
+    set changed [string map [list $from $to] $text]
+    if {$changed eq $text} {
+        error "the edit '$from' changes nothing"
+    }
+    return [write_text $out $changed]
+}
+
+check figures/compare-same {
+    set report [figures::compare [committed same] [values_case good]]
+    expect_equal [llength $report] 8
+}
+
+# 0.60517794272 mA against 0.611 and 0.599: 0.96 % and 1.02 % apart
+check figures/compare-just-inside {
+    figures::compare [committed inside ,tt,0.60517794272, ,tt,0.611,] [values_case good]
+}
+
+fails figures/compare-run-lower {
+    figures::compare [committed lower ,tt,0.60517794272, ,tt,0.6115,] [values_case good]
+} {tail_current of ecl_buf_1 at tt is 0.6115 mA in '*committed_lower.csv' and 0.605178 mA in the run, more than 1 % apart}
+
+fails figures/compare-run-higher {
+    figures::compare [committed higher ,tt,0.60517794272, ,tt,0.599,] [values_case good]
+} {tail_current of ecl_buf_1 at tt is 0.599 mA in '*committed_higher.csv' and 0.605178 mA in the run, more than 1 % apart}
+
+fails figures/compare-missing-row {
+    figures::compare [committed missing ecl_latch_1,standby_current,ss ecl_latch_1,standby_current,hot] [values_case good]
+} {figures file '*committed_missing.csv' has no standby_current of ecl_latch_1 at ss}
+
+fails figures/compare-garbled {
+    figures::compare [committed garbled ,tt,0.60517794272, ,tt,0.6O5,] [values_case good]
+} {figures file '*committed_garbled.csv' gives tail_current of ecl_buf_1 at tt as '0.6O5', no number}
+
+fails figures/compare-unit {
+    figures::compare [committed unit ,0.60517794272,mA, ,0.60517794272,uA,] [values_case good]
+} {tail_current of ecl_buf_1 at tt is in uA in '*committed_unit.csv' and in mA in the run}
+
+fails figures/compare-no-file {
+    figures::compare [work_path figures no_such.csv] [values_case good]
+} {figures file '*no_such.csv' cannot be read}
