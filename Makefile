@@ -14,7 +14,7 @@ timed = start=$$(date +%s); $(1); status=$$?; \
 timed_step = (start=$$(date +%s); $(1); status=$$?; \
         echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status)
 
-.PHONY: all views lib verilog datasheet block test own-tests block-check signoff pending clean
+.PHONY: all views lib verilog datasheet block test own-tests block-check signoff bench-figures pending clean
 
 # ---- build -------------------------------------------------------------------
 all: views lib verilog datasheet block
@@ -34,9 +34,11 @@ verilog:
 	@$(call timed,$(TCLSH) char/specify.tcl -lib lib/jeml_ecl_tt.lib -out build/verilog $(LOGIC_CELLS) \
 	    $(if $(OTHER_CELLS),&& $(TCLSH) tcl/model.tcl -out build/verilog $(OTHER_CELLS)),verilog)
 
-# Datasheets take their figures from the committed Liberty and figures files.
+# Datasheets take their figures from the committed Liberty and figures files,
+# and the tail and standby currents from the committed bench figures.
 datasheet:
-	@$(call timed,$(TCLSH) char/datasheet.tcl -lib lib -out build/doc/datasheet $(LOGIC_CELLS),datasheet)
+	@$(call timed,$(TCLSH) char/datasheet.tcl -lib lib -bench lib/jeml_ecl_bench.csv \
+	    -out build/doc/datasheet $(LOGIC_CELLS),datasheet)
 
 # The routed block goes through OpenROAD-flow-scripts with a platform that
 # block/block.tcl writes beside it; the flow's own work folders are emptied
@@ -73,12 +75,18 @@ block-check:
 	@$(call timed,$(TCLSH) block/check.tcl build/block/6_final.def build/block/rail.rpt \
 	    build/block/platform/jeml.lef,block check)
 
-# Both configurations run whole; the second holds the hot-corner rows.
+# Both configurations run whole; the second holds the hot-corner rows. The
+# bench figures of the datasheets are then held to the library run's values.
 signoff:
 	@status=0; \
 	$(call timed_step,$(SIGNOFF) run signoff/ecl.toml,signoff ecl) || status=1; \
+	$(call timed_step,$(TCLSH) bench/figures.tcl -check lib/jeml_ecl_bench.csv,bench figures) || status=1; \
 	$(call timed_step,$(SIGNOFF) run signoff/ecl_corners.toml,signoff ecl_corners) || status=1; \
 	exit $$status
+
+# Writes the bench figures file again from the last run of signoff/ecl.toml.
+bench-figures:
+	$(TCLSH) bench/figures.tcl -out lib/jeml_ecl_bench.csv
 
 pending:
 	@cat signoff/pending

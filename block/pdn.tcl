@@ -131,7 +131,10 @@ set x_max [expr {[$core xMax] / double($dbu)}]
 set spans [jeml::pdn::keepouts 1.60]
 
 set vcc [jeml::pdn::places VCC $x_min $x_max [expr {$x_min + $jeml::pdn::strap_pitch / 4}] $spans {}]
-set taken [lmap x $vcc {list [expr {$x - $jeml::pdn::strap_width}] [expr {$x + $jeml::pdn::strap_width}]}]
+# pdngen drops, without a message, a strap that lies within about 5.4 um
+# (centre to centre) of a strap of the other net, so each VEE strap keeps
+# 5.6 um or more from every VCC strap.
+set taken [lmap x $vcc {list [expr {$x - 2 * $jeml::pdn::strap_width}] [expr {$x + 2 * $jeml::pdn::strap_width}]}]
 set vee [jeml::pdn::places VEE $x_min $x_max [expr {$x_min + 3 * $jeml::pdn::strap_pitch / 4}] $spans $taken]
 puts "jeml strap VCC [join $vcc { }]"
 puts "jeml strap VEE [join $vee { }]"

@@ -48,6 +48,12 @@ library (jeml_ecl_tt) {
         index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
         index_2 ("0.004, 0.01, 0.02, 0.04, 0.08");
     }
+    lu_table_template (constraint_3x3) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("0.01, 0.04, 0.16");
+        index_2 ("0.01, 0.04, 0.16");
+    }
 
     cell (ecl_buf_1) {
         area : 495.9360;
@@ -215,6 +221,371 @@ library (jeml_ecl_tt) {
                     );
                 }
             }
+        }
+    }
+
+    cell (ecl_latch_1) {
+        area : 1209.6000;
+        cell_leakage_power : 3.02911e+06;
+        leakage_power () {
+            when  : "!D&CK&!Q";
+            value : 3.02893e+06;
+        }
+        leakage_power () {
+            when  : "!D&!CK&!Q";
+            value : 3.02923e+06;
+        }
+        leakage_power () {
+            when  : "!D&!CK&Q";
+            value : 3.02913e+06;
+        }
+        leakage_power () {
+            when  : "D&CK&Q";
+            value : 3.02894e+06;
+        }
+        leakage_power () {
+            when  : "D&!CK&!Q";
+            value : 3.02923e+06;
+        }
+        leakage_power () {
+            when  : "D&!CK&Q";
+            value : 3.02918e+06;
+        }
+        pg_pin (VCC) { pg_type : primary_power;  voltage_name : VCC; }
+        pg_pin (VEE) { pg_type : primary_ground; voltage_name : VEE; }
+        pin (VCS) { direction : input; }
+        pin (VREF) { direction : input; }
+        pin (D) {
+            direction          : input;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            capacitance        : 0.0103577;
+            rise_capacitance   : 0.0103729;
+            fall_capacitance   : 0.0103425;
+            timing () {
+                related_pin  : "CK";
+                timing_type  : setup_falling;
+                rise_constraint (constraint_3x3) {
+                    values ( \
+                        "0.00736604, 0.00875758, 0.0123968", \
+                        "0.00249621, 0.00507378, 0.00834968", \
+                        "-0.000277778, 0.00258681, 0.00659722" \
+                    );
+                }
+                fall_constraint (constraint_3x3) {
+                    values ( \
+                        "0.00739046, 0.00878378, 0.0124252", \
+                        "0.00254154, 0.0042211, 0.00841292", \
+                        "-0.000277778, 0.00258681, 0.00659722" \
+                    );
+                }
+            }
+            timing () {
+                related_pin  : "CK";
+                timing_type  : hold_falling;
+                rise_constraint (constraint_3x3) {
+                    values ( \
+                        "0.00793705, 0.00885468, 0.0174615", \
+                        "0.0126508, 0.0145312, 0.0216606", \
+                        "0.0122822, 0.00831002, 0.00953704" \
+                    );
+                }
+                fall_constraint (constraint_3x3) {
+                    values ( \
+                        "0.00837571, 0.00845783, 0.0169124", \
+                        "0.0119252, 0.0142399, 0.0209213", \
+                        "0.0122958, 0.00817256, 0.0092164" \
+                    );
+                }
+            }
+        }
+        pin (D_N) {
+            direction          : input;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            capacitance        : 0.0110934;
+            rise_capacitance   : 0.0111099;
+            fall_capacitance   : 0.011077;
+        }
+        pin (CK) {
+            direction          : input;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            capacitance        : 0.00430679;
+            rise_capacitance   : 0.00430999;
+            fall_capacitance   : 0.0043036;
+        }
+        pin (CK_N) {
+            direction          : input;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            capacitance        : 0.00540927;
+            rise_capacitance   : 0.0054117;
+            fall_capacitance   : 0.00540684;
+        }
+        pin (Q) {
+            direction          : output;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            function           : "IQ";
+            timing () {
+                related_pin  : "D";
+                timing_sense : positive_unate;
+                timing_type  : combinational;
+                cell_rise (slew_load_5x5) {
+                    values ( \
+                        "0.0125661, 0.014744, 0.0189953, 0.0280783, 0.0466211", \
+                        "0.0134625, 0.0159264, 0.0200349, 0.0286753, 0.0469732", \
+                        "0.0139068, 0.0163824, 0.0206726, 0.0296763, 0.0477527", \
+                        "0.0153693, 0.0179771, 0.0222582, 0.0309378, 0.0489382", \
+                        "0.0173563, 0.0203917, 0.0251808, 0.0342148, 0.0517625" \
+                    );
+                }
+                rise_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0252699, 0.0301957, 0.0389972, 0.0571882, 0.0945682", \
+                        "0.0253082, 0.0305718, 0.0394873, 0.0577573, 0.0946788", \
+                        "0.0278439, 0.0326624, 0.0406236, 0.0583897, 0.0951746", \
+                        "0.0309323, 0.0355449, 0.0437255, 0.0609825, 0.0961751", \
+                        "0.043289, 0.0466887, 0.0530155, 0.0675773, 0.100793" \
+                    );
+                }
+                cell_fall (slew_load_5x5) {
+                    values ( \
+                        "0.00843884, 0.0111651, 0.0171512, 0.0270355, 0.0460451", \
+                        "0.0103153, 0.0126859, 0.0165756, 0.0265002, 0.0457612", \
+                        "0.0120678, 0.0145703, 0.0187109, 0.0270195, 0.0452632", \
+                        "0.0138412, 0.0164834, 0.0207813, 0.0292929, 0.0465561", \
+                        "0.0153218, 0.0183708, 0.0231826, 0.0322261, 0.0496257" \
+                    );
+                }
+                fall_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0209677, 0.0270658, 0.0371807, 0.0571227, 0.0951034", \
+                        "0.0179508, 0.0253579, 0.0356333, 0.0554614, 0.094232", \
+                        "0.0197272, 0.0238903, 0.0330813, 0.0537948, 0.0925422", \
+                        "0.0264902, 0.0303031, 0.0372926, 0.0526315, 0.0910278", \
+                        "0.0407139, 0.0437187, 0.0494301, 0.0627456, 0.0937051" \
+                    );
+                }
+            }
+            internal_power () {
+                related_pin : "D";
+                rise_power (energy_5x5) {
+                    values ( \
+                        "-0.000138945, -0.000135589, -0.000133344, -0.000131974, -0.00012324", \
+                        "-0.000145059, -0.000137182, -0.00013064, -0.000125492, -0.000114373", \
+                        "-0.000141602, -0.00013653, -0.00013247, -0.000129057, -0.000120034", \
+                        "-0.000139351, -0.000136811, -0.000134988, -0.00013356, -0.000135427", \
+                        "-0.000138919, -0.000137726, -0.000136974, -0.00014244, -0.0002765" \
+                    );
+                }
+                fall_power (energy_5x5) {
+                    values ( \
+                        "0.000133359, 0.000137097, 0.000139987, 0.000142601, 0.000149464", \
+                        "0.000127997, 0.000136184, 0.00014336, 0.000149699, 0.000157196", \
+                        "0.000133052, 0.000138464, 0.000143141, 0.000147645, 0.000149587", \
+                        "0.00013799, 0.000140926, 0.000143392, 0.000145648, 0.000129025", \
+                        "0.000144003, 0.00014558, 0.000146986, 0.000140927, -3.11524e-05" \
+                    );
+                }
+            }
+            timing () {
+                related_pin  : "CK";
+                timing_sense : non_unate;
+                timing_type  : rising_edge;
+                cell_rise (slew_load_5x5) {
+                    values ( \
+                        "0.0144611, 0.017126, 0.0216018, 0.030885, 0.0496905", \
+                        "0.0145809, 0.0179952, 0.0223632, 0.0312165, 0.0497662", \
+                        "0.0162451, 0.0190537, 0.0234304, 0.0324479, 0.0507197", \
+                        "0.0180982, 0.0205885, 0.0248858, 0.0337552, 0.052069", \
+                        "0.0181152, 0.0212214, 0.0262575, 0.0358183, 0.0542621" \
+                    );
+                }
+                rise_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0293639, 0.0335709, 0.0417125, 0.0593824, 0.095703", \
+                        "0.0308717, 0.0345895, 0.0422913, 0.0595975, 0.0957995", \
+                        "0.0330723, 0.0365163, 0.0434107, 0.0600584, 0.0960448", \
+                        "0.0341815, 0.0380449, 0.0453915, 0.0615754, 0.096472", \
+                        "0.0381945, 0.0421654, 0.0492359, 0.0648826, 0.0991841" \
+                    );
+                }
+                cell_fall (slew_load_5x5) {
+                    values ( \
+                        "0.0188718, 0.022145, 0.0272467, 0.0369838, 0.0559966", \
+                        "0.0185545, 0.0211614, 0.0262043, 0.0362555, 0.055467", \
+                        "0.0209704, 0.023574, 0.0277744, 0.0358737, 0.0550365", \
+                        "0.0227871, 0.0256995, 0.0302401, 0.0390016, 0.0561981", \
+                        "0.0225667, 0.0262093, 0.0316964, 0.0415333, 0.0597306" \
+                    );
+                }
+                fall_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0201143, 0.0264434, 0.0366656, 0.0563199, 0.0945321", \
+                        "0.0171869, 0.023977, 0.0347091, 0.0552041, 0.094321", \
+                        "0.0147675, 0.0192752, 0.0304725, 0.0518757, 0.0917464", \
+                        "0.0181981, 0.0229057, 0.0308671, 0.046854, 0.0878453", \
+                        "0.0224528, 0.0274413, 0.0356439, 0.0521149, 0.0857051" \
+                    );
+                }
+            }
+            internal_power () {
+                related_pin : "CK";
+                rise_power (energy_5x5) {
+                    values ( \
+                        "-0.00853535, -0.00854442, -0.00853384, -0.00835289, -0.00785085", \
+                        "-0.00850424, -0.00849605, -0.00847558, -0.00829061, -0.00779506", \
+                        "-0.00848943, -0.00849563, -0.00848328, -0.00830622, -0.00783632", \
+                        "-0.00845414, -0.00846377, -0.00845835, -0.00829733, -0.00789956", \
+                        "-0.00839168, -0.00840102, -0.00840039, -0.00829121, -0.00825975" \
+                    );
+                }
+                fall_power (energy_5x5) {
+                    values ( \
+                        "-0.00808515, -0.00809357, -0.00808122, -0.00789795, -0.00740486", \
+                        "-0.00805454, -0.0080455, -0.00802313, -0.00783578, -0.00735019", \
+                        "-0.00803954, -0.00804512, -0.00803097, -0.0078516, -0.00739419", \
+                        "-0.00800422, -0.00801324, -0.00800602, -0.00784289, -0.0074646", \
+                        "-0.0079415, -0.00795025, -0.00794779, -0.00783729, -0.00785118" \
+                    );
+                }
+            }
+        }
+        pin (Q_N) {
+            direction          : output;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            function           : "IQN";
+            timing () {
+                related_pin  : "D";
+                timing_sense : negative_unate;
+                timing_type  : combinational;
+                cell_rise (slew_load_5x5) {
+                    values ( \
+                        "0.0126031, 0.014789, 0.0190453, 0.0281311, 0.0466782", \
+                        "0.0133782, 0.0158263, 0.0199479, 0.0285976, 0.046909", \
+                        "0.0136095, 0.0160767, 0.0203604, 0.0293554, 0.0474562", \
+                        "0.0146394, 0.0172467, 0.0215236, 0.0301801, 0.0481852", \
+                        "0.0157968, 0.0188228, 0.0235961, 0.0326162, 0.0501611" \
+                    );
+                }
+                rise_transition (slew_load_5x5) {
+                    values ( \
+                        "0.025573, 0.0305417, 0.0393749, 0.057593, 0.094964", \
+                        "0.0255905, 0.0309052, 0.0398396, 0.058133, 0.0950785", \
+                        "0.028073, 0.0329163, 0.0409341, 0.0587324, 0.0955393", \
+                        "0.031142, 0.0357537, 0.0439555, 0.0612526, 0.0965042", \
+                        "0.0434688, 0.0468733, 0.0532317, 0.0678234, 0.101036" \
+                    );
+                }
+                cell_fall (slew_load_5x5) {
+                    values ( \
+                        "0.00856304, 0.0113805, 0.0173069, 0.0271635, 0.0461529", \
+                        "0.0105735, 0.0129405, 0.0167951, 0.0267675, 0.0459943", \
+                        "0.0125888, 0.0150608, 0.0191779, 0.0274563, 0.0457341", \
+                        "0.0148078, 0.0174415, 0.0217163, 0.0301941, 0.0474287", \
+                        "0.017142, 0.0201813, 0.0249819, 0.0340078, 0.0513862" \
+                    );
+                }
+                fall_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0210495, 0.0271511, 0.0372631, 0.0572036, 0.0951573", \
+                        "0.0183639, 0.0255072, 0.0357539, 0.0555549, 0.0943204", \
+                        "0.0197968, 0.0239119, 0.0333437, 0.053921, 0.0926411", \
+                        "0.0265469, 0.0303357, 0.0373312, 0.0526745, 0.0911732", \
+                        "0.0407158, 0.0437513, 0.0494803, 0.0628096, 0.0937582" \
+                    );
+                }
+            }
+            internal_power () {
+                related_pin : "D";
+                rise_power (energy_5x5) {
+                    values ( \
+                        "0.000133359, 0.000137097, 0.000139987, 0.000142601, 0.000149464", \
+                        "0.000127997, 0.000136184, 0.00014336, 0.000149699, 0.000157196", \
+                        "0.000133052, 0.000138464, 0.000143141, 0.000147645, 0.000149587", \
+                        "0.00013799, 0.000140926, 0.000143392, 0.000145648, 0.000129025", \
+                        "0.000144003, 0.00014558, 0.000146986, 0.000140927, -3.11524e-05" \
+                    );
+                }
+                fall_power (energy_5x5) {
+                    values ( \
+                        "-0.000138945, -0.000135589, -0.000133344, -0.000131974, -0.00012324", \
+                        "-0.000145059, -0.000137182, -0.00013064, -0.000125492, -0.000114373", \
+                        "-0.000141602, -0.00013653, -0.00013247, -0.000129057, -0.000120034", \
+                        "-0.000139351, -0.000136811, -0.000134988, -0.00013356, -0.000135427", \
+                        "-0.000138919, -0.000137726, -0.000136974, -0.00014244, -0.0002765" \
+                    );
+                }
+            }
+            timing () {
+                related_pin  : "CK";
+                timing_sense : non_unate;
+                timing_type  : rising_edge;
+                cell_rise (slew_load_5x5) {
+                    values ( \
+                        "0.015123, 0.017576, 0.0219898, 0.0312396, 0.0500266", \
+                        "0.0156311, 0.0185024, 0.0227456, 0.0315678, 0.0500994", \
+                        "0.0168754, 0.0195077, 0.0238142, 0.0328023, 0.0510486", \
+                        "0.0185102, 0.0209589, 0.0252285, 0.0340778, 0.0523872", \
+                        "0.018426, 0.0215278, 0.0265577, 0.0361114, 0.054555" \
+                    );
+                }
+                rise_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0297696, 0.0340206, 0.0421524, 0.0597594, 0.0960892", \
+                        "0.0311356, 0.0349803, 0.0426969, 0.0599761, 0.0961764", \
+                        "0.033307, 0.0367806, 0.0437541, 0.0604138, 0.0964156", \
+                        "0.0344269, 0.0383343, 0.0456873, 0.0618577, 0.0968352", \
+                        "0.0382242, 0.0422215, 0.0493309, 0.065104, 0.099502" \
+                    );
+                }
+                cell_fall (slew_load_5x5) {
+                    values ( \
+                        "0.0188594, 0.0221149, 0.0272, 0.0369235, 0.0559267", \
+                        "0.0185551, 0.0211463, 0.0261636, 0.0361971, 0.0553986", \
+                        "0.0209722, 0.0235635, 0.027748, 0.0358338, 0.0549716", \
+                        "0.0227912, 0.0256904, 0.0302182, 0.0389641, 0.0561483", \
+                        "0.0225589, 0.0261931, 0.0316728, 0.0415021, 0.0596877" \
+                    );
+                }
+                fall_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0201141, 0.0264559, 0.0366913, 0.0563652, 0.094586", \
+                        "0.0172005, 0.0239853, 0.0347169, 0.0552247, 0.0943643", \
+                        "0.0148446, 0.0193485, 0.030504, 0.0518958, 0.091773", \
+                        "0.0182135, 0.0229303, 0.0309009, 0.0468937, 0.0878654", \
+                        "0.0224803, 0.0274799, 0.0356952, 0.0521731, 0.0857588" \
+                    );
+                }
+            }
+            internal_power () {
+                related_pin : "CK";
+                rise_power (energy_5x5) {
+                    values ( \
+                        "-0.00808515, -0.00809357, -0.00808122, -0.00789795, -0.00740486", \
+                        "-0.00805454, -0.0080455, -0.00802313, -0.00783578, -0.00735019", \
+                        "-0.00803954, -0.00804512, -0.00803097, -0.0078516, -0.00739419", \
+                        "-0.00800422, -0.00801324, -0.00800602, -0.00784289, -0.0074646", \
+                        "-0.0079415, -0.00795025, -0.00794779, -0.00783729, -0.00785118" \
+                    );
+                }
+                fall_power (energy_5x5) {
+                    values ( \
+                        "-0.00853535, -0.00854442, -0.00853384, -0.00835289, -0.00785085", \
+                        "-0.00850424, -0.00849605, -0.00847558, -0.00829061, -0.00779506", \
+                        "-0.00848943, -0.00849563, -0.00848328, -0.00830622, -0.00783632", \
+                        "-0.00845414, -0.00846377, -0.00845835, -0.00829733, -0.00789956", \
+                        "-0.00839168, -0.00840102, -0.00840039, -0.00829121, -0.00825975" \
+                    );
+                }
+            }
+        }
+        latch (IQ, IQN) {
+            enable  : "CK";
+            data_in : "D";
         }
     }
 }

@@ -7,8 +7,10 @@ swings 400 mV below VCC (level L0). Cells are row cells of 25.20 µm on a
 0.48 µm site, with VCC and VEE rails on Metal1 and a Metal3 bias track that
 carries VCS and VREF by abutment. The specification is doc/spec.rst.
 
-Each cell is described once, in a Tcl source under cells/. The flow in tcl/
-writes its SPICE netlist from that source, draws its layout in Magic (npn13G2
+Each cell is described once, in a Tcl source under cells/. A source can
+place a core from cells/core/, a block of devices and wiring drawn once and
+shared by the cells that place it (ecl_latch_1 places the latch core). The
+flow in tcl/ writes its SPICE netlist from that source, draws its layout in Magic (npn13G2
 from the kit's SG13_dev PCell through KLayout, resistors, taps and vias from
 Magic's generators), and writes GDS and LEF. The characteriser in char/ runs
 ngspice on the netlist that `signoff extract` writes and gives Liberty at tt
@@ -27,7 +29,10 @@ Two commands do all set-up and checking, from the top of a clone:
 | `make`      | builds every cell and view from source into build/, Liberty and the routed block too |
 | `make test` | runs the own tests and the block check, then `signoff run` on both configurations    |
 
-`make pending` prints the open sign-off items.
+`make pending` prints the open sign-off items. `make bench-figures` writes
+lib/jeml_ecl_bench.csv, the bench figures of the datasheets, again from the
+last run of signoff/ecl.toml, and `make test` holds that file to the values of
+its own run.
 
 ## Required tools
 
@@ -49,10 +54,11 @@ and no release is cut while that list holds a row.
 
 The cells built so far are listed below.
 
-| Cell       | Function                 | Sites | Size (µm)      |
-|------------|--------------------------|-------|----------------|
-| ecl_bias_1 | VCS and VREF, PD input   | 100   | 48.00 × 25.20  |
-| ecl_buf_1  | Y = A                    | 41    | 19.68 × 25.20  |
+| Cell        | Function                              | Sites | Size (µm)      |
+|-------------|---------------------------------------|-------|----------------|
+| ecl_bias_1  | VCS and VREF, PD input                | 100   | 48.00 × 25.20  |
+| ecl_buf_1   | Y = A                                 | 41    | 19.68 × 25.20  |
+| ecl_latch_1 | Q = D while CK = 1, held while CK = 0 | 100   | 48.00 × 25.20  |
 
 ## Run time
 
