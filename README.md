@@ -63,24 +63,28 @@ The cells built so far are listed below.
 ## Run time
 
 CI prints the wall time of every step. The figures below are from a run of
-`.ci/run` on a clean clone (2026-12-20, 8 cores, 175 s in all).
+`.ci/run` on a clean clone (2026-12-20, 8 cores, 402 s in all).
 
 | Step                                   | Time (s) |
 |----------------------------------------|----------|
-| build                                  | 18       |
-| characterise                           | 11       |
-| routed block                           | 31       |
-| own tests (506 cases)                  | 94       |
+| build                                  | 26       |
+| characterise                           | 165      |
+| routed block                           | 33       |
+| own tests (772 cases)                  | 120      |
 | block check                            | 2        |
-| `signoff run signoff/ecl.toml`         | 13       |
-| `signoff run signoff/ecl_corners.toml` | 6        |
+| `signoff run signoff/ecl.toml`         | 47       |
+| bench figures against the run          | 0        |
+| `signoff run signoff/ecl_corners.toml` | 8        |
 
-The routed block runs the flow with NUM_CORES = 2, so its 31 s are at most
-one core-minute against a budget of 8. The flow's own steps report 12
+The routed block runs the flow with NUM_CORES = 2, so its 33 s are at most
+about one core-minute against a budget of 8. The flow's own steps report 17
 core-seconds of CPU time in that run (`block flow cpu`).
 
-Characterising ecl_buf_1 at tt and ss takes 52 ngspice runs and 59
-core-seconds in that run, with the extracted ecl_bias_1 around it as its
-fixture, and the extraction of both cells a few seconds more. Eleven cells at
-that rate take about 11 core-minutes against a budget of 30. The sequential
-cells will take more with their constraint searches.
+In that run, characterising ecl_buf_1 at tt and ss took 52 ngspice runs and
+82 core-seconds, and ecl_latch_1 took 847 runs and 1045 core-seconds, with
+the extracted ecl_bias_1 around each cell as its fixture. About 700 of the
+latch's runs are the steps of its 72 setup and hold searches. The
+extraction of the cells takes a few seconds more. The budget for
+characterisation is 30 core-minutes. The two cells take 19 of them, so the
+remaining sequential cells (ecl_div2_1, ecl_dff_1) need fewer constraint
+runs or a budget of their own.
