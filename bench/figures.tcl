@@ -6,6 +6,9 @@
 #                         [-out build/bench/figures.csv] [-run TEXT]
 #                         [-check lib/jeml_ecl_bench.csv]
 
+# The datasheet generator reads the figures file that this script writes.
+source [file join [file dirname [file dirname [file normalize [info script]]]] char datasheet.tcl]
+
 namespace eval figures {
     variable values_path build/signoff/ecl/spec/values.csv
     variable out_path    build/bench/figures.csv
@@ -130,44 +133,18 @@ proc figures::write {values_path out_path {run {}}} {
     return $out_path
 }
 
-# {cell figure corner value ...} of a figures file that write gave.
-proc figures::read_figures {path} {
-    if {![file readable $path]} {
-        error "figures file '$path' cannot be read"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set lines [lsearch -all -inline -not -glob $lines #*]
-    if {[lindex $lines 0] ne "cell,figure,corner,value,unit,run"} {
-        error "figures file '$path' does not start with the header cell,figure,corner,value,unit,run"
-    }
-    set result {}
-    foreach line [lrange $lines 1 end] {
-        if {![regexp {^(\w+),(\w+),(\w+),([^,]+),(\w+),.+$} $line -> cell figure corner value unit]} {
-            error "figures file '$path' has a garbled line '$line'"
-        }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-            error "figures file '$path' gives $figure of $cell at $corner as '$value', no number"
-        }
-        lappend result [list $cell $figure $corner] [list $value $unit]
-    }
-    return $result
-}
-
 # Fails unless every wanted figure of the new run lies within the tolerance of
 # the committed file, in the same unit.
 proc figures::compare {committed_path values_path} {
     variable tolerance
-    set committed [read_figures $committed_path]
+    set committed [jeml::datasheet::read_bench $committed_path]
     set report {}
     foreach item [pick [read_values $values_path]] {
         lassign $item cell figure corner value unit
-        set key [list $cell $figure $corner]
-        if {![dict exists $committed $key]} {
-            error "figures file '$committed_path' has no $figure of $cell at $corner"
+        if {![dict exists $committed $cell $figure $corner]} {
+            error "bench figures file '$committed_path' has no $figure of $cell at $corner"
         }
-        lassign [dict get $committed $key] old old_unit
+        lassign [dict get $committed $cell $figure $corner] old old_unit
         if {$old_unit ne $unit} {
             error "$figure of $cell at $corner is in $old_unit in '$committed_path' and in $unit in the run"
         }

@@ -121,6 +121,28 @@ check char-hand/latch-leakage {
 
 # ---- energy ------------------------------------------------------------------------
 
+# Edge figures of CELL with INPUT switching, the other inputs at SIDE and a
+# 40 fF load on OUTPUT alone.
+proc one_output_run {cell input side output} {
+    set load 40e-15
+    set config [jeml::config::read [repo_path signoff ecl.toml]]
+    set netlists [jeml::char::netlists $config $cell [repo_path build extracted]]
+    set corner [jeml::config::corner $config tt]
+    set setup [jeml::char::cell_setup [repo_path] $config $cell [lindex $netlists 0]]
+    set ramp [expr {0.020e-9 / 0.6}]
+    set timing [jeml::char::timing $ramp]
+    set deck [jeml::deck::transition $setup $corner [jeml::tools::kit] $netlists $input $side $ramp $load $timing]
+    set other [string tolower [expr {[string match *_N $output] ? [string range $output 0 end-2] : "${output}_N"}]]
+    set count [regsub -line "^cload_$other $other 0 \\S+\$" $deck "cload_$other $other 0 0" deck]
+    expect_equal $count 1 "complement loads taken off"
+    set folder [work_path char_hand energy_$cell]
+    write_text [file join $folder deck.sp] $deck
+    jeml::pool::run [list [list $folder deck.sp energy]] 1 [jeml::tools::kit]
+    set run [dict create folder $folder input $input timing $timing settle $jeml::char::settle \
+        outputs [dict get $setup outputs] rails [jeml::deck::rails $setup]]
+    return [list [jeml::char::measure_run $run $setup $corner] $load]
+}
+
 # Second simulation with the load on Y alone. A rising Y takes C times Vs
 # more charge from VCC through its load resistor, and a falling Y gives the
 # same charge to the tail in place of VCC, so the edges draw +VCC C Vs and
@@ -129,23 +151,7 @@ check char-hand/latch-leakage {
 check char-hand/energy-one-output {
     variable vcc
     variable swing
-    set load 40e-15
-    set config [jeml::config::read [repo_path signoff ecl.toml]]
-    set netlists [jeml::char::netlists $config ecl_buf_1 [repo_path build extracted]]
-    set netlist [lindex $netlists 0]
-    set corner [jeml::config::corner $config tt]
-    set setup [jeml::char::cell_setup [repo_path] $config ecl_buf_1 $netlist]
-    set ramp [expr {0.020e-9 / 0.6}]
-    set timing [jeml::char::timing $ramp]
-    set deck [jeml::deck::transition $setup $corner [jeml::tools::kit] $netlists A {} $ramp $load $timing]
-    set count [regsub -line {^cload_y_n y_n 0 \S+$} $deck {cload_y_n y_n 0 0} deck]
-    expect_equal $count 1 "complement loads taken off"
-    set folder [work_path char_hand energy]
-    write_text [file join $folder deck.sp] $deck
-    jeml::pool::run [list [list $folder deck.sp energy]] 1 [jeml::tools::kit]
-    set run [dict create folder $folder input A timing $timing settle $jeml::char::settle \
-        outputs {Y Y_N} rails [jeml::deck::rails $setup]]
-    set figures [jeml::char::measure_run $run $setup $corner]
+    lassign [one_output_run ecl_buf_1 A {} Y] figures load
     set hand [expr {$vcc * $load * $swing}]
     expect_near [expr {[dict get $figures Y rise energy] / $hand}] 1.0 0.15 "rising Y over VCC C Vs"
     expect_near [expr {[dict get $figures Y fall energy] / -$hand}] 1.0 0.15 "falling Y over -VCC C Vs"
@@ -156,23 +162,7 @@ check char-hand/energy-one-output {
 check char-hand/latch-energy-one-output {
     variable vcc
     variable swing
-    set load 40e-15
-    set config [jeml::config::read [repo_path signoff ecl.toml]]
-    set netlists [jeml::char::netlists $config ecl_latch_1 [repo_path build extracted]]
-    set netlist [lindex $netlists 0]
-    set corner [jeml::config::corner $config tt]
-    set setup [jeml::char::cell_setup [repo_path] $config ecl_latch_1 $netlist]
-    set ramp [expr {0.020e-9 / 0.6}]
-    set timing [jeml::char::timing $ramp]
-    set deck [jeml::deck::transition $setup $corner [jeml::tools::kit] $netlists D {CK 1} $ramp $load $timing]
-    set count [regsub -line {^cload_q_n q_n 0 \S+$} $deck {cload_q_n q_n 0 0} deck]
-    expect_equal $count 1 "complement loads taken off"
-    set folder [work_path char_hand latch_energy]
-    write_text [file join $folder deck.sp] $deck
-    jeml::pool::run [list [list $folder deck.sp latch_energy]] 1 [jeml::tools::kit]
-    set run [dict create folder $folder input D timing $timing settle $jeml::char::settle \
-        outputs {Q Q_N} rails [jeml::deck::rails $setup]]
-    set figures [jeml::char::measure_run $run $setup $corner]
+    lassign [one_output_run ecl_latch_1 D {CK 1} Q] figures load
     set hand [expr {$vcc * $load * $swing}]
     expect_near [expr {[dict get $figures Q rise energy] / $hand}] 1.0 0.15 "rising Q over VCC C Vs"
     expect_near [expr {[dict get $figures Q fall energy] / -$hand}] 1.0 0.15 "falling Q over -VCC C Vs"

@@ -178,11 +178,11 @@ fails figures/compare-run-higher {
 
 fails figures/compare-missing-row {
     figures::compare [committed missing ecl_latch_1,standby_current,ss ecl_latch_1,standby_current,hot] [values_case good]
-} {figures file '*committed_missing.csv' has no standby_current of ecl_latch_1 at ss}
+} {bench figures file '*committed_missing.csv' has no standby_current of ecl_latch_1 at ss}
 
 fails figures/compare-garbled {
     figures::compare [committed garbled ,tt,0.60517794272, ,tt,0.6O5,] [values_case good]
-} {figures file '*committed_garbled.csv' gives tail_current of ecl_buf_1 at tt as '0.6O5', no number}
+} {bench figures file '*committed_garbled.csv' has a garbled line 'ecl_buf_1,tail_current,tt,0.6O5,mA,signoff run of the test'}
 
 fails figures/compare-unit {
     figures::compare [committed unit ,0.60517794272,mA, ,0.60517794272,uA,] [values_case good]
@@ -190,4 +190,4 @@ fails figures/compare-unit {
 
 fails figures/compare-no-file {
     figures::compare [work_path figures no_such.csv] [values_case good]
-} {figures file '*no_such.csv' cannot be read}
+} {bench figures file '*no_such.csv' cannot be read}
