@@ -3,7 +3,7 @@
 # ============================================================================
 #
 # tclsh char/char.tcl [-config signoff/ecl.toml] [-out build/lib] [-jobs N]
-#                     [-corners tt,ss] [-cells cells] [-extracted build/extracted]
+#                     [-corners tt,ss] [-extracted build/extracted]
 #                     [-work build/char] [CELL ...]
 
 set char_home [file dirname [file normalize [info script]]]
@@ -60,11 +60,8 @@ namespace eval jeml::char {
 
 # What characterisation needs of a cell: ports in netlist order, the true
 # inputs and outputs, the function and the arcs.
-proc jeml::char::cell_setup {root config name netlist {sources {}}} {
-    if {$sources eq {}} {
-        set sources [file join $root cells]
-    }
-    set cell [jeml::source::read [file join $sources $name.tcl]]
+proc jeml::char::cell_setup {root config name netlist} {
+    set cell [jeml::source::read [file join $root cells $name.tcl]]
     if {![dict exists $cell function] || [dict get $cell function] eq {}} {
         error "cell $name has no function to characterise"
     }
@@ -569,6 +566,19 @@ proc jeml::char::measure_constraint {run setup corner} {
     return [jeml::measure::worst $worst]
 }
 
+# {pin sides ...}: each data input of a latch, the inputs with a
+# combinational arc, and the side states that let it through.
+proc jeml::char::data_inputs {setup} {
+    set result {}
+    foreach arc [dict get $setup arcs] {
+        lassign $arc output pin sense sides type
+        if {$type eq "combinational" && ![dict exists $result $pin]} {
+            dict set result $pin $sides
+        }
+    }
+    return $result
+}
+
 # Searches of every setup and hold entry of a latch at a corner: for each data
 # input, side state, direction and pair of enable and data slews.
 proc jeml::char::constraint_searches {setup corner kit netlist work} {
@@ -587,13 +597,7 @@ proc jeml::char::constraint_searches {setup corner kit netlist work} {
     set ramp_share [expr {[lindex $thresholds 2] - [lindex $thresholds 1]}]
     set searches [dict create]
 
-    set done {}
-    foreach arc [dict get $setup arcs] {
-        lassign $arc output pin sense sides type
-        if {$type ne "combinational" || $pin in $done} {
-            continue
-        }
-        lappend done $pin
+    foreach {pin sides} [data_inputs $setup] {
         set side_index 0
         foreach side $sides {
             set side [dict remove $side $enable]
@@ -813,13 +817,7 @@ proc jeml::char::constraint_tables {setup constraints} {
     set cell [dict get $setup name]
     set enable [dict get $setup enable]
     set result {}
-    set done {}
-    foreach arc [dict get $setup arcs] {
-        lassign $arc output pin sense sides type
-        if {$type ne "combinational" || $pin in $done} {
-            continue
-        }
-        lappend done $pin
+    foreach {pin sides} [data_inputs $setup] {
         foreach kind {setup hold} {
             set tables [dict create]
             foreach direction {rise fall} {
@@ -860,7 +858,6 @@ proc jeml::char::main {argv} {
     set out build/lib
     set jobs [jeml::pool::cores]
     set corner_names {tt ss}
-    set sources [file join $root cells]
     set extracted build/extracted
     set work build/char
     set cells {}
@@ -871,7 +868,6 @@ proc jeml::char::main {argv} {
             -out       { set out [lindex $argv [incr index]] }
             -jobs      { set jobs [lindex $argv [incr index]] }
             -corners   { set corner_names [split [lindex $argv [incr index]] ,] }
-            -cells     { set sources [lindex $argv [incr index]] }
             -extracted { set extracted [lindex $argv [incr index]] }
             -work      { set work [lindex $argv [incr index]] }
             default  {
@@ -902,7 +898,7 @@ proc jeml::char::main {argv} {
         dict set searching corners $corner_name $corner
         foreach cell $cells {
             set netlists [netlists $config $cell $extracted]
-            set setup [cell_setup $root $config $cell [lindex $netlists 0] $sources]
+            set setup [cell_setup $root $config $cell [lindex $netlists 0]]
             dict set setups $cell $setup
             dict set searching setups $cell $setup
             lappend runs {*}[plan $setup $corner $kit $netlists $work]

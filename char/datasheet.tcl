@@ -35,26 +35,40 @@ namespace eval jeml::datasheet {
 
 # ---- inputs ----------------------------------------------------------------------
 
-# {cell {figure value ...} ...} from a figures file written by the characteriser.
-proc jeml::datasheet::read_figures {path} {
+# Lines of a CSV file below its HEADER, comments and blank lines left out,
+# each as its fields. A line ahead of the header or one whose quotes do not
+# close is garbled; WHAT names the file in errors.
+proc jeml::datasheet::csv_lines {path header what} {
     if {![file readable $path]} {
-        error "figures file '$path' cannot be read"
+        error "$what '$path' cannot be read"
     }
     set handle [open $path]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    set result [dict create]
-    set header 0
+    set result {}
+    set found 0
     foreach line $lines {
         if {[string match #* $line] || [string trim $line] eq {}} {
             continue
         }
-        if {$line eq "cell,figure,value,unit"} {
-            set header 1
+        if {$line eq $header} {
+            set found 1
             continue
         }
-        set fields [split $line ,]
-        if {!$header || [llength $fields] != 4 || ![string is double -strict [lindex $fields 2]]} {
+        set fields [csv_fields $line]
+        if {!$found || ![llength $fields]} {
+            error "$what '$path' has a garbled line '$line'"
+        }
+        lappend result $line $fields
+    }
+    return $result
+}
+
+# {cell {figure value ...} ...} from a figures file written by the characteriser.
+proc jeml::datasheet::read_figures {path} {
+    set result [dict create]
+    foreach {line fields} [csv_lines $path cell,figure,value,unit "figures file"] {
+        if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 2]]} {
             error "figures file '$path' has a garbled line '$line'"
         }
         lassign $fields cell figure value unit
@@ -71,25 +85,10 @@ proc jeml::datasheet::read_bench {path} {
     if {$path eq {}} {
         error "no bench figures file is given (-bench)"
     }
-    if {![file readable $path]} {
-        error "bench figures file '$path' cannot be read"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
     set result [dict create]
-    set header 0
-    foreach line $lines {
-        if {[string match #* $line] || [string trim $line] eq {}} {
-            continue
-        }
-        if {$line eq "cell,figure,corner,value,unit,run"} {
-            set header 1
-            continue
-        }
-        set fields [csv_fields $line]
+    foreach {line fields} [csv_lines $path cell,figure,corner,value,unit,run "bench figures file"] {
         lassign $fields cell figure corner value unit run
-        if {!$header || [llength $fields] != 6 || ![string is double -strict $value]
+        if {[llength $fields] != 6 || ![string is double -strict $value]
                 || "" in [list $cell $figure $corner $unit [string trim $run]]} {
             error "bench figures file '$path' has a garbled line '$line'"
         }

@@ -554,10 +554,10 @@ fails char/arcs-constant-latch {
     jeml::arcs::both_values "Q = D & !D"
 } {function 'Q = D & !D' is constant, so a latch of it stores nothing}
 
-# The latch source under tests/cases/char/cells stands in for the cell's own.
+# The library's own latch source, with the netlist case for its ports.
 proc latch_setup {} {
     set config [signoff_config]
-    return [jeml::char::cell_setup [repo_path] $config ecl_latch_1 [case_path ecl_latch_1.spice] [case_path cells]]
+    return [jeml::char::cell_setup [repo_path] $config ecl_latch_1 [case_path ecl_latch_1.spice]]
 }
 
 check char/latch-setup {
