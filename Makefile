@@ -14,7 +14,7 @@ timed = start=$$(date +%s); $(1); status=$$?; \
 timed_step = (start=$$(date +%s); $(1); status=$$?; \
         echo "time $(2): $$(( $$(date +%s) - start )) s"; exit $$status)
 
-.PHONY: all views lib verilog datasheet block test own-tests block-check signoff bench-figures pending clean
+.PHONY: all views lib verilog datasheet block test own-tests block-check signoff bench-figures sensitivity pending clean
 
 # ---- build -------------------------------------------------------------------
 all: views lib verilog datasheet block
@@ -87,6 +87,12 @@ signoff:
 # Writes the bench figures file again from the last run of signoff/ecl.toml.
 bench-figures:
 	$(TCLSH) bench/figures.tcl -out lib/jeml_ecl_bench.csv
+
+# Input sensitivity curve of ecl_div2_1 at tt and ss, on the netlists that
+# signoff extracts. It takes about 170 ngspice runs, three at a time.
+sensitivity: views
+	@$(call timed,for cell in ecl_div2_1 ecl_bias_1; do $(SIGNOFF) extract signoff/ecl.toml $$cell || exit 1; done \
+	    && $(TCLSH) bench/sensitivity.tcl -out doc/datasheet,sensitivity)
 
 pending:
 	@cat signoff/pending

@@ -11,7 +11,16 @@ namespace eval bias {
     variable v_r     0.25
     variable probe   10e-6
 
-    variable scalars {standby_bias_a standby_buf_a standby_latch_a vcs_final settled_s vr_v vref_v vcc_v low_v supply_bias_a vb_v clamp_v}
+    variable scalars {vcs_final settled_s vr_v vref_v vcc_v low_v supply_bias_a vb_v clamp_v}
+
+    # supply meter of each cell, its standby figure and the scale to that
+    # figure's unit
+    variable meters {
+        b  ecl_bias_1   standby_bias_ua   1e6
+        u  ecl_buf_1    standby_buf_na    1e9
+        l  ecl_latch_1  standby_latch_na  1e9
+        d  ecl_div2_1   standby_div2_na   1e9
+    }
 }
 
 proc bias::number {text what} {
@@ -21,10 +30,12 @@ proc bias::number {text what} {
     return $text
 }
 
-# {scalars {NAME VALUE ...} hbts {DEVICE {vce_down V vce_on V over_s S} ...}}.
-# An hbt_vce line gives an HBT without its current, so it has no over_s.
+# {scalars {NAME VALUE ...} standby {METER AMPERES ...} hbts {DEVICE {vce_down
+# V vce_on V over_s S} ...}}. An hbt_vce line gives an HBT without its
+# current, so it has no over_s.
 proc bias::read_log {path} {
     variable scalars
+    variable meters
     if {![file readable $path]} {
         error "run log '$path' cannot be read"
     }
@@ -33,6 +44,7 @@ proc bias::read_log {path} {
     close $handle
 
     set values [dict create]
+    set standby [dict create]
     set hbts [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value] && $name in $scalars} {
@@ -40,6 +52,14 @@ proc bias::read_log {path} {
                 error "figure $name is printed twice"
             }
             dict set values $name [number $value $name]
+        } elseif {[string match "standby *" $line]} {
+            if {![regexp {^standby (\w+) (\S+)\s*$} $line -> meter value]} {
+                error "garbled standby line '$line'"
+            }
+            if {[dict exists $standby $meter]} {
+                error "standby of meter $meter is printed twice"
+            }
+            dict set standby $meter [number $value "standby of meter $meter"]
         } elseif {[string match "hbt *" $line]} {
             if {![regexp {^hbt (\w+) vce_down (\S+) vce_on (\S+) over_s (\S+)\s*$} $line -> device down on over]} {
                 error "garbled HBT line '$line'"
@@ -68,10 +88,21 @@ proc bias::read_log {path} {
             error "run log '$path' does not print $name"
         }
     }
+    foreach {meter cell figure scale} $meters {
+        if {![dict exists $standby $meter]} {
+            error "run log '$path' does not print the standby of $cell (meter $meter)"
+        }
+    }
+    set known [lmap {meter cell figure scale} $meters {set meter}]
+    foreach meter [dict keys $standby] {
+        if {$meter ni $known} {
+            error "run log '$path' prints the standby of an unknown meter $meter"
+        }
+    }
     if {![dict size $hbts]} {
         error "run log '$path' holds no HBT line"
     }
-    return [dict create scalars $values hbts $hbts]
+    return [dict create scalars $values standby $standby hbts $hbts]
 }
 
 # The greatest of one HBT figure over the devices that have it, with the
@@ -97,6 +128,7 @@ proc bias::largest {hbts figure} {
 proc bias::reduce {found {release {}}} {
     variable v_r
     variable probe
+    variable meters
     if {$release eq {}} {
         set release $bias::release
     }
@@ -104,9 +136,9 @@ proc bias::reduce {found {release {}}} {
     set hbts [dict get $found hbts]
     set result [dict create]
 
-    dict set result standby_bias_ua [list [expr {[dict get $values standby_bias_a] * 1e6}] ecl_bias_1]
-    dict set result standby_buf_na [list [expr {[dict get $values standby_buf_a] * 1e9}] ecl_buf_1]
-    dict set result standby_latch_na [list [expr {[dict get $values standby_latch_a] * 1e9}] ecl_latch_1]
+    foreach {meter cell figure scale} $meters {
+        dict set result $figure [list [expr {[dict get $found standby $meter] * $scale}] $cell]
+    }
     dict set result vce_down_max [largest $hbts vce_down]
     dict set result vce_powered_max [largest $hbts vce_on]
     lassign [largest $hbts over_s] seconds device

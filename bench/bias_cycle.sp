@@ -1,4 +1,4 @@
-ecl_bias_1 with ecl_buf_1 and ecl_latch_1: power-up with PD asserted, standby, release, settled bias
+ecl_bias_1 with ecl_buf_1, ecl_latch_1 and ecl_div2_1: power-up with PD asserted, standby, release, settled bias
 * ============================================================================
 *  bias_cycle.sp    power-down, release and settled bias of a row
 * ============================================================================
@@ -6,9 +6,11 @@ ecl_bias_1 with ecl_buf_1 and ecl_latch_1: power-up with PD asserted, standby, r
 * The supplies ramp up from zero with PD asserted, so no operating point is
 * needed at the start. PD is released at 3 us and the row settles by 6 us.
 * Gear integration and a tight reltol keep the HBTs' self-heating nodes from
-* stalling the time step at 125 C.
+* stalling the time step at 125 C. The divider's holding latch regenerates as
+* its tail comes on after the release, and at second order the step stalls
+* there at the hot corner, so the integration is held to first order.
 
-.option method=gear reltol=1e-4
+.option method=gear maxord=1 reltol=1e-4
 
 * supplies, each cell on its own meter
 vcc   vcc      0      pwl(0 0 1u {vdd})
@@ -16,6 +18,7 @@ vee   vee      0      0
 vmb   vcc      vcc_b  0
 vmu   vcc      vcc_u  0
 vml   vcc      vcc_l  0
+vmd   vcc      vcc_d  0
 vpd   pd       0      pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
 
 xbias pd vcc_b vee vcs vref ecl_bias_1
@@ -31,6 +34,15 @@ xdut  a a_n y y_n vcc_u vee vcs vref ecl_buf_1
 * a latch, transparent with D high
 xlat  a a_n a a_n q q_n vcc_l vee vcs vref ecl_latch_1
 
+* a divider, CK high
+xdiv  a a_n q2 q2_n vcc_d vee vcs vref ecl_div2_1
+
+* The divider's master holds with CK high and would come up at its balance
+* point, so 10 uA across m and m_n steers it to m = 1 through the release.
+* The current flows from one load to the other and adds nothing to the
+* supply current.
+ikeep xdiv.m_n xdiv.m pwl(0 0 2.95u 0 2.96u 10u 3.5u 10u 3.51u 0)
+
 .control
 save all
 save @q.xbias.xq1.qnpn13g2[ic] @q.xbias.xq2.qnpn13g2[ic] @q.xbias.xq3.qnpn13g2[ic]
@@ -39,9 +51,12 @@ save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq3.qnpn13g2[ic]
 tran 1n 6u 0 0.5n uic
 
 * ---- standby, PD asserted ----------------------------------------------------
-meas tran standby_bias_a find i(vmb) at=2.9u
-meas tran standby_buf_a find i(vmu) at=2.9u
-meas tran standby_latch_a find i(vml) at=2.9u
+* One name for all four meters keeps signoff's one-line summary of the bench
+* short enough to hold every figure.
+foreach meter b u l d
+    meas tran standby_a find i(vm$meter) at=2.9u
+    echo "standby $meter $&standby_a"
+end
 meas tran clamp_v find v(vcs) at=2.5u
 
 * ---- every HBT: Vce and collector current -------------------------------------
@@ -85,11 +100,36 @@ let vce_l_qd2 = v(q) - v(xlat.core_ed)
 let vce_l_qh1 = v(q_n) - v(xlat.core_eh)
 let vce_l_qh2 = v(q) - v(xlat.core_eh)
 let vce_l_qt  = v(xlat.core_tail) - v(xlat.core_source)
-let vce_l_qf1 = v(vcc_l) - v(xlat.ckl)
-let vce_l_qf2 = v(vcc_l) - v(xlat.ckl_n)
-let vce_l_qs1 = v(xlat.sink1) - v(xlat.source1)
-let vce_l_qs2 = v(xlat.sink2) - v(xlat.source2)
-foreach device l_qc1 l_qc2 l_qd1 l_qd2 l_qh1 l_qh2 l_qt l_qf1 l_qf2 l_qs1 l_qs2
+let vce_l_ef_qf1 = v(vcc_l) - v(xlat.ckl)
+let vce_l_ef_qf2 = v(vcc_l) - v(xlat.ckl_n)
+let vce_l_ef_qs1 = v(xlat.ef_sink1) - v(xlat.ef_source1)
+let vce_l_ef_qs2 = v(xlat.ef_sink2) - v(xlat.ef_source2)
+foreach device l_qc1 l_qc2 l_qd1 l_qd2 l_qh1 l_qh2 l_qt l_ef_qf1 l_ef_qf2 l_ef_qs1 l_ef_qs2
+    meas tran vce_down find vce_$device at=2.9u
+    meas tran vce_on find vce_$device at=5.99u
+    echo "hbt_vce $device vce_down $&vce_down vce_on $&vce_on"
+end
+
+* the divider likewise
+let vce_d_slave_qc1  = v(xdiv.slave_ed) - v(xdiv.slave_tail)
+let vce_d_slave_qc2  = v(xdiv.slave_eh) - v(xdiv.slave_tail)
+let vce_d_slave_qd1  = v(q2_n) - v(xdiv.slave_ed)
+let vce_d_slave_qd2  = v(q2) - v(xdiv.slave_ed)
+let vce_d_slave_qh1  = v(q2_n) - v(xdiv.slave_eh)
+let vce_d_slave_qh2  = v(q2) - v(xdiv.slave_eh)
+let vce_d_slave_qt   = v(xdiv.slave_tail) - v(xdiv.slave_source)
+let vce_d_master_qc1 = v(xdiv.master_ed) - v(xdiv.master_tail)
+let vce_d_master_qc2 = v(xdiv.master_eh) - v(xdiv.master_tail)
+let vce_d_master_qd1 = v(xdiv.m_n) - v(xdiv.master_ed)
+let vce_d_master_qd2 = v(xdiv.m) - v(xdiv.master_ed)
+let vce_d_master_qh1 = v(xdiv.m_n) - v(xdiv.master_eh)
+let vce_d_master_qh2 = v(xdiv.m) - v(xdiv.master_eh)
+let vce_d_master_qt  = v(xdiv.master_tail) - v(xdiv.master_source)
+let vce_d_ef_qf1     = v(vcc_d) - v(xdiv.ckl)
+let vce_d_ef_qf2     = v(vcc_d) - v(xdiv.ckl_n)
+let vce_d_ef_qs1     = v(xdiv.ef_sink1) - v(xdiv.ef_source1)
+let vce_d_ef_qs2     = v(xdiv.ef_sink2) - v(xdiv.ef_source2)
+foreach device d_slave_qc1 d_slave_qc2 d_slave_qd1 d_slave_qd2 d_slave_qh1 d_slave_qh2 d_slave_qt d_master_qc1 d_master_qc2 d_master_qd1 d_master_qd2 d_master_qh1 d_master_qh2 d_master_qt d_ef_qf1 d_ef_qf2 d_ef_qs1 d_ef_qs2
     meas tran vce_down find vce_$device at=2.9u
     meas tran vce_on find vce_$device at=5.99u
     echo "hbt_vce $device vce_down $&vce_down vce_on $&vce_on"

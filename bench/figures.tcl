@@ -13,16 +13,28 @@ namespace eval figures {
     variable values_path build/signoff/ecl/spec/values.csv
     variable out_path    build/bench/figures.csv
 
-    # cell  figure  corner  spec row  unit
+    # cell  figure  corner  spec row  unit  value taken
     variable wanted {
-        ecl_buf_1    tail_current     tt  buf_tail          mA
-        ecl_buf_1    tail_current     ss  buf_tail          mA
-        ecl_buf_1    standby_current  tt  buf_standby       nA
-        ecl_buf_1    standby_current  ss  buf_standby_ss    nA
-        ecl_latch_1  tail_current     tt  latch_tail        mA
-        ecl_latch_1  tail_current     ss  latch_tail        mA
-        ecl_latch_1  standby_current  tt  latch_standby     nA
-        ecl_latch_1  standby_current  ss  latch_standby_ss  nA
+        ecl_buf_1    tail_current      tt  buf_tail          mA  one
+        ecl_buf_1    tail_current      ss  buf_tail          mA  one
+        ecl_buf_1    standby_current   tt  buf_standby       nA  one
+        ecl_buf_1    standby_current   ss  buf_standby_ss    nA  one
+        ecl_latch_1  tail_current      tt  latch_tail        mA  one
+        ecl_latch_1  tail_current      ss  latch_tail        mA  one
+        ecl_latch_1  standby_current   tt  latch_standby     nA  one
+        ecl_latch_1  standby_current   ss  latch_standby_ss  nA  one
+        ecl_div2_1   tail_current_min  tt  div2_tail         mA  least
+        ecl_div2_1   tail_current_max  tt  div2_tail         mA  greatest
+        ecl_div2_1   tail_current_min  ss  div2_tail         mA  least
+        ecl_div2_1   tail_current_max  ss  div2_tail         mA  greatest
+        ecl_div2_1   standby_current   tt  div2_standby      nA  one
+        ecl_div2_1   standby_current   ss  div2_standby_ss   nA  one
+        ecl_div2_1   square_rate       tt  div2_square_rate_tt  GHz  one
+        ecl_div2_1   square_rate       ss  div2_square_rate_ss  GHz  one
+        ecl_div2_1   sine_rate         tt  div2_sine_rate_tt    GHz  one
+        ecl_div2_1   sine_rate         ss  div2_sine_rate_ss    GHz  one
+        ecl_div2_1   self_oscillation  tt  div2_self_oscillation  GHz  one
+        ecl_div2_1   self_oscillation  ss  div2_self_oscillation  GHz  one
     }
 
     # the netlist column of values.csv, as the run names it
@@ -70,27 +82,41 @@ proc figures::read_values {path} {
 }
 
 # {cell figure corner value unit netlist} of each wanted figure, in the order of the
-# table above.
-proc figures::pick {found} {
-    variable wanted
+# table above. A row that a bench prints for several devices (both tails of
+# ecl_div2_1) gives its least or its greatest value.
+proc figures::pick {found {wanted {}}} {
+    if {$wanted eq {}} {
+        set wanted $figures::wanted
+    }
     set picked {}
-    foreach {cell figure corner row unit} $wanted {
+    foreach {cell figure corner row unit take} $wanted {
         if {![dict exists $found $row $corner]} {
             error "no row $row at $corner in the values file"
         }
         set entries [dict get $found $row $corner]
-        if {[llength $entries] != 1} {
+        if {$take eq "one" && [llength $entries] != 1} {
             error "row $row at $corner has [llength $entries] values, not one"
         }
-        set entry [lindex $entries 0]
-        set value [dict get $entry value]
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "row $row at $corner is '$value', no number"
+        set chosen {}
+        foreach entry $entries {
+            set value [dict get $entry value]
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "row $row at $corner is '$value', no number"
+            }
+            if {[dict get $entry unit] ne $unit} {
+                error "row $row at $corner is in '[dict get $entry unit]', not $unit"
+            }
+            switch -- $take {
+                one      {set better 1}
+                least    {set better [expr {$chosen eq {} || $value < [dict get $chosen value]}]}
+                greatest {set better [expr {$chosen eq {} || $value > [dict get $chosen value]}]}
+                default  {error "row $row is taken as '$take', not one, least or greatest"}
+            }
+            if {$better} {
+                set chosen $entry
+            }
         }
-        if {[dict get $entry unit] ne $unit} {
-            error "row $row at $corner is in '[dict get $entry unit]', not $unit"
-        }
-        lappend picked [list $cell $figure $corner $value $unit [dict get $entry netlist]]
+        lappend picked [list $cell $figure $corner [dict get $chosen value] $unit [dict get $chosen netlist]]
     }
     return $picked
 }

@@ -4,9 +4,10 @@
 #
 # tclsh bench/standby_check.tcl -config signoff/ecl.toml -corner tt
 #
-# Simulates the extracted ecl_bias_1, ecl_buf_1 and ecl_latch_1 with PD
-# asserted in a deck of its own, with only the kit's model files, and compares the standby
-# currents with those that signoff sim prints for the bias_cycle bench.
+# Simulates the extracted ecl_bias_1, ecl_buf_1, ecl_latch_1 and ecl_div2_1
+# with PD asserted in a deck of its own, with only the kit's model files, and
+# compares the standby currents with those that signoff sim prints for the
+# bias_cycle bench.
 
 set standby_home [file dirname [file normalize [info script]]]
 source [file join [file dirname $standby_home] tcl jeml.tcl]
@@ -17,7 +18,7 @@ foreach part {config pool} {
 namespace eval standby {
     # agreement with signoff's figure, and the specification's limits
     variable tolerance 0.10
-    variable limits    {standby_bias_ua 1.0 standby_buf_na 50.0 standby_latch_na 50.0}
+    variable limits    {standby_bias_ua 1.0 standby_buf_na 50.0 standby_latch_na 50.0 standby_div2_na 50.0}
 
     # PD held asserted while the supply ramps over 1 us; read at 2.9 us
     variable read_at   2.9e-6
@@ -26,7 +27,7 @@ namespace eval standby {
 proc standby::deck {kit corner netlists} {
     variable read_at
     set vdd [dict get $corner vdd]
-    set lines [list "* standby of ecl_bias_1, ecl_buf_1 and ecl_latch_1, PD asserted, [dict get $corner name]"]
+    set lines [list "* standby of ecl_bias_1, ecl_buf_1, ecl_latch_1 and ecl_div2_1, PD asserted, [dict get $corner name]"]
     lappend lines [jeml::config::model_lines $kit $corner]
     lappend lines ".temp [dict get $corner temp]"
     foreach netlist $netlists {
@@ -43,18 +44,21 @@ proc standby::deck {kit corner netlists} {
         "xbuf in in_n out out_n vcc_buf 0 vcs vref ecl_buf_1" \
         "vmeter_latch supply vcc_latch 0" \
         "xlatch in in_n in in_n q q_n vcc_latch 0 vcs vref ecl_latch_1" \
+        "vmeter_div2 supply vcc_div2 0" \
+        "xdiv2 in in_n q2 q2_n vcc_div2 0 vcs vref ecl_div2_1" \
         ".control" \
         "tran 1n [expr {$read_at + 0.1e-6}] 0 0.5n uic" \
         "meas tran bias_a find i(vmeter_bias) at=$read_at" \
         "meas tran buf_a find i(vmeter_buf) at=$read_at" \
         "meas tran latch_a find i(vmeter_latch) at=$read_at" \
+        "meas tran div2_a find i(vmeter_div2) at=$read_at" \
         ".endc" \
         ".end"
     return [join $lines \n]\n
 }
 
-# {standby_bias_ua X standby_buf_na Y standby_latch_na Z} from the log of the
-# deck above.
+# {standby_bias_ua X standby_buf_na Y standby_latch_na Z standby_div2_na W}
+# from the log of the deck above.
 proc standby::read_log {path} {
     if {![file readable $path]} {
         error "standby log '$path' cannot be read"
@@ -63,7 +67,8 @@ proc standby::read_log {path} {
     set text [read $handle]
     close $handle
     set result {}
-    foreach {name figure scale} {bias_a standby_bias_ua 1e6 buf_a standby_buf_na 1e9 latch_a standby_latch_na 1e9} {
+    foreach {name figure scale} {bias_a standby_bias_ua 1e6 buf_a standby_buf_na 1e9 latch_a standby_latch_na 1e9
+                                 div2_a standby_div2_na 1e9} {
         if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
             error "standby log '$path' does not print $name"
         }
@@ -82,7 +87,10 @@ proc standby::signoff_figures {text bench corner} {
         error "signoff sim printed no single '$bench $corner:' line"
     }
     set figures {}
-    foreach item [split [lindex $lines 1] ,] {
+    # a long line ends in "and N more" after its last figure
+    set line [lindex $lines 1]
+    regexp {^(.*\S)\s+and \d+ more\s*$} $line -> line
+    foreach item [split $line ,] {
         set item [string trim $item]
         # a figure printed more than once is shown as its range, low..high
         if {[regexp {^\w+=\S+\.\.\S+$} $item]} {
@@ -133,7 +141,7 @@ proc standby::main {argv} {
     set kit [jeml::tools::kit]
 
     set netlists {}
-    foreach cell {ecl_bias_1 ecl_buf_1 ecl_latch_1} {
+    foreach cell {ecl_bias_1 ecl_buf_1 ecl_latch_1 ecl_div2_1} {
         set path [file normalize [file join build extracted $cell.spice]]
         if {![file readable $path]} {
             error "extracted netlist '$path' cannot be read; run signoff extract first"
@@ -154,7 +162,7 @@ proc standby::main {argv} {
         error "signoff sim bias_cycle failed: $text"
     }
     set theirs [signoff_figures $text bias_cycle $corner_name]
-    foreach name {standby_bias_ua standby_buf_na standby_latch_na} {
+    foreach name {standby_bias_ua standby_buf_na standby_latch_na standby_div2_na} {
         if {![dict exists $theirs $name]} {
             error "signoff sim printed no $name"
         }

@@ -1,6 +1,6 @@
-ecl_buf_1 and ecl_latch_1 swing and tail current, powered
+ecl_buf_1, ecl_latch_1 and ecl_div2_1 swing and tail current, powered
 * ============================================================================
-*  swing_tail.sp    swing and tail current of ecl_buf_1 and ecl_latch_1
+*  swing_tail.sp    swing and tail current of the gated cells
 * ============================================================================
 
 * The tail current is the current through Rcs. Device currents are not read,
@@ -16,6 +16,14 @@ ecl_buf_1 and ecl_latch_1 swing and tail current, powered
 *   D      1    0    1    1    0    1    1    0    0    1
 *   CK     1    1    1    0    0    0    1    1    0    0
 *   read   sd1  sd0            sh1                      sh0
+*
+* The divider walks its clock on a second sweep, of vwalk2, with the steering
+* of vce_div2.sp at each crossing, and is read in s00, s11, s01 and s10 (CK,
+* Q). Each crossing flips one of its latches against its hold pair, which the
+* DC solver can take only by gmin stepping, and gmin stepping would settle a
+* holding ecl_latch_1 at its balance point. The divider therefore stands at
+* walk2 = 0 through the first sweep, held by its steering, and the latch is
+* open with D high through the second.
 
 .param vs = 0.4
 
@@ -24,6 +32,7 @@ vcc   vcc      0      {vdd}
 vee   vee      0      0
 vmu   vcc      vcc_u  0
 vml   vcc      vcc_l  0
+vmd   vcc      vcc_d  0
 
 * row bias, PD tied to VEE
 xbias vee vcc vee vcs vref ecl_bias_1
@@ -42,6 +51,15 @@ bckn  ck_n 0 v = vdd - vs * pwl(v(walk), 0,1, 1,1, 2,1, 3,1, 4,1, 5,1, 6,0, 7,0,
 xbuf  d d_n y y_n vcc_u vee vcs vref ecl_buf_1
 xdut  d d_n ck ck_n q q_n vcc_l vee vcs vref ecl_latch_1
 
+* the divider's clock and steering, as in vce_div2.sp
+.param isteer = 100u
+vwalk2 walk2 0 0
+bck2  ck2    0        v = vdd - vs + vs * pwl(v(walk2), 0,0, 4,0, 5,1, 8,1, 9,0, 12,0, 13,1, 15,1)
+bck2n ck2_n  0        v = vdd - vs * pwl(v(walk2), 0,0, 4,0, 5,1, 8,1, 9,0, 12,0, 13,1, 15,1)
+bsq   q2     q2_n     i = isteer * pwl(v(walk2), 0,1, 1,1, 2,0, 7,0, 8,-1, 9,-1, 10,0, 15,0)
+bsm   xdiv.m xdiv.m_n i = isteer * pwl(v(walk2), 0,0, 3,0, 4,-1, 5,-1, 6,0, 11,0, 12,1, 13,1, 14,0, 15,0)
+xdiv  ck2 ck2_n q2 q2_n vcc_d vee vcs vref ecl_div2_1
+
 * replicas of Rcs (xrcs of ecl_buf_1, xcore_rcs of ecl_latch_1)
 breb  reb      0      v = v(xbuf.source) - v(vee)
 vmrb  reb      reb_r  0
@@ -49,6 +67,14 @@ xrepb reb_r    vee    vee    rppd w=1.0u l=1.34u
 brel  rel      0      v = v(xdut.core_source) - v(vee)
 vmrl  rel      rel_r  0
 xrepl rel_r    vee    vee    rppd w=1.0u l=1.34u
+
+* replicas of the divider's two Rcs (xslave_rcs and xmaster_rcs)
+bres  res      0      v = v(xdiv.slave_source) - v(vee)
+vmrs  res      res_r  0
+xreps res_r    vee    vee    rppd w=1.0u l=1.34u
+brem  rem      0      v = v(xdiv.master_source) - v(vee)
+vmrm  rem      rem_r  0
+xrepm rem_r    vee    vee    rppd w=1.0u l=1.34u
 
 .control
 set num_threads=1
@@ -91,5 +117,41 @@ let walk_sd1 = walk[10]
 let walk_sh0 = walk[370]
 print buf_tail_ma latch_tail_ma buf_vr_mv latch_vr_mv buf_supply_ma latch_supply_ma
 print walk_sd1 walk_sh0
+
+* ---- divider ---------------------------------------------------------------------
+* Points 50, 130, 210 and 290 of the second sweep are walk2 = 2.5, 6.5, 10.5
+* and 14.5, the middle of the flat stretches of s00, s11, s01 and s10.
+dc vwalk2 0 15 0.05
+
+let div2_out = 1000 * (v(q2) - v(q2_n))
+let div2_swing_mv = -div2_out[50]
+print div2_swing_mv
+let div2_swing_mv = div2_out[130]
+print div2_swing_mv
+let div2_swing_mv = div2_out[210]
+print div2_swing_mv
+let div2_swing_mv = -div2_out[290]
+print div2_swing_mv
+
+* Each tail is printed under one name, so that one row holds both.
+let div2_slave_replica = 1000 * i(vmrs)
+let div2_master_replica = 1000 * i(vmrm)
+let div2_slave_rcs = 1000 * (v(xdiv.slave_source) - v(vee))
+let div2_master_rcs = 1000 * (v(xdiv.master_source) - v(vee))
+let div2_meter = 1000 * i(vmd)
+let div2_tail_ma = div2_slave_replica[50]
+print div2_tail_ma
+let div2_tail_ma = div2_master_replica[50]
+print div2_tail_ma
+let div2_slave_tail_ma = div2_slave_replica[50]
+let div2_master_tail_ma = div2_master_replica[50]
+let div2_slave_vr_mv = div2_slave_rcs[50]
+let div2_master_vr_mv = div2_master_rcs[50]
+let div2_supply_ma = div2_meter[50]
+let walk2 = v(walk2)
+let walk_s00 = walk2[50]
+let walk_s10 = walk2[290]
+print div2_slave_tail_ma div2_master_tail_ma div2_slave_vr_mv div2_master_vr_mv div2_supply_ma
+print walk_s00 walk_s10
 .endc
 .end

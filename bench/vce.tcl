@@ -2,7 +2,7 @@
 #  vce.tcl    worst junction voltages of a Vce bench run
 # ============================================================================
 #
-# tclsh bench/vce.tcl [-upper q1,q2] [-tail q3] [-on 30e-6 | -on-vbe 0.6] RUNLOG
+# tclsh bench/vce.tcl [-upper q1,q2] [-tail q3,q4] [-on 30e-6 | -on-vbe 0.6] RUNLOG
 #
 # The deck prints vce_, vbe_ and ic_<device>_<state> for every HBT. With
 # -on-vbe the ic_ figures may be left out.
@@ -73,9 +73,9 @@ proc vce::is_on {figures where on_current on_vbe} {
     return [expr {$vbe > $on_vbe}]
 }
 
-# {vce_max vce_on_min vce_upper_on_min vbe_reverse_max}, and vce_tail_min with
-# a tail device, each with the device and state that set it.
-proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tail {}}} {
+# {vce_max vce_on_min vce_upper_on_min vbe_reverse_max}, and vce_tail_min, the
+# least over the TAILS devices, each with the device and state that set it.
+proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}}} {
     if {$on_current eq {}} {
         set on_current $vce::on_current
     }
@@ -84,14 +84,17 @@ proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tail {}}} {
             error "upper-pair device $device is not in the run"
         }
     }
-    if {$tail ne {} && ![dict exists $found $tail]} {
-        error "tail device $tail is not in the run"
+    foreach tail $tails {
+        if {![dict exists $found $tail]} {
+            error "tail device $tail is not in the run"
+        }
     }
     set largest {}
     set least {}
     set upper_least {}
     set tail_least {}
     set reverse {}
+    set tails_on {}
     dict for {device states} $found {
         dict for {state figures} $states {
             set volts [dict get $figures vce]
@@ -106,8 +109,11 @@ proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tail {}}} {
             if {![is_on $figures $where $on_current $on_vbe]} {
                 continue
             }
-            if {$device eq $tail && ($tail_least eq {} || $volts < [lindex $tail_least 0])} {
-                set tail_least [list $volts $where]
+            if {$device in $tails} {
+                dict set tails_on $device 1
+                if {$tail_least eq {} || $volts < [lindex $tail_least 0]} {
+                    set tail_least [list $volts $where]
+                }
             }
             if {$device in $upper} {
                 if {$upper_least eq {} || $volts < [lindex $upper_least 0]} {
@@ -121,14 +127,16 @@ proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tail {}}} {
     if {$least eq {}} {
         error "no HBT outside the upper pair is on"
     }
-    if {$tail ne {} && $tail_least eq {}} {
-        error "tail device $tail is on in no state"
+    foreach tail $tails {
+        if {![dict exists $tails_on $tail]} {
+            error "tail device $tail is on in no state"
+        }
     }
     set result [dict create vce_max $largest vce_on_min $least]
     if {$upper_least ne {}} {
         dict set result vce_upper_on_min $upper_least
     }
-    if {$tail ne {}} {
+    if {[llength $tails]} {
         dict set result vce_tail_min $tail_least
     }
     # A forward-biased junction has no reverse voltage, so the figure stops at 0.
@@ -141,7 +149,7 @@ proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tail {}}} {
 
 proc vce::main {argv} {
     set upper {}
-    set tail {}
+    set tails {}
     set on_current {}
     set on_vbe {}
     set path {}
@@ -152,7 +160,7 @@ proc vce::main {argv} {
         }
         switch -- $argument {
             -upper  {set upper [split [lindex $argv [incr index]] ,]}
-            -tail   {set tail [lindex $argv [incr index]]}
+            -tail   {set tails [split [lindex $argv [incr index]] ,]}
             -on     {set on_current [lindex $argv [incr index]]}
             -on-vbe {set on_vbe [lindex $argv [incr index]]}
             default {
@@ -164,7 +172,7 @@ proc vce::main {argv} {
         }
     }
     if {$path eq {}} {
-        error "usage: tclsh bench/vce.tcl \[-upper q1,q2\] \[-tail q3\] \[-on amperes | -on-vbe volts\] RUNLOG"
+        error "usage: tclsh bench/vce.tcl \[-upper q1,q2\] \[-tail q3,q4\] \[-on amperes | -on-vbe volts\] RUNLOG"
     }
     foreach {option value} [list -on $on_current -on-vbe $on_vbe] {
         if {$value ne {} && (![string is double -strict $value] || $value <= 0)} {
@@ -178,7 +186,7 @@ proc vce::main {argv} {
     if {$on_vbe ne {}} {
         set needs {vce vbe}
     }
-    dict for {name figure} [reduce [read_log $path $needs] $upper $on_current $on_vbe $tail] {
+    dict for {name figure} [reduce [read_log $path $needs] $upper $on_current $on_vbe $tails] {
         lassign $figure volts where
         puts "* $name from $where"
         puts [format "%s = %.6g" $name $volts]

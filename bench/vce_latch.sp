@@ -54,10 +54,10 @@ let vce_core_qd2 = v(q) - v(xdut.core_ed)
 let vce_core_qh1 = v(q_n) - v(xdut.core_eh)
 let vce_core_qh2 = v(q) - v(xdut.core_eh)
 let vce_core_qt  = v(xdut.core_tail) - v(xdut.core_source)
-let vce_qf1      = v(vcc) - v(xdut.ckl)
-let vce_qf2      = v(vcc) - v(xdut.ckl_n)
-let vce_qs1      = v(xdut.sink1) - v(xdut.source1)
-let vce_qs2      = v(xdut.sink2) - v(xdut.source2)
+let vce_ef_qf1      = v(vcc) - v(xdut.ckl)
+let vce_ef_qf2      = v(vcc) - v(xdut.ckl_n)
+let vce_ef_qs1      = v(xdut.ef_sink1) - v(xdut.ef_source1)
+let vce_ef_qs2      = v(xdut.ef_sink2) - v(xdut.ef_source2)
 
 let vbe_core_qc1 = v(xdut.ckl) - v(xdut.core_tail)
 let vbe_core_qc2 = v(xdut.ckl_n) - v(xdut.core_tail)
@@ -66,13 +66,13 @@ let vbe_core_qd2 = v(d_n) - v(xdut.core_ed)
 let vbe_core_qh1 = v(q) - v(xdut.core_eh)
 let vbe_core_qh2 = v(q_n) - v(xdut.core_eh)
 let vbe_core_qt  = v(vcs) - v(xdut.core_source)
-let vbe_qf1      = v(ck) - v(xdut.ckl)
-let vbe_qf2      = v(ck_n) - v(xdut.ckl_n)
-let vbe_qs1      = v(vcs) - v(xdut.source1)
-let vbe_qs2      = v(vcs) - v(xdut.source2)
+let vbe_ef_qf1      = v(ck) - v(xdut.ckl)
+let vbe_ef_qf2      = v(ck_n) - v(xdut.ckl_n)
+let vbe_ef_qs1      = v(vcs) - v(xdut.ef_source1)
+let vbe_ef_qs2      = v(vcs) - v(xdut.ef_source2)
 
 * ---- each state -----------------------------------------------------------------
-foreach device core_qc1 core_qc2 core_qd1 core_qd2 core_qh1 core_qh2 core_qt qf1 qf2 qs1 qs2
+foreach device core_qc1 core_qc2 core_qd1 core_qd2 core_qh1 core_qh2 core_qt ef_qf1 ef_qf2 ef_qs1 ef_qs2
     meas dc vce_{$device}_sd1 find vce_$device at=0.5
     meas dc vbe_{$device}_sd1 find vbe_$device at=0.5
     meas dc vce_{$device}_sd0 find vce_$device at=2.5

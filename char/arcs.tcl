@@ -165,3 +165,41 @@ proc jeml::arcs::latch_states {function enable} {
     }
     return $states
 }
+
+# ---- toggle stages ----------------------------------------------------------------
+
+# A flip-flop of FUNCTION clocked on the rising edge of CLOCK, which must be
+# a toggle stage: the output's next value is its own negation.
+proc jeml::arcs::toggle_check {function clock} {
+    lassign [parse $function] output expression
+    if {[inputs $expression] ne [list $output]} {
+        error "function '$function' clocked on $clock is no toggle stage: only $output = !$output can be characterised as a flip-flop yet"
+    }
+    foreach value {0 1} {
+        if {[evaluate $expression [dict create $output $value]] == $value} {
+            error "function '$function' clocked on $clock is no toggle stage: $output keeps its value at $value"
+        }
+    }
+    return $output
+}
+
+# The rising edge of CLOCK to the output and its complement.
+proc jeml::arcs::toggle_arcs {function clock} {
+    set output [toggle_check $function $clock]
+    return [list [list $output $clock non_unate {{}} rising_edge] \
+        [list ${output}_N $clock non_unate {{}} rising_edge]]
+}
+
+proc jeml::arcs::flop_group {function clock} {
+    toggle_check $function $clock
+    return [dict create state {IQ IQN} clocked_on $clock next_state IQN]
+}
+
+# Static states of a toggle stage in the order a clock walks through them
+# from power-up: each rising edge toggles the output, each falling edge
+# leaves it.
+proc jeml::arcs::toggle_states {function clock} {
+    set output [toggle_check $function $clock]
+    return [list [dict create $clock 0 $output 0] [dict create $clock 1 $output 1] \
+        [dict create $clock 0 $output 1] [dict create $clock 1 $output 0]]
+}

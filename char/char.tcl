@@ -25,6 +25,11 @@ namespace eval jeml::char {
     # time each output is given to settle after an input edge (s)
     variable settle 0.5e-9
 
+    # The same after the clock ramp of a toggle stage, at each load of the
+    # grid: six time constants or more of the load resistor and the loaded
+    # output node at ss.
+    variable toggle_settle {0.25e-9 0.25e-9 0.3e-9 0.4e-9 0.5e-9}
+
     # constraint grid: enable and data slews (ns)
     variable constraint_slews {0.010 0.040 0.160}
 
@@ -52,6 +57,13 @@ namespace eval jeml::char {
     variable search_tolerance 1e-12
     variable search_limit     20
 
+    # Pulse-width searches of a toggle stage run at the sharpest slew of the
+    # grid and the lightest load. The passing end is more than twice the
+    # half period of a 30 GHz clock, and the failing end a pulse that ends
+    # short of the middle of the swing.
+    variable pulse_slew 0.010
+    variable pulse_ends {pass 40e-12 fail 8e-12}
+
     # what the searches of a run share: setups, kit, jobs, runs and core-seconds
     variable searching {}
 }
@@ -70,6 +82,10 @@ proc jeml::char::cell_setup {root config name netlist} {
     if {[dict exists $cell enable]} {
         set enable [dict get $cell enable]
     }
+    set clock {}
+    if {[dict exists $cell clock]} {
+        set clock [dict get $cell clock]
+    }
     set setup [jeml::config::cell $config $name]
     foreach key {levels} {
         if {![dict exists $setup $key]} {
@@ -79,7 +95,12 @@ proc jeml::char::cell_setup {root config name netlist} {
     dict set setup name $name
     dict set setup function $function
     dict set setup enable $enable
-    if {$enable eq {}} {
+    dict set setup clock $clock
+    if {$clock ne {}} {
+        dict set setup arcs [jeml::arcs::toggle_arcs $function $clock]
+        dict set setup functions [jeml::arcs::latch_functions $function]
+        dict set setup flop [jeml::arcs::flop_group $function $clock]
+    } elseif {$enable eq {}} {
         dict set setup arcs [jeml::arcs::list_arcs $function]
         dict set setup functions [jeml::arcs::functions $function]
     } else {
@@ -150,14 +171,9 @@ proc jeml::char::subckt_ports {netlist name} {
 # run, for every output, and the charge of every switched input.
 proc jeml::char::measure_run {run setup corner} {
     variable thresholds
-    set table [jeml::measure::read_table [file join [dict get $run folder] wave.txt]]
-    set times [jeml::measure::column $table time]
+    lassign [read_wave $run [lindex [dict get $run timing] end]] table times
     set vdd [dict get $corner vdd]
     set input [string tolower [dict get $run input]]
-    set stop [lindex [dict get $run timing] end]
-    if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
-        error [format "the run ends at %.4g ns, short of its stop at %.4g ns" [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
-    }
 
     lassign [dict get $setup levels [dict get $run input]] in_low in_high
     set in_low [jeml::config::volts $in_low $vdd]
@@ -206,6 +222,21 @@ proc jeml::char::measure_run {run setup corner} {
         dict set result swing $pin [expr {$in_high - $in_low}]
     }
     return $result
+}
+
+# {table times} of the waveform table that a run wrote, wave.txt unless the
+# run names another. The table must reach STOP.
+proc jeml::char::read_wave {run stop} {
+    set wave wave.txt
+    if {[dict exists $run wave]} {
+        set wave [dict get $run wave]
+    }
+    set table [jeml::measure::read_table [file join [dict get $run folder] $wave]]
+    set times [jeml::measure::column $table time]
+    if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
+        error [format "the run ends at %.4g ns, short of its stop at %.4g ns" [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+    return [list $table $times]
 }
 
 # The figures of two runs that measure one point, each giving one direction
@@ -300,6 +331,13 @@ proc jeml::char::timing {ramp} {
     return [list $rise_start $rise_end $fall_start $fall_end $stop]
 }
 
+# The whole ramp (s) of an edge whose slew between the slew thresholds is
+# SLEW (ns).
+proc jeml::char::slew_ramp {slew} {
+    variable thresholds
+    return [expr {$slew * 1e-9 / ([lindex $thresholds 2] - [lindex $thresholds 1])}]
+}
+
 # Every legal state of the true inputs, as dicts of 0 and 1.
 proc jeml::char::states {pairs} {
     return [jeml::arcs::assignments $pairs]
@@ -320,17 +358,22 @@ proc jeml::char::clock_timing {ramp} {
 proc jeml::char::plan {setup corner kit netlist work} {
     variable slews
     variable loads
-    variable thresholds
     variable settle
     set runs {}
     set cell [dict get $setup name]
     set corner_name [dict get $corner name]
     set vdd [dict get $corner vdd]
-    set ramp_share [expr {[lindex $thresholds 2] - [lindex $thresholds 1]}]
 
     set done {}
     foreach arc [dict get $setup arcs] {
         lassign $arc output input sense sides type
+        if {[dict get $setup clock] ne {}} {
+            if {"$input/0" ni $done} {
+                lappend done "$input/0"
+                lappend runs {*}[toggle_runs $setup $corner $kit $netlist $work]
+            }
+            continue
+        }
         set side_index 0
         foreach side $sides {
             set key "$input/$side_index"
@@ -341,7 +384,7 @@ proc jeml::char::plan {setup corner kit netlist work} {
             lappend done $key
             foreach slew $slews slew_index {0 1 2 3 4} {
                 foreach load $loads load_index {0 1 2 3 4} {
-                    set ramp [expr {$slew * 1e-9 / $ramp_share}]
+                    set ramp [slew_ramp $slew]
                     set folder [file join $work $corner_name $cell [string map {/ _} $key]_s${slew_index}_l${load_index}]
                     set run [dict create kind transition cell $cell corner $corner_name \
                         input $input side $side key $key slew_index $slew_index load_index $load_index \
@@ -379,7 +422,10 @@ proc jeml::char::plan {setup corner kit netlist work} {
     }
 
     set folder [file join $work $corner_name $cell leakage]
-    if {[dict get $setup enable] eq {}} {
+    if {[dict get $setup clock] ne {}} {
+        set states [jeml::arcs::toggle_states [dict get $setup function] [dict get $setup clock]]
+        set deck [jeml::deck::toggle_static $setup $corner $kit $netlist $states 20e-12 0.5e-9]
+    } elseif {[dict get $setup enable] eq {}} {
         set states [states [jeml::deck::input_pairs $setup]]
         set deck [jeml::deck::leakage $setup $corner $kit $netlist $states]
     } else {
@@ -388,6 +434,50 @@ proc jeml::char::plan {setup corner kit netlist work} {
     }
     jeml::tools::write_file [file join $folder deck.sp] $deck
     lappend runs [dict create kind leakage cell $cell corner $corner_name folder $folder states $states]
+    return $runs
+}
+
+# Clock runs of a toggle stage, one for each slew, load and value that the
+# rising edge stores, each from the settled state before the edge. The five
+# loads of a slew and value are separate transients of one ngspice run,
+# which saves reading the kit's models four times. Only the transient that
+# gives the pin capacitance (slew 2, load 0) goes on through the falling
+# edge, so the others stop once the outputs have settled.
+proc jeml::char::toggle_runs {setup corner kit netlist work} {
+    variable slews
+    variable loads
+    variable toggle_settle
+    set cell [dict get $setup name]
+    set corner_name [dict get $corner name]
+    set clock [dict get $setup clock]
+    set runs {}
+    foreach slew $slews slew_index {0 1 2 3 4} {
+        set ramp [slew_ramp $slew]
+        lassign [clock_timing $ramp] open close whole
+        foreach value {0 1} part {to0 to1} {
+            set folder [file join $work $corner_name $cell ${clock}_0_s${slew_index}_$part]
+            set analyses {}
+            foreach load $loads load_index {0 1 2 3 4} settle $toggle_settle {
+                set settled [expr {$open + $ramp + $settle}]
+                set wave wave_l$load_index.txt
+                if {$slew_index == 2 && $load_index == 0} {
+                    set timing [list $open $close $whole]
+                    set charges [list $open $close]
+                } else {
+                    set timing [list $open $settled]
+                    set charges [list $open]
+                }
+                lappend analyses [list [expr {$load * 1e-12}] [lindex $timing end] $wave]
+                lappend runs [dict create kind transition cell $cell corner $corner_name \
+                    input $clock side {} key $clock/0 slew_index $slew_index load_index $load_index \
+                    folder $folder wave $wave settle $settle timing $timing charges $charges \
+                    edges [list [list $open rise $settled]] \
+                    outputs [dict get $setup outputs] rails [jeml::deck::rails $setup]]
+            }
+            set deck [jeml::deck::toggle_clock $setup $corner $kit $netlist $value $ramp [list $open $close $whole] $analyses]
+            jeml::tools::write_file [file join $folder deck.sp] $deck
+        }
+    }
     return $runs
 }
 
@@ -502,36 +592,10 @@ proc jeml::char::constraint_timing {kind gap close_ramp move_ramp} {
 # goes past its configured level from the start of the closing ramp, as a
 # share of the gap between the levels, and 0 where none does.
 proc jeml::char::measure_constraint {run setup corner} {
-    variable capture_band
-    set table [jeml::measure::read_table [file join [dict get $run folder] wave.txt]]
-    set times [jeml::measure::column $table time]
-    set stop [dict get $run stop]
-    if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
-        error [format "the run ends at %.4g ns, short of its stop at %.4g ns" [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
-    }
-    set vdd [dict get $corner vdd]
+    lassign [read_wave $run [dict get $run stop]] table times
     set close [dict get $run close]
-    set quiet [expr {0.5 * min($close, [dict get $run move])}]
-
-    # levels at the start, before either ramp
-    set waves [dict create]
-    set starts {}
-    foreach output [dict get $run outputs] {
-        dict set waves $output [jeml::measure::column $table v([string tolower $output])]
-        lappend starts [jeml::measure::at $times [dict get $waves $output] $quiet]
-    }
-    set low  [tcl::mathfunc::min {*}$starts]
-    set high [tcl::mathfunc::max {*}$starts]
-    set levels [dict create]
-    foreach output [dict get $run outputs] value $starts {
-        lassign [dict get $setup levels $output] highest_low lowest_high
-        set highest_low [jeml::config::volts $highest_low $vdd]
-        set lowest_high [jeml::config::volts $lowest_high $vdd]
-        if {$value > $highest_low && $value < $lowest_high} {
-            error [format "%s starts at %.4f V, between its levels" $output $value]
-        }
-        dict set levels $output [list $highest_low $lowest_high]
-    }
+    lassign [start_levels $table $run $setup $corner [expr {0.5 * min($close, [dict get $run move])}]] \
+        waves low high levels
     set swing [expr {$high - $low}]
 
     # the stored value: the data after their move for setup, before for hold
@@ -547,10 +611,8 @@ proc jeml::char::measure_constraint {run setup corner} {
         set expected [expr {$output eq $stored ? $value : !$value}]
         set wave [dict get $waves $output]
         if {[dict get $run kind] eq "setup"} {
-            set centre [expr {$expected ? $high : $low}]
-            set ramp_end [expr {$close + [dict get $run close_ramp]}]
-            set settled [jeml::measure::settled $times $wave $centre [expr {$capture_band * $swing}] $ramp_end]
-            lappend worst [expr {$settled - $ramp_end}]
+            lappend worst [capture_time $times $wave [expr {$expected ? $high : $low}] $swing \
+                [expr {$close + [dict get $run close_ramp]}]]
         } else {
             lassign [dict get $levels $output] highest_low lowest_high
             set gap [expr {$lowest_high - $highest_low}]
@@ -566,6 +628,39 @@ proc jeml::char::measure_constraint {run setup corner} {
     return [jeml::measure::worst $worst]
 }
 
+# Time from RAMP_END at which WAVE comes within capture_band of SWING of
+# LEVEL for good, the stop where it never does.
+proc jeml::char::capture_time {times wave level swing ramp_end} {
+    variable capture_band
+    set settled [jeml::measure::settled $times $wave $level [expr {$capture_band * $swing}] $ramp_end]
+    return [expr {$settled - $ramp_end}]
+}
+
+# {waves low high levels}: every output's wave, the least and greatest of
+# their values at QUIET, before any ramp, and each output's configured
+# levels. No output may start between its levels.
+proc jeml::char::start_levels {table run setup corner quiet} {
+    set times [jeml::measure::column $table time]
+    set vdd [dict get $corner vdd]
+    set waves [dict create]
+    set starts {}
+    foreach output [dict get $run outputs] {
+        dict set waves $output [jeml::measure::column $table v([string tolower $output])]
+        lappend starts [jeml::measure::at $times [dict get $waves $output] $quiet]
+    }
+    set levels [dict create]
+    foreach output [dict get $run outputs] value $starts {
+        lassign [dict get $setup levels $output] highest_low lowest_high
+        set highest_low [jeml::config::volts $highest_low $vdd]
+        set lowest_high [jeml::config::volts $lowest_high $vdd]
+        if {$value > $highest_low && $value < $lowest_high} {
+            error [format "%s starts at %.4f V, between its levels" $output $value]
+        }
+        dict set levels $output [list $highest_low $lowest_high]
+    }
+    return [list $waves [tcl::mathfunc::min {*}$starts] [tcl::mathfunc::max {*}$starts] $levels]
+}
+
 # {pin sides ...}: each data input of a latch, the inputs with a
 # combinational arc, and the side states that let it through.
 proc jeml::char::data_inputs {setup} {
@@ -579,22 +674,36 @@ proc jeml::char::data_inputs {setup} {
     return $result
 }
 
-# Searches of every setup and hold entry of a latch at a corner: for each data
-# input, side state, direction and pair of enable and data slews.
-proc jeml::char::constraint_searches {setup corner kit netlist work} {
-    variable constraint_slews
-    variable thresholds
-    variable end_margins
-    variable capture_window
-    variable hold_disturbance
+# A search of KEY between the ENDS {pass fail} that holds its measure to the
+# LIMIT {allowance relative} as jeml::search::create takes them, and the run
+# whose gap it moves: RUN with the cell, corner, key, netlists and outputs,
+# the folder LEAF under the work folder, and the lightest load of the delay
+# grid on every output. Returns {name search}.
+proc jeml::char::add_search {setup corner netlist work leaf key ends limit run} {
     variable search_tolerance
     variable search_limit
     variable loads
     variable searching
     set cell [dict get $setup name]
     set corner_name [dict get $corner name]
+    set name "$cell $corner_name $key"
+    lassign $ends pass fail
+    lassign $limit allowance relative
+    set search [jeml::search::create $name $pass $fail $allowance $search_tolerance $search_limit $relative]
+    dict set searching runs $name [dict merge $run [dict create cell $cell corner $corner_name key $key \
+        load [expr {[lindex $loads 0] * 1e-12}] outputs [dict get $setup outputs] netlist $netlist \
+        folder [file join $work $corner_name $cell $leaf]]]
+    return [list $name $search]
+}
+
+# Searches of every setup and hold entry of a latch at a corner: for each data
+# input, side state, direction and pair of enable and data slews.
+proc jeml::char::constraint_searches {setup corner kit netlist work} {
+    variable constraint_slews
+    variable end_margins
+    variable capture_window
+    variable hold_disturbance
     set enable [dict get $setup enable]
-    set ramp_share [expr {[lindex $thresholds 2] - [lindex $thresholds 1]}]
     set searches [dict create]
 
     foreach {pin sides} [data_inputs $setup] {
@@ -605,35 +714,74 @@ proc jeml::char::constraint_searches {setup corner kit netlist work} {
                 foreach direction {rise fall} {
                     foreach close_slew $constraint_slews close_index {0 1 2} {
                         foreach move_slew $constraint_slews move_index {0 1 2} {
-                            set close_ramp [expr {$close_slew * 1e-9 / $ramp_share}]
-                            set move_ramp [expr {$move_slew * 1e-9 / $ramp_share}]
+                            set close_ramp [slew_ramp $close_slew]
+                            set move_ramp [slew_ramp $move_slew]
                             set fail [expr {-0.25 * $close_ramp - [dict get $end_margins fail]}]
                             if {$kind eq "setup"} {
                                 set pass [expr {0.25 * $close_ramp + [dict get $end_margins pass]}]
+                                set limit [list $capture_window 0]
                             } else {
                                 set pass [expr {0.5 * ($close_ramp + $move_ramp) + [dict get $end_margins reference]}]
+                                set limit [list $hold_disturbance 1]
                             }
                             set key "$pin/$side_index/$kind/$direction/$close_index/$move_index"
-                            set name "$cell $corner_name $key"
-                            if {$kind eq "setup"} {
-                                set search [jeml::search::create $name $pass $fail $capture_window $search_tolerance $search_limit]
-                            } else {
-                                set search [jeml::search::create $name $pass $fail $hold_disturbance $search_tolerance $search_limit 1]
-                            }
-                            dict set searches $name $search
-
-                            # every output carries the lightest load of the delay grid
-                            dict set searching runs $name [dict create kind $kind cell $cell corner $corner_name \
-                                pin $pin side $side value [expr {$direction eq "rise" ? 0 : 1}] key $key \
-                                close_ramp $close_ramp move_ramp $move_ramp load [expr {[lindex $loads 0] * 1e-12}] \
-                                outputs [dict get $setup outputs] netlist $netlist \
-                                folder [file join $work $corner_name $cell [string map {/ _} $key]]]
+                            dict set searches {*}[add_search $setup $corner $netlist $work [string map {/ _} $key] $key \
+                                [list $pass $fail] $limit [dict create kind $kind pin $pin side $side \
+                                value [expr {$direction eq "rise" ? 0 : 1}] close_ramp $close_ramp move_ramp $move_ramp]]
                         }
                     }
                 }
             }
             incr side_index
         }
+    }
+    return $searches
+}
+
+# ---- pulse width ------------------------------------------------------------------------
+
+# First ramp start and stop of a pulse run WIDTH wide between 50 % points.
+proc jeml::char::pulse_timing {width ramp} {
+    variable capture_window
+    set start 0.1e-9
+    set stop [expr {$start + max($width, 0.0) + $ramp + 2.0 * $capture_window}]
+    return [list $start $stop]
+}
+
+# The figure of a pulse run that its search holds to capture_window: the
+# time from the end of the pulse's last ramp at which the last output comes
+# within capture_band of the swing of its toggled level, the stop where it
+# never does. A high pulse starts with 0 stored and a low pulse with 1, and
+# either must leave the other value.
+proc jeml::char::measure_pulse {run setup corner} {
+    lassign [read_wave $run [dict get $run stop]] table times
+    set start [dict get $run start]
+    lassign [start_levels $table $run $setup $corner [expr {0.5 * $start}]] waves low high
+    set swing [expr {$high - $low}]
+    lassign [jeml::arcs::parse [dict get $setup function]] stored expression
+    set value [expr {[dict get $run edge] eq "high" ? 1 : 0}]
+    set ramp_end [expr {$start + [dict get $run gap] + [dict get $run ramp]}]
+    set worst {}
+    foreach output [dict get $run outputs] {
+        set expected [expr {$output eq $stored ? $value : !$value}]
+        lappend worst [capture_time $times [dict get $waves $output] [expr {$expected ? $high : $low}] $swing $ramp_end]
+    }
+    return [jeml::measure::worst $worst]
+}
+
+# Searches of the shortest high and low pulse of the clock of a toggle stage
+# after which it still holds the toggled value.
+proc jeml::char::pulse_searches {setup corner kit netlist work} {
+    variable pulse_slew
+    variable pulse_ends
+    variable capture_window
+    set clock [dict get $setup clock]
+    set ramp [slew_ramp $pulse_slew]
+    set searches [dict create]
+    foreach edge {high low} {
+        dict set searches {*}[add_search $setup $corner $netlist $work pulse_$edge $clock/$edge \
+            [list [dict get $pulse_ends pass] [dict get $pulse_ends fail]] [list $capture_window 0] \
+            [dict create kind pulse edge $edge ramp $ramp]]
     }
     return $searches
 }
@@ -651,18 +799,26 @@ proc jeml::char::evaluate_constraints {round wanted} {
         set run [dict get $searching runs $name]
         set setup [dict get $searching setups [dict get $run cell]]
         set corner [dict get $searching corners [dict get $run corner]]
-        lassign [constraint_timing [dict get $run kind] $gap [dict get $run close_ramp] [dict get $run move_ramp]] close move stop
         dict incr count $name
         set label "[dict get $run cell] [dict get $run corner] [file tail [dict get $run folder]] r${round}_[dict get $count $name]"
         set folder [file join [dict get $run folder] r${round}_[dict get $count $name]]
         dict set run folder $folder
-        dict set run close $close
-        dict set run move $move
-        dict set run stop $stop
         dict set run gap $gap
-        set deck [jeml::deck::constraint $setup $corner $kit [dict get $run netlist] [dict get $run pin] \
-            [dict get $run value] [dict get $run side] $close [dict get $run close_ramp] \
-            $move [dict get $run move_ramp] [dict get $run load] $stop]
+        if {[dict get $run kind] eq "pulse"} {
+            lassign [pulse_timing $gap [dict get $run ramp]] start stop
+            dict set run start $start
+            dict set run stop $stop
+            set deck [jeml::deck::toggle_pulse $setup $corner $kit [dict get $run netlist] [dict get $run edge] \
+                $gap [dict get $run ramp] [dict get $run load] $start $stop]
+        } else {
+            lassign [constraint_timing [dict get $run kind] $gap [dict get $run close_ramp] [dict get $run move_ramp]] close move stop
+            dict set run close $close
+            dict set run move $move
+            dict set run stop $stop
+            set deck [jeml::deck::constraint $setup $corner $kit [dict get $run netlist] [dict get $run pin] \
+                [dict get $run value] [dict get $run side] $close [dict get $run close_ramp] \
+                $move [dict get $run move_ramp] [dict get $run load] $stop]
+        }
         jeml::tools::write_file [file join $folder deck.sp] $deck
         lappend pool [list $folder deck.sp $label]
         lappend runs $name $run
@@ -674,7 +830,8 @@ proc jeml::char::evaluate_constraints {round wanted} {
     foreach {name run} $runs {
         set setup [dict get $searching setups [dict get $run cell]]
         set corner [dict get $searching corners [dict get $run corner]]
-        if {[catch {measure_constraint $run $setup $corner} value]} {
+        set measure [expr {[dict get $run kind] eq "pulse" ? "measure_pulse" : "measure_constraint"}]
+        if {[catch {$measure $run $setup $corner} value]} {
             error "$name at [format %.4g [expr {[dict get $run gap] * 1e12}]] ps: $value"
         }
         dict lappend measured $name $value
@@ -727,6 +884,16 @@ proc jeml::char::cell_tables {setup measured leakage {constraints {}}} {
     if {[dict exists $setup latch]} {
         dict set result latch [dict get $setup latch]
         dict set result constraints [constraint_tables $setup $constraints]
+    }
+    if {[dict exists $setup flop]} {
+        set clock [dict get $setup clock]
+        dict set result flop [dict get $setup flop]
+        foreach edge {high low} {
+            if {![dict exists $constraints $clock/$edge]} {
+                error "$cell: no $edge pulse-width search for $clock"
+            }
+            dict set result pulse $clock $edge [dict get $constraints $clock/$edge]
+        }
     }
 
     foreach arc [dict get $setup arcs] {
@@ -852,6 +1019,7 @@ proc jeml::char::main {argv} {
     variable loads
     variable thresholds
     variable constraint_slews
+    variable pulse_slew
     variable searching
     set root [file dirname [file dirname [file normalize [info script]]]]
     set config_path signoff/ecl.toml
@@ -905,12 +1073,20 @@ proc jeml::char::main {argv} {
             if {[dict get $setup enable] ne {}} {
                 set searches [dict merge $searches [constraint_searches $setup $corner $kit $netlists $work]]
             }
+            if {[dict get $setup clock] ne {}} {
+                set searches [dict merge $searches [pulse_searches $setup $corner $kit $netlists $work]]
+            }
         }
     }
 
     set started [clock milliseconds]
     set pool {}
+    set folders {}
     foreach run $runs {
+        if {[dict exists $folders [dict get $run folder]]} {
+            continue
+        }
+        dict set folders [dict get $run folder] 1
         lappend pool [list [dict get $run folder] deck.sp "[dict get $run cell] [dict get $run corner] [file tail [dict get $run folder]]"]
     }
     jeml::pool::run $pool $jobs $kit
@@ -960,6 +1136,12 @@ proc jeml::char::main {argv} {
                     [dict get $arc input] [dict get $arc output] [dict get $arc sense] \
                     [expr {[tcl::mathfunc::min {*}$delays] * 1e12}] [expr {[tcl::mathfunc::max {*}$delays] * 1e12}]]
             }
+            if {[dict exists $tables pulse]} {
+                dict for {pin widths} [dict get $tables pulse] {
+                    puts [format "char  %-12s %-3s %s min_pulse_width high %.1f ps, low %.1f ps" $cell $corner_name \
+                        $pin [expr {[dict get $widths high] * 1e12}] [expr {[dict get $widths low] * 1e12}]]
+                }
+            }
             if {[dict exists $tables constraints]} {
                 foreach group [dict get $tables constraints] {
                     set values [concat {*}[dict values [dict get $group tables]]]
@@ -973,7 +1155,7 @@ proc jeml::char::main {argv} {
             dict set library $cell $tables
         }
         set path [file join $out jeml_ecl_$corner_name.lib]
-        jeml::liberty::write $path jeml_ecl_$corner_name $corner $library $slews $loads $thresholds $constraint_slews
+        jeml::liberty::write $path jeml_ecl_$corner_name $corner $library $slews $loads $thresholds $constraint_slews $pulse_slew
         puts "char  wrote $path"
         write_figures [file rootname $path].csv $library
     }

@@ -9,7 +9,8 @@ namespace eval jeml::config {
 }
 
 # The configuration and the files it includes, merged: corners by name, and
-# each cell's legal, levels, bias and fixture over the [library] defaults.
+# each cell's legal, levels, bias, fixture and start over the [library]
+# defaults.
 # Python reads the TOML because Tcl has no reader for it.
 proc jeml::config::read {path} {
     if {![file readable $path]} {
@@ -20,27 +21,32 @@ import json, sys, tomllib, os
 def load(path):
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
-    merged = {"corner": [], "cell": [], "library": {}}
+    merged = {"corner": [], "cell": [], "library": {}, "spec": []}
     for name in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
         sub = load(name)
         merged["corner"] += sub["corner"]
         merged["cell"] += sub["cell"]
+        merged["spec"] += sub["spec"]
         merged["library"].update(sub["library"])
     merged["corner"] += data.get("corner", [])
     merged["cell"] += data.get("cell", [])
+    merged["spec"] += data.get("spec", [])
     merged["library"].update(data.get("library", {}))
     return merged
 merged = load(sys.argv[1])
 corners = {}
 for corner in merged["corner"]:
     corners.setdefault(corner["name"], {}).update(corner)
-keys = ("legal", "levels", "bias", "fixture")
+keys = ("legal", "levels", "bias", "fixture", "start")
 cells = {}
 for name in merged["library"].get("cells", []):
     cells[name] = {key: merged["library"][key] for key in keys if key in merged["library"]}
 for cell in merged["cell"]:
     cells.setdefault(cell["name"], {}).update({key: cell[key] for key in keys if key in cell})
-json.dump({"corners": corners, "cells": cells}, sys.stdout)
+rows = {}
+for row in merged["spec"]:
+    rows[row["name"]] = {key: row[key] for key in ("figure", "min", "max", "corners", "at", "stretch") if key in row}
+json.dump({"corners": corners, "cells": cells, "spec": rows}, sys.stdout)
 }
     if {[catch {exec python3 -c $script $path 2>@1} text]} {
         error "configuration '$path' could not be read: $text"
@@ -66,6 +72,29 @@ proc jeml::config::cell {config name} {
         error "the configuration does not list cell '$name'"
     }
     return [dict get $config cells $name]
+}
+
+# The least value that the binding row of FIGURE holds at CORNER alone, with
+# no other condition: the figure a datasheet claims there.
+proc jeml::config::claim {config figure corner} {
+    set found {}
+    dict for {name row} [dict get $config spec] {
+        if {[dict get $row figure] ne $figure || [dict exists $row at]
+                || ([dict exists $row stretch] && [dict get $row stretch])} {
+            continue
+        }
+        if {![dict exists $row corners] || [dict get $row corners] ne [list $corner]} {
+            continue
+        }
+        if {![dict exists $row min]} {
+            error "spec row $name of $figure at $corner has no min"
+        }
+        lappend found $name [dict get $row min]
+    }
+    if {[llength $found] != 2} {
+        error "the configuration has [expr {[llength $found] / 2}] binding rows of $figure at $corner alone, not one"
+    }
+    return [lindex $found 1]
 }
 
 # A level or bias such as "vdd - 0.4", at supply VDD.

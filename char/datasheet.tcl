@@ -2,11 +2,13 @@
 #  datasheet.tcl    cell datasheets from the Liberty files
 # ============================================================================
 #
-# tclsh char/datasheet.tcl [-lib lib] [-out doc/datasheet] [-bench FIGURES] CELL ...
+# tclsh char/datasheet.tcl [-lib lib] [-out doc/datasheet] [-bench FIGURES]
+#                          [-curves doc/datasheet] [-config signoff/ecl.toml] CELL ...
 
 set datasheet_home [file dirname [file normalize [info script]]]
 source [file join [file dirname $datasheet_home] tcl jeml.tcl]
 source [file join $datasheet_home libread.tcl]
+source [file join $datasheet_home config.tcl]
 
 namespace eval jeml::datasheet {
     namespace export *
@@ -16,13 +18,25 @@ namespace eval jeml::datasheet {
     variable fanouts     {1 4}
 
     # kit cell of the same function, and its typical library
-    variable kit_cells   {ecl_buf_1 sg13g2_buf_1 ecl_latch_1 sg13g2_dlhq_1}
+    variable kit_cells   {ecl_buf_1 sg13g2_buf_1 ecl_latch_1 sg13g2_dlhq_1 ecl_div2_1 sg13g2_dfrbp_1}
     variable kit_library sg13g2_stdcell_typ_1p20V_25C
 
     # bench figures that a latch datasheet lists
     variable bench_figures {
         tail_current    "Tail current"
         standby_current "Standby current"
+    }
+
+    # bench figures that a divider datasheet lists, and their rows
+    variable toggle_figures {
+        square_rate      "Toggle rate, square clock"
+        square_claim     "Toggle rate claimed, square clock"
+        sine_rate        "Toggle rate, sine clock"
+        sine_claim       "Toggle rate claimed, sine clock"
+        self_oscillation "Self-oscillation"
+        tail_current_min "Tail current, least"
+        tail_current_max "Tail current, greatest"
+        standby_current  "Standby current"
     }
 
     variable timing_labels {
@@ -289,20 +303,19 @@ proc jeml::datasheet::kit_timing {pin related type what} {
     return $found
 }
 
-# Figures of a kit latch: its data and enable pins, area, leakage, the larger
-# input capacitance of the two, delay tables from data and enable to the
-# output that follows data, and its setup and hold tables.
-proc jeml::datasheet::kit_latch {path cell} {
-    set group [kit_group $path $cell]
-    set latches [groups $group latch]
-    if {[llength $latches] != 1} {
-        error "kit cell $cell has [llength $latches] latch groups, not one"
+# The one GROUP_NAME group of a kit cell's GROUP, with WHAT naming it.
+proc jeml::datasheet::kit_storage {group group_name cell} {
+    set found [groups $group $group_name]
+    if {[llength $found] != 1} {
+        error "kit cell $cell has [llength $found] $group_name groups, not one"
     }
-    set latch [lindex $latches 0]
-    set data [attribute $latch data_in "the latch of $cell"]
-    set enable [attribute $latch enable "the latch of $cell"]
-    set state [lindex [dict get $latch args] 0]
+    return [lindex $found 0]
+}
 
+# Figures that every kit storage cell gives: its pins by name, the output
+# whose function is FUNCTION, area, leakage and the capacitance of each of
+# INPUTS, the larger as capacitance.
+proc jeml::datasheet::kit_common {group cell function inputs} {
     set pins [dict create]
     foreach pin [groups $group pin] {
         dict set pins [jeml::libread::one_arg $pin] $pin
@@ -310,51 +323,108 @@ proc jeml::datasheet::kit_latch {path cell} {
     set output {}
     dict for {name pin} $pins {
         set attributes [jeml::libread::simple [dict get $pin body] "pin $name of $cell"]
-        if {[dict exists $attributes function] && [dict get $attributes function] eq $state} {
+        if {[dict exists $attributes function] && [dict get $attributes function] eq $function} {
             set output $name
         }
     }
     if {$output eq {}} {
-        error "kit cell $cell has no output whose function is $state"
+        error "kit cell $cell has no output whose function is $function"
     }
 
-    set result [dict create data $data enable $enable output $output]
+    set result [dict create pins $pins output $output]
     dict set result area [jeml::libread::number [attribute $group area "kit cell $cell"] "kit cell $cell area"]
     dict set result leakage [jeml::libread::number [attribute $group cell_leakage_power "kit cell $cell"] \
         "kit cell $cell cell_leakage_power"]
     set capacitances {}
-    foreach name [list $data $enable] {
+    foreach name $inputs {
         if {![dict exists $pins $name]} {
             error "kit cell $cell has no pin $name"
         }
         lappend capacitances [jeml::libread::number \
             [attribute [dict get $pins $name] capacitance "pin $name of $cell"] "pin $name of $cell capacitance"]
     }
+    dict set result capacitances $capacitances
     dict set result capacitance [tcl::mathfunc::max {*}$capacitances]
+    return $result
+}
 
-    foreach {related type} [list $data combinational $enable rising_edge] {
-        set what "the arc from $related to $output of $cell"
-        set timing [kit_timing [dict get $pins $output] $related $type $what]
-        foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
-            set tables [groups $timing $quantity]
-            if {[llength $tables] != 1} {
-                error "$what has [llength $tables] $quantity tables, not one"
-            }
-            dict set result $related $quantity [kit_table [lindex $tables 0] "$quantity of $what"]
+# {quantity table ...} of the TYPE arc into PIN from RELATED, one table each.
+proc jeml::datasheet::kit_tables {pin related type what quantities} {
+    set timing [kit_timing $pin $related $type $what]
+    set result [dict create]
+    foreach quantity $quantities {
+        set tables [groups $timing $quantity]
+        if {[llength $tables] != 1} {
+            error "$what has [llength $tables] $quantity tables, not one"
         }
-    }
-    foreach type {setup_falling hold_falling} {
-        set what "the $type of $data of $cell"
-        set timing [kit_timing [dict get $pins $data] $enable $type $what]
-        foreach quantity {rise_constraint fall_constraint} {
-            set tables [groups $timing $quantity]
-            if {[llength $tables] != 1} {
-                error "$what has [llength $tables] $quantity tables, not one"
-            }
-            dict set result $type $quantity [kit_table [lindex $tables 0] "$quantity of $what"]
-        }
+        dict set result $quantity [kit_table [lindex $tables 0] "$quantity of $what"]
     }
     return $result
+}
+
+# Figures of a kit latch: its data and enable pins, area, leakage, the larger
+# input capacitance of the two, delay tables from data and enable to the
+# output that follows data, and its setup and hold tables.
+proc jeml::datasheet::kit_latch {path cell} {
+    set group [kit_group $path $cell]
+    set latch [kit_storage $group latch $cell]
+    set data [attribute $latch data_in "the latch of $cell"]
+    set enable [attribute $latch enable "the latch of $cell"]
+    set state [lindex [dict get $latch args] 0]
+
+    set common [kit_common $group $cell $state [list $data $enable]]
+    set pins [dict get $common pins]
+    set output [dict get $common output]
+    set result [dict merge [dict remove $common pins capacitances] [dict create data $data enable $enable]]
+    foreach {related type} [list $data combinational $enable rising_edge] {
+        dict set result $related [kit_tables [dict get $pins $output] $related $type \
+            "the arc from $related to $output of $cell" {cell_rise cell_fall rise_transition fall_transition}]
+    }
+    foreach type {setup_falling hold_falling} {
+        dict set result $type [kit_tables [dict get $pins $data] $enable $type \
+            "the $type of $data of $cell" {rise_constraint fall_constraint}]
+    }
+    return $result
+}
+
+# ---- kit flip-flop ---------------------------------------------------------------------
+
+# Figures of a kit flip-flop wired as a divider, Q_N to D: its clock and data
+# pins, area, leakage, the larger input capacitance of the two, the delay
+# tables from the clock to the output that holds the negated state, and the
+# setup tables of the data pin against the clock's rising edge.
+proc jeml::datasheet::kit_flop {path cell} {
+    set group [kit_group $path $cell]
+    set flop [kit_storage $group ff $cell]
+    set data [attribute $flop next_state "the ff of $cell"]
+    set clock [attribute $flop clocked_on "the ff of $cell"]
+    set negated [lindex [dict get $flop args] 1]
+
+    set common [kit_common $group $cell $negated [list $data $clock]]
+    set pins [dict get $common pins]
+    set output [dict get $common output]
+    set result [dict merge [dict remove $common pins capacitances] [dict create data $data clock $clock \
+        data_capacitance [lindex [dict get $common capacitances] 0]]]
+    set result [dict merge $result \
+        [kit_tables [dict get $pins $output] $clock rising_edge "the arc from $clock to $output of $cell" {cell_rise cell_fall}] \
+        [kit_tables [dict get $pins $data] $clock setup_rising "the setup_rising of $data of $cell" {rise_constraint fall_constraint}]]
+    return $result
+}
+
+# The highest rate of a kit flip-flop wired as a divider, in Hz: each clock
+# period carries the clock to Q_N delay into its own data input plus the
+# setup of that edge, the slower of the two edges taken. Both slews are the
+# datasheet's input slew, and Q_N carries the data pin alone.
+proc jeml::datasheet::kit_divider_rate {kit_data} {
+    variable input_slew
+    set load [dict get $kit_data data_capacitance]
+    set periods {}
+    foreach {delay constraint} {cell_rise rise_constraint cell_fall fall_constraint} {
+        set path [jeml::libread::lookup [dict get $kit_data $delay] $input_slew $load]
+        set setup [jeml::libread::constraint [dict get $kit_data $constraint] $input_slew $input_slew]
+        lappend periods [expr {($path + $setup) * 1e-9}]
+    }
+    return [expr {1.0 / [tcl::mathfunc::max {*}$periods]}]
 }
 
 proc jeml::datasheet::arc {cell output related} {
@@ -606,10 +676,14 @@ proc jeml::datasheet::timing_rows {data inputs outputs} {
     return $rows
 }
 
-proc jeml::datasheet::write {cell_name lib_dir out kit {bench_path {}}} {
+# OPTIONS may give curves, the folder of the sensitivity curves, and config,
+# the configuration whose rows hold the claimed figures.
+proc jeml::datasheet::write {cell_name lib_dir out kit {bench_path {}} {options {}}} {
     set data [corner_data $cell_name $lib_dir]
     if {[dict exists $data tt cell latch]} {
         set lines [latch_lines $cell_name $data $out $kit $bench_path]
+    } elseif {[dict exists $data tt cell ff]} {
+        set lines [toggle_lines $cell_name $data $out $kit $bench_path $options]
     } else {
         set lines [logic_lines $cell_name $data $lib_dir $out $kit]
     }
@@ -822,34 +896,7 @@ proc jeml::datasheet::latch_lines {cell_name data out kit bench_path} {
     lappend lines {*}[heading "5. Static Power by State"]
     lappend lines {*}[paragraph "The static power of each legal state of the inputs and the\
         stored level is listed below."]
-    set names [dict create [dict get $latch state] $follower]
-    set rows [list {State tt ss Unit}]
-    set states {}
-    foreach corner $corners {
-        set here {}
-        foreach leakage [dict get $data $corner cell leakage_power] {
-            if {![dict exists $leakage when]} {
-                error "a leakage state of $cell_name at $corner has no when"
-            }
-            dict set here [dict get $leakage when] [dict get $leakage value]
-        }
-        dict set states $corner $here
-    }
-    foreach corner $corners {
-        if {[lsort [dict keys [dict get $states $corner]]] ne [lsort [dict keys [dict get $states tt]]]} {
-            error "$cell_name has other leakage states at $corner than at tt"
-        }
-    }
-    if {![dict size [dict get $states tt]]} {
-        error "$cell_name has no leakage states"
-    }
-    dict for {when value} [dict get $states tt] {
-        set row [list [state_text $when $names]]
-        foreach corner $corners {
-            lappend row [format %.3f [expr {[dict get $states $corner $when] * 1e-6}]]
-        }
-        lappend rows [list {*}$row mW]
-    }
+    set rows [state_rows $cell_name $data [dict create [dict get $latch state] $follower]]
     lappend lines [table $rows [fit $rows {22 8 8 6}]]
     lappend lines ""
 
@@ -905,6 +952,284 @@ proc jeml::datasheet::latch_lines {cell_name data out kit bench_path} {
     return $lines
 }
 
+# ---- dividers -------------------------------------------------------------------------
+
+# {run TEXT points {rate {corner amplitude}}} of a sensitivity curve file. The
+# amplitude is in mV and empty where the divider does not divide at the L0
+# swing; the run is the file's own '# run:' line.
+proc jeml::datasheet::read_curve {path} {
+    set points [dict create]
+    foreach {line fields} [csv_lines $path corner,rate_ghz,amplitude_mv,status "sensitivity curve"] {
+        lassign $fields corner rate amplitude status
+        if {[llength $fields] != 4 || $corner eq {} || ![string is double -strict $rate]
+                || !(($status eq "divides" && [string is double -strict $amplitude] && $amplitude > 0)
+                     || ($status eq "none" && $amplitude eq {}))} {
+            error "sensitivity curve '$path' has a garbled line '$line'"
+        }
+        if {[dict exists $points $rate $corner]} {
+            error "sensitivity curve '$path' gives $corner at $rate GHz twice"
+        }
+        dict set points $rate $corner $amplitude
+    }
+    if {![dict size $points]} {
+        error "sensitivity curve '$path' holds no point"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^# run: (.+)$} $text -> run]} {
+        error "sensitivity curve '$path' names no run"
+    }
+    return [dict create run [string trim $run] points $points]
+}
+
+proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options} {
+    variable corners
+    variable input_slew
+    variable kit_cells
+    variable kit_library
+    variable toggle_figures
+
+    set bench [read_bench $bench_path]
+    set cell [dict get $data tt cell]
+    set flop [dict get $cell ff]
+    foreach corner $corners {
+        if {[dict get $data $corner cell ff] ne $flop} {
+            error "$cell_name has another ff group at $corner than at tt"
+        }
+    }
+    if {[dict get $flop next_state] ne [dict get $flop negated]} {
+        error "$cell_name is a flip-flop but not a toggle stage (next_state '[dict get $flop next_state]')"
+    }
+    set clock [dict get $flop clocked_on]
+    if {![dict exists $cell pins $clock]} {
+        error "the ff of $cell_name is clocked on '$clock', not on a single pin"
+    }
+    set inputs [pins $cell input]
+    set outputs [pins $cell output]
+    set follower {}
+    set complement {}
+    foreach pin $outputs {
+        switch -- [dict get $cell pins $pin function] [list \
+            [dict get $flop state]   { lappend follower $pin } \
+            [dict get $flop negated] { lappend complement $pin } \
+            default { error "output $pin of $cell_name is neither the stored state nor its negation" } \
+        ]
+    }
+    if {[llength $follower] != 1 || [llength $complement] != 1} {
+        error "$cell_name has no single output pair that holds the stored state"
+    }
+    set follower [lindex $follower 0]
+    set complement [lindex $complement 0]
+    set slew_ps [format %.0f [expr {$input_slew * 1e3}]]
+
+    foreach key {curves config} {
+        if {![dict exists $options $key]} {
+            error "the datasheet of $cell_name needs the $key option"
+        }
+    }
+    set curve_path [file join [dict get $options curves] ${cell_name}_sensitivity.csv]
+    set curve [read_curve $curve_path]
+    set config [jeml::config::read [dict get $options config]]
+
+    set lines [title $cell_name $out "lib/, the bench figures and the sensitivity curve"]
+    lappend lines {*}[paragraph "$cell_name is a CML divide-by-2 on differential pins at level L0.\
+        $follower toggles on each rising edge of $clock, and $complement is its complement. The cell\
+        has no reset and powers up in either state. A master and a slave latch core, the core of\
+        ecl_latch_1, share one clock emitter-follower pair, so the cell draws two tail currents and\
+        two follower currents. Apart from the bench figures, every figure below comes from\
+        lib/jeml_ecl_tt.lib and lib/jeml_ecl_ss.lib, or from the figures files beside them, which\
+        char/char.tcl writes in the ``make lib`` run on the netlist that ``signoff extract`` gives.\
+        The toggle rates, tail and standby currents come from the bench figures file, in which each\
+        figure names the run that made it, and the sensitivity curve from its own file."]
+
+    # DC
+    lappend lines {*}[heading "1. DC Figures"]
+    lappend lines {*}[paragraph "The static figures are listed below. The swing is the least of\
+        the outputs, and the supply current, drawn through the cell's VCC port, is the largest over\
+        the states that the characteriser measures. The current of the ecl_bias_1 fixture is not\
+        included."]
+    lappend lines [table [dc_rows $data] {22 8 8 6}]
+    lappend lines ""
+    lappend lines {*}[paragraph "The tail currents of the two latch cores and the standby current\
+        with PD asserted are measured by the project's benches, as listed below."]
+    set rows [list {Figure Corner Value Unit Run}]
+    foreach figure {tail_current_min tail_current_max standby_current} {
+        foreach corner $corners {
+            lassign [bench_figure $bench $bench_path $cell_name $figure $corner] value unit run
+            lappend rows [list [dict get $toggle_figures $figure] $corner [format %#.3g $value] $unit $run]
+        }
+    }
+    lappend lines [table $rows [fit $rows {22 8 8 6 6}]]
+    lappend lines ""
+
+    # toggle rate
+    lappend lines {*}[heading "2. Toggle Rate"]
+    lappend lines {*}[paragraph "The toggle rate is the highest clock rate at which the extracted\
+        cell divides by exactly 2, with 4 fF on each output, found by the toggle bench of\
+        signoff/ecl.toml. The square clock has straight edges of the library's fastest input slew,\
+        0.010 ns from 20 % to 80 %, and turns into a triangle above 30 GHz. The sine clock swings\
+        each pin over the L0 levels. The claimed rate is the least that a signoff row holds the\
+        cell to at that corner. The self-oscillation rate is that of $follower with $clock and\
+        ${clock}_N held at their balance point."]
+    set rows [list {Figure Corner Value Unit Run}]
+    foreach {figure claim_figure} {square_rate toggle.square_max_ghz sine_rate toggle.sine_max_ghz self_oscillation {}} {
+        foreach corner $corners {
+            lassign [bench_figure $bench $bench_path $cell_name $figure $corner] value unit run
+            lappend rows [list [dict get $toggle_figures $figure] $corner [format %.2f $value] $unit $run]
+            if {$claim_figure ne {}} {
+                set claim [jeml::config::claim $config $claim_figure $corner]
+                if {$value < $claim} {
+                    error "$cell_name toggles at $value $unit at $corner, below its claim of $claim"
+                }
+                set label [dict get $toggle_figures [string map {_rate _claim} $figure]]
+                lappend rows [list $label $corner [format %.2f $claim] $unit "row of signoff/ecl.toml"]
+            }
+        }
+    }
+    lappend lines [table $rows [fit $rows {22 8 8 6 6}]]
+    lappend lines ""
+
+    # sensitivity
+    lappend lines {*}[heading "3. Input Sensitivity"]
+    lappend lines {*}[paragraph "The least differential peak amplitude of a sine clock\
+        ($clock − ${clock}_N) at which the cell still divides by 2 is listed below against the\
+        clock rate, with 4 fF on each output. The L0 swing is a peak of 400 mV. A dash marks a\
+        rate at which the cell does not divide at the L0 swing. The curve comes from\
+        [file tail $curve_path], written by ``make sensitivity`` in the run\
+        '[dict get $curve run]'."]
+    set rows [list [list Rate {*}$corners Unit]]
+    foreach rate [lsort -real [dict keys [dict get $curve points]]] {
+        set row [list "$rate GHz"]
+        foreach corner $corners {
+            if {![dict exists $curve points $rate $corner]} {
+                error "sensitivity curve '$curve_path' has no $corner point at $rate GHz"
+            }
+            set amplitude [dict get $curve points $rate $corner]
+            lappend row [expr {$amplitude eq {} ? "–" : [format %.3g $amplitude]}]
+        }
+        lappend rows [list {*}$row mV]
+    }
+    lappend lines [table $rows [fit $rows {22 8 8 6}]]
+    lappend lines ""
+    lappend lines ".. image:: [file rootname [file tail $curve_path]].png"
+    lappend lines "   :alt: least sine amplitude that $cell_name divides, against the clock rate"
+    lappend lines ""
+
+    lappend lines {*}[pin_lines 4 $data $inputs]
+
+    # timing
+    lappend lines {*}[heading "5. Timing"]
+    lappend lines {*}[paragraph "Delays run from the crossing of the clock pair at its rising edge\
+        to the output's 50 % point, and slews are taken between 20 % and 80 % of the output swing.\
+        The input slew is $slew_ps ps. A fanout of n loads each output with n times the larger\
+        input capacitance of the cell at that corner."]
+    lappend lines [table [timing_rows $data $inputs $outputs] {12 12 7 8 8 6}]
+    lappend lines ""
+    lappend lines {*}[paragraph "The least width of a high and of a low pulse on $clock, at which\
+        the cell still toggles, is listed below. It is measured at the 0.010 ns clock slew."]
+    set rows [list {Pulse tt ss Unit}]
+    foreach {quantity label} {rise_constraint "High pulse" fall_constraint "Low pulse"} {
+        set row [list $label]
+        foreach corner $corners {
+            lappend row [ps [expr {[pulse_width [dict get $data $corner cell] $clock $quantity] * 1e3}]]
+        }
+        lappend rows [list {*}$row ps]
+    }
+    lappend lines [table $rows {22 8 8 6}]
+    lappend lines ""
+
+    # static power by state
+    lappend lines {*}[heading "6. Static Power by State"]
+    lappend lines {*}[paragraph "The static power of each state of the clock and the stored level\
+        is listed below."]
+    set rows [state_rows $cell_name $data [dict create [dict get $flop state] $follower]]
+    lappend lines [table $rows [fit $rows {22 8 8 6}]]
+    lappend lines ""
+
+    # kit comparison
+    if {[dict exists $kit_cells $cell_name]} {
+        set kit_name [dict get $kit_cells $cell_name]
+        set kit_path [file join $kit libs.ref sg13g2_stdcell lib $kit_library.lib]
+        set kit_data [kit_flop $kit_path $kit_name]
+        set kit_rate [expr {[kit_divider_rate $kit_data] * 1e-9}]
+        set kit_cap [dict get $kit_data capacitance]
+        lappend lines {*}[heading "7. Beside $kit_name"]
+        lappend lines {*}[paragraph "The kit's CMOS flip-flop $kit_name, wired as a divider with\
+            [dict get $kit_data output] to [dict get $kit_data data], is listed below from its own\
+            typical library ($kit_library). Its toggle rate is one over the longer of its two\
+            periods, each the delay from [dict get $kit_data clock] to [dict get $kit_data output]\
+            into its own [dict get $kit_data data] pin plus the setup of that edge, at the\
+            $slew_ps ps input slew. Its reset pin is held inactive. $cell_name's toggle rate is\
+            the sine figure of section 2."]
+        set ours [dict get $data tt cell]
+        set our_cap [largest_input $ours $inputs]
+        lassign [bench_figure $bench $bench_path $cell_name sine_rate tt] our_rate
+        set rows [list [list Figure $cell_name $kit_name Unit]]
+        lappend rows [list "Toggle rate" [format %.2f $our_rate] [format %.2f $kit_rate] GHz]
+        set our [timing [arc $ours $follower $clock] $our_cap]
+        set kit_load [expr {$kit_cap}]
+        foreach {quantity label} {cell_rise rise cell_fall fall} {
+            set their [jeml::libread::lookup [dict get $kit_data $quantity] $input_slew $kit_load]
+            lappend rows [list "Clock to output, $label, FO1" [ps [dict get $our $quantity]] [ps [expr {$their * 1e3}]] ps]
+        }
+        lappend rows [list "Input capacitance" [format %.2f [expr {$our_cap * 1e3}]] [format %.2f [expr {$kit_cap * 1e3}]] fF]
+        lappend rows [list "Static power" [format %.4g [dict get $ours cell_leakage_power]] \
+            [format %.4g [expr {[dict get $kit_data leakage] * 1e-3}]] nW]
+        lappend rows [list "Area" [format %.2f [dict get $ours area]] [format %.2f [dict get $kit_data area]] "µm²"]
+        lappend lines [table $rows [fit $rows {22 12 12 6}]]
+        lappend lines ""
+    }
+    return $lines
+}
+
+# Rows of the static power of each leakage state of the cell, with the
+# stored state shown under the output name that NAMES gives it.
+proc jeml::datasheet::state_rows {cell_name data names} {
+    variable corners
+    set rows [list {State tt ss Unit}]
+    set states {}
+    foreach corner $corners {
+        set here {}
+        foreach leakage [dict get $data $corner cell leakage_power] {
+            if {![dict exists $leakage when]} {
+                error "a leakage state of $cell_name at $corner has no when"
+            }
+            dict set here [dict get $leakage when] [dict get $leakage value]
+        }
+        dict set states $corner $here
+    }
+    foreach corner $corners {
+        if {[lsort [dict keys [dict get $states $corner]]] ne [lsort [dict keys [dict get $states tt]]]} {
+            error "$cell_name has other leakage states at $corner than at tt"
+        }
+    }
+    if {![dict size [dict get $states tt]]} {
+        error "$cell_name has no leakage states"
+    }
+    dict for {when value} [dict get $states tt] {
+        set row [list [state_text $when $names]]
+        foreach corner $corners {
+            lappend row [format %.3f [expr {[dict get $states $corner $when] * 1e-6}]]
+        }
+        lappend rows [list {*}$row mW]
+    }
+    return $rows
+}
+
+# The QUANTITY of the min_pulse_width of PIN, in ns, at the table's first slew.
+proc jeml::datasheet::pulse_width {cell pin quantity} {
+    foreach timing [dict get $cell pins $pin timing] {
+        if {[dict exists $timing timing_type] && [dict get $timing timing_type] eq "min_pulse_width"} {
+            if {![dict exists $timing tables $quantity]} {
+                error "the min_pulse_width of $pin has no $quantity"
+            }
+            return [lindex [dict get $timing tables $quantity values] 0]
+        }
+    }
+    error "$pin has no min_pulse_width"
+}
+
 # QUANTITY of the TYPE constraint of PIN against RELATED at the input slew, in ns.
 proc jeml::datasheet::constraint_at {cell pin related type quantity} {
     variable input_slew
@@ -935,6 +1260,7 @@ proc jeml::datasheet::main {argv} {
     set lib_dir [file join $root lib]
     set out_dir [file join $root doc datasheet]
     set bench {}
+    set options [dict create curves [file join $root doc datasheet] config [file join $root signoff ecl.toml]]
     set cells {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set word [lindex $argv $index]
@@ -942,6 +1268,8 @@ proc jeml::datasheet::main {argv} {
             -lib    { set lib_dir [file normalize [lindex $argv [incr index]]] }
             -out    { set out_dir [file normalize [lindex $argv [incr index]]] }
             -bench  { set bench [file normalize [lindex $argv [incr index]]] }
+            -curves { dict set options curves [file normalize [lindex $argv [incr index]]] }
+            -config { dict set options config [file normalize [lindex $argv [incr index]]] }
             default {
                 if {[string match -* $word]} {
                     error "unknown option $word"
@@ -955,7 +1283,7 @@ proc jeml::datasheet::main {argv} {
     }
     foreach cell $cells {
         set path [file join $out_dir $cell.rst]
-        write $cell $lib_dir $path [jeml::tools::kit] $bench
+        write $cell $lib_dir $path [jeml::tools::kit] $bench $options
         puts "datasheet  wrote $path"
     }
 }

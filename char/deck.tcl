@@ -136,16 +136,20 @@ proc jeml::deck::transition {setup corner kit netlist input side ramp load timin
     return [join $lines \n]\n
 }
 
+# Solver options and the start of the control block, with the settings
+# that wrdata needs where WAVES is set.
+proc jeml::deck::control {waves} {
+    set lines [list ".option klu reltol=1e-4 abstol=1e-12 vntol=1e-7 method=gear" ".control" "set num_threads=1"]
+    if {$waves} {
+        lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
+    }
+    return $lines
+}
+
 # Control lines of a transient that writes SAVED to wave.txt, at most STEP
 # apart.
 proc jeml::deck::transient {step stop saved} {
-    set lines {}
-    lappend lines ".option klu reltol=1e-4 abstol=1e-12 vntol=1e-7 method=gear"
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
-    lappend lines "option numdgt=9"
+    set lines [control 1]
     lappend lines [format "tran %.6g %.12g 0 %.6g" $step $stop $step]
     lappend lines "wrdata wave.txt [join $saved { }]"
     lappend lines ".endc"
@@ -343,9 +347,15 @@ proc jeml::deck::latch_static {setup corner kit netlist states ramp span} {
         set node [string tolower $true]
         lappend terms "-v($node) * i(v$node)" "-v(${node}_n) * i(v${node}_n)"
     }
-    lappend lines ".option klu reltol=1e-4 abstol=1e-12 vntol=1e-7 method=gear"
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
+    lappend lines {*}[static_samples $setup $terms $ramp $stop $samples]
+    return [join $lines \n]\n
+}
+
+# Control lines of a static-power transient in steps of a quarter RAMP: the
+# power of TERMS, the VCC current and every output's level, measured and
+# printed at each {state time} of SAMPLES.
+proc jeml::deck::static_samples {setup terms ramp stop samples} {
+    set lines [control 0]
     lappend lines [format "tran %.6g %.12g 0 %.6g" [expr {$ramp / 4.0}] $stop [expr {$ramp / 4.0}]]
     lappend lines "let cell_power = [join $terms { + }]"
     lappend lines "let cell_current = i(vmeter_vcc)"
@@ -364,7 +374,7 @@ proc jeml::deck::latch_static {setup corner kit netlist states ramp span} {
     }
     lappend lines ".endc"
     lappend lines ".end"
-    return [join $lines \n]\n
+    return $lines
 }
 
 # Operating points, one per legal input state, printing the power that the
@@ -441,4 +451,182 @@ proc jeml::deck::levels {setup pin vdd} {
     }
     lassign [dict get $setup levels $pin] low high
     return [list [jeml::config::volts $low $vdd] [jeml::config::volts $high $vdd]]
+}
+
+# ---- toggle stages --------------------------------------------------------------
+
+# The net of the start entry that holds the complement of NET: X and X_N,
+# or x and x_n.
+proc jeml::deck::partner {start net} {
+    foreach candidate [list [regsub {_[Nn]$} $net {}] ${net}_N ${net}_n] {
+        if {$candidate ne $net && [dict exists $start $candidate]} {
+            return $candidate
+        }
+    }
+    error "start net $net has no complement among the start nets"
+}
+
+# Nets of a toggle stage holding STORED with its clock at CLOCK, as an .ic
+# line. The start entry gives power-up, stored 0 with the clock low. Its
+# outputs swap with their complements where 1 is stored. Its other nets are
+# the master's, which hold the complement of the output while the clock is
+# low and the output's value while it is high, so they swap where STORED
+# and CLOCK differ.
+proc jeml::deck::toggle_held {setup vdd clock stored} {
+    if {![dict exists $setup start] || ![dict size [dict get $setup start]]} {
+        error "the configuration gives cell [dict get $setup name] no start nets, so its stored value cannot be set"
+    }
+    set start [dict get $setup start]
+    foreach output [dict get $setup outputs] {
+        if {![dict exists $start $output]} {
+            error "the start nets of cell [dict get $setup name] leave out output $output"
+        }
+    }
+    set words {}
+    dict for {net value} $start {
+        if {$net in [dict get $setup outputs]} {
+            set swapped $stored
+        } else {
+            set swapped [expr {$stored != $clock}]
+        }
+        if {$swapped} {
+            set value [dict get $start [partner $start $net]]
+        }
+        set node [string tolower $net]
+        if {$net ni [dict get $setup ports]} {
+            set node xdut.$node
+        }
+        lappend words [format "v(%s)=%.6g" $node [jeml::config::volts $value $vdd]]
+    }
+    return ".ic [join $words { }]"
+}
+
+# Clock runs of a toggle stage: each starts settled with the clock low and
+# the complement of VALUE stored, and the clock rises at the first of EDGES
+# and falls at the second, the third being the source's end. Each of
+# ANALYSES, {load stop wave}, is a transient of its own from the operating
+# point, with LOAD farads on every output, that writes WAVE.
+proc jeml::deck::toggle_clock {setup corner kit netlist value ramp edges analyses} {
+    lassign $edges open close end
+    if {$end < $close + $ramp} {
+        error [format "the clock ends at %.4g ns, before its falling ramp at %.4g ns is over" [expr {$end * 1e9}] [expr {$close * 1e9}]]
+    }
+    set vdd [dict get $corner vdd]
+    set clock [dict get $setup clock]
+    set title [format "%s %s rising edge to %d, ramp %.4g ps, %d loads, %s" \
+        [dict get $setup name] $clock $value [expr {$ramp * 1e12}] [llength $analyses] [dict get $corner name]]
+    set lines [list [header $title $kit $corner $netlist] [harness $setup $vdd]]
+    lappend lines {*}[steps $setup $clock $vdd 0 [list [list $open 1] [list $close 0]] $ramp $end]
+    lappend lines [toggle_held $setup $vdd 0 [expr {!$value}]]
+    lappend lines {*}[loads $setup [lindex $analyses 0 0]]
+
+    # Steps of 2 ps whatever the ramp. A twentieth of the sharpest ramp
+    # doubles the run's time and moves its delays and slews by 0.3 ps or less.
+    set saved [saved_nodes $setup [list $clock]]
+    lappend lines {*}[control 1]
+    foreach analysis $analyses {
+        lassign $analysis load stop wave
+        if {$stop > $end} {
+            error [format "a transient to %.4g ns runs past the clock's end at %.4g ns" [expr {$stop * 1e9}] [expr {$end * 1e9}]]
+        }
+        foreach output [dict get $setup outputs] {
+            lappend lines [format "alter cload_%s %.6g" [string tolower $output] $load]
+        }
+        lappend lines [format "tran 2e-12 %.12g 0 2e-12" $stop]
+        lappend lines "wrdata $wave [join $saved { }]"
+    }
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# A clock pulse, high for EDGE high and low for EDGE low, between 50 %
+# points WIDTH apart, its first ramp starting at START. A pulse shorter than
+# its ramp is the sum of two ramps, so it ends short of the far level.
+proc jeml::deck::pulse_points {low high edge width ramp start stop} {
+    set from [expr {$edge eq "high" ? $low : $high}]
+    set to   [expr {$edge eq "high" ? $high : $low}]
+    set times [lsort -real -unique [list 0 $start [expr {$start + $ramp}] \
+        [expr {$start + $width}] [expr {$start + $width + $ramp}] $stop]]
+    set points {}
+    foreach time $times {
+        set up   [expr {max(0.0, min(1.0, ($time - $start) / $ramp))}]
+        set down [expr {max(0.0, min(1.0, ($time - $start - $width) / $ramp))}]
+        lappend points $time [expr {$from + ($to - $from) * ($up - $down)}]
+    }
+    return $points
+}
+
+# Pulse run of a toggle stage. A high pulse starts settled with the clock
+# low and 0 stored, so its rising edge must toggle the output. A low pulse
+# starts settled with the clock high and 1 stored, so the master must take
+# the new value while the clock is low for the closing edge to toggle it.
+proc jeml::deck::toggle_pulse {setup corner kit netlist edge width ramp load start stop} {
+    if {$edge ni {high low}} {
+        error "a pulse is high or low, not '$edge'"
+    }
+    if {$width <= 0} {
+        error [format "a pulse %.4g ps wide has no width" [expr {$width * 1e12}]]
+    }
+    set vdd [dict get $corner vdd]
+    set clock [dict get $setup clock]
+    set title [format "%s %s %s pulse %.4g ps wide, ramp %.4g ps, %s" \
+        [dict get $setup name] $clock $edge [expr {$width * 1e12}] [expr {$ramp * 1e12}] [dict get $corner name]]
+    set lines [list [header $title $kit $corner $netlist] [harness $setup $vdd]]
+    lassign [levels $setup $clock $vdd] low high
+    set node [string tolower $clock]
+    set true [pulse_points $low $high $edge $width $ramp $start $stop]
+    set complement [pulse_points $high $low $edge $width $ramp $start $stop]
+    lappend lines [pwl $node $true] [pwl ${node}_n $complement]
+    if {$edge eq "high"} {
+        lappend lines [toggle_held $setup $vdd 0 0]
+    } else {
+        lappend lines [toggle_held $setup $vdd 1 1]
+    }
+    lappend lines {*}[loads $setup $load]
+    lappend lines {*}[transient 2e-12 $stop [saved_nodes $setup [list $clock]]]
+    return [join $lines \n]\n
+}
+
+# Static power of a toggle stage: one transient from power-up through
+# STATES, which toggle_states gives in the order the clock reaches them,
+# each held for SPAN and measured at its end. Prints as the leakage deck
+# does.
+proc jeml::deck::toggle_static {setup corner kit netlist states ramp span} {
+    set vdd [dict get $corner vdd]
+    set clock [dict get $setup clock]
+    lassign [jeml::arcs::parse [dict get $setup function]] output expression
+    set title [format "%s static power, %s" [dict get $setup name] [dict get $corner name]]
+    set lines [list [header $title $kit $corner $netlist] [harness $setup $vdd]]
+
+    set first [lindex $states 0]
+    if {[dict get $first $clock] != 0 || [dict get $first $output] != 0} {
+        error "the static run starts at power-up, with $clock and $output at 0"
+    }
+    set changes {}
+    set samples {}
+    set start 0.0
+    set previous {}
+    foreach state $states {
+        if {$previous ne {}} {
+            set rising [expr {[dict get $state $clock] && ![dict get $previous $clock]}]
+            set falling [expr {![dict get $state $clock] && [dict get $previous $clock]}]
+            set toggled [expr {[dict get $state $output] != [dict get $previous $output]}]
+            if {!($rising && $toggled) && !($falling && !$toggled)} {
+                error "state [state_name $state] does not follow [state_name $previous] by one clock edge"
+            }
+            lappend changes [list $start [dict get $state $clock]]
+        }
+        set previous $state
+        set start [expr {$start + $span}]
+        lappend samples [list $state [expr {$start - 0.05 * $span}]]
+    }
+    set stop $start
+    lappend lines {*}[steps $setup $clock $vdd 0 $changes $ramp $stop]
+    lappend lines [toggle_held $setup $vdd 0 0]
+
+    set node [string tolower $clock]
+    set terms [list [rail_power $setup] "-v($node) * i(v$node)" "-v(${node}_n) * i(v${node}_n)"]
+    lappend lines {*}[static_samples $setup $terms $ramp $stop $samples]
+    return [join $lines \n]\n
 }

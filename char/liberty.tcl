@@ -42,8 +42,10 @@ proc jeml::liberty::when {state} {
 }
 
 # LIBRARY is a dict of cell to the tables of jeml::char::cell_tables.
-# CONSTRAINT_SLEWS index the setup and hold tables of latches.
-proc jeml::liberty::write {path name corner library slews loads thresholds {constraint_slews {}}} {
+# CONSTRAINT_SLEWS index the setup and hold tables of latches, and PULSE_SLEW
+# the pulse widths of a flip-flop's clock, high as rise_constraint and low
+# as fall_constraint.
+proc jeml::liberty::write {path name corner library slews loads thresholds {constraint_slews {}} {pulse_slew {}}} {
     lassign $thresholds delay_share lower_share upper_share
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
@@ -97,10 +99,23 @@ proc jeml::liberty::write {path name corner library slews loads thresholds {cons
     lappend lines "        index_2 (\"[numbers $loads 1]\");"
     lappend lines "    \}"
     set constrained 0
+    set pulsed 0
     dict for {cell data} $library {
         if {[dict exists $data constraints] && [llength [dict get $data constraints]]} {
             set constrained 1
         }
+        if {[dict exists $data pulse] && [dict size [dict get $data pulse]]} {
+            set pulsed 1
+        }
+    }
+    if {$pulsed} {
+        if {![string is double -strict $pulse_slew]} {
+            error "the pulse-width tables need one slew, got '$pulse_slew'"
+        }
+        lappend lines "    lu_table_template (pulse_1) \{"
+        lappend lines "        variable_1 : related_pin_transition;"
+        lappend lines "        index_1 (\"[numbers [list $pulse_slew] 1]\");"
+        lappend lines "    \}"
     }
     if {$constrained} {
         if {[llength $constraint_slews] != 3} {
@@ -154,11 +169,25 @@ proc jeml::liberty::cell_lines {cell data} {
         lassign [dict get $data capacitance $pin] rise fall
         lappend lines "        pin ($pin) \{"
         lappend lines "            direction          : input;"
+        if {[dict exists $data flop] && [dict get $data flop clocked_on] eq $pin} {
+            lappend lines "            clock              : true;"
+        }
         lappend lines "            related_power_pin  : VCC;"
         lappend lines "            related_ground_pin : VEE;"
         lappend lines "            capacitance        : [format %.6g [expr {0.5 * ($rise + $fall)}]];"
         lappend lines "            rise_capacitance   : [format %.6g $rise];"
         lappend lines "            fall_capacitance   : [format %.6g $fall];"
+        if {[dict exists $data pulse $pin]} {
+            lappend lines "            timing () \{"
+            lappend lines "                related_pin  : \"$pin\";"
+            lappend lines "                timing_type  : min_pulse_width;"
+            foreach {quantity edge} {rise_constraint high fall_constraint low} {
+                lappend lines "                $quantity (pulse_1) \{"
+                lappend lines "                    values (\"[numbers [list [dict get $data pulse $pin $edge]] 1e9]\");"
+                lappend lines "                \}"
+            }
+            lappend lines "            \}"
+        }
         if {[dict exists $data constraints]} {
             foreach group [dict get $data constraints] {
                 if {[dict get $group pin] ne $pin} {
@@ -217,6 +246,13 @@ proc jeml::liberty::cell_lines {cell data} {
         lappend lines "        latch ([join [dict get $latch state] {, }]) \{"
         lappend lines "            enable  : \"[dict get $latch enable]\";"
         lappend lines "            data_in : \"[dict get $latch data_in]\";"
+        lappend lines "        \}"
+    }
+    if {[dict exists $data flop]} {
+        set flop [dict get $data flop]
+        lappend lines "        ff ([join [dict get $flop state] {, }]) \{"
+        lappend lines "            next_state : \"[dict get $flop next_state]\";"
+        lappend lines "            clocked_on : \"[dict get $flop clocked_on]\";"
         lappend lines "        \}"
     }
     lappend lines "    \}"

@@ -28,7 +28,11 @@ namespace eval jeml::libread {
     # timing types by the tables they carry
     variable delay_types      {combinational rising_edge falling_edge}
     variable constraint_types {setup_rising setup_falling hold_rising hold_falling}
+    variable pulse_types      {min_pulse_width}
     variable senses           {positive_unate negative_unate non_unate}
+
+    # groups that store a state, and the expressions each holds
+    variable state_keys {latch {enable data_in} ff {clocked_on next_state}}
 
     # scanner state of the file being read
     variable path   {}
@@ -264,6 +268,19 @@ proc jeml::libread::template {statement} {
     set context "template $name"
     set body [dict get $statement body]
     set attributes [simple $body $context]
+
+    # a pulse width varies with the related pin's slew alone
+    if {![dict exists $attributes variable_2] && [dict exists $attributes variable_1]
+            && [dict get $attributes variable_1] eq $related_variable} {
+        set item [complex $body index_1]
+        if {$item eq {}} {
+            error "[where $statement]: $context has no index_1"
+        }
+        if {[complex $body index_2] ne {}} {
+            error "[where $statement]: $context has an index_2 but no variable_2"
+        }
+        return [dict create variable_1 $related_variable variable_2 {} kind pulse index_1 [index $item]]
+    }
     need $attributes {variable_1 variable_2} $context $statement
     set first [dict get $attributes variable_1]
     set second [dict get $attributes variable_2]
@@ -294,12 +311,16 @@ proc jeml::libread::table {statement templates context} {
     if {![dict exists $templates $template]} {
         error "[where $statement]: $name of $context uses the unknown template '$template'"
     }
-    set wanted [expr {$name in $constraint_tables ? "constraint" : "slew_load"}]
-    if {[dict get $templates $template kind] ne $wanted} {
+    set wanted [expr {$name in $constraint_tables ? {constraint pulse} : {slew_load}}]
+    set kind [dict get $templates $template kind]
+    if {$kind ni $wanted} {
         error "[where $statement]: $name of $context uses template '$template', which varies\
-            [dict get $templates $template variable_1] and [dict get $templates $template variable_2]"
+            [join [concat [dict get $templates $template variable_1] [dict get $templates $template variable_2]] { and }]"
     }
     set body [dict get $statement body]
+    if {$kind eq "pulse"} {
+        return [pulse_table $statement [dict get $templates $template] $name $context]
+    }
     set result [dict create]
     foreach key {index_1 index_2} {
         set item [complex $body $key]
@@ -334,6 +355,29 @@ proc jeml::libread::table {statement templates context} {
     return $result
 }
 
+# {kind pulse index_1 values}: a table of one row over the related pin's slew.
+proc jeml::libread::pulse_table {statement template name context} {
+    variable path
+    set body [dict get $statement body]
+    set index [dict get $template index_1]
+    set item [complex $body index_1]
+    if {$item ne {}} {
+        set index [index $item]
+    }
+    set item [complex $body values]
+    if {$item eq {}} {
+        error "[where $statement]: $name of $context has no values"
+    }
+    if {[llength [dict get $item args]] != 1} {
+        error "[where $item]: $name of $context has [llength [dict get $item args]] rows, where a pulse width has one"
+    }
+    set values [numbers [lindex [dict get $item args] 0] "$path line [lindex [dict get $item lines] 0]"]
+    if {[llength $values] != [llength $index]} {
+        error "[where $item]: $name of $context has [llength $values] values, where index_1 has [llength $index]"
+    }
+    return [dict create kind pulse index_1 $index values $values]
+}
+
 # The tables of a timing or internal_power group, by name; any other group
 # inside it, or a table given twice, is refused.
 proc jeml::libread::tables {statement templates context allowed} {
@@ -361,6 +405,7 @@ proc jeml::libread::timing {statement templates pin} {
     variable constraint_tables
     variable delay_types
     variable constraint_types
+    variable pulse_types
     variable senses
     set context "a timing group of $pin"
     set attributes [simple [dict get $statement body] $context]
@@ -376,7 +421,7 @@ proc jeml::libread::timing {statement templates pin} {
                 not one of [join $senses {, }]"
         }
         set allowed $timing_tables
-    } elseif {$type in $constraint_types} {
+    } elseif {$type in $constraint_types || $type in $pulse_types} {
         set allowed $constraint_tables
     } else {
         error "[where $statement]: $context has timing_type '$type', which this reader does not take"
@@ -389,6 +434,14 @@ proc jeml::libread::timing {statement templates pin} {
     }
     set context "the arc from [dict get $attributes related_pin] to $pin"
     dict set result tables [tables $statement $templates $context $allowed]
+
+    # a pulse width takes one-row tables, and a setup or hold none
+    dict for {name table} [dict get $result tables] {
+        set pulse [expr {[dict exists $table kind] && [dict get $table kind] eq "pulse"}]
+        if {$pulse != ($type in $pulse_types)} {
+            error "[where $statement]: $name of $context is [expr {$pulse ? "a pulse-width table" : "a table of two slews"}], which a $type group does not take"
+        }
+    }
     return $result
 }
 
@@ -411,10 +464,17 @@ proc jeml::libread::pin {statement templates cell} {
     set attributes [simple [dict get $statement body] $context]
     need $attributes direction $context $statement
     set result [dict create direction [dict get $attributes direction]]
-    foreach key {capacitance rise_capacitance fall_capacitance} {
+    foreach key {capacitance rise_capacitance fall_capacitance min_pulse_width_high min_pulse_width_low} {
         if {[dict exists $attributes $key]} {
             dict set result $key [number [dict get $attributes $key] "[where $statement] $context $key"]
         }
+    }
+    if {[dict exists $attributes clock]} {
+        set clock [dict get $attributes clock]
+        if {$clock ni {true false}} {
+            error "[where $statement]: $context gives clock as '$clock', neither true nor false"
+        }
+        dict set result clock $clock
     }
     if {[dict exists $attributes function]} {
         dict set result function [dict get $attributes function]
@@ -441,6 +501,7 @@ proc jeml::libread::pin {statement templates cell} {
 }
 
 proc jeml::libread::cell {statement templates} {
+    variable state_keys
     set name [one_arg $statement]
     set context "cell $name"
     set body [dict get $statement body]
@@ -483,12 +544,16 @@ proc jeml::libread::cell {statement templates} {
                 }
                 dict set result pins $pin [pin $item $templates $name]
             }
-            latch {
-                if {[dict exists $result latch]} {
-                    error "[where $item]: $context gives a second latch group"
+            latch - ff {
+                set kind [dict get $item name]
+                if {[dict exists $result $kind]} {
+                    error "[where $item]: $context gives a second $kind group"
                 }
-                set latch_group $item
-                dict set result latch [latch $item $name]
+                if {[dict exists $result latch] || [dict exists $result ff]} {
+                    error "[where $item]: $context gives both a latch and an ff group"
+                }
+                set state_item $item
+                dict set result $kind [state_group $item $name $kind [dict get $state_keys $kind]]
             }
             default {
                 error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
@@ -496,12 +561,20 @@ proc jeml::libread::cell {statement templates} {
         }
     }
 
-    # The latch group may come before the pins it names.
-    if {[dict exists $result latch]} {
-        foreach key {enable data_in} {
-            foreach word [regexp -all -inline {[A-Za-z_]\w*} [dict get $result latch $key]] {
+    # The latch or ff group may come before the pins it names. The next
+    # state of a flip-flop may also name its own state.
+    foreach {kind keys} $state_keys {
+        if {![dict exists $result $kind]} {
+            continue
+        }
+        set group [dict get $result $kind]
+        foreach key $keys {
+            foreach word [regexp -all -inline {[A-Za-z_]\w*} [dict get $group $key]] {
+                if {$key eq "next_state" && $word in [list [dict get $group state] [dict get $group negated]]} {
+                    continue
+                }
                 if {![dict exists $result pins $word] || [dict get $result pins $word direction] ne "input"} {
-                    error "[where $latch_group]: the latch of $name takes $key from $word, which is no input pin"
+                    error "[where $state_item]: the $kind of $name takes $key from $word, which is no input pin"
                 }
             }
         }
@@ -509,10 +582,11 @@ proc jeml::libread::cell {statement templates} {
     return $result
 }
 
-# {state STATE negated NEGATED enable EXPRESSION data_in EXPRESSION} of a
-# latch group such as latch (IQ, IQN).
-proc jeml::libread::latch {statement cell} {
-    set context "the latch of $cell"
+# {state STATE negated NEGATED KEY EXPRESSION ...} of a latch or ff group
+# such as ff (IQ, IQN), which holds each of KEYS and nothing else, so a
+# flip-flop's clear and preset are refused.
+proc jeml::libread::state_group {statement cell kind keys} {
+    set context "the $kind of $cell"
     set names [dict get $statement args]
     if {[llength $names] != 2} {
         error "[where $statement]: $context takes a state and its negation, not '[join $names {, }]'"
@@ -526,19 +600,22 @@ proc jeml::libread::latch {statement cell} {
         error "[where $statement]: $context gives its state and negation one name, [lindex $names 0]"
     }
     set attributes [simple [dict get $statement body] $context]
-    need $attributes {enable data_in} $context $statement
-    foreach key {enable data_in} {
+    need $attributes $keys $context $statement
+    foreach key $keys {
         if {[string trim [dict get $attributes $key]] eq {}} {
             error "[where $statement]: $context has an empty $key"
         }
     }
     foreach item [dict get $statement body] {
-        if {[dict get $item kind] ne "simple" || [dict get $item name] ni {enable data_in}} {
+        if {[dict get $item kind] ne "simple" || [dict get $item name] ni $keys} {
             error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
         }
     }
-    return [dict create state [lindex $names 0] negated [lindex $names 1] \
-        enable [dict get $attributes enable] data_in [dict get $attributes data_in]]
+    set result [dict create state [lindex $names 0] negated [lindex $names 1]]
+    foreach key $keys {
+        dict set result $key [dict get $attributes $key]
+    }
+    return $result
 }
 
 # ---- the library ---------------------------------------------------------------

@@ -50,6 +50,10 @@ proc jeml::specify::is_constraint {arc} {
     return [expr {[dict exists $arc timing_type] && [regexp {^(setup|hold)_} [dict get $arc timing_type]]}]
 }
 
+proc jeml::specify::is_pulse {arc} {
+    return [expr {[dict exists $arc timing_type] && [dict get $arc timing_type] eq "min_pulse_width"}]
+}
+
 # {first second} at the middle entry of both indexes of TABLE.
 proc jeml::specify::middle {table what} {
     set point {}
@@ -69,7 +73,7 @@ proc jeml::specify::centre {cell name quantities wanted} {
     set point {}
     dict for {pin info} [dict get $cell pins] {
         foreach arc [dict get $info timing] {
-            if {[is_constraint $arc] != ($wanted eq "constraint")} {
+            if {[is_pulse $arc] || [is_constraint $arc] != ($wanted eq "constraint")} {
                 continue
             }
             set from [dict get $arc related_pin]
@@ -122,11 +126,27 @@ proc jeml::specify::model {library name liberty} {
         error "cell $name has no output in $liberty"
     }
 
-    # latch state
+    # latch or flip-flop state
     set names $inputs
     set state {}
     set negated {}
-    if {[dict exists $cell latch]} {
+    set clock {}
+    if {[dict exists $cell ff]} {
+        set flop [dict get $cell ff]
+        set state [dict get $flop state]
+        set negated [dict get $flop negated]
+        foreach word [list $state $negated] {
+            if {$word in $inputs || $word in $outputs} {
+                error "cell $name: the ff state $word is also a pin"
+            }
+        }
+        set clock [string trim [dict get $flop clocked_on]]
+        if {$clock ni $inputs} {
+            error "cell $name: the ff is clocked on \"$clock\", and the model takes the rising edge of one input pin"
+        }
+        lappend names $state $negated
+        set data [expression [dict get $flop next_state] $names "cell $name ff next_state"]
+    } elseif {[dict exists $cell latch]} {
         set latch [dict get $cell latch]
         set state [dict get $latch state]
         set negated [dict get $latch negated]
@@ -193,8 +213,31 @@ proc jeml::specify::model {library name liberty} {
         }
     }
 
-    # setup and hold, the larger of the rise and fall constraint
+    # setup and hold, the larger of the rise and fall constraint, and the
+    # least pulse widths
     set checks {}
+    set widths {}
+    foreach pin $inputs {
+        foreach arc [dict get $cell pins $pin timing] {
+            if {![is_pulse $arc]} {
+                continue
+            }
+            if {[dict get $arc related_pin] ne $pin} {
+                error "cell $name: the pulse width of $pin is given against [dict get $arc related_pin]"
+            }
+            foreach {quantity edge} {rise_constraint posedge fall_constraint negedge} {
+                if {![dict exists $arc tables $quantity]} {
+                    error "cell $name: the pulse width of $pin has no $quantity table"
+                }
+                set values [dict get $arc tables $quantity values]
+                if {[llength $values] % 2 == 0} {
+                    error "cell $name: the $quantity pulse width of $pin has [llength $values] entries, so no centre point"
+                }
+                set value [lindex $values [expr {[llength $values] / 2}]]
+                lappend widths "\$width($edge $pin, [format %.6g $value]);"
+            }
+        }
+    }
     set steps [centre $cell $name {rise_constraint fall_constraint} constraint]
     lassign $steps related_slew constrained_slew
     foreach pin $inputs {
@@ -224,6 +267,8 @@ proc jeml::specify::model {library name liberty} {
     if {[llength $checks] && $state eq {}} {
         error "cell $name has setup or hold constraints but no latch group in $liberty"
     }
+    set constraints [llength $checks]
+    lappend checks {*}$widths
 
     # text
     set lines {}
@@ -246,7 +291,16 @@ proc jeml::specify::model {library name liberty} {
     lappend lines [join $ports ",\n"]
     lappend lines ");"
     lappend lines ""
-    if {$state ne {}} {
+    if {$clock ne {}} {
+        lappend lines "    // $state powers up at 0, the state that Liberty gives the start nets of"
+        lappend lines "    // signoff's logic check."
+        lappend lines "    reg  $state = 1'b0;"
+        lappend lines "    wire $negated = ~$state;"
+        lappend lines ""
+        lappend lines "    always @(posedge $clock)"
+        lappend lines "        $state <= $data;"
+        lappend lines ""
+    } elseif {$state ne {}} {
         lappend lines "    // $state powers up at 0, the state that Liberty gives the start nets of"
         lappend lines "    // signoff's logic check. always_latch runs once at time zero, so an"
         lappend lines "    // enable that is already high at power-up is followed."
@@ -268,9 +322,12 @@ proc jeml::specify::model {library name liberty} {
         if {[llength $paths]} {
             lappend lines "    // delays at the grid centre, input slew $slew ns and load $load pF"
         }
-        if {[llength $checks]} {
+        if {$constraints} {
             lappend lines "    // setup and hold at the grid centre, clock slew $related_slew ns and data"
             lappend lines "    // slew $constrained_slew ns, each the larger of its rise and fall constraint"
+        }
+        if {[llength $widths]} {
+            lappend lines "    // least high and low pulse widths at the centre of their tables"
         }
         lappend lines "    specify"
         foreach path $paths {
@@ -290,7 +347,7 @@ proc jeml::specify::model {library name liberty} {
 # + where output PIN is the latch state, - where it is its negation.
 proc jeml::specify::polarity {functions pin name state negated} {
     if {$state eq {}} {
-        error "cell $name: $pin has an arc from a clock edge, and the cell has no latch group"
+        error "cell $name: $pin has an arc from a clock edge, and the cell has no latch or ff group"
     }
     set function [dict get $functions $pin]
     if {$function in [list $state ~$negated]} {
@@ -300,7 +357,7 @@ proc jeml::specify::polarity {functions pin name state negated} {
         return -
     }
     error "cell $name: $pin has an arc from a clock edge, and its function\
-        $function is neither the latch state nor its negation"
+        $function is neither the stored state nor its negation"
 }
 
 # Every model is made before any file is written, so a failing cell leaves

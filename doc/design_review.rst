@@ -81,7 +81,7 @@ signoff/pending.
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
 | An AC-coupled input on ecl_term50_1    | medium   | VT is held near VCC − Vs / 2 by a    | pending:                               |
 | had no DC bias, and the common mode of |          | divider inside the cell. The rule is | jeml:cell:ecl_term50_1:ac_bias         |
-| the buffer behind it drifted down.     |          | in doc/spec.rst, section 11.         |                                        |
+| the buffer behind it drifted down.     |          | in doc/spec.rst, section 12.         |                                        |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
 | No filler cell carried the bias track  | high     | Filler cells of 1, 2, 4 and 8 sites  | pending: jeml:cell:ecl_fill_1. The LVS |
 | across placement gaps, which would     |          | and a routed-block LVS rule, given   | rule runs in the lvs item of signoff's |

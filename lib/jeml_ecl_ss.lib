@@ -48,6 +48,10 @@ library (jeml_ecl_ss) {
         index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
         index_2 ("0.004, 0.01, 0.02, 0.04, 0.08");
     }
+    lu_table_template (pulse_1) {
+        variable_1 : related_pin_transition;
+        index_1 ("0.01");
+    }
     lu_table_template (constraint_3x3) {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
@@ -224,6 +228,198 @@ library (jeml_ecl_ss) {
         }
     }
 
+    cell (ecl_div2_1) {
+        area : 1935.3600;
+        cell_leakage_power : 3.97745e+06;
+        leakage_power () {
+            when  : "!CK&!Q";
+            value : 3.97659e+06;
+        }
+        leakage_power () {
+            when  : "CK&Q";
+            value : 3.97773e+06;
+        }
+        leakage_power () {
+            when  : "!CK&Q";
+            value : 3.97779e+06;
+        }
+        leakage_power () {
+            when  : "CK&!Q";
+            value : 3.97768e+06;
+        }
+        pg_pin (VCC) { pg_type : primary_power;  voltage_name : VCC; }
+        pg_pin (VEE) { pg_type : primary_ground; voltage_name : VEE; }
+        pin (VCS) { direction : input; }
+        pin (VREF) { direction : input; }
+        pin (CK) {
+            direction          : input;
+            clock              : true;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            capacitance        : 0.00466229;
+            rise_capacitance   : 0.00467297;
+            fall_capacitance   : 0.0046516;
+            timing () {
+                related_pin  : "CK";
+                timing_type  : min_pulse_width;
+                rise_constraint (pulse_1) {
+                    values ("0.024918");
+                }
+                fall_constraint (pulse_1) {
+                    values ("0.0264642");
+                }
+            }
+        }
+        pin (CK_N) {
+            direction          : input;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            capacitance        : 0.00583207;
+            rise_capacitance   : 0.0058381;
+            fall_capacitance   : 0.00582604;
+        }
+        pin (Q) {
+            direction          : output;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            function           : "IQ";
+            timing () {
+                related_pin  : "CK";
+                timing_sense : non_unate;
+                timing_type  : rising_edge;
+                cell_rise (slew_load_5x5) {
+                    values ( \
+                        "0.027008, 0.030059, 0.0349037, 0.0446317, 0.0647209", \
+                        "0.0275299, 0.0299919, 0.034399, 0.0437942, 0.0637272", \
+                        "0.0285587, 0.0312359, 0.0358328, 0.0451255, 0.064497", \
+                        "0.0307278, 0.033246, 0.037719, 0.0471861, 0.0670412", \
+                        "0.0316745, 0.0347302, 0.0398292, 0.0499471, 0.0699951" \
+                    );
+                }
+                rise_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0450793, 0.049437, 0.0577397, 0.0763445, 0.115359", \
+                        "0.0453947, 0.0495975, 0.0577559, 0.0762595, 0.115191", \
+                        "0.0471793, 0.0510983, 0.0587847, 0.0767126, 0.115452", \
+                        "0.05084, 0.0551536, 0.0626884, 0.0784459, 0.116031", \
+                        "0.0544419, 0.0588308, 0.0663874, 0.0829566, 0.119753" \
+                    );
+                }
+                cell_fall (slew_load_5x5) {
+                    values ( \
+                        "0.0335445, 0.0366776, 0.0419324, 0.0526434, 0.073887", \
+                        "0.0318005, 0.0349864, 0.0403005, 0.0510949, 0.0724296", \
+                        "0.032691, 0.0353174, 0.0397377, 0.0497418, 0.0714005", \
+                        "0.0355531, 0.0385203, 0.0433239, 0.0526479, 0.0710599", \
+                        "0.035656, 0.0393814, 0.0451758, 0.0558559, 0.0757659" \
+                    );
+                }
+                fall_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0281055, 0.0356121, 0.0474137, 0.069892, 0.112616", \
+                        "0.0274553, 0.0350776, 0.0470183, 0.069705, 0.112623", \
+                        "0.0220884, 0.0302416, 0.043251, 0.0669197, 0.111051", \
+                        "0.0255182, 0.0304588, 0.0388216, 0.0609831, 0.106987", \
+                        "0.0357508, 0.0405623, 0.0487706, 0.0659063, 0.101751" \
+                    );
+                }
+            }
+            internal_power () {
+                related_pin : "CK";
+                rise_power (energy_5x5) {
+                    values ( \
+                        "-0.000581407, -0.000605856, -0.00036848, 0.000320801, 0.00186985", \
+                        "-0.00055178, -0.000599, -0.000363599, 0.000317355, 0.00185705", \
+                        "-0.000599555, -0.00065039, -0.000352043, 0.000367167, 0.00191391", \
+                        "-0.00102976, -0.00117251, -0.000647393, 0.000193158, 0.00172011", \
+                        "-0.0195132, -0.0200519, -0.00787496, -0.00079859, 0.0010333" \
+                    );
+                }
+                fall_power (energy_5x5) {
+                    values ( \
+                        "-0.00157914, -0.00159999, -0.00135884, -0.000663789, 0.000923873", \
+                        "-0.00155121, -0.00159345, -0.00135355, -0.000666364, 0.000914347", \
+                        "-0.00159796, -0.00164103, -0.001337, -0.000611063, 0.000982284", \
+                        "-0.0020349, -0.0021563, -0.00161989, -0.000772125, 0.000814554", \
+                        "-0.0202896, -0.02065, -0.00870758, -0.00170083, 0.000216918" \
+                    );
+                }
+            }
+        }
+        pin (Q_N) {
+            direction          : output;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            function           : "IQN";
+            timing () {
+                related_pin  : "CK";
+                timing_sense : non_unate;
+                timing_type  : rising_edge;
+                cell_rise (slew_load_5x5) {
+                    values ( \
+                        "0.0270534, 0.0300527, 0.0348686, 0.0445778, 0.0646657", \
+                        "0.0275531, 0.0299858, 0.0343679, 0.0437413, 0.0636732", \
+                        "0.0286058, 0.0312586, 0.0358306, 0.0450869, 0.0644448", \
+                        "0.0306811, 0.0332106, 0.0376872, 0.0471488, 0.0669986", \
+                        "0.03156, 0.0346261, 0.0397353, 0.0498646, 0.0699222" \
+                    );
+                }
+                rise_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0448558, 0.0491443, 0.0573875, 0.0759221, 0.11497", \
+                        "0.045191, 0.0493291, 0.0574309, 0.0758523, 0.114791", \
+                        "0.0469173, 0.0507866, 0.058433, 0.0763146, 0.115066", \
+                        "0.0505811, 0.0548512, 0.0623261, 0.078025, 0.11568", \
+                        "0.0541603, 0.0584925, 0.0659955, 0.0825796, 0.119431" \
+                    );
+                }
+                cell_fall (slew_load_5x5) {
+                    values ( \
+                        "0.03311, 0.0362363, 0.0414292, 0.0521198, 0.0733768", \
+                        "0.0314041, 0.0345357, 0.0397829, 0.0505589, 0.0719094", \
+                        "0.0323497, 0.034952, 0.0393378, 0.0492224, 0.0708617", \
+                        "0.0351361, 0.0381039, 0.0429008, 0.052217, 0.0706191", \
+                        "0.0351801, 0.0389233, 0.044738, 0.0554369, 0.0753538" \
+                    );
+                }
+                fall_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0271007, 0.0346563, 0.0465623, 0.0690984, 0.111918", \
+                        "0.0263968, 0.0340764, 0.0461281, 0.068885, 0.111916", \
+                        "0.0210413, 0.029142, 0.0422634, 0.0660651, 0.110297", \
+                        "0.0249801, 0.0299126, 0.0382616, 0.0600739, 0.106237", \
+                        "0.0353567, 0.0401624, 0.0483481, 0.0654192, 0.101155" \
+                    );
+                }
+            }
+            internal_power () {
+                related_pin : "CK";
+                rise_power (energy_5x5) {
+                    values ( \
+                        "-0.00157914, -0.00159999, -0.00135884, -0.000663789, 0.000923873", \
+                        "-0.00155121, -0.00159345, -0.00135355, -0.000666364, 0.000914347", \
+                        "-0.00159796, -0.00164103, -0.001337, -0.000611063, 0.000982284", \
+                        "-0.0020349, -0.0021563, -0.00161989, -0.000772125, 0.000814554", \
+                        "-0.0202896, -0.02065, -0.00870758, -0.00170083, 0.000216918" \
+                    );
+                }
+                fall_power (energy_5x5) {
+                    values ( \
+                        "-0.000581407, -0.000605856, -0.00036848, 0.000320801, 0.00186985", \
+                        "-0.00055178, -0.000599, -0.000363599, 0.000317355, 0.00185705", \
+                        "-0.000599555, -0.00065039, -0.000352043, 0.000367167, 0.00191391", \
+                        "-0.00102976, -0.00117251, -0.000647393, 0.000193158, 0.00172011", \
+                        "-0.0195132, -0.0200519, -0.00787496, -0.00079859, 0.0010333" \
+                    );
+                }
+            }
+        }
+        ff (IQ, IQN) {
+            next_state : "IQN";
+            clocked_on : "CK";
+        }
+    }
+
     cell (ecl_latch_1) {
         area : 1209.6000;
         cell_leakage_power : 2.65569e+06;
@@ -384,7 +580,7 @@ library (jeml_ecl_ss) {
                     values ( \
                         "0.000112197, 0.000115228, 0.000117937, 0.000122291, 0.000159719", \
                         "0.000109036, 0.000114835, 0.000120377, 0.000127068, 0.000163487", \
-                        "0.000118245, 0.000121518, 0.00012477, 0.000130026, 0.000160325", \
+                        "0.000118245, 0.000121518, 0.000124769, 0.000130026, 0.000160325", \
                         "0.000127367, 0.000129359, 0.000131336, 0.000135537, 0.00014457", \
                         "0.000143612, 0.000144779, 0.000146124, 0.000138705, -3.84333e-05" \
                     );
@@ -505,7 +701,7 @@ library (jeml_ecl_ss) {
                     values ( \
                         "0.000112197, 0.000115228, 0.000117937, 0.000122291, 0.000159719", \
                         "0.000109036, 0.000114835, 0.000120377, 0.000127068, 0.000163487", \
-                        "0.000118245, 0.000121518, 0.00012477, 0.000130026, 0.000160325", \
+                        "0.000118245, 0.000121518, 0.000124769, 0.000130026, 0.000160325", \
                         "0.000127367, 0.000129359, 0.000131336, 0.000135537, 0.00014457", \
                         "0.000143612, 0.000144779, 0.000146124, 0.000138705, -3.84333e-05" \
                     );

@@ -48,6 +48,10 @@ library (jeml_ecl_tt) {
         index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
         index_2 ("0.004, 0.01, 0.02, 0.04, 0.08");
     }
+    lu_table_template (pulse_1) {
+        variable_1 : related_pin_transition;
+        index_1 ("0.01");
+    }
     lu_table_template (constraint_3x3) {
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
@@ -221,6 +225,198 @@ library (jeml_ecl_tt) {
                     );
                 }
             }
+        }
+    }
+
+    cell (ecl_div2_1) {
+        area : 1935.3600;
+        cell_leakage_power : 4.53565e+06;
+        leakage_power () {
+            when  : "!CK&!Q";
+            value : 4.53506e+06;
+        }
+        leakage_power () {
+            when  : "CK&Q";
+            value : 4.53592e+06;
+        }
+        leakage_power () {
+            when  : "!CK&Q";
+            value : 4.53589e+06;
+        }
+        leakage_power () {
+            when  : "CK&!Q";
+            value : 4.53572e+06;
+        }
+        pg_pin (VCC) { pg_type : primary_power;  voltage_name : VCC; }
+        pg_pin (VEE) { pg_type : primary_ground; voltage_name : VEE; }
+        pin (VCS) { direction : input; }
+        pin (VREF) { direction : input; }
+        pin (CK) {
+            direction          : input;
+            clock              : true;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            capacitance        : 0.00432781;
+            rise_capacitance   : 0.0043333;
+            fall_capacitance   : 0.00432231;
+            timing () {
+                related_pin  : "CK";
+                timing_type  : min_pulse_width;
+                rise_constraint (pulse_1) {
+                    values ("0.0204791");
+                }
+                fall_constraint (pulse_1) {
+                    values ("0.0220469");
+                }
+            }
+        }
+        pin (CK_N) {
+            direction          : input;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            capacitance        : 0.00550727;
+            rise_capacitance   : 0.00551096;
+            fall_capacitance   : 0.00550357;
+        }
+        pin (Q) {
+            direction          : output;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            function           : "IQ";
+            timing () {
+                related_pin  : "CK";
+                timing_sense : non_unate;
+                timing_type  : rising_edge;
+                cell_rise (slew_load_5x5) {
+                    values ( \
+                        "0.0209649, 0.0238255, 0.0282587, 0.0371013, 0.0554611", \
+                        "0.0216785, 0.0239052, 0.0278538, 0.0363444, 0.054507", \
+                        "0.0223812, 0.0248744, 0.0290596, 0.0377833, 0.0554337", \
+                        "0.0245647, 0.026854, 0.030915, 0.0394961, 0.057513", \
+                        "0.0257302, 0.028412, 0.0329416, 0.0419695, 0.0599934" \
+                    );
+                }
+                rise_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0372842, 0.0413677, 0.0492122, 0.0664886, 0.102463", \
+                        "0.0376727, 0.0415551, 0.0492474, 0.0664124, 0.102307", \
+                        "0.0390413, 0.0426537, 0.049901, 0.0666519, 0.102501", \
+                        "0.0411983, 0.0452629, 0.0526214, 0.0679915, 0.102774", \
+                        "0.0435316, 0.0475847, 0.0546312, 0.0701814, 0.104791" \
+                    );
+                }
+                cell_fall (slew_load_5x5) {
+                    values ( \
+                        "0.0263857, 0.0291652, 0.0339449, 0.0436644, 0.0629087", \
+                        "0.0246214, 0.0274109, 0.032273, 0.0420928, 0.061461", \
+                        "0.0264171, 0.0288537, 0.032828, 0.0411534, 0.0607527", \
+                        "0.0287538, 0.0314691, 0.0358451, 0.0444357, 0.0615184", \
+                        "0.0290098, 0.0323038, 0.0374308, 0.0469832, 0.0651369" \
+                    );
+                }
+                fall_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0232531, 0.0300577, 0.0407264, 0.0610819, 0.100121", \
+                        "0.0222086, 0.0292045, 0.0401092, 0.0608038, 0.100095", \
+                        "0.0175027, 0.0239553, 0.0362215, 0.0579775, 0.0981856", \
+                        "0.0216983, 0.0264709, 0.0345187, 0.0522091, 0.0946911", \
+                        "0.0285461, 0.0331467, 0.0410484, 0.0574757, 0.0912685" \
+                    );
+                }
+            }
+            internal_power () {
+                related_pin : "CK";
+                rise_power (energy_5x5) {
+                    values ( \
+                        "-0.00100732, -0.00104214, -0.00093357, -0.000598347, 0.000205378", \
+                        "-0.00086044, -0.000903889, -0.000802714, -0.000479897, 0.000316323", \
+                        "-0.000905935, -0.000960576, -0.000842965, -0.000515707, 0.000279891", \
+                        "-0.001055, -0.00116777, -0.000967458, -0.000632746, 0.000121348", \
+                        "-0.0160502, -0.0167802, -0.00526042, -0.00113809, -0.000369405" \
+                    );
+                }
+                fall_power (energy_5x5) {
+                    values ( \
+                        "-0.00205079, -0.00208531, -0.00197524, -0.00163738, -0.000809939", \
+                        "-0.00190236, -0.00194457, -0.00184077, -0.00151418, -0.000691651", \
+                        "-0.00195011, -0.00200305, -0.00188234, -0.00155123, -0.000725335", \
+                        "-0.00210481, -0.00221132, -0.00200252, -0.00166176, -0.000865786", \
+                        "-0.0170349, -0.0176237, -0.00624379, -0.00213177, -0.00128932" \
+                    );
+                }
+            }
+        }
+        pin (Q_N) {
+            direction          : output;
+            related_power_pin  : VCC;
+            related_ground_pin : VEE;
+            function           : "IQN";
+            timing () {
+                related_pin  : "CK";
+                timing_sense : non_unate;
+                timing_type  : rising_edge;
+                cell_rise (slew_load_5x5) {
+                    values ( \
+                        "0.0210377, 0.0238291, 0.0282315, 0.0370571, 0.0554142", \
+                        "0.0217199, 0.0239124, 0.0278328, 0.0363035, 0.0544642", \
+                        "0.0224304, 0.0248971, 0.02906, 0.0377589, 0.0553917", \
+                        "0.0245288, 0.0268281, 0.0308913, 0.0394677, 0.0574805", \
+                        "0.0256275, 0.0283199, 0.0328603, 0.0418975, 0.0599313" \
+                    );
+                }
+                rise_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0370985, 0.0411272, 0.0489043, 0.0660976, 0.102111", \
+                        "0.0374867, 0.0413029, 0.048945, 0.0660447, 0.101938", \
+                        "0.0387872, 0.0423513, 0.0495583, 0.0662848, 0.102151", \
+                        "0.0409434, 0.0449679, 0.0522787, 0.0676137, 0.102459", \
+                        "0.0432909, 0.0472711, 0.0542582, 0.0698238, 0.104499" \
+                    );
+                }
+                cell_fall (slew_load_5x5) {
+                    values ( \
+                        "0.0260133, 0.0287757, 0.0334804, 0.0431742, 0.0624496", \
+                        "0.0242619, 0.0270194, 0.0317917, 0.0415926, 0.0609911", \
+                        "0.0260744, 0.0285058, 0.0324674, 0.0406981, 0.0602569", \
+                        "0.028346, 0.0310739, 0.0354501, 0.0440332, 0.0611085", \
+                        "0.0285694, 0.0318759, 0.0370315, 0.0465951, 0.0647489" \
+                    );
+                }
+                fall_transition (slew_load_5x5) {
+                    values ( \
+                        "0.0223411, 0.0291992, 0.0399436, 0.0603692, 0.099479", \
+                        "0.0211805, 0.0282623, 0.0392709, 0.0600613, 0.0994421", \
+                        "0.0168972, 0.0229909, 0.0353228, 0.057214, 0.0975006", \
+                        "0.0211985, 0.0259654, 0.0339898, 0.0514035, 0.093995", \
+                        "0.0281722, 0.0327555, 0.0406193, 0.0569815, 0.0907393" \
+                    );
+                }
+            }
+            internal_power () {
+                related_pin : "CK";
+                rise_power (energy_5x5) {
+                    values ( \
+                        "-0.00205079, -0.00208531, -0.00197524, -0.00163738, -0.000809939", \
+                        "-0.00190236, -0.00194457, -0.00184077, -0.00151418, -0.000691651", \
+                        "-0.00195011, -0.00200305, -0.00188234, -0.00155123, -0.000725335", \
+                        "-0.00210481, -0.00221132, -0.00200252, -0.00166176, -0.000865786", \
+                        "-0.0170349, -0.0176237, -0.00624379, -0.00213177, -0.00128932" \
+                    );
+                }
+                fall_power (energy_5x5) {
+                    values ( \
+                        "-0.00100732, -0.00104214, -0.00093357, -0.000598347, 0.000205378", \
+                        "-0.00086044, -0.000903889, -0.000802714, -0.000479897, 0.000316323", \
+                        "-0.000905935, -0.000960576, -0.000842965, -0.000515707, 0.000279891", \
+                        "-0.001055, -0.00116777, -0.000967458, -0.000632746, 0.000121348", \
+                        "-0.0160502, -0.0167802, -0.00526042, -0.00113809, -0.000369405" \
+                    );
+                }
+            }
+        }
+        ff (IQ, IQN) {
+            next_state : "IQN";
+            clocked_on : "CK";
         }
     }
 

@@ -12,12 +12,12 @@ XCORE_QT core_tail VCS core_source VEE npn13G2 Nx=2 le=0.90u we=0.07u
 XCORE_RC1 VCC Q_N VEE rppd w=1.0u l=2.36u
 XCORE_RC2 VCC Q VEE rppd w=1.0u l=2.36u
 XCORE_RCS core_source VEE VEE rppd w=1.0u l=1.34u
-XQF1 VCC CK ckl VEE npn13G2 Nx=1 le=0.90u we=0.07u
-XQF2 VCC CK_N ckl_n VEE npn13G2 Nx=1 le=0.90u we=0.07u
-XQS1 sink1 VCS source1 VEE npn13G2 Nx=1 le=0.90u we=0.07u
-XQS2 sink2 VCS source2 VEE npn13G2 Nx=1 le=0.90u we=0.07u
-XRCS1 source1 VEE VEE rppd w=0.5u l=1.34u
-XRCS2 source2 VEE VEE rppd w=0.5u l=1.34u
-XRSER1 ckl sink1 VEE rppd w=0.5u l=2.20u
-XRSER2 ckl_n sink2 VEE rppd w=0.5u l=2.20u
+XEF_QF1 VCC CK ckl VEE npn13G2 Nx=1 le=0.90u we=0.07u
+XEF_QF2 VCC CK_N ckl_n VEE npn13G2 Nx=1 le=0.90u we=0.07u
+XEF_QS1 ef_sink1 VCS ef_source1 VEE npn13G2 Nx=1 le=0.90u we=0.07u
+XEF_QS2 ef_sink2 VCS ef_source2 VEE npn13G2 Nx=1 le=0.90u we=0.07u
+XEF_RCS1 ef_source1 VEE VEE rppd w=0.5u l=1.34u
+XEF_RCS2 ef_source2 VEE VEE rppd w=0.5u l=1.34u
+XEF_RSER1 ckl ef_sink1 VEE rppd w=0.5u l=2.20u
+XEF_RSER2 ckl_n ef_sink2 VEE rppd w=0.5u l=2.20u
 .ends ecl_latch_1

@@ -32,7 +32,7 @@ proc jeml::source::read {path} {
     set reader [interp create -safe]
     $reader alias cell ::jeml::source::cmd_cell $reader
     $reader alias core ::jeml::source::cmd_core
-    foreach command {sites function enable port pins drives device wire via tap ntap place} {
+    foreach command {sites function enable clock port pins drives device wire via tap ntap place} {
         $reader alias $command ::jeml::source::cmd_$command
     }
     $reader alias term ::jeml::source::term
@@ -90,7 +90,7 @@ proc jeml::source::cmd_cell {reader name body} {
 }
 
 proc jeml::source::empty {kind name} {
-    return [dict create kind $kind name $name sites {} function {} enable {} ports {} pins {} \
+    return [dict create kind $kind name $name sites {} function {} enable {} clock {} ports {} pins {} \
         devices {} wires {} vias {} taps {} ntaps {} drives {}]
 }
 
@@ -117,6 +117,17 @@ proc jeml::source::cmd_enable {pin} {
         error "enable is given twice"
     }
     dict set current enable $pin
+}
+
+# A flip-flop: the function is taken on each rising edge of PIN.
+proc jeml::source::cmd_clock {pin} {
+    variable current
+    need_cell
+    need_kind cell clock
+    if {[dict get $current clock] ne {}} {
+        error "clock is given twice"
+    }
+    dict set current clock $pin
 }
 
 proc jeml::source::cmd_port {name direction track} {
@@ -426,7 +437,7 @@ proc jeml::source::read_core {name} {
     set reader [interp create -safe]
     $reader alias core ::jeml::source::core_body $reader $name
     $reader alias cell ::jeml::source::cmd_cell_in_core
-    foreach command {sites function enable port pins drives device wire via tap ntap place} {
+    foreach command {sites function enable clock port pins drives device wire via tap ntap place} {
         $reader alias $command ::jeml::source::cmd_$command
     }
     $reader alias term ::jeml::source::term
@@ -555,15 +566,21 @@ proc jeml::source::check {cell} {
         }
     }
 
-    # the enable of a latch is an input pair
-    set enable [dict get $cell enable]
-    if {$enable ne {}} {
-        if {[dict get $cell function] eq {}} {
-            error "$name: enable $enable is given to a cell with no function"
+    # the enable of a latch and the clock of a flip-flop are input pairs
+    if {[dict get $cell enable] ne {} && [dict get $cell clock] ne {}} {
+        error "$name: a cell has an enable or a clock, not both"
+    }
+    foreach what {enable clock} {
+        set pin [dict get $cell $what]
+        if {$pin eq {}} {
+            continue
         }
-        foreach pin [list $enable ${enable}_N] {
-            if {![dict exists $cell ports $pin] || [dict get $cell ports $pin direction] ne "input"} {
-                error "$name: enable $enable needs input ports $enable and ${enable}_N"
+        if {[dict get $cell function] eq {}} {
+            error "$name: $what $pin is given to a cell with no function"
+        }
+        foreach port [list $pin ${pin}_N] {
+            if {![dict exists $cell ports $port] || [dict get $cell ports $port direction] ne "input"} {
+                error "$name: $what $pin needs input ports $pin and ${pin}_N"
             }
         }
     }

@@ -3,10 +3,15 @@
 # ============================================================================
 #
 # tclsh tests/run.tcl [PATTERN ...]
+#
+# JEML_TEST_WORK names another work folder, so that two runs can go at once.
 
 namespace eval runner {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable work    [file join $root build tests]
+    if {[info exists ::env(JEML_TEST_WORK)] && $::env(JEML_TEST_WORK) ne {}} {
+        set work [file normalize $::env(JEML_TEST_WORK)]
+    }
     variable cases   {}
     variable broken  {}
 }

@@ -14,6 +14,13 @@ proc figure_value {figures name} {
     return [lindex [dict get $figures $name] 0]
 }
 
+# The good log with PATTERN replaced by REPLACEMENT, as regsub -line takes
+# them, written to the work folder as SLUG.out.
+proc edited_log {slug pattern replacement} {
+    set text [regsub -line $pattern [read_text [bias_case good]] $replacement]
+    return [write_text [work_path bias $slug.out] $text]
+}
+
 # {min max} of a spec row of a configuration, {} where a side is open.
 proc row_bounds {config row} {
     set script {
@@ -48,11 +55,16 @@ proc within {value bounds} {
 check bias/read-good {
     set found [bias::read_log [bias_case good]]
     set devices [list b_q1 b_q2 b_q3 b_qf b_qr b_qv u_q1 u_q2 u_q3 \
-        l_qc1 l_qc2 l_qd1 l_qd2 l_qh1 l_qh2 l_qt l_qf1 l_qf2 l_qs1 l_qs2]
+        l_qc1 l_qc2 l_qd1 l_qd2 l_qh1 l_qh2 l_qt l_qf1 l_qf2 l_qs1 l_qs2 \
+        d_slave_qc1 d_slave_qc2 d_slave_qd1 d_slave_qd2 d_slave_qh1 d_slave_qh2 d_slave_qt \
+        d_master_qc1 d_master_qc2 d_master_qd1 d_master_qd2 d_master_qh1 d_master_qh2 d_master_qt \
+        d_ef_qf1 d_ef_qf2 d_ef_qs1 d_ef_qs2]
     expect_equal [dict keys [dict get $found hbts]] $devices
     expect_equal [dict get $found hbts l_qt] {vce_down 1.65434 vce_on 0.571463}
+    expect_equal [dict get $found hbts d_master_qt] {vce_down 1.62484 vce_on 0.571359}
     expect_equal [dict get $found hbts b_q3 vce_on] 1.20572
     expect_equal [dict get $found scalars vr_v] 2.507128e-01
+    expect_equal [dict get $found standby] {b 1.863913e-10 u 1.606449e-10 l 4.306772e-10 d 9.092525e-10}
 }
 
 fails bias/read-missing-file {
@@ -99,6 +111,7 @@ check bias/reduce-good {
     expect_near [figure_value $figures standby_bias_ua] 1.863913e-4 1e-12 "bias standby"
     expect_near [figure_value $figures standby_buf_na] 0.1606449 1e-9 "buffer standby"
     expect_near [figure_value $figures standby_latch_na] 0.4306772 1e-9 "latch standby"
+    expect_near [figure_value $figures standby_div2_na] 0.9092525 1e-9 "divider standby"
     expect_equal [dict get $figures vce_powered_max] {1.22733 b_qv}
     expect_equal [dict get $figures vce_down_max] {2.5 b_q2}
     expect_equal [dict get $figures release_over_ns] [list [expr {4.35707E-08 * 1e9}] b_q3]
@@ -123,7 +136,8 @@ check bias/rows-hold-good {
     set figures [bias_figures good]
     foreach {row figure} {bias_vr_error vr_error_pct bias_vref_error vref_error_mv
                           bias_standby standby_bias_ua buf_standby standby_buf_na
-                          latch_standby standby_latch_na bias_clamp clamp_kohm} {
+                          latch_standby standby_latch_na div2_standby standby_div2_na
+                          bias_clamp clamp_kohm} {
         expect_true [within [figure_value $figures $figure] [row_bounds ecl.toml $row]] "$row holds on the good log"
     }
 }
@@ -132,11 +146,18 @@ check bias/rows-refuse-past {
     source [repo_path tests cases bias past_limits.tcl]
     set rows {vr_error_pct bias_vr_error vref_error_mv bias_vref_error
               standby_bias_ua bias_standby standby_buf_na buf_standby
-              standby_latch_na latch_standby clamp_kohm bias_clamp}
+              standby_latch_na latch_standby standby_div2_na div2_standby clamp_kohm bias_clamp}
     set text [read_text [bias_case good]]
     set index 0
-    foreach {figure scalar value} $edits {
-        set edited [regsub -line "^$scalar\\s*=.*$" $text "$scalar = $value"]
+    foreach {figure line value} $edits {
+        if {[llength $line] > 1} {
+            set edited [regsub -line "^$line .*$" $text "$line $value"]
+        } else {
+            set edited [regsub -line "^$line\\s*=.*$" $text "$line = $value"]
+        }
+        if {$edited eq $text} {
+            error "the edit of '$line' changes nothing"
+        }
         set path [write_text [work_path bias past_[incr index].out] $edited]
         set got [figure_value [bias::reduce [bias::read_log $path]] $figure]
         set bounds [row_bounds ecl.toml [dict get $rows $figure]]
@@ -147,35 +168,25 @@ check bias/rows-refuse-past {
 # ---- HBTs without a current ----------------------------------------------------------
 
 fails bias/read-garbled-hbt-vce {
-    set text [read_text [bias_case good]]
-    set text [regsub -line {^hbt_vce l_qt .*$} $text {hbt_vce l_qt vce_down 1.65434 over_s 0}]
-    bias::read_log [write_text [work_path bias hbt_vce_garbled.out] $text]
+    bias::read_log [edited_log hbt_vce_garbled {^hbt_vce l_qt .*$} {hbt_vce l_qt vce_down 1.65434 over_s 0}]
 } {garbled HBT line 'hbt_vce l_qt vce_down 1.65434 over_s 0'}
 
 fails bias/read-hbt-vce-not-number {
-    set text [read_text [bias_case good]]
-    set text [regsub -line {^hbt_vce l_qt vce_down 1.65434} $text {hbt_vce l_qt vce_down 1.6543x}]
-    bias::read_log [write_text [work_path bias hbt_vce_number.out] $text]
+    bias::read_log [edited_log hbt_vce_number {^hbt_vce l_qt vce_down 1.65434} {hbt_vce l_qt vce_down 1.6543x}]
 } {vce_down of l_qt is '1.6543x', no number}
 
 fails bias/read-hbt-vce-twice {
-    set text [read_text [bias_case good]]
-    set text [regsub -line {^hbt_vce l_qt .*$} $text "&\n&"]
-    bias::read_log [write_text [work_path bias hbt_vce_twice.out] $text]
+    bias::read_log [edited_log hbt_vce_twice {^hbt_vce l_qt .*$} "&\n&"]
 } {HBT l_qt is printed twice}
 
 # A latch HBT clashing with a buffer's name is a second print as well.
 fails bias/read-hbt-vce-clash {
-    set text [read_text [bias_case good]]
-    set text [regsub -line {^hbt_vce l_qt } $text {hbt_vce u_q3 }]
-    bias::read_log [write_text [work_path bias hbt_vce_clash.out] $text]
+    bias::read_log [edited_log hbt_vce_clash {^hbt_vce l_qt } {hbt_vce u_q3 }]
 } {HBT u_q3 is printed twice}
 
 fails bias/read-lacking-latch-standby {
-    set text [read_text [bias_case good]]
-    set text [regsub -line {^standby_latch_a.*\n} $text {}]
-    bias::read_log [write_text [work_path bias lacking_latch.out] $text]
-} {run log '*lacking_latch.out' does not print standby_latch_a}
+    bias::read_log [edited_log lacking_latch {^standby l .*\n} {}]
+} {run log '*lacking_latch.out' does not print the standby of ecl_latch_1 (meter l)}
 
 # HBTs without over_s count for Vce, in both orders, and never for the release.
 check bias/largest-with-vce-only-hbts {
@@ -192,14 +203,66 @@ fails bias/largest-no-hbt-with-figure {
     bias::largest [dict create qa {vce_on 1.30 vce_down 2.0}] over_s
 } {no HBT has a over_s figure}
 
+# The good log with the hbt_vce line of DEVICE raised from its FROM figures
+# to vce_down 3.81 and vce_on 1.41. DEVICE then sets both largest figures,
+# and both rows refuse them.
+proc expect_sets_vce_max {slug device from whose} {
+    set path [edited_log $slug "^hbt_vce $device $from" "hbt_vce $device vce_down 3.81 vce_on 1.41"]
+    set figures [bias::reduce [bias::read_log $path]]
+    expect_equal [dict get $figures vce_powered_max] [list 1.41 $device]
+    expect_equal [dict get $figures vce_down_max] [list 3.81 $device]
+    foreach {row figure} {row_vce_max vce_powered_max row_vce_powered_down vce_down_max} {
+        expect_true [expr {![within [figure_value $figures $figure] [row_bounds ecl.toml $row]]}] "$row refuses $whose figure"
+    }
+}
+
 # The latch's Vce alone sets the largest settled Vce once it is the largest.
 check bias/latch-sets-vce-max {
+    expect_sets_vce_max latch_high l_qf2 {vce_down 0.802514 vce_on 1.22446} "the latch's"
+}
+
+# ---- the divider -------------------------------------------------------------------------
+
+fails bias/read-lacking-div2-standby {
+    bias::read_log [edited_log lacking_div2 {^standby d .*\n} {}]
+} {run log '*lacking_div2.out' does not print the standby of ecl_div2_1 (meter d)}
+
+fails bias/read-div2-standby-not-number {
+    bias::read_log [edited_log div2_number {^standby d .*$} {standby d 9.09e-1O}]
+} {standby of meter d is '9.09e-1O', no number}
+
+fails bias/read-standby-twice {
+    bias::read_log [edited_log standby_twice {^standby u .*$} "&\n&"]
+} {standby of meter u is printed twice}
+
+fails bias/read-standby-garbled {
+    bias::read_log [edited_log standby_garbled {^standby b .*$} {standby b}]
+} {garbled standby line 'standby b'}
+
+fails bias/read-standby-unknown-meter {
+    bias::read_log [edited_log standby_unknown {^standby d .*$} "&\nstandby x 1e-10"]
+} {run log '*standby_unknown.out' prints the standby of an unknown meter x}
+
+# The meas lines that the deck prints under one name pass unread.
+check bias/standby-meas-lines-unread {
     set text [read_text [bias_case good]]
-    set text [regsub -line {^hbt_vce l_qf2 vce_down 0.802514 vce_on 1.22446} $text {hbt_vce l_qf2 vce_down 3.81 vce_on 1.41}]
-    set figures [bias::reduce [bias::read_log [write_text [work_path bias latch_high.out] $text]]]
-    expect_equal [dict get $figures vce_powered_max] {1.41 l_qf2}
-    expect_equal [dict get $figures vce_down_max] {3.81 l_qf2}
-    foreach {row figure} {row_vce_max vce_powered_max row_vce_powered_down vce_down_max} {
-        expect_true [expr {![within [figure_value $figures $figure] [row_bounds ecl.toml $row]]}] "$row refuses the latch's figure"
+    expect_equal [llength [regexp -all -inline -line {^standby_a\s*=} $text]] 4 "standby_a lines of the good log"
+    set figures [bias_figures good]
+    expect_near [figure_value $figures standby_bias_ua] 1.863913e-4 1e-12 "bias standby"
+}
+
+# The divider's Vce alone sets both largest figures once it is the largest.
+check bias/div2-sets-vce-max {
+    expect_sets_vce_max div2_high d_ef_qs1 {vce_down 2.07683 vce_on 1.03973} "the divider's"
+}
+
+# Each standby row of the divider holds the good figure and refuses one just
+# past its limit, in both configurations.
+check bias/div2-standby-rows {
+    foreach {config row} {ecl.toml div2_standby ecl.toml div2_standby_ss ecl_corners.toml div2_standby_hot} {
+        set bounds [row_bounds $config $row]
+        expect_equal $bounds {{} 50} "bounds of $row"
+        expect_true [within 0.9092525 $bounds] "$row holds the good figure"
+        expect_true [expr {![within 50.01 $bounds]}] "$row refuses 50.01 nA"
     }
 }

@@ -4,6 +4,9 @@
 
 variable config {}
 
+# test_char_toggle.tcl takes these two as well
+namespace export case_path signoff_config
+
 # The .txt tables under tests/cases/char, wave.txt among them, are test inputs
 # in ngspice wrdata form, which allows no comment line.
 proc case_path {args} {
@@ -725,68 +728,66 @@ proc constraint_setup {} {
     return [dict create function {Q = D} levels [dict create Q $output Q_N $output]]
 }
 
+proc constraint_measure {kind folder} {
+    return [jeml::char::measure_constraint [constraint_run $kind $folder] [constraint_setup] {vdd 2.5}]
+}
+
 # Q comes within 40 mV of 2.5 V at 0.29 ns and Q_N of 2.1 V at 0.33 ns, or
 # the other way round: either way the later, 0.13 ns past the ramp's end.
 check char/constraint-setup-q-first {
-    set value [jeml::char::measure_constraint [constraint_run setup setup_q_first] [constraint_setup] {vdd 2.5}]
-    expect_near $value 0.13e-9 1e-15 "setup measure"
+    expect_near [constraint_measure setup setup_q_first] 0.13e-9 1e-15 "setup measure"
 }
 
 check char/constraint-setup-q-n-first {
-    set value [jeml::char::measure_constraint [constraint_run setup setup_qn_first] [constraint_setup] {vdd 2.5}]
-    expect_near $value 0.13e-9 1e-15 "setup measure"
+    expect_near [constraint_measure setup setup_qn_first] 0.13e-9 1e-15 "setup measure"
 }
 
 # Q falls back and ends outside the band, so it counts as settling at the stop.
 check char/constraint-setup-lost {
-    set value [jeml::char::measure_constraint [constraint_run setup setup_lost] [constraint_setup] {vdd 2.5}]
-    expect_near $value 0.3e-9 1e-15 "setup measure"
+    expect_near [constraint_measure setup setup_lost] 0.3e-9 1e-15 "setup measure"
 }
 
 # The levels are 2.2 and 2.4 V. Q rises 50 mV past 2.2 V and Q_N falls 20 mV
 # past 2.4 V, or the other way round: either way 0.25 of the 0.2 V between.
 check char/constraint-hold-q-worse {
-    set value [jeml::char::measure_constraint [constraint_run hold hold_q_worse] [constraint_setup] {vdd 2.5}]
-    expect_near $value 0.25 1e-12 "hold measure"
+    expect_near [constraint_measure hold hold_q_worse] 0.25 1e-12 "hold measure"
 }
 
 check char/constraint-hold-q-n-worse {
-    set value [jeml::char::measure_constraint [constraint_run hold hold_qn_worse] [constraint_setup] {vdd 2.5}]
-    expect_near $value 0.25 1e-12 "hold measure"
+    expect_near [constraint_measure hold hold_qn_worse] 0.25 1e-12 "hold measure"
 }
 
 # Both outputs stay inside their levels.
 check char/constraint-hold-inside {
-    set value [jeml::char::measure_constraint [constraint_run hold hold_inside] [constraint_setup] {vdd 2.5}]
-    expect_near $value 0.0 1e-12 "hold measure"
+    expect_near [constraint_measure hold hold_inside] 0.0 1e-12 "hold measure"
 }
 
 fails char/constraint-word {
-    jeml::char::measure_constraint [constraint_run setup word] [constraint_setup] {vdd 2.5}
+    constraint_measure setup word
 } {waveform table '*word/wave.txt' line 4 holds '2.3OOOOOOOe+00', no number}
 
 fails char/constraint-nan {
-    jeml::char::measure_constraint [constraint_run setup nan] [constraint_setup] {vdd 2.5}
+    constraint_measure setup nan
 } {waveform table '*nan/wave.txt' line 4 holds 'nan', no number}
 
 fails char/constraint-no-complement {
-    jeml::char::measure_constraint [constraint_run setup no_complement] [constraint_setup] {vdd 2.5}
+    constraint_measure setup no_complement
 } {waveform table has no column 'v(q_n)'}
 
 fails char/constraint-cut {
-    jeml::char::measure_constraint [constraint_run setup cut] [constraint_setup] {vdd 2.5}
+    constraint_measure setup cut
 } {the run ends at 0.35 ns, short of its stop at 0.5 ns}
 
 fails char/constraint-cut-line {
-    jeml::char::measure_constraint [constraint_run setup cut_line] [constraint_setup] {vdd 2.5}
+    constraint_measure setup cut_line
 } {waveform table '*cut_line/wave.txt' line 7 has 2 values for 3 columns}
 
 fails char/constraint-no-file {
-    jeml::char::measure_constraint [constraint_run setup no_such_run] [constraint_setup] {vdd 2.5}
+    constraint_measure setup no_such_run
 } {waveform table '*no_such_run/wave.txt' cannot be read}
 
 fails char/constraint-start-between {
-    jeml::char::measure_constraint [constraint_run setup between] [constraint_setup] {vdd 2.5}
+    constraint_measure setup between
 } {Q starts at 2.3000 V, between its levels}
 
 # Setup puts D's 50 % point 5 ps before CK's, hold 5 ps after; the earlier

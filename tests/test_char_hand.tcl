@@ -119,25 +119,52 @@ check char-hand/latch-leakage {
     }
 }
 
+# ---- simulation ------------------------------------------------------------------
+
+# {config corner setup netlists} of CELL at tt, on its extracted netlist.
+proc tt_context {cell} {
+    set config [jeml::config::read [repo_path signoff ecl.toml]]
+    set netlists [jeml::char::netlists $config $cell [repo_path build extracted]]
+    set corner [jeml::config::corner $config tt]
+    set setup [jeml::char::cell_setup [repo_path] $config $cell [lindex $netlists 0]]
+    return [list $config $corner $setup $netlists]
+}
+
+# Runs DECK in its own work folder SLUG, under the pool label LABEL, and
+# returns the folder.
+proc run_deck {deck slug label} {
+    set folder [work_path char_hand $slug]
+    write_text [file join $folder deck.sp] $deck
+    jeml::pool::run [list [list $folder deck.sp $label]] 1 [jeml::tools::kit]
+    return $folder
+}
+
+# Figures of a clock run of DECK, as measure_run takes them: CK rises at the
+# first time of TIMING, the outputs have settled by the second, and the
+# input charge is taken from each of CHARGES.
+proc clock_figures {setup corner deck slug label timing settle charges} {
+    set folder [run_deck $deck $slug $label]
+    lassign $timing open settled
+    set run [dict create folder $folder input CK timing $timing settle $settle \
+        edges [list [list $open rise $settled]] charges $charges \
+        outputs {Q Q_N} rails [jeml::deck::rails $setup]]
+    return [jeml::char::measure_run $run $setup $corner]
+}
+
 # ---- energy ------------------------------------------------------------------------
 
 # Edge figures of CELL with INPUT switching, the other inputs at SIDE and a
 # 40 fF load on OUTPUT alone.
 proc one_output_run {cell input side output} {
     set load 40e-15
-    set config [jeml::config::read [repo_path signoff ecl.toml]]
-    set netlists [jeml::char::netlists $config $cell [repo_path build extracted]]
-    set corner [jeml::config::corner $config tt]
-    set setup [jeml::char::cell_setup [repo_path] $config $cell [lindex $netlists 0]]
+    lassign [tt_context $cell] config corner setup netlists
     set ramp [expr {0.020e-9 / 0.6}]
     set timing [jeml::char::timing $ramp]
     set deck [jeml::deck::transition $setup $corner [jeml::tools::kit] $netlists $input $side $ramp $load $timing]
     set other [string tolower [expr {[string match *_N $output] ? [string range $output 0 end-2] : "${output}_N"}]]
     set count [regsub -line "^cload_$other $other 0 \\S+\$" $deck "cload_$other $other 0 0" deck]
     expect_equal $count 1 "complement loads taken off"
-    set folder [work_path char_hand energy_$cell]
-    write_text [file join $folder deck.sp] $deck
-    jeml::pool::run [list [list $folder deck.sp energy]] 1 [jeml::tools::kit]
+    set folder [run_deck $deck energy_$cell energy]
     set run [dict create folder $folder input $input timing $timing settle $jeml::char::settle \
         outputs [dict get $setup outputs] rails [jeml::deck::rails $setup]]
     return [list [jeml::char::measure_run $run $setup $corner] $load]
@@ -166,6 +193,38 @@ check char-hand/latch-energy-one-output {
     set hand [expr {$vcc * $load * $swing}]
     expect_near [expr {[dict get $figures Q rise energy] / $hand}] 1.0 0.15 "rising Q over VCC C Vs"
     expect_near [expr {[dict get $figures Q fall energy] / -$hand}] 1.0 0.15 "falling Q over -VCC C Vs"
+}
+
+# ecl_div2_1 with its clock rising and a 40 fF load on Q alone, from the
+# settled state with VALUE's complement stored, as the tables take it. The
+# slave passes the master's level to Q, so the edge is a CML pair's edge.
+proc div2_one_output {value} {
+    set load 40e-15
+    lassign [tt_context ecl_div2_1] config corner setup netlists
+    set ramp [expr {0.020e-9 / 0.6}]
+    set settle 0.5e-9
+    set open 0.1e-9
+    set stop [expr {$open + $ramp + $settle}]
+    set deck [jeml::deck::toggle_clock $setup $corner [jeml::tools::kit] $netlists $value $ramp \
+        [list $open $stop [expr {$stop + $ramp}]] [list [list $load $stop wave.txt]]]
+    set count [regsub -line {^alter cload_q_n \S+$} $deck {alter cload_q_n 0} deck]
+    expect_equal $count 1 "Q_N load taken off"
+    set figures [clock_figures $setup $corner $deck div2_energy_$value div2_energy [list $open $stop] $settle [list $open]]
+    set direction [expr {$value ? "rise" : "fall"}]
+    return [list [dict get $figures Q $direction energy] $load]
+}
+
+# Stands in for signoff's energy items of ecl_div2_1: a rising Q takes VCC C
+# Vs more from VCC and a falling one gives it to the tail, as for the buffer.
+check char-hand/div2-energy-one-output {
+    variable vcc
+    variable swing
+    foreach value {1 0} sign {1 -1} label {rising falling} {
+        lassign [div2_one_output $value] energy load
+        set hand [expr {$sign * $vcc * $load * $swing}]
+        expect_near [expr {$energy / $hand}] 1.0 0.15 \
+            "$label Q over [expr {$sign > 0 ? {} : {-}}]VCC C Vs ([format %.2f [expr {$energy * 1e15}]] against [format %.2f [expr {$hand * 1e15}]] fJ)"
+    }
 }
 
 # ---- latch: opening edge ----------------------------------------------------------
@@ -287,25 +346,93 @@ proc latch_fall_delay {config corner setup netlists lead} {
         incr count [regsub -line {^vd_n d_n 0 .*$} $deck [jeml::deck::pwl d_n [list 0 $low 0.1e-9 $low [expr {0.1e-9 + $ramp}] $high $stop $high]] deck]
         expect_equal $count 2 "D sources changed"
     }
-    set folder [work_path char_hand history_[format %.0f [expr {$lead * 1e12}]]]
-    write_text [file join $folder deck.sp] $deck
-    jeml::pool::run [list [list $folder deck.sp history]] 1 [jeml::tools::kit]
-    set run [dict create folder $folder input CK timing $timing settle $jeml::char::settle \
-        edges [list [list $open rise [lindex $timing 1]]] charges [list $open [lindex $timing 1]] \
-        outputs {Q Q_N} rails [jeml::deck::rails $setup]]
-    return [dict get [jeml::char::measure_run $run $setup $corner] Q fall delay]
+    set figures [clock_figures $setup $corner $deck history_[format %.0f [expr {$lead * 1e12}]] history \
+        $timing $jeml::char::settle [list $open [lindex $timing 1]]]
+    return [dict get $figures Q fall delay]
+}
+
+# The TABLE delay must hold the SETTLED run within 1 %, and the run with a
+# history, LATER, must be faster by less than 15 %.
+proc expect_history {table settled later what} {
+    expect_near [expr {$table / $settled}] 1.0 0.01 \
+        "table over the settled run ([format %.2f [expr {$table * 1e12}]] against [format %.2f [expr {$settled * 1e12}]] ps)"
+    expect_true {$later < $settled && $later > 0.85 * $settled} \
+        "$what ([format %.2f [expr {$later * 1e12}]] ps) faster than the settled run by less than 15 %"
 }
 
 check char-hand/latch-hold-history {
-    set config [jeml::config::read [repo_path signoff ecl.toml]]
-    set netlists [jeml::char::netlists $config ecl_latch_1 [repo_path build extracted]]
-    set corner [jeml::config::corner $config tt]
-    set setup [jeml::char::cell_setup [repo_path] $config ecl_latch_1 [lindex $netlists 0]]
+    lassign [tt_context ecl_latch_1] config corner setup netlists
     set settled [latch_fall_delay $config $corner $setup $netlists 0]
     set early [latch_fall_delay $config $corner $setup $netlists 2e-9]
     set table [expr {[jeml::libread::lookup [arc_table [tt_cell ecl_latch_1] Q CK cell_fall] 0.080 0.010] * 1e-9}]
-    expect_near [expr {$table / $settled}] 1.0 0.01 \
-        "table over the settled run ([format %.2f [expr {$table * 1e12}]] against [format %.2f [expr {$settled * 1e12}]] ps)"
-    expect_true {$early < $settled && $early > 0.85 * $settled} \
-        "run after 2 ns ([format %.2f [expr {$early * 1e12}]] ps) faster than the settled run by less than 15 %"
+    expect_history $table $settled $early "run after 2 ns"
+}
+
+# ---- divider: the clock's history --------------------------------------------------
+
+# CK to Q falling at 40 ps and 4 fF, from the settled state with 1 stored as
+# the table takes it, and with Q toggled 4 ns and CK fallen 2 ns before the
+# measured edge. The slave's data pair floats while CK is low, so the edge
+# is slower the longer the master's outputs have stood still: the table
+# must hold the settled run within 1 %, and the toggled run must be faster
+# by less than 15 %.
+proc div2_fall_delay {config corner setup netlists history} {
+    set ramp [expr {0.040e-9 / 0.6}]
+    set settle [lindex $jeml::char::toggle_settle 0]
+    set open [expr {0.1e-9 + ($history ? 4e-9 : 0.0)}]
+    set stop [expr {$open + $ramp + $settle}]
+    set value [expr {$history ? 1 : 0}]
+    set deck [jeml::deck::toggle_clock $setup $corner [jeml::tools::kit] $netlists $value $ramp \
+        [list $open $stop [expr {$stop + $ramp}]] [list [list 4e-15 $stop wave.txt]]]
+    if {$history} {
+        set changes [list {0.1e-9 1} {2.1e-9 0} [list $open 1]]
+        set count 0
+        foreach line [jeml::deck::steps $setup CK [dict get $corner vdd] 0 $changes $ramp $stop] {
+            regexp {^(\S+ \S+ \S+) } $line -> head
+            incr count [regsub -line "^$head .*\$" $deck $line deck]
+        }
+        expect_equal $count 2 "CK sources changed"
+    }
+    set figures [clock_figures $setup $corner $deck div2_history_$history div2_history \
+        [list $open $stop] $settle [list $open]]
+    return [dict get $figures Q fall delay]
+}
+
+check char-hand/div2-toggle-history {
+    lassign [tt_context ecl_div2_1] config corner setup netlists
+    set settled [div2_fall_delay $config $corner $setup $netlists 0]
+    set toggled [div2_fall_delay $config $corner $setup $netlists 1]
+    set table [expr {[jeml::libread::lookup [arc_table [tt_cell ecl_div2_1] Q CK cell_fall] 0.040 0.004] * 1e-9}]
+    expect_history $table $settled $toggled "run 2 ns after CK fell"
+}
+
+# ---- divider: pulse widths ---------------------------------------------------------
+
+# The measure of a pulse WIDTH wide at the table's slew and the lightest
+# load, as the characteriser's search takes it.
+proc div2_pulse {config corner setup netlists edge width} {
+    set ramp [expr {$jeml::char::pulse_slew * 1e-9 / 0.6}]
+    lassign [jeml::char::pulse_timing $width $ramp] start stop
+    set deck [jeml::deck::toggle_pulse $setup $corner [jeml::tools::kit] $netlists $edge $width $ramp 4e-15 $start $stop]
+    set folder [run_deck $deck div2_pulse_${edge}_[format %.0f [expr {$width * 1e15}]] div2_pulse]
+    set run [dict create kind pulse edge $edge start $start gap $width ramp $ramp stop $stop \
+        outputs {Q Q_N} folder $folder]
+    return [jeml::char::measure_pulse $run $setup $corner]
+}
+
+# Each pulse width of the tt table, 1 ps longer, toggles the divider within
+# the capture window, and 30 % shorter it does not.
+check char-hand/div2-pulse-widths {
+    lassign [tt_context ecl_div2_1] config corner setup netlists
+    set arc [lindex [dict get [tt_cell ecl_div2_1] pins CK timing] 0]
+    expect_equal [dict get $arc timing_type] min_pulse_width "timing type under CK"
+    foreach {edge quantity} {high rise_constraint low fall_constraint} {
+        set width [expr {[lindex [dict get $arc tables $quantity values] 0] * 1e-9}]
+        set longer [div2_pulse $config $corner $setup $netlists $edge [expr {$width + 1e-12}]]
+        set shorter [div2_pulse $config $corner $setup $netlists $edge [expr {0.7 * $width}]]
+        expect_true {$longer <= $jeml::char::capture_window} \
+            "$edge pulse of [format %.2f [expr {$width * 1e12 + 1}]] ps settling [format %.1f [expr {$longer * 1e12}]] ps after it"
+        expect_true {$shorter > $jeml::char::capture_window} \
+            "$edge pulse of [format %.2f [expr {0.7 * $width * 1e12}]] ps settling [format %.1f [expr {$shorter * 1e12}]] ps after it"
+    }
 }

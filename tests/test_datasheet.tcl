@@ -75,13 +75,13 @@ proc bench_case {} {
     return [file join [latch_folder] bench_figures.csv]
 }
 
-# A copy of the latch case folder with, in FILE, each FROM replaced by its TO.
-# Each FROM must occur exactly once.
-proc latch_copy {slug file args} {
-    set folder [work_path datasheet latch_$slug]
+# A copy of the case folder SOURCE with, in FILE, each FROM replaced by its
+# TO. Each FROM must occur exactly once.
+proc case_copy {source name file args} {
+    set folder [work_path datasheet $name]
     file delete -force $folder
     file mkdir $folder
-    foreach path [glob -directory [latch_folder] *] {
+    foreach path [glob -directory $source *] {
         file copy $path $folder
     }
     set path [file join $folder $file]
@@ -89,12 +89,16 @@ proc latch_copy {slug file args} {
     foreach {from to} $args {
         set count [regexp -all -- "***=$from" $text]
         if {$count != 1} {
-            error "latch copy $slug: '$from' occurs $count times in $file"
+            error "case copy $name: '$from' occurs $count times in $file"
         }
         set text [string map [list $from $to] $text]
     }
     write_text $path $text
     return $folder
+}
+
+proc latch_copy {slug file args} {
+    return [case_copy [latch_folder] latch_$slug $file {*}$args]
 }
 
 # Lines of the latch datasheet written from FOLDER with the bench figures BENCH.
@@ -403,3 +407,129 @@ check datasheet/latch-case-generated {
             [read_text [file join [latch_folder] jeml_ecl_$corner.lib]] "jeml_ecl_$corner.lib"
     }
 }
+
+# ---- divider datasheet ----------------------------------------------------------
+
+proc toggle_folder {} {
+    return [repo_path tests cases datasheet toggle]
+}
+
+proc toggle_copy {slug file args} {
+    return [case_copy [toggle_folder] toggle_$slug $file {*}$args]
+}
+
+# Lines of the divider datasheet, from the committed Liberty and the case
+# folder's bench figures and curve.
+proc toggle_sheet {{folder {}} {config {}}} {
+    if {$folder eq {}} {
+        set folder [toggle_folder]
+    }
+    if {$config eq {}} {
+        set config [repo_path signoff ecl.toml]
+    }
+    set out [work_path datasheet sheets toggle_[file tail $folder] ecl_div2_1.rst]
+    jeml::datasheet::write ecl_div2_1 [repo_path lib] $out [jeml::tools::kit] \
+        [file join $folder bench_figures.csv] [dict create curves $folder config $config]
+    return [split [read_text $out] \n]
+}
+
+check datasheet/toggle-sections {
+    set headings [lsearch -all -inline -regexp [toggle_sheet] {^[0-9]+\. }]
+    expect_equal $headings {{1. DC Figures} {2. Toggle Rate} {3. Input Sensitivity} {4. Pin Capacitance} {5. Timing} {6. Static Power by State} {7. Beside sg13g2_dfrbp_1}}
+}
+
+check datasheet/toggle-rates-and-claims {
+    set lines [toggle_sheet]
+    expect_equal [row $lines "Toggle rate, sine clock" 0] {tt 33.25 GHz case run B}
+    expect_equal [row $lines "Toggle rate, sine clock" 1] {ss 25.75 GHz case run B}
+    expect_equal [row $lines "Toggle rate claimed, sine clock" 0] {tt 30.00 GHz row of signoff/ecl.toml}
+    expect_equal [row $lines "Toggle rate claimed, square clock" 1] {ss 23.00 GHz row of signoff/ecl.toml}
+    expect_equal [row $lines "Self-oscillation" 1] {ss 7.25 GHz case run B}
+    expect_equal [row $lines "Tail current, greatest" 1] {ss 0.559 mA case run A}
+}
+
+check datasheet/toggle-curve {
+    set lines [toggle_sheet]
+    expect_equal [row $lines "1 GHz"] {90.5 120 mV}
+    expect_equal [row $lines "30 GHz"] {80 – mV}
+    expect_match "*the run 'case run C'.*" [join $lines " "] sheet
+    expect_contains ".. image:: ecl_div2_1_sensitivity.png" $lines sheet
+}
+
+check datasheet/toggle-pulse-widths {
+    set lines [toggle_sheet]
+    set tt [jeml::libread::read [repo_path lib jeml_ecl_tt.lib]]
+    set width [jeml::datasheet::pulse_width [dict get $tt cells ecl_div2_1] CK fall_constraint]
+    expect_equal [lindex [row $lines "Low pulse"] 0] [format %.1f [expr {$width * 1e3}]]
+}
+
+# The kit divider's rate from the case's flat tables: the falling period,
+# 0.120 + 0.060 ns, is the longer.
+check datasheet/kit-divider-fall-slower {
+    set data [jeml::datasheet::kit_flop [repo_path tests cases datasheet kit_flop.lib] sg13g2_dfrbp_1]
+    expect_near [jeml::datasheet::kit_divider_rate $data] [expr {1 / 0.180e-9}] 1e3
+}
+
+check datasheet/kit-divider-rise-slower {
+    set path [write_text [work_path datasheet kit_flop_rise.lib] [string map \
+        {{"0.100, 0.100"} {"0.150, 0.150"}} [read_text [repo_path tests cases datasheet kit_flop.lib]]]]
+    set data [jeml::datasheet::kit_flop $path sg13g2_dfrbp_1]
+    expect_near [jeml::datasheet::kit_divider_rate $data] [expr {1 / 0.200e-9}] 1e3
+}
+
+# sg13g2_dfrbp_1 of the kit's typical library at 40 ps and its D pin
+# (1.54954 fF): CLK to Q_N falls in 0.158698 ns, and D sets up falling in
+# 0.117174 ns, each interpolated by hand between the first two rows and
+# columns of its table; the rising period is shorter.
+check datasheet/kit-divider-typical {
+    set data [jeml::datasheet::kit_flop [kit_typical] sg13g2_dfrbp_1]
+    expect_equal [list [dict get $data data] [dict get $data clock] [dict get $data output]] {D CLK Q_N}
+    expect_near [jeml::datasheet::kit_divider_rate $data] [expr {1 / ((0.158698 + 0.117174) * 1e-9)}] 1e6
+}
+
+fails datasheet/kit-flop-not-a-flop {
+    jeml::datasheet::kit_flop [kit_typical] sg13g2_dlhq_1
+} {kit cell sg13g2_dlhq_1 has 0 ff groups, not one}
+
+fails datasheet/kit-flop-no-setup {
+    set path [write_text [work_path datasheet kit_flop_nosetup.lib] [string map \
+        {{timing_type : setup_rising;} {timing_type : hold_rising;}} [read_text [repo_path tests cases datasheet kit_flop.lib]]]]
+    jeml::datasheet::kit_flop $path sg13g2_dfrbp_1
+} {the setup_rising of D of sg13g2_dfrbp_1 has no setup_rising arc from CLK}
+
+fails datasheet/toggle-rate-below-claim {
+    toggle_sheet [toggle_copy below_claim bench_figures.csv {sine_rate,ss,25.75} {sine_rate,ss,22.75}]
+} {ecl_div2_1 toggles at 22.75 GHz at ss, below its claim of 23}
+
+fails datasheet/toggle-bench-row-missing {
+    toggle_sheet [toggle_copy no_self bench_figures.csv "ecl_div2_1,self_oscillation,ss,7.25,GHz,case run B\n" {}]
+} {bench figures file '*bench_figures.csv' has no self_oscillation of ecl_div2_1 at ss}
+
+fails datasheet/toggle-curve-missing {
+    set folder [toggle_copy no_curve bench_figures.csv {self_oscillation,tt} {self_oscillation,tt}]
+    file delete [file join $folder ecl_div2_1_sensitivity.csv]
+    toggle_sheet $folder
+} {sensitivity curve '*ecl_div2_1_sensitivity.csv' cannot be read}
+
+fails datasheet/toggle-curve-garbled {
+    toggle_sheet [toggle_copy curve_garbled ecl_div2_1_sensitivity.csv {tt,20,4.5,divides} {tt,20,4.5,none}]
+} {sensitivity curve '*' has a garbled line 'tt,20,4.5,none'}
+
+fails datasheet/toggle-curve-no-run {
+    toggle_sheet [toggle_copy curve_no_run ecl_div2_1_sensitivity.csv "# run: case run C\n" {}]
+} {sensitivity curve '*' names no run}
+
+fails datasheet/toggle-curve-corner-missing {
+    toggle_sheet [toggle_copy curve_corner ecl_div2_1_sensitivity.csv "ss,20,40.75,divides\n" {}]
+} {sensitivity curve '*' has no ss point at 20 GHz}
+
+fails datasheet/toggle-curve-twice {
+    toggle_sheet [toggle_copy curve_twice ecl_div2_1_sensitivity.csv "ss,20,40.75,divides\n" "ss,20,40.75,divides\nss,20,41,divides\n"]
+} {sensitivity curve '*' gives ss at 20 GHz twice}
+
+fails datasheet/toggle-config-no-claim {
+    set config [write_text [work_path datasheet no_claim.toml] [string map \
+        {{name    = "div2_sine_rate_ss"} {name    = "div2_sine_rate_ss"
+stretch = true}} [read_text [repo_path signoff ecl.toml]]]]
+    toggle_sheet {} $config
+} {the configuration has 0 binding rows of toggle.sine_max_ghz at ss alone, not one}

@@ -26,12 +26,55 @@ proc figures_of {path} {
 
 check figures/pick-good {
     set picked [figures_of [values_case good]]
-    expect_equal [llength $picked] 8
+    expect_equal [llength $picked] 20
     expect_equal [lindex $picked 0] {ecl_buf_1 tail_current tt 0.60517794272 mA schematic}
     expect_equal [lindex $picked 3] {ecl_buf_1 standby_current ss 0.49335 nA schematic}
     expect_equal [lindex $picked 5] {ecl_latch_1 tail_current ss 0.55756048214 mA schematic}
     expect_equal [lindex $picked 7] {ecl_latch_1 standby_current ss 1.43527 nA schematic}
+    expect_equal [lindex $picked 8] {ecl_div2_1 tail_current_min tt 0.60289591297 mA schematic}
+    expect_equal [lindex $picked 9] {ecl_div2_1 tail_current_max tt 0.60289591297 mA schematic}
+    expect_equal [lindex $picked 13] {ecl_div2_1 standby_current ss 2.23857 nA schematic}
 }
+
+# ---- least and greatest of a row with several values ------------------------------
+
+# A second tail value at tt, put after the first and before it.
+foreach {order replacement} {after "&\ndiv2_tail,tt,0.6031,mA,schematic" before "div2_tail,tt,0.6031,mA,schematic\n&"} {
+    check figures/div2-tail-second-value-$order [list apply {{order replacement} {
+        set picked [figures_of [edited second_$order {^div2_tail,tt,.*$} $replacement]]
+        expect_equal [lindex $picked 8] {ecl_div2_1 tail_current_min tt 0.60289591297 mA schematic}
+        expect_equal [lindex $picked 9] {ecl_div2_1 tail_current_max tt 0.6031 mA schematic}
+    } ::tests::test_figures_bench} $order $replacement]
+}
+
+# A lower second value at ss, put after the first and before it.
+foreach {order replacement} {after "&\ndiv2_tail,ss,0.5570,mA,schematic" before "div2_tail,ss,0.5570,mA,schematic\n&"} {
+    check figures/div2-tail-lower-value-$order [list apply {{order replacement} {
+        set picked [figures_of [edited lower_$order {^div2_tail,ss,.*$} $replacement]]
+        expect_equal [lindex $picked 10] {ecl_div2_1 tail_current_min ss 0.5570 mA schematic}
+        expect_equal [lindex $picked 11] {ecl_div2_1 tail_current_max ss 0.55753401313 mA schematic}
+    } ::tests::test_figures_bench} $order $replacement]
+}
+
+fails figures/div2-tail-second-value-garbled {
+    figures_of [edited second_garbled {^div2_tail,tt,.*$} "&\ndiv2_tail,tt,0.6O31,mA,schematic"]
+} {row div2_tail at tt is '0.6O31', no number}
+
+fails figures/div2-tail-second-value-unit {
+    figures_of [edited second_unit {^div2_tail,tt,.*$} "&\ndiv2_tail,tt,603.1,uA,schematic"]
+} {row div2_tail at tt is in 'uA', not mA}
+
+fails figures/div2-standby-two-values {
+    figures_of [edited standby_two {^div2_standby,tt,.*$} "&\ndiv2_standby,tt,0.6,nA,schematic"]
+} {row div2_standby at tt has 2 values, not one}
+
+fails figures/div2-tail-missing {
+    figures_of [edited tail_missing {^div2_tail,ss,.*\n} {}]
+} {no row div2_tail at ss in the values file}
+
+fails figures/unknown-take {
+    figures::pick [figures::read_values [values_case good]] {ecl_div2_1 tail_current tt div2_tail mA middle}
+} {row div2_tail is taken as 'middle', not one, least or greatest}
 
 # The cold row's place, "ss temp=0", is not the ss corner.
 check figures/cold-is-not-ss {
@@ -49,7 +92,8 @@ check figures/write-good {
     expect_equal [lindex $lines 1] cell,figure,corner,value,unit,run
     expect_equal [lindex $lines 2] "ecl_buf_1,tail_current,tt,0.60517794272,mA,signoff sim of the test"
     expect_equal [lindex $lines 9] "ecl_latch_1,standby_current,ss,1.43527,nA,signoff sim of the test"
-    expect_equal [llength $lines] 10
+    expect_equal [lindex $lines 15] "ecl_div2_1,standby_current,ss,2.23857,nA,signoff sim of the test"
+    expect_equal [llength $lines] 22
 }
 
 check figures/run-from-file {
@@ -126,7 +170,7 @@ check figures/command-line {
     set out [work_path figures command.csv]
     set text [exec [info nameofexecutable] [repo_path bench figures.tcl] -values [values_case good] -out $out]
     expect_equal $text $out
-    expect_equal [llength [split [string trimright [read_text $out] \n] \n]] 10
+    expect_equal [llength [split [string trimright [read_text $out] \n] \n]] 22
 }
 
 fails figures/command-line-missing-row {
@@ -160,8 +204,12 @@ proc committed {name {from {}} {to {}}} {
 
 check figures/compare-same {
     set report [figures::compare [committed same] [values_case good]]
-    expect_equal [llength $report] 8
+    expect_equal [llength $report] 20
 }
+
+fails figures/compare-div2-missing {
+    figures::compare [committed div2_missing ecl_div2_1,tail_current_max,ss ecl_div2_1,tail_current_max,hot] [values_case good]
+} {bench figures file '*committed_div2_missing.csv' has no tail_current_max of ecl_div2_1 at ss}
 
 # 0.60517794272 mA against 0.611 and 0.599: 0.96 % and 1.02 % apart
 check figures/compare-just-inside {

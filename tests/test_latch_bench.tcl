@@ -1,5 +1,5 @@
 # ============================================================================
-#  test_latch_bench.tcl    latch Vce and swing_tail benches, second looks
+#  test_latch_bench.tcl    latch and divider benches, second looks
 # ============================================================================
 
 # V_R and its tolerance, rppd corners and the drive-1 swing
@@ -16,6 +16,14 @@ variable on_current 30e-6
 variable program    signoff
 variable runs       {}
 variable kit_runs   {}
+
+# HBTs and read points of the Vce benches
+variable latch_devices {core_qc1 core_qc2 core_qd1 core_qd2 core_qh1 core_qh2 core_qt ef_qf1 ef_qf2 ef_qs1 ef_qs2}
+variable latch_reads   {sd1 0.5 sd0 2.5 sh1 8.5 sh0 18.5}
+variable div2_devices  {slave_qc1 slave_qc2 slave_qd1 slave_qd2 slave_qh1 slave_qh2 slave_qt
+                        master_qc1 master_qc2 master_qd1 master_qd2 master_qh1 master_qh2 master_qt
+                        ef_qf1 ef_qf2 ef_qs1 ef_qs2}
+variable div2_reads    {s00 2.5 s11 6.5 s01 10.5 s10 14.5}
 
 # ---- running -----------------------------------------------------------------------
 
@@ -81,30 +89,37 @@ proc point {bench name} {
     return [dict get $runs $bench $name]
 }
 
-proc latch_figures {name} {
-    set folder [point vce_latch $name]
+proc bench_figures {bench name} {
+    set folder [point $bench $name]
     return [dict merge [printed [file join $folder run.log]] [printed [file join $folder post.log]]]
+}
+
+proc latch_figures {name} {
+    return [bench_figures vce_latch $name]
+}
+
+proc div2_figures {name} {
+    return [bench_figures vce_div2 $name]
 }
 
 # ---- on state by Vbe against the current ---------------------------------------------
 
 # The bench's own deck, run again on the schematic with each HBT's collector
 # current read at the four states.
-proc with_currents {name} {
-    set folder [point vce_latch $name]
-    set again [work_path sim vce_latch-currents-$name]
+proc with_currents {bench name devices reads} {
+    set folder [point $bench $name]
+    set again [work_path sim $bench-currents-$name]
     file delete -force $again
     file mkdir $again
     file copy [file join $folder cells.spice] $again
 
-    set devices {core_qc1 core_qc2 core_qd1 core_qd2 core_qh1 core_qh2 core_qt qf1 qf2 qs1 qs2}
     set saves [list "save all"]
     set measures {}
     foreach device $devices {
         set vector "@q.xdut.x$device.qnpn13g2\[ic\]"
         lappend saves "save $vector"
         lappend measures "let ic_$device = $vector"
-        foreach {state at} {sd1 0.5 sd0 2.5 sh1 8.5 sh0 18.5} {
+        foreach {state at} $reads {
             lappend measures "meas dc ic_${device}_$state find ic_$device at=$at"
         }
     }
@@ -122,60 +137,291 @@ proc with_currents {name} {
         lappend deck $line
     }
     if {$seen != 2} {
-        error "the vce_latch deck has no single dc sweep and .endc to extend"
+        error "the $bench deck has no single dc sweep and .endc to extend"
     }
     write_text [file join $again run.sp] [join $deck \n]\n
-    jeml::pool::run [list [list $again run.sp "vce_latch currents $name"]] 1 [jeml::tools::kit]
+    jeml::pool::run [list [list $again run.sp "$bench currents $name"]] 1 [jeml::tools::kit]
     return [vce::read_log [file join $again run.out]]
+}
+
+# Fails unless every HBT of DEVICES is read in each state of READS and is on
+# by its Vbe exactly where it is on by its current.
+proc on_states_agree {bench name devices reads} {
+    variable on_vbe
+    variable on_current
+    set found [with_currents $bench $name $devices $reads]
+    expect_equal [lsort [dict keys $found]] [lsort $devices] "HBTs read"
+    dict for {device states} $found {
+        expect_equal [lsort [dict keys $states]] [lsort [dict keys $reads]] "states of $device"
+        dict for {state figures} $states {
+            set by_vbe [vce::is_on $figures "$device $state" $on_current $on_vbe]
+            set by_current [vce::is_on $figures "$device $state" $on_current {}]
+            expect_equal $by_vbe $by_current "on state of $device in $state by Vbe"
+        }
+    }
 }
 
 foreach name {tt ss cold} {
     check latch_bench/on-by-vbe-is-on-by-current-$name [list apply {{name} {
-        variable on_vbe
-        variable on_current
-        set found [with_currents $name]
-        expect_equal [dict size $found] 11 "HBTs read"
-        dict for {device states} $found {
-            expect_equal [lsort [dict keys $states]] {sd0 sd1 sh0 sh1} "states of $device"
-            dict for {state figures} $states {
-                set by_vbe [vce::is_on $figures "$device $state" $on_current $on_vbe]
-                set by_current [vce::is_on $figures "$device $state" $on_current {}]
-                expect_equal $by_vbe $by_current "on state of $device in $state by Vbe"
-            }
-        }
+        variable latch_devices
+        variable latch_reads
+        on_states_agree vce_latch $name $latch_devices $latch_reads
+    } ::tests::test_latch_bench} $name]
+    check div2_bench/on-by-vbe-is-on-by-current-$name [list apply {{name} {
+        variable div2_devices
+        variable div2_reads
+        on_states_agree vce_div2 $name $div2_devices $div2_reads
     } ::tests::test_latch_bench} $name]
 }
 
 # ---- Vce figures by hand -----------------------------------------------------------------
 
+# vce_max against the follower's VBE figure plus the swing
+proc expect_vce_max_by_hand {figures vbe} {
+    variable swing
+    expect_near [one $figures vce_max] [expr {[one $figures $vbe] + $swing}] 0.001 vce_max
+}
+
+# vce_upper_on_min against the VBE figure less the OUT swing
+proc expect_upper_on_by_hand {figures vbe out} {
+    expect_near [one $figures vce_upper_on_min] [expr {[one $figures $vbe] - [one $figures $out]}] 0.002 vce_upper_on_min
+}
+
+# A tail's Vce at cold: VCC less the clock FOLLOWER, the on CLOCK
+# transistor and the VR figure.
+proc tail_by_hand {figures follower clock vr} {
+    return [expr {2.375 - [one $figures $follower] - [one $figures $clock] - [one $figures $vr]}]
+}
+
+proc expect_states_reached {bench names} {
+    foreach name $names {
+        expect_equal [one [bench_figures $bench $name] states_reached] 1.0000000000e+00 "states reached at $name"
+    }
+}
+
 # The follower on the low clock input: its Vce is its Vbe plus the swing.
 check latch_bench/tt-vce-max-by-hand {
-    variable swing
-    set figures [latch_figures tt]
-    expect_near [one $figures vce_max] [expr {[one $figures vbe_qf1_sh1] + $swing}] 0.001 vce_max
+    expect_vce_max_by_hand [latch_figures tt] vbe_ef_qf1_sh1
 }
 
 # The on data transistor of sd1 has its Vbe less the output swing across it.
 check latch_bench/tt-upper-on-by-hand {
-    set figures [latch_figures tt]
-    expect_near [one $figures vce_upper_on_min] \
-        [expr {[one $figures vbe_core_qd1_sd1] - [one $figures out_sd1]}] 0.002 vce_upper_on_min
+    expect_upper_on_by_hand [latch_figures tt] vbe_core_qd1_sd1 out_sd1
 }
 
 # VCC less the clock follower, the clock pair and V_R, read on other nodes than
 # the tail's own.
 check latch_bench/cold-tail-by-hand {
     set figures [latch_figures cold]
-    set hand [expr {2.375 - [one $figures vbe_qf2_sh1] - [one $figures vbe_core_qc2_sh1] \
-        - [one $figures vr_core_sh1]}]
+    set hand [tail_by_hand $figures vbe_ef_qf2_sh1 vbe_core_qc2_sh1 vr_core_sh1]
     expect_near [one $figures vce_tail_min] $hand 0.001 vce_tail_min
 }
 
 check latch_bench/states-reached {
-    foreach name {tt cold} {
-        expect_equal [one [latch_figures $name] states_reached] 1.0000000000e+00 "states reached at $name"
+    expect_states_reached vce_latch {tt cold}
+}
+
+# ---- divider Vce figures by hand --------------------------------------------------------
+
+# The follower on the low clock input of s00 (CK = 0): its Vbe plus the swing.
+check div2_bench/tt-vce-max-by-hand {
+    expect_vce_max_by_hand [div2_figures tt] vbe_ef_qf1_s00
+}
+
+# The slave's on data transistor of s11 has its Vbe less the output swing
+# across it, since m and Q both stand high.
+check div2_bench/tt-upper-on-by-hand {
+    expect_upper_on_by_hand [div2_figures tt] vbe_slave_qd1_s11 out_s11
+}
+
+# In s00 both tails hang under the CK_N follower: VCC less that follower,
+# the on clock transistor and V_R, read on other nodes than the tails' own.
+check div2_bench/cold-tails-by-hand {
+    set figures [div2_figures cold]
+    set slave [tail_by_hand $figures vbe_ef_qf2_s00 vbe_slave_qc2_s00 vr_slave_s00]
+    set master [tail_by_hand $figures vbe_ef_qf2_s00 vbe_master_qc1_s00 vr_master_s00]
+    expect_near [one $figures vce_slave_qt_s00] $slave 0.001 vce_slave_qt_s00
+    expect_near [one $figures vce_master_qt_s00] $master 0.001 vce_master_qt_s00
+    expect_near [one $figures vce_tail_min] [expr {min($slave, $master)}] 0.001 vce_tail_min
+}
+
+check div2_bench/states-reached {
+    expect_states_reached vce_div2 {tt ss cold}
+}
+
+# Q and m of every read, with CK = X and Q = Y in sXY and m = Q_N after the
+# master last followed it.
+check div2_bench/tt-outputs-each-state {
+    set figures [div2_figures tt]
+    foreach {state q m} {s00 -1 1 s11 1 1 s01 1 -1 s10 -1 -1} {
+        expect_true [expr {$q * [one $figures out_$state] > 0.38}] "Q of $state"
+        expect_true [expr {$m * [one $figures master_$state] > 0.38}] "m of $state"
     }
 }
+
+# The master is steered to m = 1 through the release, and the open slave
+# follows it. Once the row has settled, the off side of each pair (the
+# master's hold pair, the slave's data pair) stands a swing above the on
+# side in Vce, where a latch left at its balance point would show both alike.
+check div2_bench/bias-cycle-settled-state {
+    set folder [point bias_cycle tt]
+    set hbts [dict get [bias::read_log [file join $folder run.log]] hbts]
+    foreach {off on} {d_master_qh2 d_master_qh1 d_slave_qd2 d_slave_qd1} {
+        set apart [expr {[dict get $hbts $off vce_on] - [dict get $hbts $on vce_on]}]
+        expect_true [expr {$apart > 0.38}] "settled Vce of $off less $on ($apart V) above 0.38 V"
+    }
+}
+
+# ---- divider decks against the netlist ---------------------------------------------------
+
+# {device {c NET b NET e NET}} of the npn13G2 of a committed netlist.
+proc hbt_nodes {cell} {
+    set found {}
+    foreach line [split [read_text [repo_path netlist $cell.spice]] \n] {
+        if {[regexp -nocase {^x(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+npn13G2\s} $line -> device c b e]} {
+            dict set found [string tolower $device] [dict create c $c b $b e $e]
+        }
+    }
+    if {![dict size $found]} {
+        error "no npn13G2 in netlist/$cell.spice"
+    }
+    return $found
+}
+
+# The deck's name of a cell net: a pin by the map, an inner net under the
+# instance.
+proc deck_net {net pins instance} {
+    if {[dict exists $pins $net]} {
+        return [dict get $pins $net]
+    }
+    return $instance.$net
+}
+
+# {name expression} of each "let NAME = EXPRESSION" of a deck, spaces taken out.
+proc deck_lets {path} {
+    set found {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^let\s+(\w+)\s*=\s*(.*\S)\s*$} $line -> name expression]} {
+            dict set found $name [string map {{ } {}} $expression]
+        }
+    }
+    return $found
+}
+
+# The devices of the deck's first foreach over PREFIX names.
+proc deck_loop {path {prefix {}}} {
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^foreach device (.*)$} $line -> devices] && [string match $prefix* [lindex $devices 0]]} {
+            return $devices
+        }
+    }
+    error "no foreach over the devices in '$path'"
+}
+
+check div2_bench/vce-deck-covers-netlist {
+    set pins {CK ck CK_N ck_n Q q Q_N q_n VCC vcc VEE vee VCS vcs VREF vref}
+    set lets [deck_lets [repo_path bench vce_div2.sp]]
+    set hbts [hbt_nodes ecl_div2_1]
+    dict for {device nodes} $hbts {
+        foreach {quantity from} {vce c vbe b} {
+            set want "v([deck_net [dict get $nodes $from] $pins xdut])-v([deck_net [dict get $nodes e] $pins xdut])"
+            if {![dict exists $lets ${quantity}_$device]} {
+                error "the deck has no ${quantity}_$device"
+            }
+            expect_equal [dict get $lets ${quantity}_$device] $want "${quantity}_$device"
+        }
+    }
+    expect_equal [lsort [deck_loop [repo_path bench vce_div2.sp]]] [lsort [dict keys $hbts]] "devices of the state loop"
+}
+
+check div2_bench/bias-cycle-deck-covers-netlist {
+    set pins {CK a CK_N a_n Q q2 Q_N q2_n VCC vcc_d VEE vee VCS vcs VREF vref}
+    set lets [deck_lets [repo_path bench bias_cycle.sp]]
+    set hbts [hbt_nodes ecl_div2_1]
+    dict for {device nodes} $hbts {
+        set want "v([deck_net [dict get $nodes c] $pins xdiv])-v([deck_net [dict get $nodes e] $pins xdiv])"
+        if {![dict exists $lets vce_d_$device]} {
+            error "the deck has no vce_d_$device"
+        }
+        expect_equal [dict get $lets vce_d_$device] $want "vce_d_$device"
+    }
+    set want [lsort [lmap device [dict keys $hbts] {string cat d_ $device}]]
+    expect_equal [lsort [deck_loop [repo_path bench bias_cycle.sp] d_]] $want "devices of the divider's loop"
+}
+
+# ---- divider walk ----------------------------------------------------------------
+
+# The value of "pwl(v(WALK), x0,y0, x1,y1, ...)" in a deck line at AT.
+proc walk_value {line at} {
+    if {![regexp {pwl\(v\(\w+\),([^)]*)\)} [string map {{ } {}} $line] -> points]} {
+        error "no pwl of a walk in '$line'"
+    }
+    set points [split $points ,]
+    set previous {}
+    foreach {x y} $points {
+        if {$at <= $x} {
+            if {$previous eq {}} {
+                return $y
+            }
+            lassign $previous x0 y0
+            return [expr {$y0 + ($y - $y0) * ($at - $x0) / double($x - $x0)}]
+        }
+        set previous [list $x $y]
+    }
+    return [lindex $points end]
+}
+
+# The deck line that starts with NAME.
+proc deck_line {path name} {
+    set lines [lsearch -all -inline -regexp [split [read_text $path] \n] "^$name\\s"]
+    if {[llength $lines] != 1} {
+        error "'$path' has [llength $lines] lines of $name, not one"
+    }
+    return [lindex $lines 0]
+}
+
+# Over the whole unit of every read the steering is off and CK stands at the
+# state's level, and the swing_tail deck walks the divider as the Vce deck
+# does.
+check div2_bench/walk-reads {
+    variable div2_reads
+    set vce [repo_path bench vce_div2.sp]
+    set swing [repo_path bench swing_tail.sp]
+    foreach {state at} $div2_reads {
+        set level [string index $state 1]
+        foreach {path clock steer_q steer_m} [list $vce bck bsq bsm $swing bck2 bsq bsm] {
+            foreach near {-0.5 0 0.5} {
+                set where "$state[format %+.1f $near] in [file tail $path]"
+                expect_near [walk_value [deck_line $path $clock] [expr {$at + $near}]] $level 1e-12 "CK level of $where"
+                foreach steer [list $steer_q $steer_m] {
+                    expect_near [walk_value [deck_line $path $steer] [expr {$at + $near}]] 0 1e-12 "$steer at $where"
+                }
+            }
+        }
+    }
+    foreach {one other} {bck bck2 bckn bck2n bsq bsq bsm bsm} {
+        foreach at {0 0.5 1.5 3.5 4.5 7.5 8.5 11.5 12.5 13.5 15} {
+            expect_near [walk_value [deck_line $vce $one] $at] [walk_value [deck_line $swing $other] $at] 1e-12 \
+                "$one against $other at $at"
+        }
+    }
+}
+
+check div2_bench/walk-value-by-hand {
+    set line {bsm   xdut.m xdut.m_n i = isteer * pwl(v(walk), 0,0, 3,0, 4,-1, 5,-1, 6,0, 15,0)}
+    expect_near [walk_value $line 3.5] -0.5 1e-12
+    expect_near [walk_value $line 0] 0 1e-12
+    expect_near [walk_value $line 5.75] -0.25 1e-12
+    expect_near [walk_value $line 20] 0 1e-12
+}
+
+fails div2_bench/walk-value-no-pwl {
+    walk_value {bsq q q_n i = 100u} 1
+} {no pwl of a walk in 'bsq q q_n i = 100u'}
+
+fails div2_bench/deck-line-missing {
+    deck_line [repo_path bench vce_div2.sp] bnone
+} {'*vce_div2.sp' has 0 lines of bnone, not one}
 
 # ---- bands from the kit -------------------------------------------------------------------
 
@@ -252,17 +498,18 @@ check swing_tail/rows-are-kit-bands {
     set tail [list [expr {floor([dict get $bands tail_min] * 1e3) / 1e3}] \
         [expr {ceil([dict get $bands tail_max] * 1e3) / 1e3}]]
     set swing [list [expr {floor([dict get $bands swing_min])}] [expr {ceil([dict get $bands swing_max])}]]
-    foreach row {buf_tail buf_tail_cold latch_tail latch_tail_cold} {
+    foreach row {buf_tail buf_tail_cold latch_tail latch_tail_cold div2_tail div2_tail_cold} {
         expect_values [row_bounds $row] $tail "bounds of $row"
     }
-    foreach row {buf_swing buf_swing_cold latch_swing latch_swing_cold} {
+    foreach row {buf_swing buf_swing_cold latch_swing latch_swing_cold div2_swing div2_swing_cold} {
         expect_values [row_bounds $row] $swing "bounds of $row"
     }
 }
 
 # Just inside each bound holds and just past it is refused.
 check swing_tail/rows-refuse-past {
-    foreach {row step} {buf_swing 0.01 latch_swing_cold 0.01 buf_tail 0.0001 latch_tail_cold 0.0001} {
+    foreach {row step} {buf_swing 0.01 latch_swing_cold 0.01 buf_tail 0.0001 latch_tail_cold 0.0001
+                        div2_swing 0.01 div2_tail_cold 0.0001} {
         lassign [row_bounds $row] low high
         foreach {value inside} [list $low 1 $high 1 [expr {$low - $step}] 0 [expr {$high + $step}] 0] {
             set holds [expr {$value >= $low && $value <= $high}]
@@ -281,10 +528,17 @@ proc swing_tail_figures {} {
 check swing_tail/tt-tail-by-hand {
     set rcs [dict get [kit_figures typ 27] rcs_ohm]
     set figures [swing_tail_figures]
-    foreach cell {buf latch} {
+    foreach cell {buf latch div2_slave div2_master} {
         set hand [expr {[one $figures ${cell}_vr_mv] / $rcs}]
         expect_near [one $figures ${cell}_tail_ma] $hand [expr {0.002 * $hand}] "${cell}_tail_ma"
     }
+}
+
+# The row's figure holds the slave's tail and then the master's.
+check swing_tail/tt-div2-tails-printed {
+    set figures [swing_tail_figures]
+    expect_values [dict get $figures div2_tail_ma] \
+        [list [one $figures div2_slave_tail_ma] [one $figures div2_master_tail_ma]] div2_tail_ma
 }
 
 # The buffer's supply current is its tail current less two base currents.
@@ -310,12 +564,17 @@ check swing_tail/tt-every-state-printed {
     expect_equal [llength [dict get $figures latch_swing_mv]] 4 "latch swings"
     expect_equal [one $figures walk_sd1] 5.0000000000e-01 "sweep point of sd1"
     expect_equal [one $figures walk_sh0] 1.8500000000e+01 "sweep point of sh0"
+    expect_equal [llength [dict get $figures div2_swing_mv]] 4 "divider swings"
+    expect_equal [llength [dict get $figures div2_tail_ma]] 2 "divider tails"
+    expect_equal [one $figures walk_s00] 2.5000000000e+00 "sweep point of s00"
+    expect_equal [one $figures walk_s10] 1.4500000000e+01 "sweep point of s10"
 }
 
 # Each replica must keep the width and length of the Rcs it stands for.
 check swing_tail/replicas-match-netlists {
     set deck [read_text [repo_path bench swing_tail.sp]]
-    foreach {replica cell device} {xrepb ecl_buf_1 XRCS xrepl ecl_latch_1 XCORE_RCS} {
+    foreach {replica cell device} {xrepb ecl_buf_1 XRCS xrepl ecl_latch_1 XCORE_RCS
+                                   xreps ecl_div2_1 XSLAVE_RCS xrepm ecl_div2_1 XMASTER_RCS} {
         if {![regexp -line "^$replica\\s.*rppd (w=\\S+ l=\\S+)\\s*\$" $deck -> drawn]} {
             error "no replica $replica in the deck"
         }

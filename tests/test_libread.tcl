@@ -227,3 +227,97 @@ fails libread/delay-table-in-constraint {
     jeml::libread::read [latch_variant_all delay_in_constraint 2 \
         {rise_constraint (constraint_3x3)} "cell_rise (constraint_3x3)"]
 } {*delay_in_constraint.lib line 84: the arc from CK to D holds 'cell_rise', which this reader does not take}
+
+# ---- toggle stage ------------------------------------------------------------------
+
+proc toggle_case {} {
+    return [repo_path tests cases specify toggle.lib]
+}
+
+# A copy of the toggle case with each FROM, which must occur exactly once,
+# replaced by its TO.
+proc toggle_variant {slug args} {
+    set text [read_text [toggle_case]]
+    foreach {from to} $args {
+        set text [replace $slug $text $from $to 1]
+    }
+    return [write_text [work_path libread $slug.lib] $text]
+}
+
+proc toggle_cell {} {
+    return [dict get [jeml::libread::read [toggle_case]] cells ecl_div2_1]
+}
+
+check libread/toggle-ff {
+    set cell [toggle_cell]
+    expect_equal [dict get $cell ff] {state IQ negated IQN clocked_on CK next_state IQN}
+    expect_false_key $cell latch
+}
+
+check libread/toggle-clock-pin {
+    set pins [dict get [toggle_cell] pins]
+    expect_equal [dict get $pins CK clock] true
+    expect_false_key [dict get $pins CK_N] clock
+}
+
+check libread/toggle-pulse-width {
+    set arc [arc_of [toggle_cell] CK CK min_pulse_width]
+    expect_equal [dict get $arc tables rise_constraint] {kind pulse index_1 0.01 values 0.0205}
+    expect_equal [dict get $arc tables fall_constraint] {kind pulse index_1 0.01 values 0.0221}
+    expect_false_key $arc timing_sense
+}
+
+check libread/toggle-edge-arc {
+    set arc [arc_of [toggle_cell] Q_N CK rising_edge]
+    expect_values [lindex [dict get $arc tables cell_fall values] 1] {0.025 0.032 0.053}
+}
+
+fails libread/toggle-ff-with-clear {
+    jeml::libread::read [toggle_variant ff_clear "clocked_on : \"CK\";" "clocked_on : \"CK\";\n            clear : \"R\";"]
+} {*ff_clear.lib line 173: the ff of ecl_div2_1 holds 'clear', which this reader does not take}
+
+fails libread/toggle-ff-next-from-output {
+    jeml::libread::read [toggle_variant next_output "next_state : \"IQN\";" "next_state : \"!Q\";"]
+} {*next_output.lib line 170: the ff of ecl_div2_1 takes next_state from Q, which is no input pin}
+
+fails libread/toggle-ff-clock-no-pin {
+    jeml::libread::read [toggle_variant clock_no_pin "clocked_on : \"CK\";" "clocked_on : \"CLK\";"]
+} {*clock_no_pin.lib line 170: the ff of ecl_div2_1 takes clocked_on from CLK, which is no input pin}
+
+fails libread/toggle-ff-without-next-state {
+    jeml::libread::read [toggle_variant no_next "            next_state : \"IQN\";\n" {}]
+} {*no_next.lib line 170: the ff of ecl_div2_1 has no 'next_state'}
+
+fails libread/toggle-ff-and-latch {
+    jeml::libread::read [toggle_variant ff_latch "        ff (IQ, IQN) \{" \
+        "        latch (IQ, IQN) \{\n            enable  : \"CK\";\n            data_in : \"CK_N\";\n        \}\n        ff (IQ, IQN) \{"]
+} {*ff_latch.lib line 174: cell ecl_div2_1 gives both a latch and an ff group}
+
+fails libread/toggle-clock-garbled {
+    jeml::libread::read [toggle_variant clock_yes "clock              : true;" "clock              : yes;"]
+} {*clock_yes.lib line 56: pin CK of ecl_div2_1 gives clock as 'yes', neither true nor false}
+
+fails libread/toggle-pulse-two-rows {
+    jeml::libread::read [toggle_variant two_rows {values ("0.0205");} {values ("0.0205", "0.0206");}]
+} {*two_rows.lib line 66: rise_constraint of the arc from CK to CK has 2 rows, where a pulse width has one}
+
+fails libread/toggle-pulse-two-values {
+    jeml::libread::read [toggle_variant two_values {values ("0.0221");} {values ("0.0221, 0.0223");}]
+} {*two_values.lib line 69: fall_constraint of the arc from CK to CK has 2 values, where index_1 has 1}
+
+fails libread/toggle-pulse-garbled {
+    jeml::libread::read [toggle_variant pulse_garbled {values ("0.0221");} {values ("0.022l");}]
+} {*pulse_garbled.lib line 69: '0.022l' is no number}
+
+fails libread/toggle-pulse-template-index-2 {
+    jeml::libread::read [toggle_variant pulse_index_2 "        index_1 (\"0.01\");\n    \}" "        index_1 (\"0.01\");\n        index_2 (\"0.01\");\n    \}"]
+} {*pulse_index_2.lib line 36: template pulse_1 has an index_2 but no variable_2}
+
+# A pulse width takes one-row tables, and a setup one of two slews.
+fails libread/toggle-pulse-as-setup {
+    jeml::libread::read [toggle_variant pulse_setup "timing_type  : min_pulse_width;" "timing_type  : setup_rising;"]
+} {*pulse_setup.lib line 62: rise_constraint of the arc from CK to CK is a pulse-width table, which a setup_rising group does not take}
+
+fails libread/toggle-setup-as-pulse {
+    jeml::libread::read [latch_variant setup_pulse "timing_type : setup_falling;" "timing_type : min_pulse_width;"]
+} {*setup_pulse.lib line 81: rise_constraint of the arc from CK to D is a table of two slews, which a min_pulse_width group does not take}

@@ -189,6 +189,46 @@ fails source/complement-without-true {
     read_variant complement-alone {port A    input   2} {port B    input   2}
 } {ecl_pair_1: A_N has no true pin A}
 
+# ---- enable and clock ------------------------------------------------------------
+
+check source/clock-reads {
+    set cell [read_variant clock-reads {function {Y = A}} "function {Y = !Y}\n    clock A"]
+    expect_equal [dict get $cell clock] A
+    expect_equal [dict get $cell enable] {}
+}
+
+check source/div2-reads {
+    set cell [jeml::source::read [repo_path cells ecl_div2_1.tcl]]
+    expect_equal [dict get $cell clock] CK
+    expect_equal [dict get $cell function] {Q = !Q}
+    set tails [lsearch -all -inline [dict keys [dict get $cell devices]] *_qt]
+    expect_equal [lsort $tails] {master_qt slave_qt}
+}
+
+fails source/clock-twice {
+    read_variant clock-twice {function {Y = A}} "function {Y = !Y}\n    clock A\n    clock A"
+} {*: clock is given twice}
+
+fails source/clock-and-enable {
+    read_variant clock-enable {function {Y = A}} "function {Y = !Y}\n    clock A\n    enable A"
+} {ecl_pair_1: a cell has an enable or a clock, not both}
+
+fails source/clock-on-output {
+    read_variant clock-output {function {Y = A}} "function {Y = !Y}\n    clock Y"
+} {ecl_pair_1: clock Y needs input ports Y and Y_N}
+
+fails source/clock-without-complement {
+    read_variant clock-alone {function {Y = A}} "function {Y = !Y}\n    clock B"
+} {ecl_pair_1: clock B needs input ports B and B_N}
+
+fails source/clock-without-function {
+    read_variant clock-no-function {function {Y = A}} "clock A"
+} {ecl_pair_1: clock A is given to a cell with no function}
+
+fails source/enable-without-function {
+    read_variant enable-no-function {function {Y = A}} "enable A"
+} {ecl_pair_1: enable A is given to a cell with no function}
+
 fails source/shared-track {
     read_variant shared-track {port Y_N  output  39} {port Y_N  output  38}
 } {ecl_pair_1: ports Y and Y_N share track 38}

@@ -15,18 +15,23 @@ proc case_path {name} {
     return [repo_path tests cases specify $name.lib]
 }
 
-# A copy of rise_first.lib with each FROM replaced by its TO. Each FROM must
-# occur exactly once, since an edit that missed would pass unnoticed.
-proc variant {slug args} {
-    set text [read_text [case_path rise_first]]
-    foreach {from to} $args {
+# A copy of the Liberty file SOURCE, called WHAT, at PATH with each FROM of
+# EDITS replaced by its TO. Each FROM must occur exactly once, since an edit
+# that missed would pass unnoticed.
+proc edited_copy {source what path slug edits} {
+    set text [read_text $source]
+    foreach {from to} $edits {
         set count [regexp -all -- "***=$from" $text]
         if {$count != 1} {
-            error "variant $slug: '$from' occurs $count times in rise_first.lib"
+            error "variant $slug: '$from' occurs $count times in $what"
         }
         set text [string map [list $from $to] $text]
     }
-    return [write_text [work_path specify $slug.lib] $text]
+    return [write_text $path $text]
+}
+
+proc variant {slug args} {
+    return [edited_copy [case_path rise_first] rise_first.lib [work_path specify $slug.lib] $slug $args]
 }
 
 # A number of the committed typical library read straight from its text, to
@@ -76,7 +81,7 @@ check specify/read-tt-library {
     expect_equal [dict get $library time_unit] 1ns
     expect_values [dict get $library capacitive_load_unit] {1 pf}
     expect_values [dict get $library thresholds slew_upper_threshold_pct_fall] 80
-    expect_equal [dict keys [dict get $library cells]] {ecl_buf_1 ecl_latch_1}
+    expect_equal [dict keys [dict get $library cells]] {ecl_buf_1 ecl_div2_1 ecl_latch_1}
     expect_values [dict get $library cells ecl_buf_1 area] 495.936
 }
 
@@ -217,19 +222,9 @@ fails specify/output-without-function {
 
 variable latch_case [file join tests cases datasheet latch jeml_ecl_tt.lib]
 
-# A copy of the latch case with each FROM, which must occur exactly once,
-# replaced by its TO.
 proc latch_variant {slug args} {
     variable latch_case
-    set text [read_text [repo_path $latch_case]]
-    foreach {from to} $args {
-        set count [regexp -all -- "***=$from" $text]
-        if {$count != 1} {
-            error "variant $slug: '$from' occurs $count times in the latch case"
-        }
-        set text [string map [list $from $to] $text]
-    }
-    return [write_text [work_path specify latch $slug.lib] $text]
+    return [edited_copy [repo_path $latch_case] "the latch case" [work_path specify latch $slug.lib] $slug $args]
 }
 
 proc latch_model {{liberty {}}} {
@@ -240,19 +235,16 @@ proc latch_model {{liberty {}}} {
     return [model_lines $liberty ecl_latch_1]
 }
 
-# The STEP lines of the latch testbench run on the model of LIBERTY, compiled
-# with the iverilog options OPTIONS.
-proc latch_steps {options {liberty {}}} {
-    variable latch_case
-    if {$liberty eq {}} {
-        set liberty $latch_case
-    }
-    set folder [work_path specify iverilog [join [list run {*}$options] _]]
+# The STEP lines of the testbench NAME_bench (tests/cases/specify) run on the
+# model of CELL from LIBERTY, compiled with the iverilog options OPTIONS in
+# a folder named after TAG and them.
+proc bench_steps {name cell liberty tag options} {
+    set folder [work_path specify iverilog [join [list $tag {*}$options] _]]
     file mkdir $folder
-    jeml::specify::write $liberty $folder ecl_latch_1
+    jeml::specify::write $liberty $folder $cell
     set program [file join $folder bench.vvp]
-    exec iverilog -g2012 {*}$options -s latch_bench -o $program \
-        [file join $folder ecl_latch_1.v] [repo_path tests cases specify latch_bench.v] 2>@1
+    exec iverilog -g2012 {*}$options -s ${name}_bench -o $program \
+        [file join $folder $cell.v] [repo_path tests cases specify ${name}_bench.v] 2>@1
     set output [exec vvp -n $program]
     set steps [dict create]
     foreach line [split $output \n] {
@@ -261,16 +253,42 @@ proc latch_steps {options {liberty {}}} {
         }
     }
     if {![dict size $steps]} {
-        error "the latch testbench printed no step: $output"
+        error "the $name testbench printed no step: $output"
     }
     return $steps
 }
 
-# Every line from the timescale on, with the invented tt figures of the case.
-check specify/latch-model-text {
-    set lines [latch_model]
+# Q and Q_N at each {step levels what} of WANT.
+proc expect_steps {steps want} {
+    foreach {step levels what} $want {
+        expect_equal [dict get $steps $step] $levels "Q and Q_N $what"
+    }
+}
+
+# Q and Q_N at each {step levels} of WANT.
+proc expect_levels {steps want} {
+    dict for {step levels} $want {
+        expect_equal [dict get $steps $step] $levels "Q and Q_N at $step"
+    }
+}
+
+# The model text from the timescale line on.
+proc expect_model_text {lines want what} {
     set start [lsearch -exact $lines "`timescale 1ns / 1ps"]
     expect_true {$start > 0} "the timescale line"
+    expect_equal [join [lrange $lines $start end] \n] [string range $want 1 end] $what
+}
+
+proc latch_steps {options {liberty {}}} {
+    variable latch_case
+    if {$liberty eq {}} {
+        set liberty $latch_case
+    }
+    return [bench_steps latch ecl_latch_1 $liberty run $options]
+}
+
+# Every line from the timescale on, with the invented tt figures of the case.
+check specify/latch-model-text {
     set want {
 `timescale 1ns / 1ps
 
@@ -310,7 +328,7 @@ module ecl_latch_1 (
 
 endmodule
 }
-    expect_equal [join [lrange $lines $start end] \n] [string range $want 1 end] "latch model"
+    expect_model_text [latch_model] $want "latch model"
 }
 
 check specify/latch-header {
@@ -367,20 +385,18 @@ check specify/latch-power-up {
 }
 
 check specify/latch-follows-and-holds {
-    set steps [latch_steps {}]
-    set want {closed 01 opened 10 follows-0 01 follows-1 10 closed-1 10 holds-1 10 ck_n-alone 10 opened-0 01 holds-0 01}
-    dict for {step levels} $want {
-        expect_equal [dict get $steps $step] $levels "Q and Q_N at $step"
-    }
+    expect_levels [latch_steps {}] \
+        {closed 01 opened 10 follows-0 01 follows-1 10 closed-1 10 holds-1 10 ck_n-alone 10 opened-0 01 holds-0 01}
 }
 
 # D to Q rises 0.021 ns after D, CK to Q falls 0.0268 ns after CK.
 check specify/latch-path-delays {
-    set steps [latch_steps -gspecify]
-    expect_equal [dict get $steps d-before] 01 "Q and Q_N 20 ps after D rises"
-    expect_equal [dict get $steps d-after] 10 "Q and Q_N 22 ps after D rises"
-    expect_equal [dict get $steps ck-before] 10 "Q and Q_N 25 ps after CK rises"
-    expect_equal [dict get $steps ck-after] 01 "Q and Q_N 27 ps after CK rises"
+    expect_steps [latch_steps -gspecify] {
+        d-before   01  "20 ps after D rises"
+        d-after    10  "22 ps after D rises"
+        ck-before  10  "25 ps after CK rises"
+        ck-after   01  "27 ps after CK rises"
+    }
 }
 
 # Without the specify option the paths take no time, which the delay case
@@ -393,12 +409,12 @@ check specify/latch-untimed-apart {
 fails specify/edge-arc-without-latch {
     jeml::specify::write [variant edge_arc "timing_sense : negative_unate;" "timing_sense : negative_unate;\n                timing_type  : rising_edge;"] \
         [work_path specify edge_arc] ecl_inv_1
-} {cell ecl_inv_1: Y has an arc from a clock edge, and the cell has no latch group}
+} {cell ecl_inv_1: Y has an arc from a clock edge, and the cell has no latch or ff group}
 
 fails specify/edge-arc-other-function {
     set path [latch_variant other_function "function           : \"IQN\";" "function           : \"IQN&D\";"]
     jeml::specify::write $path [work_path specify other_function] ecl_latch_1
-} {cell ecl_latch_1: Q_N has an arc from a clock edge, and its function IQN&D is neither the latch state nor its negation}
+} {cell ecl_latch_1: Q_N has an arc from a clock edge, and its function IQN&D is neither the stored state nor its negation}
 
 fails specify/function-names-state-without-latch {
     set group "        latch (IQ, IQN) \{\n            enable  : \"CK\";\n            data_in : \"D\";\n        \}\n"
@@ -423,3 +439,110 @@ fails specify/centre-even-index {
 fails specify/centre-short-index {
     jeml::specify::middle {index_1 {0.01 0.04 0.16} index_2 {0.04}} "cell x: setup"
 } {cell x: setup has 1 entries in index_2, so no centre point}
+
+# ---- toggle models ---------------------------------------------------------------
+
+variable toggle_case [file join tests cases specify toggle.lib]
+
+proc toggle_variant {slug args} {
+    variable toggle_case
+    return [edited_copy [repo_path $toggle_case] "the toggle case" [work_path specify toggle $slug.lib] $slug $args]
+}
+
+proc toggle_steps {options} {
+    variable toggle_case
+    return [bench_steps toggle ecl_div2_1 $toggle_case toggle $options]
+}
+
+# Every line from the timescale on, with the invented figures of the case.
+check specify/toggle-model-text {
+    variable toggle_case
+    set want {
+`timescale 1ns / 1ps
+
+module ecl_div2_1 (
+    input  wire CK,
+    input  wire CK_N,
+    output wire Q,
+    output wire Q_N
+);
+
+    // IQ powers up at 0, the state that Liberty gives the start nets of
+    // signoff's logic check.
+    reg  IQ = 1'b0;
+    wire IQN = ~IQ;
+
+    always @(posedge CK)
+        IQ <= IQN;
+
+    assign Q   = IQ;
+    assign Q_N = IQN;
+
+    // delays at the grid centre, input slew 0.04 ns and load 0.02 pF
+    // least high and low pulse widths at the centre of their tables
+    specify
+        (posedge CK => (Q +: IQN))   = (0.029, 0.033);
+        (posedge CK => (Q_N -: IQN)) = (0.031, 0.032);
+        $width(posedge CK, 0.0205);
+        $width(negedge CK, 0.0221);
+    endspecify
+
+endmodule
+}
+    expect_model_text [model_lines $toggle_case ecl_div2_1] $want "toggle model"
+}
+
+# The middle of three slews: rise 0.0207, fall 0.0224.
+check specify/toggle-width-centre {
+    set path [toggle_variant three_slews \
+        {index_1 ("0.01");} {index_1 ("0.01, 0.04, 0.16");} \
+        {values ("0.0205");} {values ("0.0205, 0.0207, 0.0290");} \
+        {values ("0.0221");} {values ("0.0221, 0.0224, 0.0310");}]
+    set lines [model_lines $path ecl_div2_1]
+    expect_contains "        \$width(posedge CK, 0.0207);" $lines model
+    expect_contains "        \$width(negedge CK, 0.0224);" $lines model
+}
+
+fails specify/toggle-width-even {
+    set path [toggle_variant two_slews \
+        {index_1 ("0.01");} {index_1 ("0.01, 0.04");} \
+        {values ("0.0205");} {values ("0.0205, 0.0207");} \
+        {values ("0.0221");} {values ("0.0221, 0.0224");}]
+    jeml::specify::write $path [work_path specify two_slews] ecl_div2_1
+} {cell ecl_div2_1: the rise_constraint pulse width of CK has 2 entries, so no centre point}
+
+fails specify/toggle-width-other-pin {
+    set path [toggle_variant other_pin "related_pin  : \"CK\";\n                timing_type  : min_pulse_width;" \
+        "related_pin  : \"CK_N\";\n                timing_type  : min_pulse_width;"]
+    jeml::specify::write $path [work_path specify other_pin] ecl_div2_1
+} {cell ecl_div2_1: the pulse width of CK is given against CK_N}
+
+fails specify/toggle-clock-expression {
+    set path [toggle_variant clock_expression "clocked_on : \"CK\";" "clocked_on : \"CK&!CK_N\";"]
+    jeml::specify::write $path [work_path specify clock_expression] ecl_div2_1
+} {cell ecl_div2_1: the ff is clocked on "CK&!CK_N", and the model takes the rising edge of one input pin}
+
+check specify/toggle-compiles {
+    toggle_steps {}
+}
+
+# Q powers up at 0 and toggles on each rising CK alone.
+check specify/toggle-toggles {
+    expect_levels [toggle_steps {}] \
+        {power-up 01 clock-low 01 first-rise 10 first-fall 10 second-rise 01 ck_n-alone 01 second-fall 01}
+}
+
+# CK to Q rises 0.029 ns and falls 0.033 ns after CK.
+check specify/toggle-path-delays {
+    expect_steps [toggle_steps -gspecify] {
+        rise-before  01  "28 ps after CK rises"
+        rise-after   11  "30 ps after CK rises"
+        fall-before  11  "32 ps after CK rises again"
+        fall-after   01  "34 ps after CK rises again"
+    }
+}
+
+check specify/toggle-untimed-apart {
+    set steps [toggle_steps {}]
+    expect_equal [dict get $steps rise-before] 10 "Q and Q_N 28 ps after CK rises, untimed"
+}

@@ -13,7 +13,12 @@ check standby/read-good {
     expect_near [dict get $figures standby_bias_ua] 2.332098e-3 1e-12 "bias standby in uA"
     expect_near [dict get $figures standby_buf_na] 0.4347447 1e-9 "buffer standby in nA"
     expect_near [dict get $figures standby_latch_na] 0.637 1e-9 "latch standby in nA"
+    expect_near [dict get $figures standby_div2_na] 0.9092525 1e-9 "divider standby in nA"
 }
+
+fails standby/read-no-div2 {
+    standby::read_log [standby_case no_div2]
+} {standby log '*no_div2.out' does not print div2_a}
 
 fails standby/read-no-latch {
     standby::read_log [standby_case no_latch]
@@ -69,6 +74,14 @@ fails standby/judge-latch-over {
     standby::judge standby_latch_na 50.2 49.9
 } {standby_latch_na: the own run gives 50.2, over the limit of 50}
 
+fails standby/judge-div2-over {
+    standby::judge standby_div2_na 49.9 50.05
+} {standby_div2_na: signoff gives 50.05, over the limit of 50}
+
+check standby/judge-div2-just-under {
+    standby::judge standby_div2_na 50.0 49.9
+}
+
 fails standby/judge-buf-over {
     standby::judge standby_buf_na 49.9 50.5
 } {standby_buf_na: signoff gives 50.5, over the limit of 50}
@@ -85,6 +98,7 @@ foreach {config corner} {ecl.toml tt ecl_corners.toml hot} {
         expect_match "*standby_bias_ua: own*" $text
         expect_match "*standby_buf_na: own*" $text
         expect_match "*standby_latch_na: own*" $text
+        expect_match "*standby_div2_na: own*" $text
     }} $config $corner]
 }
 
@@ -94,3 +108,15 @@ check standby/signoff-line-range {
     set figures [standby::signoff_figures $text bias_cycle tt]
     expect_equal [lsort [dict keys $figures]] {standby_bias_ua standby_buf_na}
 }
+
+# A long line names the figures it leaves out at its end.
+check standby/signoff-line-cut {
+    set text "bias_cycle tt: standby_bias_ua=0.00021, standby_div2_na=0.90925, vcs_v=1.0759 and 2 more\n"
+    set figures [standby::signoff_figures $text bias_cycle tt]
+    expect_equal [lsort [dict keys $figures]] {standby_bias_ua standby_div2_na vcs_v}
+    expect_equal [dict get $figures vcs_v] 1.0759
+}
+
+fails standby/signoff-line-cut-garbled {
+    standby::signoff_figures "bias_cycle tt: standby_bias_ua=0.00021, vcs_v=1.0759 and more\n" bias_cycle tt
+} {signoff sim item 'vcs_v=1.0759 and more' does not parse}

@@ -20,6 +20,39 @@ proc expect_pick {result figure value where} {
     expect_equal $got_where $where "place of $figure"
 }
 
+proc expect_reverse_zero {result} {
+    lassign [dict get $result vbe_reverse_max] value
+    expect_equal $value 0.0 vbe_reverse_max
+}
+
+# Each {figure value where} of PICKS.
+proc expect_picks {result picks} {
+    foreach {figure value where} $picks {
+        expect_pick $result $figure $value $where
+    }
+}
+
+# The HBTs of FOUND that are on by Vbe in each state of WANT, against the
+# devices WANT gives.
+proc expect_on_sets {found want} {
+    dict for {state devices} $want {
+        set on {}
+        dict for {device states} $found {
+            if {[vce::is_on [dict get $states $state] "$device $state" {} 0.6]} {
+                lappend on $device
+            }
+        }
+        expect_equal [lsort $on] $devices "HBTs on in $state"
+    }
+}
+
+# The log NAME with every Vbe of TAIL at 80 mV, written as SLUG.out.
+proc tail_off {name tail slug} {
+    set text [read_text [log_path $name]]
+    set text [regsub -all -line "^(vbe_${tail}_s\\d\\s*=\\s*).*\$" $text {\18.000000e-02}]
+    return [write_text [work_path vce $slug.out] $text]
+}
+
 # ---- reading ---------------------------------------------------------------------
 
 check vce/read-figures {
@@ -158,9 +191,7 @@ check vce/without-upper-pair {
 }
 
 check vce/reverse-stops-at-zero {
-    set result [reduced upper_off]
-    lassign [dict get $result vbe_reverse_max] value
-    expect_equal $value 0.0 vbe_reverse_max
+    expect_reverse_zero [reduced upper_off]
 }
 
 fails vce/only-upper-pair-on {
@@ -180,8 +211,7 @@ check vce/run-log-figures {
     expect_pick $result vce_on_min 0.75115388329 "q3 s1"
     lassign [dict get $result vce_upper_on_min] value
     expect_near $value 0.48216713192 1e-9 vce_upper_on_min
-    lassign [dict get $result vbe_reverse_max] value
-    expect_equal $value 0.0 vbe_reverse_max
+    expect_reverse_zero $result
 }
 
 check vce/command-line {
@@ -219,12 +249,13 @@ fails vce/read-current-needed {
 
 foreach order {first second} {
     check vce/vbe-picks-larger-$order [list apply {{order} {
-        set result [by_vbe vbe_larger_$order qt]
-        expect_pick $result vce_max 1.20 "qa s1"
-        expect_pick $result vce_on_min 0.38 "qt s2"
-        expect_pick $result vce_upper_on_min 0.43 "q2 s2"
-        expect_pick $result vce_tail_min 0.38 "qt s2"
-        expect_pick $result vbe_reverse_max 0.25 "q1 s2"
+        expect_picks [by_vbe vbe_larger_$order qt] {
+            vce_max           1.20  "qa s1"
+            vce_on_min        0.38  "qt s2"
+            vce_upper_on_min  0.43  "q2 s2"
+            vce_tail_min      0.38  "qt s2"
+            vbe_reverse_max   0.25  "q1 s2"
+        }
     } ::tests::test_vce} $order]
 }
 
@@ -245,10 +276,7 @@ fails vce/tail-not-in-run {
 } {tail device q9 is not in the run}
 
 fails vce/tail-never-on {
-    set text [read_text [log_path vbe_larger_first]]
-    set text [regsub -all -line {^(vbe_qt_s\d\s*=\s*).*$} $text {\18.000000e-02}]
-    set path [write_text [work_path vce tail_off.out] $text]
-    vce::reduce [vce::read_log $path {vce vbe}] {q1 q2} {} 0.6 qt
+    vce::reduce [vce::read_log [tail_off vbe_larger_first qt tail_off] {vce vbe}] {q1 q2} {} 0.6 qt
 } {tail device qt is on in no state}
 
 # The band of 0.05 V either side of the threshold is refused, just past its
@@ -287,26 +315,18 @@ check vce/latch-on-sets {
         sd0 [lsort [list core_qc1 core_qd2 {*}$always]] \
         sh1 [lsort [list core_qc2 core_qh1 {*}$always]] \
         sh0 [lsort [list core_qc2 core_qh2 {*}$always]]]
-    set found [latch_found]
-    dict for {state devices} $want {
-        set on {}
-        dict for {device states} $found {
-            if {[vce::is_on [dict get $states $state] "$device $state" {} 0.6]} {
-                lappend on $device
-            }
-        }
-        expect_equal [lsort $on] $devices "HBTs on in $state"
-    }
+    expect_on_sets [latch_found] $want
 }
 
 check vce/latch-run-log-figures {
     set result [vce::reduce [latch_found] {core_qd1 core_qd2 core_qh1 core_qh2} {} 0.6 core_qt]
-    expect_pick $result vce_max 1.254888 "qf1 sh1"
-    expect_pick $result vce_on_min 0.3853835 "core_qt sh1"
-    expect_pick $result vce_upper_on_min 0.4768253 "core_qd1 sd1"
-    expect_pick $result vce_tail_min 0.3853835 "core_qt sh1"
-    lassign [dict get $result vbe_reverse_max] value
-    expect_equal $value 0.0 vbe_reverse_max
+    expect_picks $result {
+        vce_max           1.254888   "qf1 sh1"
+        vce_on_min        0.3853835  "core_qt sh1"
+        vce_upper_on_min  0.4768253  "core_qd1 sd1"
+        vce_tail_min      0.3853835  "core_qt sh1"
+    }
+    expect_reverse_zero $result
 }
 
 # ---- command line with the new options ----------------------------------------------
@@ -343,3 +363,89 @@ fails vce/command-line-two-logs {
 fails vce/command-line-option-without-value {
     exec [info nameofexecutable] [repo_path bench vce.tcl] [log_path larger_first] -on-vbe
 } {vce.tcl: -on-vbe needs a value*}
+
+# ---- two tails ----------------------------------------------------------------------
+
+# qu s2 holds the least tail Vce, in the file's first device and in its last.
+foreach order {first second} {
+    check vce/two-tails-least-$order [list apply {{order} {
+        set result [vce::reduce [vce::read_log [log_path two_tails_$order] {vce vbe}] {q1 q2} {} 0.6 {qt qu}]
+        expect_picks $result {
+            vce_tail_min      0.37  "qu s2"
+            vce_on_min        0.36  "qa s2"
+            vce_max           1.20  "qa s1"
+            vce_upper_on_min  0.43  "q2 s2"
+            vbe_reverse_max   0.25  "q1 s2"
+        }
+    } ::tests::test_vce} $order]
+}
+
+check vce/two-tails-other-alone {
+    set result [vce::reduce [vce::read_log [log_path two_tails_first] {vce vbe}] {q1 q2} {} 0.6 qt]
+    expect_pick $result vce_tail_min 0.40 "qt s1"
+}
+
+fails vce/two-tails-one-never-on {
+    vce::reduce [vce::read_log [tail_off two_tails_first qu qu_off] {vce vbe}] {q1 q2} {} 0.6 {qt qu}
+} {tail device qu is on in no state}
+
+fails vce/two-tails-one-missing {
+    vce::reduce [vce::read_log [log_path two_tails_first] {vce vbe}] {q1 q2} {} 0.6 {qt q9}
+} {tail device q9 is not in the run}
+
+check vce/command-line-two-tails {
+    set text [exec [info nameofexecutable] [repo_path bench vce.tcl] -upper q1,q2 -tail qt,qu -on-vbe 0.6 \
+        [log_path two_tails_second]]
+    set lines [split $text \n]
+    foreach line {
+        "* vce_tail_min from qu s2"      "vce_tail_min = 0.37"
+        "* vce_on_min from qa s2"        "vce_on_min = 0.36"
+    } {
+        expect_contains $line $lines "vce.tcl output"
+    }
+}
+
+# ---- the divider bench run log -----------------------------------------------------
+
+variable div2_upper {slave_qd1 slave_qd2 slave_qh1 slave_qh2 master_qd1 master_qd2 master_qh1 master_qh2}
+
+proc div2_found {} {
+    return [vce::read_log [log_path div2_cold] {vce vbe}]
+}
+
+# The HBTs that each state sXY (CK = X, Q = Y) turns on, from the divider's
+# logic: the slave is open while CK is 1 and takes m, the master is open
+# while CK is 0 and takes Q_N, and a closed latch's hold pair keeps its own
+# output.
+check vce/div2-on-sets {
+    set always {slave_qt master_qt ef_qf1 ef_qf2 ef_qs1 ef_qs2}
+    set want [dict create \
+        s00 [lsort [list slave_qc2 slave_qh2 master_qc1 master_qd1 {*}$always]] \
+        s11 [lsort [list slave_qc1 slave_qd1 master_qc2 master_qh1 {*}$always]] \
+        s01 [lsort [list slave_qc2 slave_qh1 master_qc1 master_qd2 {*}$always]] \
+        s10 [lsort [list slave_qc1 slave_qd2 master_qc2 master_qh2 {*}$always]]]
+    set found [div2_found]
+    expect_equal [dict size $found] 18 "HBTs read"
+    expect_on_sets $found $want
+}
+
+# Both tails sit at 0.3852456 V in every state; the slave's, read first, is
+# named.
+check vce/div2-run-log-figures {
+    variable div2_upper
+    set result [vce::reduce [div2_found] $div2_upper {} 0.6 {slave_qt master_qt}]
+    expect_picks $result {
+        vce_max           1.254888   "ef_qf1 s00"
+        vce_on_min        0.3852456  "slave_qt s00"
+        vce_upper_on_min  0.47841    "slave_qd1 s11"
+        vce_tail_min      0.3852456  "slave_qt s00"
+    }
+    expect_reverse_zero $result
+}
+
+# The master's tail alone gives the same figure.
+check vce/div2-master-tail {
+    variable div2_upper
+    set result [vce::reduce [div2_found] $div2_upper {} 0.6 master_qt]
+    expect_pick $result vce_tail_min 0.3852456 "master_qt s00"
+}

@@ -1,0 +1,193 @@
+.. ecl_div2_1.rst is written by char/datasheet.tcl from lib/, the bench
+   figures and the sensitivity curve. Rebuild it rather than editing it.
+
+====================
+ecl_div2_1 Datasheet
+====================
+
+ecl_div2_1 is a CML divide-by-2 on differential pins at level L0. Q toggles on
+each rising edge of CK, and Q_N is its complement. The cell has no reset and
+powers up in either state. A master and a slave latch core, the core of
+ecl_latch_1, share one clock emitter-follower pair, so the cell draws two tail
+currents and two follower currents. Apart from the bench figures, every figure
+below comes from lib/jeml_ecl_tt.lib and lib/jeml_ecl_ss.lib, or from the
+figures files beside them, which char/char.tcl writes in the ``make lib`` run
+on the netlist that ``signoff extract`` gives. The toggle rates, tail and
+standby currents come from the bench figures file, in which each figure names
+the run that made it, and the sensitivity curve from its own file.
+
+1. DC Figures
+=============
+
+The static figures are listed below. The swing is the least of the outputs,
+and the supply current, drawn through the cell's VCC port, is the largest over
+the states that the characteriser measures. The current of the ecl_bias_1
+fixture is not included.
+
+======================  ========  ========  ======
+Figure                  tt        ss        Unit
+======================  ========  ========  ======
+Output swing            0.407     0.411     V
+Supply current          1.813     1.670     mA
+Static power            4.536     3.977     mW
+======================  ========  ========  ======
+
+The tail currents of the two latch cores and the standby current with PD
+asserted are measured by the project's benches, as listed below.
+
+======================  ========  ========  ======  ==============================================================
+Figure                  Corner    Value     Unit    Run
+======================  ========  ========  ======  ==============================================================
+Tail current, least     tt        0.603     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Tail current, least     ss        0.558     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Tail current, greatest  tt        0.603     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Tail current, greatest  ss        0.558     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Standby current         tt        0.910     nA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Standby current         ss        2.68      nA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+======================  ========  ========  ======  ==============================================================
+
+2. Toggle Rate
+==============
+
+The toggle rate is the highest clock rate at which the extracted cell divides
+by exactly 2, with 4 fF on each output, found by the toggle bench of
+signoff/ecl.toml. The square clock has straight edges of the library's fastest
+input slew, 0.010 ns from 20 % to 80 %, and turns into a triangle above 30
+GHz. The sine clock swings each pin over the L0 levels. The claimed rate is
+the least that a signoff row holds the cell to at that corner. The
+self-oscillation rate is that of Q with CK and CK_N held at their balance
+point.
+
+=================================  ========  ========  ======  ==============================================================
+Figure                             Corner    Value     Unit    Run
+=================================  ========  ========  ======  ==============================================================
+Toggle rate, square clock          tt        32.16     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Toggle rate claimed, square clock  tt        30.00     GHz     row of signoff/ecl.toml
+Toggle rate, square clock          ss        24.62     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Toggle rate claimed, square clock  ss        23.00     GHz     row of signoff/ecl.toml
+Toggle rate, sine clock            tt        32.48     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Toggle rate claimed, sine clock    tt        30.00     GHz     row of signoff/ecl.toml
+Toggle rate, sine clock            ss        24.62     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Toggle rate claimed, sine clock    ss        23.00     GHz     row of signoff/ecl.toml
+Self-oscillation                   tt        8.85      GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Self-oscillation                   ss        7.05      GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+=================================  ========  ========  ======  ==============================================================
+
+3. Input Sensitivity
+====================
+
+The least differential peak amplitude of a sine clock (CK − CK_N) at which the
+cell still divides by 2 is listed below against the clock rate, with 4 fF on
+each output. The L0 swing is a peak of 400 mV. A dash marks a rate at which
+the cell does not divide at the L0 swing. The curve comes from
+ecl_div2_1_sensitivity.csv, written by ``make sensitivity`` in the run
+'2026-12-20 10:44 UTC, tt and ss, 167 ngspice runs, 1135 core-s, extracted
+netlists of build/extracted'.
+
+======================  ========  ========  ======
+Rate                    tt        ss        Unit
+======================  ========  ========  ======
+1 GHz                   93.6      121       mV
+2 GHz                   39.8      56        mV
+4 GHz                   28.3      47.2      mV
+7 GHz                   26        36.5      mV
+10 GHz                  20.1      23.8      mV
+13 GHz                  13.1      6.62      mV
+16 GHz                  5.12      14.3      mV
+19 GHz                  3.96      43.4      mV
+22 GHz                  16.9      93.6      mV
+26 GHz                  39.8      –         mV
+30 GHz                  85.9      –         mV
+34 GHz                  –         –         mV
+======================  ========  ========  ======
+
+.. image:: ecl_div2_1_sensitivity.png
+   :alt: least sine amplitude that ecl_div2_1 divides, against the clock rate
+
+4. Pin Capacitance
+==================
+
+The input capacitance is the charge drawn over one input swing, averaged
+over the rising and falling edge.
+
+======================  ========  ========  ======
+Pin                     tt        ss        Unit
+======================  ========  ========  ======
+CK                      4.33      4.66      fF
+CK_N                    5.51      5.83      fF
+======================  ========  ========  ======
+
+5. Timing
+=========
+
+Delays run from the crossing of the clock pair at its rising edge to the
+output's 50 % point, and slews are taken between 20 % and 80 % of the output
+swing. The input slew is 40 ps. A fanout of n loads each output with n times
+the larger input capacitance of the cell at that corner.
+
+============  ============  =======  ========  ========  ======
+Arc           Figure        Fanout   tt        ss        Unit
+============  ============  =======  ========  ========  ======
+CK to Q       Delay, rise   FO1      23.0      29.4      ps
+CK to Q       Delay, fall   FO1      27.0      33.5      ps
+CK to Q       Slew, rise    FO1      39.9      48.4      ps
+CK to Q       Slew, fall    FO1      19.1      24.6      ps
+CK to Q       Delay, rise   FO4      29.9      37.4      ps
+CK to Q       Delay, fall   FO4      33.7      41.4      ps
+CK to Q       Slew, rise    FO4      51.6      61.8      ps
+CK to Q       Slew, fall    FO4      38.4      47.2      ps
+CK to Q_N     Delay, rise   FO1      23.1      29.4      ps
+CK to Q_N     Delay, fall   FO1      26.7      33.1      ps
+CK to Q_N     Slew, rise    FO1      39.7      48.1      ps
+CK to Q_N     Slew, fall    FO1      18.4      23.5      ps
+CK to Q_N     Delay, rise   FO4      29.9      37.4      ps
+CK to Q_N     Delay, fall   FO4      33.3      41.0      ps
+CK to Q_N     Slew, rise    FO4      51.3      61.4      ps
+CK to Q_N     Slew, fall    FO4      37.5      46.2      ps
+============  ============  =======  ========  ========  ======
+
+The least width of a high and of a low pulse on CK, at which the cell still
+toggles, is listed below. It is measured at the 0.010 ns clock slew.
+
+======================  ========  ========  ======
+Pulse                   tt        ss        Unit
+======================  ========  ========  ======
+High pulse              20.5      24.9      ps
+Low pulse               22.0      26.5      ps
+======================  ========  ========  ======
+
+6. Static Power by State
+========================
+
+The static power of each state of the clock and the stored level is listed
+below.
+
+======================  ========  ========  ======
+State                   tt        ss        Unit
+======================  ========  ========  ======
+CK = 0, Q = 0           4.535     3.977     mW
+CK = 1, Q = 1           4.536     3.978     mW
+CK = 0, Q = 1           4.536     3.978     mW
+CK = 1, Q = 0           4.536     3.978     mW
+======================  ========  ========  ======
+
+7. Beside sg13g2_dfrbp_1
+========================
+
+The kit's CMOS flip-flop sg13g2_dfrbp_1, wired as a divider with Q_N to D, is
+listed below from its own typical library (sg13g2_stdcell_typ_1p20V_25C). Its
+toggle rate is one over the longer of its two periods, each the delay from CLK
+to Q_N into its own D pin plus the setup of that edge, at the 40 ps input
+slew. Its reset pin is held inactive. ecl_div2_1's toggle rate is the sine
+figure of section 2.
+
+==========================  ============  ==============  ======
+Figure                      ecl_div2_1    sg13g2_dfrbp_1  Unit
+==========================  ============  ==============  ======
+Toggle rate                 32.48         3.62            GHz
+Clock to output, rise, FO1  23.0          151.5           ps
+Clock to output, fall, FO1  27.0          163.8           ps
+Input capacitance           5.51          2.80            fF
+Static power                4.536e+06     0.567           nW
+Area                        1935.36       52.62           µm²
+==========================  ============  ==============  ======

@@ -9,7 +9,8 @@ carries VCS and VREF by abutment. The specification is doc/spec.rst.
 
 Each cell is described once, in a Tcl source under cells/. A source can
 place a core from cells/core/, a block of devices and wiring drawn once and
-shared by the cells that place it (ecl_latch_1 places the latch core). The
+shared by the cells that place it (ecl_latch_1 places the latch core and
+the clock follower core, and ecl_div2_1 places the latch core twice). The
 flow in tcl/ writes its SPICE netlist from that source, draws its layout in Magic (npn13G2
 from the kit's SG13_dev PCell through KLayout, resistors, taps and vias from
 Magic's generators), and writes GDS and LEF. The characteriser in char/ runs
@@ -32,7 +33,10 @@ Two commands do all set-up and checking, from the top of a clone:
 `make pending` prints the open sign-off items. `make bench-figures` writes
 lib/jeml_ecl_bench.csv, the bench figures of the datasheets, again from the
 last run of signoff/ecl.toml, and `make test` holds that file to the values of
-its own run.
+its own run. `make sensitivity` writes the input-sensitivity curve of
+ecl_div2_1 (doc/datasheet/ecl_div2_1_sensitivity.csv and its plot) on the
+extracted netlists. It takes about 170 ngspice runs and 19 core-minutes, so
+CI does not run it, and an own test runs one of its points again.
 
 ## Required tools
 
@@ -40,7 +44,8 @@ The flow needs Tcl 8.6 with tcllib, GNU make, Python 3.11 or later (its
 tomllib reads the sign-off configuration), KLayout, Magic, netgen, ngspice 45,
 Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under
 `FLOW_HOME`, GNU time, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off
-command `signoff`. `.ci/run` installs the Debian packages among them and stops with an
+command `signoff`. `make sensitivity` also needs gnuplot (Debian's
+gnuplot-nox). `.ci/run` installs the Debian packages among them and stops with an
 error when any other tool is missing.
 
 The library configuration, signoff/ecl.toml, judges the cells, their Liberty
@@ -59,6 +64,7 @@ The cells built so far are listed below.
 | ecl_bias_1  | VCS and VREF, PD input                | 100   | 48.00 × 25.20  |
 | ecl_buf_1   | Y = A                                 | 41    | 19.68 × 25.20  |
 | ecl_latch_1 | Q = D while CK = 1, held while CK = 0 | 100   | 48.00 × 25.20  |
+| ecl_div2_1  | Q toggles on each rising CK, no reset | 160   | 76.80 × 25.20  |
 
 ## Run time
 
