@@ -98,29 +98,6 @@ proc sensitivity::write_curve {path rows run} {
     jeml::tools::write_file $path [join $lines \n]\n
 }
 
-# {corner {rate {amplitude_mv status}}} from a curve file.
-proc sensitivity::read_curve {path} {
-    variable header
-    set result [dict create]
-    foreach {line fields} [jeml::datasheet::csv_lines $path $header "sensitivity curve"] {
-        lassign $fields corner rate amplitude status
-        if {[llength $fields] != 4 || ![string is double -strict $rate]
-                || $status ni {divides none below}
-                || ($status eq "none") != ($amplitude eq {})
-                || ($amplitude ne {} && ![string is double -strict $amplitude])} {
-            error "sensitivity curve '$path' has a garbled line '$line'"
-        }
-        if {[dict exists $result $corner $rate]} {
-            error "sensitivity curve '$path' gives $corner at $rate GHz twice"
-        }
-        dict set result $corner $rate [list $amplitude $status]
-    }
-    if {![dict size $result]} {
-        error "sensitivity curve '$path' holds no point"
-    }
-    return $result
-}
-
 # ---- plot -------------------------------------------------------------------------
 
 # The gnuplot script and its log go to WORK.

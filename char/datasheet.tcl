@@ -773,6 +773,27 @@ proc jeml::datasheet::logic_lines {cell_name data lib_dir out kit} {
     return $lines
 }
 
+# The output of OUTPUTS that holds the state of the storage GROUP and the one
+# that holds its negation; WHAT names the state in errors.
+proc jeml::datasheet::output_pair {cell_name cell outputs group what} {
+    set follower {}
+    set complement {}
+    foreach pin $outputs {
+        set function [dict get $cell pins $pin function]
+        if {$function eq [dict get $group state]} {
+            lappend follower $pin
+        } elseif {$function eq [dict get $group negated]} {
+            lappend complement $pin
+        } else {
+            error "output $pin of $cell_name is neither the $what nor its negation"
+        }
+    }
+    if {[llength $follower] != 1 || [llength $complement] != 1} {
+        error "$cell_name has no single output pair that holds the $what"
+    }
+    return [list [lindex $follower 0] [lindex $complement 0]]
+}
+
 # ---- latches --------------------------------------------------------------------------
 
 proc jeml::datasheet::latch_lines {cell_name data out kit bench_path} {
@@ -800,20 +821,7 @@ proc jeml::datasheet::latch_lines {cell_name data out kit bench_path} {
     }
     set inputs [pins $cell input]
     set outputs [pins $cell output]
-    set follower {}
-    set complement {}
-    foreach pin $outputs {
-        switch -- [dict get $cell pins $pin function] [list \
-            [dict get $latch state]   { lappend follower $pin } \
-            [dict get $latch negated] { lappend complement $pin } \
-            default { error "output $pin of $cell_name is neither the latch state nor its negation" } \
-        ]
-    }
-    if {[llength $follower] != 1 || [llength $complement] != 1} {
-        error "$cell_name has no single output pair that holds the latch state"
-    }
-    set follower [lindex $follower 0]
-    set complement [lindex $complement 0]
+    lassign [output_pair $cell_name $cell $outputs $latch "latch state"] follower complement
     set slew_ps [format %.0f [expr {$input_slew * 1e3}]]
 
     set lines [title $cell_name $out "lib/ and the bench figures"]
@@ -954,22 +962,24 @@ proc jeml::datasheet::latch_lines {cell_name data out kit bench_path} {
 
 # ---- dividers -------------------------------------------------------------------------
 
-# {run TEXT points {rate {corner amplitude}}} of a sensitivity curve file. The
-# amplitude is in mV and empty where the divider does not divide at the L0
-# swing; the run is the file's own '# run:' line.
+# {run TEXT points {corner {rate {amplitude status}}}} of a sensitivity curve
+# file. The amplitude is in mV. A status of none leaves it empty, the divider
+# failing at the L0 swing, and below makes it the bottom of the search, the
+# divider dividing there. The run is the file's own '# run:' line.
 proc jeml::datasheet::read_curve {path} {
     set points [dict create]
     foreach {line fields} [csv_lines $path corner,rate_ghz,amplitude_mv,status "sensitivity curve"] {
         lassign $fields corner rate amplitude status
         if {[llength $fields] != 4 || $corner eq {} || ![string is double -strict $rate]
-                || !(($status eq "divides" && [string is double -strict $amplitude] && $amplitude > 0)
-                     || ($status eq "none" && $amplitude eq {}))} {
+                || $status ni {divides none below}
+                || ($status eq "none") != ($amplitude eq {})
+                || ($amplitude ne {} && !([string is double -strict $amplitude] && $amplitude > 0))} {
             error "sensitivity curve '$path' has a garbled line '$line'"
         }
-        if {[dict exists $points $rate $corner]} {
+        if {[dict exists $points $corner $rate]} {
             error "sensitivity curve '$path' gives $corner at $rate GHz twice"
         }
-        dict set points $rate $corner $amplitude
+        dict set points $corner $rate [list $amplitude $status]
     }
     if {![dict size $points]} {
         error "sensitivity curve '$path' holds no point"
@@ -1007,20 +1017,7 @@ proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options} {
     }
     set inputs [pins $cell input]
     set outputs [pins $cell output]
-    set follower {}
-    set complement {}
-    foreach pin $outputs {
-        switch -- [dict get $cell pins $pin function] [list \
-            [dict get $flop state]   { lappend follower $pin } \
-            [dict get $flop negated] { lappend complement $pin } \
-            default { error "output $pin of $cell_name is neither the stored state nor its negation" } \
-        ]
-    }
-    if {[llength $follower] != 1 || [llength $complement] != 1} {
-        error "$cell_name has no single output pair that holds the stored state"
-    }
-    set follower [lindex $follower 0]
-    set complement [lindex $complement 0]
+    lassign [output_pair $cell_name $cell $outputs $flop "stored state"] follower complement
     set slew_ps [format %.0f [expr {$input_slew * 1e3}]]
 
     foreach key {curves config} {
@@ -1095,18 +1092,27 @@ proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options} {
     lappend lines {*}[paragraph "The least differential peak amplitude of a sine clock\
         ($clock − ${clock}_N) at which the cell still divides by 2 is listed below against the\
         clock rate, with 4 fF on each output. The L0 swing is a peak of 400 mV. A dash marks a\
-        rate at which the cell does not divide at the L0 swing. The curve comes from\
+        rate at which the cell does not divide at the L0 swing, and a figure after < one at\
+        which it still divides at the bottom of the search. The curve comes from\
         [file tail $curve_path], written by ``make sensitivity`` in the run\
         '[dict get $curve run]'."]
+    set rates {}
+    dict for {corner points} [dict get $curve points] {
+        lappend rates {*}[dict keys $points]
+    }
     set rows [list [list Rate {*}$corners Unit]]
-    foreach rate [lsort -real [dict keys [dict get $curve points]]] {
+    foreach rate [lsort -real -unique $rates] {
         set row [list "$rate GHz"]
         foreach corner $corners {
-            if {![dict exists $curve points $rate $corner]} {
+            if {![dict exists $curve points $corner $rate]} {
                 error "sensitivity curve '$curve_path' has no $corner point at $rate GHz"
             }
-            set amplitude [dict get $curve points $rate $corner]
-            lappend row [expr {$amplitude eq {} ? "–" : [format %.3g $amplitude]}]
+            lassign [dict get $curve points $corner $rate] amplitude status
+            switch -- $status {
+                none    { lappend row – }
+                below   { lappend row "< [format %.3g $amplitude]" }
+                default { lappend row [format %.3g $amplitude] }
+            }
         }
         lappend rows [list {*}$row mV]
     }

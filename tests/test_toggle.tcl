@@ -246,20 +246,21 @@ fails toggle/bench-needs-signoff {
 check toggle/curve-round-trip {
     set path [work_path toggle round_trip.csv]
     sensitivity::write_curve $path {{tt 10 20.1 divides} {tt 34 {} none} {ss 16 2 below}} "test"
-    set curve [sensitivity::read_curve $path]
-    expect_equal [dict get $curve tt 10] {20.1 divides} "tt at 10 GHz"
-    expect_equal [dict get $curve tt 34] {{} none} "tt at 34 GHz"
-    expect_equal [dict get $curve ss 16] {2 below} "ss at 16 GHz"
+    set curve [jeml::datasheet::read_curve $path]
+    expect_equal [dict get $curve run] test "run"
+    expect_equal [dict get $curve points tt 10] {20.1 divides} "tt at 10 GHz"
+    expect_equal [dict get $curve points tt 34] {{} none} "tt at 34 GHz"
+    expect_equal [dict get $curve points ss 16] {2 below} "ss at 16 GHz"
 }
 
 fails toggle/curve-garbled {
     set path [work_path toggle curve.csv]
-    write_text $path "corner,rate_ghz,amplitude_mv,status\ntt,10,,divides\n"
-    sensitivity::read_curve $path
+    write_text $path "# run: test\ncorner,rate_ghz,amplitude_mv,status\ntt,10,,divides\n"
+    jeml::datasheet::read_curve $path
 } "*garbled line 'tt,10,,divides'"
 
 fails toggle/curve-missing {
-    sensitivity::read_curve [work_path toggle no_curve.csv]
+    jeml::datasheet::read_curve [work_path toggle no_curve.csv]
 } "sensitivity curve '*' cannot be read"
 
 # ---- second simulations -----------------------------------------------------------
@@ -286,8 +287,8 @@ proc sine_verdicts {slug points} {
 # One point of the committed curve: 10 % above its amplitude the divider
 # divides, and 10 % below it does not.
 check toggle/sensitivity-point {
-    set curve [sensitivity::read_curve [repo_path doc datasheet ecl_div2_1_sensitivity.csv]]
-    lassign [dict get $curve tt 10] amplitude status
+    set curve [jeml::datasheet::read_curve [repo_path doc datasheet ecl_div2_1_sensitivity.csv]]
+    lassign [dict get $curve points tt 10] amplitude status
     expect_equal $status divides "status at 10 GHz"
     set amplitude [expr {$amplitude * 1e-3}]
     lassign [sine_verdicts curve [list [list 10e9 [expr {1.1 * $amplitude}]] [list 10e9 [expr {$amplitude / 1.1}]]]] above below
@@ -321,4 +322,37 @@ check toggle/hand-rate-tt {
     set shown [format "%.4g GHz from t_DQ %.4g ps" [expr {$estimate / 1e9}] [expr {$delay * 1e12}]]
     expect_equal [lindex $slower 0] 1 "verdict at 0.8 of $shown ([lindex $slower 1])"
     expect_equal [lindex $faster 0] 0 "verdict at 1.25 of $shown ([lindex $faster 1])"
+}
+
+# A deck of its own, apart from the bench's waves and judgement: the clock
+# held at its balance point from a power-up state, and ngspice's own measure
+# of four periods of Q - Q_N after the third rising crossing. It must give the
+# self-oscillation rate of the committed bench figures at tt within 2 %.
+check toggle/self-oscillation-second-run {
+    set config [jeml::config::read [repo_path signoff ecl.toml]]
+    set corner [jeml::config::corner $config tt]
+    set vdd [dict get $corner vdd]
+    set netlists [jeml::char::netlists $config ecl_div2_1 [repo_path build extracted]]
+    set high [format %.4f $vdd]
+    set low [format %.4f [expr {$vdd - 0.4}]]
+    set lines [list [jeml::deck::header "ecl_div2_1 with its clock at the balance point" [jeml::tools::kit] $corner $netlists]]
+    lappend lines "vcc vcc 0 $high" "vee vee 0 0" "xbias vee vcc vee vcs vref ecl_bias_1"
+    lappend lines "vck ck 0 [format %.4f [expr {$vdd - 0.2}]]" "vckn ck_n 0 [format %.4f [expr {$vdd - 0.2}]]"
+    lappend lines "xdut ck ck_n q q_n vcc vee vcs vref ecl_div2_1" "cq q 0 4f" "cqn q_n 0 4f"
+    lappend lines ".ic v(xdut.m)=$high v(xdut.m_n)=$low v(q)=$low v(q_n)=$high"
+    lappend lines ".control" "set num_threads=1" "tran 0.2p 2n" "let d = v(q) - v(q_n)"
+    lappend lines "meas tran first when d=0 rise=3" "meas tran last when d=0 rise=7"
+    lappend lines "let rate = 4 / (last - first)" "print rate" ".endc" ".end"
+    set folder [work_path toggle self_oscillation]
+    write_text [file join $folder deck.sp] [join $lines \n]\n
+    jeml::pool::run [list [list $folder deck.sp self_oscillation]] 1 [jeml::tools::kit]
+    set log [read_text [file join $folder run.out]]
+    if {![regexp -line {^rate = (\S+)$} $log -> rate] || ![string is double -strict $rate]} {
+        error "the run prints no rate (see [file join $folder run.out])"
+    }
+    set bench [jeml::datasheet::read_bench [repo_path lib jeml_ecl_bench.csv]]
+    lassign [dict get $bench ecl_div2_1 self_oscillation tt] figure unit
+    expect_equal $unit GHz "unit of the bench figure"
+    expect_near [expr {$rate * 1e-9 / $figure}] 1.0 0.02 \
+        "second run over the bench figure ([format %.3f [expr {$rate * 1e-9}]] against $figure GHz)"
 }

@@ -79,7 +79,8 @@ Self-oscillation                   ss        7.05      GHz     signoff run signo
 The least differential peak amplitude of a sine clock (CK − CK_N) at which the
 cell still divides by 2 is listed below against the clock rate, with 4 fF on
 each output. The L0 swing is a peak of 400 mV. A dash marks a rate at which
-the cell does not divide at the L0 swing. The curve comes from
+the cell does not divide at the L0 swing, and a figure after < one at which it
+still divides at the bottom of the search. The curve comes from
 ecl_div2_1_sensitivity.csv, written by ``make sensitivity`` in the run
 '2026-12-20 10:44 UTC, tt and ss, 167 ngspice runs, 1135 core-s, extracted
 netlists of build/extracted'.

@@ -69,28 +69,32 @@ The cells built so far are listed below.
 ## Run time
 
 CI prints the wall time of every step. The figures below are from a run of
-`.ci/run` on a clean clone (2026-12-20, 8 cores, 402 s in all).
+`.ci/run` on a clean clone of the commit that added ecl_div2_1 (2026-12-20,
+8 cores, 1288 s in all).
 
 | Step                                   | Time (s) |
 |----------------------------------------|----------|
-| build                                  | 26       |
-| characterise                           | 165      |
-| routed block                           | 33       |
-| own tests (772 cases)                  | 120      |
-| block check                            | 2        |
-| `signoff run signoff/ecl.toml`         | 47       |
+| build                                  | 60       |
+| characterise                           | 418      |
+| routed block                           | 99       |
+| own tests (952 cases)                  | 408      |
+| block check                            | 6        |
+| `signoff run signoff/ecl.toml`         | 267      |
 | bench figures against the run          | 0        |
-| `signoff run signoff/ecl_corners.toml` | 8        |
+| `signoff run signoff/ecl_corners.toml` | 29       |
 
-The routed block runs the flow with NUM_CORES = 2, so its 33 s are at most
-about one core-minute against a budget of 8. The flow's own steps report 17
-core-seconds of CPU time in that run (`block flow cpu`).
+The routed block runs the flow with NUM_CORES = 2, and the flow's own steps
+report 84 core-seconds of CPU time in that run (`block flow cpu`), against a
+budget of 8 core-minutes. The toggle bench of signoff/ecl.toml runs about 20
+ngspice runs a corner, three at a time.
 
-In that run, characterising ecl_buf_1 at tt and ss took 52 ngspice runs and
-82 core-seconds, and ecl_latch_1 took 847 runs and 1045 core-seconds, with
-the extracted ecl_bias_1 around each cell as its fixture. About 700 of the
-latch's runs are the steps of its 72 setup and hold searches. The
-extraction of the cells takes a few seconds more. The budget for
-characterisation is 30 core-minutes. The two cells take 19 of them, so the
-remaining sequential cells (ecl_div2_1, ecl_dff_1) need fewer constraint
-runs or a budget of their own.
+The characteriser reports the sum of its runs' wall times, which equals
+core-seconds only while every run has a core to itself. In that run
+ecl_buf_1 took 52 ngspice runs and 163 s, ecl_div2_1 56 runs and 234 s,
+and ecl_latch_1 847 runs and 2417 s, with the extracted ecl_bias_1 around
+each cell as its fixture. The same 52 and 847 runs summed to 82 and 1045 s
+in the clean-clone run of the commit before, and the decks of those two cells
+did not change between the two runs. About 700 of the latch's runs are the
+steps of its 72 setup and hold searches. The budget for characterisation is
+30 core-minutes, and the three cells take 47 minutes of summed run time here,
+so the remaining sequential cell (ecl_dff_1) needs fewer constraint runs.
