@@ -108,26 +108,25 @@ proc jeml::source::cmd_function {text} {
     dict set current function $text
 }
 
-# A latch: the function holds while PIN is 0 and is followed while it is 1.
+# A latch's enable: the function holds while PIN is 0 and is followed while
+# it is 1.
 proc jeml::source::cmd_enable {pin} {
-    variable current
-    need_cell
-    need_kind cell enable
-    if {[dict get $current enable] ne {}} {
-        error "enable is given twice"
-    }
-    dict set current enable $pin
+    storage_pin enable $pin
 }
 
-# A flip-flop: the function is taken on each rising edge of PIN.
+# A flip-flop's clock: the function is taken on each rising edge of PIN.
 proc jeml::source::cmd_clock {pin} {
+    storage_pin clock $pin
+}
+
+proc jeml::source::storage_pin {what pin} {
     variable current
     need_cell
-    need_kind cell clock
-    if {[dict get $current clock] ne {}} {
-        error "clock is given twice"
+    need_kind cell $what
+    if {[dict get $current $what] ne {}} {
+        error "$what is given twice"
     }
-    dict set current clock $pin
+    dict set current $what $pin
 }
 
 proc jeml::source::cmd_port {name direction track} {
