@@ -15,26 +15,34 @@ namespace eval figures {
 
     # cell  figure  corner  spec row  unit  value taken
     variable wanted {
-        ecl_buf_1    tail_current      tt  buf_tail          mA  one
-        ecl_buf_1    tail_current      ss  buf_tail          mA  one
-        ecl_buf_1    standby_current   tt  buf_standby       nA  one
-        ecl_buf_1    standby_current   ss  buf_standby_ss    nA  one
-        ecl_latch_1  tail_current      tt  latch_tail        mA  one
-        ecl_latch_1  tail_current      ss  latch_tail        mA  one
-        ecl_latch_1  standby_current   tt  latch_standby     nA  one
-        ecl_latch_1  standby_current   ss  latch_standby_ss  nA  one
-        ecl_div2_1   tail_current_min  tt  div2_tail         mA  least
-        ecl_div2_1   tail_current_max  tt  div2_tail         mA  greatest
-        ecl_div2_1   tail_current_min  ss  div2_tail         mA  least
-        ecl_div2_1   tail_current_max  ss  div2_tail         mA  greatest
-        ecl_div2_1   standby_current   tt  div2_standby      nA  one
-        ecl_div2_1   standby_current   ss  div2_standby_ss   nA  one
-        ecl_div2_1   square_rate       tt  div2_square_rate_tt  GHz  one
-        ecl_div2_1   square_rate       ss  div2_square_rate_ss  GHz  one
-        ecl_div2_1   sine_rate         tt  div2_sine_rate_tt    GHz  one
-        ecl_div2_1   sine_rate         ss  div2_sine_rate_ss    GHz  one
-        ecl_div2_1   self_oscillation  tt  div2_self_oscillation  GHz  one
-        ecl_div2_1   self_oscillation  ss  div2_self_oscillation  GHz  one
+        ecl_buf_1    tail_current          tt  buf_tail               mA   one
+        ecl_buf_1    tail_current          ss  buf_tail               mA   one
+        ecl_buf_1    standby_current       tt  buf_standby            nA   one
+        ecl_buf_1    standby_current       ss  buf_standby_ss         nA   one
+        ecl_latch_1  tail_current          tt  latch_tail             mA   one
+        ecl_latch_1  tail_current          ss  latch_tail             mA   one
+        ecl_latch_1  follower_current_min  tt  latch_follower         mA   least
+        ecl_latch_1  follower_current_max  tt  latch_follower         mA   greatest
+        ecl_latch_1  follower_current_min  ss  latch_follower         mA   least
+        ecl_latch_1  follower_current_max  ss  latch_follower         mA   greatest
+        ecl_latch_1  standby_current       tt  latch_standby          nA   one
+        ecl_latch_1  standby_current       ss  latch_standby_ss       nA   one
+        ecl_div2_1   tail_current_min      tt  div2_tail              mA   least
+        ecl_div2_1   tail_current_max      tt  div2_tail              mA   greatest
+        ecl_div2_1   tail_current_min      ss  div2_tail              mA   least
+        ecl_div2_1   tail_current_max      ss  div2_tail              mA   greatest
+        ecl_div2_1   follower_current_min  tt  div2_follower          mA   least
+        ecl_div2_1   follower_current_max  tt  div2_follower          mA   greatest
+        ecl_div2_1   follower_current_min  ss  div2_follower          mA   least
+        ecl_div2_1   follower_current_max  ss  div2_follower          mA   greatest
+        ecl_div2_1   standby_current       tt  div2_standby           nA   one
+        ecl_div2_1   standby_current       ss  div2_standby_ss        nA   one
+        ecl_div2_1   square_rate           tt  div2_square_rate_tt    GHz  one
+        ecl_div2_1   square_rate           ss  div2_square_rate_ss    GHz  one
+        ecl_div2_1   sine_rate             tt  div2_sine_rate_tt      GHz  one
+        ecl_div2_1   sine_rate             ss  div2_sine_rate_ss      GHz  one
+        ecl_div2_1   self_oscillation      tt  div2_self_oscillation  GHz  one
+        ecl_div2_1   self_oscillation      ss  div2_self_oscillation  GHz  one
     }
 
     # the netlist column of values.csv, as the run names it
@@ -83,7 +91,7 @@ proc figures::read_values {path} {
 
 # {cell figure corner value unit netlist} of each wanted figure, in the order of the
 # table above. A row that a bench prints for several devices (both tails of
-# ecl_div2_1) gives its least or its greatest value.
+# ecl_div2_1, both clock followers) gives its least or its greatest value.
 proc figures::pick {found {wanted {}}} {
     if {$wanted eq {}} {
         set wanted $figures::wanted

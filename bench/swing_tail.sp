@@ -9,6 +9,11 @@ ecl_buf_1, ecl_latch_1 and ecl_div2_1 swing and tail current, powered
 * The replica's meter gives the tail current, on the schematic and on the
 * extracted netlist alike.
 *
+* The follower current is read on a replica of the follower's Rser, held at
+* the voltages of both its ends. A replica of Rcs held at V_R would read V_R
+* over the drawn Rcs and miss a wrong Rcs, because the source keeps V_R near
+* VCS less one Vbe whatever the resistor.
+*
 * The inputs walk as in vce_latch.sp, one DC sweep, because a fresh op puts a
 * holding latch at its metastable point. A of the buffer follows D.
 *
@@ -76,6 +81,26 @@ brem  rem      0      v = v(xdiv.master_source) - v(vee)
 vmrm  rem      rem_r  0
 xrepm rem_r    vee    vee    rppd w=1.0u l=1.34u
 
+* replicas of Rser of the latch's followers (xef_rser1 and xef_rser2)
+bfl1  fl1      0      v = v(xdut.ckl)
+vmfl1 fl1      fl1_r  0
+xrfl1 fl1_r    fl1_s  vee    rppd w=0.5u l=2.20u
+bsl1  fl1_s    0      v = v(xdut.ef_sink1)
+bfl2  fl2      0      v = v(xdut.ckl_n)
+vmfl2 fl2      fl2_r  0
+xrfl2 fl2_r    fl2_s  vee    rppd w=0.5u l=2.20u
+bsl2  fl2_s    0      v = v(xdut.ef_sink2)
+
+* replicas of Rser of the divider's followers
+bfd1  fd1      0      v = v(xdiv.ckl)
+vmfd1 fd1      fd1_r  0
+xrfd1 fd1_r    fd1_s  vee    rppd w=0.5u l=2.20u
+bsd1  fd1_s    0      v = v(xdiv.ef_sink1)
+bfd2  fd2      0      v = v(xdiv.ckl_n)
+vmfd2 fd2      fd2_r  0
+xrfd2 fd2_r    fd2_s  vee    rppd w=0.5u l=2.20u
+bsd2  fd2_s    0      v = v(xdiv.ef_sink2)
+
 .control
 set num_threads=1
 dc vwalk 0 19 0.05
@@ -118,6 +143,26 @@ let walk_sh0 = walk[370]
 print buf_tail_ma latch_tail_ma buf_vr_mv latch_vr_mv buf_supply_ma latch_supply_ma
 print walk_sd1 walk_sh0
 
+* ---- follower currents, sd1 and sh1 ----------------------------------------------
+* Each follower is read with CK high and low, under one name. The drop across
+* the first follower's Rcs is VCS less its source's Vbe.
+let latch_follower1 = 1000 * i(vmfl1)
+let latch_follower2 = 1000 * i(vmfl2)
+let latch_follower_rcs = 1000 * (v(xdut.ef_source1) - v(vee))
+let vcs_level = 1000 * (v(vcs) - v(vee))
+let latch_follower_ma = latch_follower1[10]
+print latch_follower_ma
+let latch_follower_ma = latch_follower2[10]
+print latch_follower_ma
+let latch_follower_ma = latch_follower1[170]
+print latch_follower_ma
+let latch_follower_ma = latch_follower2[170]
+print latch_follower_ma
+let latch_follower1_ma = latch_follower1[10]
+let latch_follower1_vr_mv = latch_follower_rcs[10]
+let vcs_mv = vcs_level[10]
+print latch_follower1_ma latch_follower1_vr_mv vcs_mv
+
 * ---- divider ---------------------------------------------------------------------
 * Points 50, 130, 210 and 290 of the second sweep are walk2 = 2.5, 6.5, 10.5
 * and 14.5, the middle of the flat stretches of s00, s11, s01 and s10.
@@ -153,5 +198,21 @@ let walk_s00 = walk2[50]
 let walk_s10 = walk2[290]
 print div2_slave_tail_ma div2_master_tail_ma div2_slave_vr_mv div2_master_vr_mv div2_supply_ma
 print walk_s00 walk_s10
+
+* ---- divider's follower currents, s00 and s11 ------------------------------------
+let div2_follower1 = 1000 * i(vmfd1)
+let div2_follower2 = 1000 * i(vmfd2)
+let div2_follower_rcs = 1000 * (v(xdiv.ef_source1) - v(vee))
+let div2_follower_ma = div2_follower1[50]
+print div2_follower_ma
+let div2_follower_ma = div2_follower2[50]
+print div2_follower_ma
+let div2_follower_ma = div2_follower1[130]
+print div2_follower_ma
+let div2_follower_ma = div2_follower2[130]
+print div2_follower_ma
+let div2_follower1_ma = div2_follower1[50]
+let div2_follower1_vr_mv = div2_follower_rcs[50]
+print div2_follower1_ma div2_follower1_vr_mv
 .endc
 .end

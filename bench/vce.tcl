@@ -2,7 +2,8 @@
 #  vce.tcl    worst junction voltages of a Vce bench run
 # ============================================================================
 #
-# tclsh bench/vce.tcl [-upper q1,q2] [-tail q3,q4] [-on 30e-6 | -on-vbe 0.6] RUNLOG
+# tclsh bench/vce.tcl [-upper q1,q2] [-tail q3,q4] [-feed q5=q1,q2 ...]
+#                     [-on 30e-6 | -on-vbe 0.6] RUNLOG
 #
 # The deck prints vce_, vbe_ and ic_<device>_<state> for every HBT. With
 # -on-vbe the ic_ figures may be left out.
@@ -14,6 +15,10 @@ namespace eval vce {
     # In a switched CML cell every HBT carries 0.3 mA or more, or sits a swing
     # below its partner, or has no emitter current. A Vbe within this band of
     # the -on-vbe threshold means the bench is not in the state it claims.
+    # The exception is an upper device whose lower device is off. It carries
+    # no more than the bleed of its idle pair, a few uA, and its Vbe can sit
+    # anywhere from 0.61 V at 125 C to 0.8 V at 0 C. Such a device is off
+    # whatever its Vbe, given its lower device with -feed.
     variable vbe_guard 0.05
 }
 
@@ -73,12 +78,58 @@ proc vce::is_on {figures where on_current on_vbe} {
     return [expr {$vbe > $on_vbe}]
 }
 
+# {upper lower ...} from -feed words LOWER=UPPER,UPPER. Each upper device has
+# one lower device, and both must be in the run.
+proc vce::feeds {words found} {
+    set result {}
+    foreach word $words {
+        if {![regexp {^(\w+)=(\w+(?:,\w+)*)$} $word -> lower uppers]} {
+            error "feed '$word' is not LOWER=UPPER,UPPER"
+        }
+        foreach device [list $lower {*}[split $uppers ,]] {
+            if {![dict exists $found $device]} {
+                error "feed device $device is not in the run"
+            }
+        }
+        foreach upper [split $uppers ,] {
+            if {[dict exists $result $upper]} {
+                error "upper device $upper is fed twice"
+            }
+            dict set result $upper $lower
+        }
+    }
+    return $result
+}
+
+# {device {state on ...}}: an upper device in FEEDS is off wherever its lower
+# device is off, and every other device is on by is_on.
+proc vce::classify {found on_current on_vbe {feeds {}}} {
+    set result {}
+    dict for {device states} $found {
+        dict for {state figures} $states {
+            if {[dict exists $feeds $device]} {
+                set lower [dict get $feeds $device]
+                if {![dict exists $found $lower $state]} {
+                    error "$lower, which feeds $device, has no figures in state $state"
+                }
+                if {![is_on [dict get $found $lower $state] "$lower $state" $on_current $on_vbe]} {
+                    dict set result $device $state 0
+                    continue
+                }
+            }
+            dict set result $device $state [is_on $figures "$device $state" $on_current $on_vbe]
+        }
+    }
+    return $result
+}
+
 # {vce_max vce_on_min vce_upper_on_min vbe_reverse_max}, and vce_tail_min, the
 # least over the TAILS devices, each with the device and state that set it.
-proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}}} {
+proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}} {feed_words {}}} {
     if {$on_current eq {}} {
         set on_current $vce::on_current
     }
+    set on [classify $found $on_current $on_vbe [feeds $feed_words $found]]
     foreach device $upper {
         if {![dict exists $found $device]} {
             error "upper-pair device $device is not in the run"
@@ -106,7 +157,7 @@ proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}}} {
             if {$reverse eq {} || $backwards > [lindex $reverse 0]} {
                 set reverse [list $backwards $where]
             }
-            if {![is_on $figures $where $on_current $on_vbe]} {
+            if {![dict get $on $device $state]} {
                 continue
             }
             if {$device in $tails} {
@@ -150,17 +201,19 @@ proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}}} {
 proc vce::main {argv} {
     set upper {}
     set tails {}
+    set feed_words {}
     set on_current {}
     set on_vbe {}
     set path {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set argument [lindex $argv $index]
-        if {$argument in {-upper -tail -on -on-vbe} && $index + 1 >= [llength $argv]} {
+        if {$argument in {-upper -tail -feed -on -on-vbe} && $index + 1 >= [llength $argv]} {
             error "$argument needs a value"
         }
         switch -- $argument {
             -upper  {set upper [split [lindex $argv [incr index]] ,]}
             -tail   {set tails [split [lindex $argv [incr index]] ,]}
+            -feed   {lappend feed_words [lindex $argv [incr index]]}
             -on     {set on_current [lindex $argv [incr index]]}
             -on-vbe {set on_vbe [lindex $argv [incr index]]}
             default {
@@ -172,7 +225,7 @@ proc vce::main {argv} {
         }
     }
     if {$path eq {}} {
-        error "usage: tclsh bench/vce.tcl \[-upper q1,q2\] \[-tail q3,q4\] \[-on amperes | -on-vbe volts\] RUNLOG"
+        error "usage: tclsh bench/vce.tcl \[-upper q1,q2\] \[-tail q3,q4\] \[-feed q5=q1,q2 ...\] \[-on amperes | -on-vbe volts\] RUNLOG"
     }
     foreach {option value} [list -on $on_current -on-vbe $on_vbe] {
         if {$value ne {} && (![string is double -strict $value] || $value <= 0)} {
@@ -186,7 +239,7 @@ proc vce::main {argv} {
     if {$on_vbe ne {}} {
         set needs {vce vbe}
     }
-    dict for {name figure} [reduce [read_log $path $needs] $upper $on_current $on_vbe $tails] {
+    dict for {name figure} [reduce [read_log $path $needs] $upper $on_current $on_vbe $tails $feed_words] {
         lassign $figure volts where
         puts "* $name from $where"
         puts [format "%s = %.6g" $name $volts]

@@ -115,6 +115,10 @@ meas dc master_s00 find master at=2.5
 meas dc master_s11 find master at=6.5
 meas dc master_s01 find master at=10.5
 meas dc master_s10 find master at=14.5
+* In s11 the master holds m high against its data, so m stands the bleed's
+* drop through Rc under Q; the slave's data transistor sees m, not Q.
+meas dc level_m_s11 find v(xdut.m) at=6.5
+meas dc level_q_n_s11 find v(q_n) at=6.5
 let states_reached = (out_s00 lt -0.2) * (master_s00 gt 0.2) * (out_s11 gt 0.2) * (master_s11 gt 0.2) * (out_s01 gt 0.2) * (master_s01 lt -0.2) * (out_s10 lt -0.2) * (master_s10 lt -0.2)
 print states_reached
 

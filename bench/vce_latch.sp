@@ -42,6 +42,16 @@ bckn  ck_n 0 v = vdd - vs * pwl(v(walk), 0,1, 1,1, 2,1, 3,1, 4,1, 5,1, 6,0, 7,0,
 
 xdut d d_n ck ck_n q q_n vcc vee vcs vref ecl_latch_1
 
+* Replica of the bleed chain (core_rba, core_rbb, core_rbc) between sources
+* that copy the two emitter buses, so its meter reads the bleed current
+* without loading the cell.
+bbled   bled   0      v = v(xdut.core_ed)
+vmbled  bled   bled_r 0
+xrepba  bled_r bled_a vee rppd w=0.5u l=12u
+xrepbb  bled_a bled_b vee rppd w=0.5u l=12u
+xrepbc  bled_b bleh   vee rppd w=0.5u l=13u
+bbleh   bleh   0      v = v(xdut.core_eh)
+
 .control
 set num_threads=1
 dc vwalk 0 19 0.05
@@ -91,6 +101,17 @@ meas dc out_sh1 find out at=8.5
 meas dc out_sh0 find out at=18.5
 let states_reached = (out_sd1 gt 0.2) * (out_sd0 lt -0.2) * (out_sh1 gt 0.2) * (out_sh0 lt -0.2)
 print states_reached
+
+* ---- bleed current and output levels in each state, for section 10 ---------------
+let bleed = 1e6 * i(vmbled)
+meas dc bleed_ua_sd1 find bleed at=0.5
+meas dc bleed_ua_sd0 find bleed at=2.5
+meas dc bleed_ua_sh1 find bleed at=8.5
+meas dc bleed_ua_sh0 find bleed at=18.5
+meas dc level_q_sh1 find v(q) at=8.5
+meas dc level_q_n_sh1 find v(q_n) at=8.5
+meas dc level_q_sd1 find v(q) at=0.5
+meas dc level_q_n_sd1 find v(q_n) at=0.5
 
 * V_R, for the hand check of the tail
 meas dc vr_core_sh1 find v(xdut.core_source) at=8.5

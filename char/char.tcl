@@ -22,13 +22,20 @@ namespace eval jeml::char {
     # thresholds as shares of a swing: delay, slew lower, slew upper
     variable thresholds {0.5 0.2 0.8}
 
-    # time each output is given to settle after an input edge (s)
+    # Settling time that serves every load (s): how long the enable of a
+    # latch stays open, the window of edge energies and input charges, and
+    # the settling of the runs that give the input charges.
     variable settle 0.5e-9
 
-    # The same after the clock ramp of a toggle stage, at each load of the
-    # grid: six time constants or more of the load resistor and the loaded
-    # output node at ss.
-    variable toggle_settle {0.25e-9 0.25e-9 0.3e-9 0.4e-9 0.5e-9}
+    # Time each output is given to settle after an input or clock edge, at
+    # each load of the grid: six time constants or more of the load resistor
+    # and the loaded output node at ss. Every measured edge must have come
+    # to rest by the end of its window (settle_check).
+    variable load_settle {0.25e-9 0.25e-9 0.3e-9 0.4e-9 0.5e-9}
+
+    # An output has come to rest when it moves by less than this share of
+    # its swing over the last fifth of its window.
+    variable settle_check 0.01
 
     # constraint grid: enable and data slews (ns)
     variable constraint_slews {0.010 0.040 0.160}
@@ -57,6 +64,19 @@ namespace eval jeml::char {
     variable search_tolerance 1e-12
     variable search_limit     20
 
+    # Half widths of a seeded bracket about its estimated edge (s), by kind
+    # and seed. The other direction at the same entry lies within about
+    # 0.5 ps. A setup entry lies within about 1 ps of the one across the
+    # square of the grid, a hold entry up to 17 ps, and an entry after one
+    # neighbour misses by a few ps. A seeded end on the wrong side is moved
+    # out up to seed_widenings times.
+    variable seed_spreads {
+        setup {direction 0.45e-12 square 0.45e-12 line 1.5e-12}
+        hold  {direction 0.45e-12 square 1.5e-12  line 1.5e-12}
+    }
+    variable seed_widenings 6
+    variable seeded         1
+
     # Pulse-width searches of a toggle stage run at the sharpest slew of the
     # grid and the lightest load. The passing end is more than twice the
     # half period of a 30 GHz clock, and the failing end a pulse that ends
@@ -66,6 +86,10 @@ namespace eval jeml::char {
 
     # what the searches of a run share: setups, kit, jobs, runs and core-seconds
     variable searching {}
+
+    # ngspice CPU time a cell may take over tt and ss (core-s), by whether
+    # it has an enable or clock
+    variable budgets {sequential 240 combinational 90}
 }
 
 # ---- the cell --------------------------------------------------------------------
@@ -168,9 +192,17 @@ proc jeml::char::subckt_ports {netlist name} {
 # ---- one run's figures -------------------------------------------------------------
 
 # Delays, slews and energies of the measured edges of a transition or clock
-# run, for every output, and the charge of every switched input.
+# run, for every output, and the charge of every switched input. Energies
+# and charges are integrated over the run's window (its settle where it
+# names none) from the start of an edge, an energy no further than the end
+# of its edge.
 proc jeml::char::measure_run {run setup corner} {
     variable thresholds
+    variable settle_check
+    set window [dict get $run settle]
+    if {[dict exists $run window]} {
+        set window [dict get $run window]
+    }
     lassign [read_wave $run [lindex [dict get $run timing] end]] table times
     set vdd [dict get $corner vdd]
     set input [string tolower [dict get $run input]]
@@ -198,9 +230,14 @@ proc jeml::char::measure_run {run setup corner} {
             if {$low > $highest_low || $high < $lowest_high} {
                 error [format "%s does not switch between its levels after the %s input edge (%.4f to %.4f V)" $output $ordinal $from $to]
             }
+            set movement [tail_movement $times $wave $start $end]
+            if {$movement > $settle_check * ($high - $low)} {
+                error [format "%s has not come to rest by the end of its window after the %s input edge: it moves %.2f mV over the last fifth, more than %.3g of its swing" \
+                    $output $ordinal [expr {$movement * 1e3}] $settle_check]
+            }
             set direction [expr {$to > $from ? "rise" : "fall"}]
             set figures [jeml::measure::edge $times $in_wave $wave $in_mid $in_direction $low $high $direction $start $thresholds]
-            set window_end [expr {$start + [dict get $run settle]}]
+            set window_end [expr {min($start + $window, $end, [lindex $times end])}]
             dict set figures energy [edge_energy $times $power $start $window_end]
             dict set figures input_direction $in_direction
             dict set result $output $direction $figures
@@ -215,13 +252,30 @@ proc jeml::char::measure_run {run setup corner} {
         set current [jeml::measure::column $table $name]
         set charges {}
         foreach start [run_charges $run] {
-            set window_end [expr {$start + [dict get $run settle]}]
+            set window_end [expr {$start + $window}]
             lappend charges [expr {abs([edge_energy $times $current $start $window_end])}]
         }
         dict set result charge $pin $charges
         dict set result swing $pin [expr {$in_high - $in_low}]
     }
     return $result
+}
+
+# Greatest less least of WAVE over the last fifth of the window from START
+# to END.
+proc jeml::char::tail_movement {times wave start end} {
+    set from [expr {$end - 0.2 * ($end - $start)}]
+    set end [expr {min($end, [lindex $times end])}]
+    set high [jeml::measure::at $times $wave $from]
+    set low $high
+    foreach t $times v $wave {
+        if {$t > $from && $t < $end} {
+            set high [expr {max($high, $v)}]
+            set low [expr {min($low, $v)}]
+        }
+    }
+    set last [jeml::measure::at $times $wave $end]
+    return [expr {max($high, $last) - min($low, $last)}]
 }
 
 # {table times} of the waveform table that a run wrote, wave.txt unless the
@@ -321,8 +375,10 @@ proc jeml::char::edge_energy {times values start stop} {
 
 # ---- planning ------------------------------------------------------------------------
 
-proc jeml::char::timing {ramp} {
-    variable settle
+proc jeml::char::timing {ramp {settle {}}} {
+    if {$settle eq {}} {
+        set settle $jeml::char::settle
+    }
     set rise_start 0.1e-9
     set rise_end   [expr {$rise_start + $ramp}]
     set fall_start [expr {$rise_end + $settle}]
@@ -358,7 +414,8 @@ proc jeml::char::clock_timing {ramp} {
 proc jeml::char::plan {setup corner kit netlist work} {
     variable slews
     variable loads
-    variable settle
+    variable load_settle
+    set window $jeml::char::settle
     set runs {}
     set cell [dict get $setup name]
     set corner_name [dict get $corner name]
@@ -383,40 +440,30 @@ proc jeml::char::plan {setup corner kit netlist work} {
             }
             lappend done $key
             foreach slew $slews slew_index {0 1 2 3 4} {
-                foreach load $loads load_index {0 1 2 3 4} {
-                    set ramp [slew_ramp $slew]
-                    set folder [file join $work $corner_name $cell [string map {/ _} $key]_s${slew_index}_l${load_index}]
+                set ramp [slew_ramp $slew]
+                set folder [file join $work $corner_name $cell [string map {/ _} $key]_s$slew_index]
+                if {$type eq "rising_edge"} {
+                    lappend runs {*}[clock_runs $setup $corner $kit $netlist $input $key $slew_index $ramp $folder]
+                    continue
+                }
+                set analyses {}
+                foreach load $loads load_index {0 1 2 3 4} settle $load_settle {
                     set run [dict create kind transition cell $cell corner $corner_name \
                         input $input side $side key $key slew_index $slew_index load_index $load_index \
-                        folder $folder settle $settle \
+                        folder $folder wave wave_l$load_index.txt window $window \
                         outputs [dict get $setup outputs] rails [jeml::deck::rails $setup]]
-                    # The opening edge of a latch is slowest when the data
-                    # have stood still through the hold, because the data
-                    # pair's emitters then float furthest from where the
-                    # opened pair needs them. Each stored value therefore
-                    # gets a run of its own that starts from the operating
-                    # point of the hold, with the new data already there.
-                    if {$type eq "rising_edge"} {
-                        set timing [clock_timing $ramp]
-                        lassign $timing open close stop
-                        dict set run timing $timing
-                        dict set run edges [list [list $open rise $close]]
-                        dict set run charges [list $open $close]
-                        foreach data [jeml::arcs::both_values [dict get $setup function]] part {to0 to1} {
-                            set deck [jeml::deck::clock $setup $corner $kit $netlist $data $ramp [expr {$load * 1e-12}] $timing]
-                            set part_folder ${folder}_$part
-                            jeml::tools::write_file [file join $part_folder deck.sp] $deck
-                            lappend runs [dict merge $run [dict create folder $part_folder]]
-                        }
-                        continue
+                    # the input's charge comes from slew 2 and load 0 alone
+                    if {$slew_index == 2 && $load_index == 0} {
+                        set settle $window
                     } else {
-                        set timing [timing $ramp]
-                        set deck [jeml::deck::transition $setup $corner $kit $netlist $input $side $ramp [expr {$load * 1e-12}] $timing]
+                        dict set run charges {}
                     }
-                    dict set run timing $timing
-                    jeml::tools::write_file [file join $folder deck.sp] $deck
-                    lappend runs $run
+                    set timing [timing $ramp $settle]
+                    lappend analyses [list [expr {$load * 1e-12}] $timing [dict get $run wave]]
+                    lappend runs [dict merge $run [dict create settle $settle timing $timing]]
                 }
+                set deck [jeml::deck::transition_loads $setup $corner $kit $netlist $input $side $ramp $analyses]
+                jeml::tools::write_file [file join $folder deck.sp] $deck
             }
         }
     }
@@ -437,6 +484,48 @@ proc jeml::char::plan {setup corner kit netlist work} {
     return $runs
 }
 
+# Clock runs of a latch at one slew, each starting from the operating point
+# of the hold with the new data already there. The opening edge is slowest
+# when the data have stood still through the hold, because the data pair's
+# emitters then float furthest from where the opened pair needs them. Each
+# stored value gets one ngspice run whose five loads are transients of
+# their own, and only the transient that gives the pin capacitance (slew 2,
+# load 0) goes on through the closing edge.
+proc jeml::char::clock_runs {setup corner kit netlist input key slew_index ramp folder} {
+    variable loads
+    variable load_settle
+    set window $jeml::char::settle
+    set cell [dict get $setup name]
+    lassign [clock_timing $ramp] open close whole
+    set runs {}
+    foreach data [jeml::arcs::both_values [dict get $setup function]] part {to0 to1} {
+        set part_folder ${folder}_$part
+        set analyses {}
+        foreach load $loads load_index {0 1 2 3 4} settle $load_settle {
+            set wave wave_l$load_index.txt
+            if {$slew_index == 2 && $load_index == 0} {
+                set settle $window
+                set timing [list $open $close $whole]
+                set charges [list $open $close]
+            } else {
+                set timing [list $open [expr {$open + $ramp + $settle}]]
+                set charges {}
+            }
+            set settled [expr {$open + $ramp + $settle}]
+            lappend analyses [list [expr {$load * 1e-12}] [lindex $timing end] $wave]
+            lappend runs [dict create kind transition cell $cell corner [dict get $corner name] \
+                input $input side {} key $key slew_index $slew_index load_index $load_index \
+                folder $part_folder wave $wave settle $settle window $window timing $timing charges $charges \
+                edges [list [list $open rise $settled]] \
+                outputs [dict get $setup outputs] rails [jeml::deck::rails $setup]]
+        }
+        set deck [jeml::deck::clock $setup $corner $kit $netlist $data $ramp [lindex $analyses 0 0] \
+            [list $open $close $whole] $analyses]
+        jeml::tools::write_file [file join $part_folder deck.sp] $deck
+    }
+    return $runs
+}
+
 # Clock runs of a toggle stage, one for each slew, load and value that the
 # rising edge stores, each from the settled state before the edge. The five
 # loads of a slew and value are separate transients of one ngspice run,
@@ -446,7 +535,7 @@ proc jeml::char::plan {setup corner kit netlist work} {
 proc jeml::char::toggle_runs {setup corner kit netlist work} {
     variable slews
     variable loads
-    variable toggle_settle
+    variable load_settle
     set cell [dict get $setup name]
     set corner_name [dict get $corner name]
     set clock [dict get $setup clock]
@@ -457,7 +546,7 @@ proc jeml::char::toggle_runs {setup corner kit netlist work} {
         foreach value {0 1} part {to0 to1} {
             set folder [file join $work $corner_name $cell ${clock}_0_s${slew_index}_$part]
             set analyses {}
-            foreach load $loads load_index {0 1 2 3 4} settle $toggle_settle {
+            foreach load $loads load_index {0 1 2 3 4} settle $load_settle {
                 set settled [expr {$open + $ramp + $settle}]
                 set wave wave_l$load_index.txt
                 if {$slew_index == 2 && $load_index == 0} {
@@ -678,8 +767,10 @@ proc jeml::char::data_inputs {setup} {
 # LIMIT {allowance relative} as jeml::search::create takes them, and the run
 # whose gap it moves: RUN with the cell, corner, key, netlists and outputs,
 # the folder LEAF under the work folder, and the lightest load of the delay
-# grid on every output. Returns {name search}.
-proc jeml::char::add_search {setup corner netlist work leaf key ends limit run} {
+# grid on every output. With SEEDS, the keys of other searches of the cell
+# and corner, the search waits for them and start_search sets its ends, and
+# RUN gives its reference and spread. Returns {name search}.
+proc jeml::char::add_search {setup corner netlist work leaf key ends limit run {seeds {}}} {
     variable search_tolerance
     variable search_limit
     variable loads
@@ -689,11 +780,74 @@ proc jeml::char::add_search {setup corner netlist work leaf key ends limit run} 
     set name "$cell $corner_name $key"
     lassign $ends pass fail
     lassign $limit allowance relative
-    set search [jeml::search::create $name $pass $fail $allowance $search_tolerance $search_limit $relative]
     dict set searching runs $name [dict merge $run [dict create cell $cell corner $corner_name key $key \
         load [expr {[lindex $loads 0] * 1e-12}] outputs [dict get $setup outputs] netlist $netlist \
-        folder [file join $work $corner_name $cell $leaf]]]
-    return [list $name $search]
+        folder [file join $work $corner_name $cell $leaf] allowance $allowance relative $relative]]
+    if {[llength $seeds]} {
+        set names [lmap seed $seeds {string cat "$cell $corner_name " $seed}]
+        return [list $name [jeml::search::waiting $name $names]]
+    }
+    return [list $name [jeml::search::create $name $pass $fail $allowance $search_tolerance $search_limit $relative]]
+}
+
+# Sets the ends of a waiting search once its seeds have finished: about the
+# edge of one seed, or with three the edge of the first two less that of the
+# third, as the entry across the corner of a square of the grid. Hold
+# searches measure their reference of their own.
+proc jeml::char::start_search {name search searches} {
+    variable search_tolerance
+    variable search_limit
+    variable seed_spreads
+    variable seed_widenings
+    variable searching
+    set run [dict get $searching runs $name]
+    set estimates [lmap seed [dict get $search seeds] {jeml::search::estimate [dict get $searches $seed]}]
+    switch -- [llength $estimates] {
+        1       { set edge [lindex $estimates 0] }
+        3       { set edge [expr {[lindex $estimates 0] + [lindex $estimates 1] - [lindex $estimates 2]}] }
+        default { error "search $name: [llength $estimates] seeds, where one or three are taken" }
+    }
+    set spread [dict get $seed_spreads [dict get $run kind] [dict get $run spread]]
+    set pass [expr {$edge + $spread}]
+    set fail [expr {$edge - $spread}]
+    set options [list -widenings $seed_widenings]
+    if {[dict exists $run reference]} {
+        set reference [dict get $run reference]
+        if {$pass >= $reference} {
+            error [format "search %s: seeded end at %.4g ps lies past its reference at %.4g ps" \
+                $name [expr {$pass * 1e12}] [expr {$reference * 1e12}]]
+        }
+        lappend options -reference $reference
+    }
+    return [jeml::search::create $name $pass $fail [dict get $run allowance] $search_tolerance $search_limit \
+        [dict get $run relative] {*}$options]
+}
+
+# The searches whose edges seed the entry of DIRECTION at CLOSE and MOVE, and
+# the spread: the rising entry for a falling one, else the entries before it
+# in the grid. The rising entry at the sharpest slews has none, and none has
+# any where seeded is cleared.
+proc jeml::char::entry_seeds {prefix direction close move} {
+    variable seeded
+    if {!$seeded} {
+        return {}
+    }
+    if {$direction eq "fall"} {
+        return [list [list $prefix/rise/$close/$move] direction]
+    }
+    if {$close == 0 && $move == 0} {
+        return {}
+    }
+    if {$close == 0} {
+        return [list [list $prefix/rise/0/[expr {$move - 1}]] line]
+    }
+    if {$move == 0} {
+        return [list [list $prefix/rise/[expr {$close - 1}]/0] line]
+    }
+    set before_close [expr {$close - 1}]
+    set before_move [expr {$move - 1}]
+    return [list [list $prefix/rise/$before_close/$move $prefix/rise/$close/$before_move \
+        $prefix/rise/$before_close/$before_move] square]
 }
 
 # Searches of every setup and hold entry of a latch at a corner: for each data
@@ -725,9 +879,17 @@ proc jeml::char::constraint_searches {setup corner kit netlist work} {
                                 set limit [list $hold_disturbance 1]
                             }
                             set key "$pin/$side_index/$kind/$direction/$close_index/$move_index"
+                            set run [dict create kind $kind pin $pin side $side \
+                                value [expr {$direction eq "rise" ? 0 : 1}] close_ramp $close_ramp move_ramp $move_ramp]
+                            lassign [entry_seeds $pin/$side_index/$kind $direction $close_index $move_index] seeds spread
+                            if {[llength $seeds]} {
+                                dict set run spread $spread
+                                if {$kind eq "hold"} {
+                                    dict set run reference $pass
+                                }
+                            }
                             dict set searches {*}[add_search $setup $corner $netlist $work [string map {/ _} $key] $key \
-                                [list $pass $fail] $limit [dict create kind $kind pin $pin side $side \
-                                value [expr {$direction eq "rise" ? 0 : 1}] close_ramp $close_ramp move_ramp $move_ramp]]
+                                [list $pass $fail] $limit $run $seeds]
                         }
                     }
                 }
@@ -786,42 +948,63 @@ proc jeml::char::pulse_searches {setup corner kit netlist work} {
     return $searches
 }
 
-# One round of the searches: a deck for every wanted point, all run through
-# the pool, and the measure of each.
+# One round of the searches: the wanted points, all run through the pool,
+# and the measure of each. A pulse point is an ngspice run of its own. The
+# constraint points of one cell, corner, pin, value and side state share
+# one ngspice run, a transient each, which saves reading the kit's models
+# for every point.
 proc jeml::char::evaluate_constraints {round wanted} {
     variable searching
     set kit [dict get $searching kit]
-    set pool {}
     set runs {}
+    set groups [dict create]
+    set labels [dict create]
     set count [dict create]
     foreach item $wanted {
         lassign $item name gap
         set run [dict get $searching runs $name]
-        set setup [dict get $searching setups [dict get $run cell]]
-        set corner [dict get $searching corners [dict get $run corner]]
         dict incr count $name
-        set label "[dict get $run cell] [dict get $run corner] [file tail [dict get $run folder]] r${round}_[dict get $count $name]"
-        set folder [file join [dict get $run folder] r${round}_[dict get $count $name]]
-        dict set run folder $folder
+        set tag r${round}_[dict get $count $name]
         dict set run gap $gap
         if {[dict get $run kind] eq "pulse"} {
+            set folder [file join [dict get $run folder] $tag]
+            dict set labels $folder "[dict get $run cell] [dict get $run corner] [file tail [dict get $run folder]] $tag"
+            dict set run folder $folder
             lassign [pulse_timing $gap [dict get $run ramp]] start stop
             dict set run start $start
             dict set run stop $stop
-            set deck [jeml::deck::toggle_pulse $setup $corner $kit [dict get $run netlist] [dict get $run edge] \
-                $gap [dict get $run ramp] [dict get $run load] $start $stop]
+            dict set groups $folder [list $run]
         } else {
             lassign [constraint_timing [dict get $run kind] $gap [dict get $run close_ramp] [dict get $run move_ramp]] close move stop
             dict set run close $close
             dict set run move $move
             dict set run stop $stop
-            set deck [jeml::deck::constraint $setup $corner $kit [dict get $run netlist] [dict get $run pin] \
-                [dict get $run value] [dict get $run side] $close [dict get $run close_ramp] \
-                $move [dict get $run move_ramp] [dict get $run load] $stop]
+            lassign [split [dict get $run key] /] pin side_index
+            set folder [file join [file dirname [dict get $run folder]] r${round}_${pin}_${side_index}_[dict get $run value]]
+            dict set run wave [file tail [dict get $run folder]]_$tag.txt
+            dict set labels $folder "[dict get $run cell] [dict get $run corner] [file tail $folder]"
+            dict set run folder $folder
+            dict lappend groups $folder $run
+        }
+        lappend runs $name $run
+    }
+
+    set pool {}
+    dict for {folder group} $groups {
+        set run [lindex $group 0]
+        set setup [dict get $searching setups [dict get $run cell]]
+        set corner [dict get $searching corners [dict get $run corner]]
+        if {[dict get $run kind] eq "pulse"} {
+            set deck [jeml::deck::toggle_pulse $setup $corner $kit [dict get $run netlist] [dict get $run edge] \
+                [dict get $run gap] [dict get $run ramp] [dict get $run load] [dict get $run start] [dict get $run stop]]
+        } else {
+            set points [lmap item $group {list [dict get $item close] [dict get $item close_ramp] [dict get $item move] \
+                [dict get $item move_ramp] [dict get $item stop] [dict get $item wave]}]
+            set deck [jeml::deck::constraints $setup $corner $kit [dict get $run netlist] [dict get $run pin] \
+                [dict get $run value] [dict get $run side] [dict get $run load] $points]
         }
         jeml::tools::write_file [file join $folder deck.sp] $deck
-        lappend pool [list $folder deck.sp $label]
-        lappend runs $name $run
+        lappend pool [list $folder deck.sp [dict get $labels $folder]]
     }
     jeml::pool::run $pool [dict get $searching jobs] $kit
     tally $pool
@@ -870,6 +1053,20 @@ proc jeml::char::write_searches {path searches} {
         lappend lines "$name  [dict get $search runs]  [join $points {  }]"
     }
     jeml::tools::write_file $path [join $lines \n]\n
+}
+
+# The line that gives a cell's ngspice runs and CPU time against its budget.
+proc jeml::char::cost_line {cell setup count ms} {
+    variable budgets
+    set kind combinational
+    if {[dict get $setup enable] ne {} || [dict get $setup clock] ne {}} {
+        set kind sequential
+    }
+    set budget [dict get $budgets $kind]
+    set seconds [expr {$ms / 1000.0}]
+    set verdict [expr {$seconds <= $budget ? "within" : "over"}]
+    return [format "char  %-12s %d ngspice runs, %.1f core-s, %s budget %d core-s, %s" \
+        $cell $count $seconds $kind $budget $verdict]
 }
 
 # ---- tables ------------------------------------------------------------------------------
@@ -1091,7 +1288,7 @@ proc jeml::char::main {argv} {
     }
     jeml::pool::run $pool $jobs $kit
     tally $pool
-    set searches [jeml::search::rounds $searches jeml::char::evaluate_constraints]
+    set searches [jeml::search::rounds $searches jeml::char::evaluate_constraints jeml::char::start_search]
     write_searches [file join $work searches.txt] $searches
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
@@ -1164,13 +1361,13 @@ proc jeml::char::main {argv} {
     set total_ms 0
     foreach cell $cells {
         if {![dict exists $searching count $cell]} {
-            continue
+            error "$cell: the pool counted no ngspice run"
         }
         set count [dict get $searching count $cell]
         set ms [dict get $searching ms $cell]
         incr total_runs $count
         set total_ms [expr {$total_ms + $ms}]
-        puts [format "char  %-12s %d ngspice runs, %.1f core-s" $cell $count [expr {$ms / 1000.0}]]
+        puts [cost_line $cell [dict get $setups $cell] $count $ms]
     }
     puts [format "char  %d ngspice runs, %.1f core-s, %.1f s on %d jobs" $total_runs [expr {$total_ms / 1000.0}] $seconds $jobs]
 }

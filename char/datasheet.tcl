@@ -13,9 +13,13 @@ source [file join $datasheet_home config.tcl]
 namespace eval jeml::datasheet {
     namespace export *
 
+    variable root        [file dirname [file dirname [file normalize [info script]]]]
     variable corners     {tt ss}
     variable input_slew  0.040
     variable fanouts     {1 4}
+
+    # configurations read, as {path {text config} ...}
+    variable configs     {}
 
     # kit cell of the same function, and its typical library
     variable kit_cells   {ecl_buf_1 sg13g2_buf_1 ecl_latch_1 sg13g2_dlhq_1 ecl_div2_1 sg13g2_dfrbp_1}
@@ -23,20 +27,24 @@ namespace eval jeml::datasheet {
 
     # bench figures that a latch datasheet lists
     variable bench_figures {
-        tail_current    "Tail current"
-        standby_current "Standby current"
+        tail_current         "Tail current"
+        follower_current_min "Follower current, least"
+        follower_current_max "Follower current, greatest"
+        standby_current      "Standby current"
     }
 
     # bench figures that a divider datasheet lists, and their rows
     variable toggle_figures {
-        square_rate      "Toggle rate, square clock"
-        square_claim     "Toggle rate claimed, square clock"
-        sine_rate        "Toggle rate, sine clock"
-        sine_claim       "Toggle rate claimed, sine clock"
-        self_oscillation "Self-oscillation"
-        tail_current_min "Tail current, least"
-        tail_current_max "Tail current, greatest"
-        standby_current  "Standby current"
+        square_rate          "Toggle rate, square clock"
+        square_claim         "Toggle rate claimed, square clock"
+        sine_rate            "Toggle rate, sine clock"
+        sine_claim           "Toggle rate claimed, sine clock"
+        self_oscillation     "Self-oscillation"
+        tail_current_min     "Tail current, least"
+        tail_current_max     "Tail current, greatest"
+        follower_current_min "Follower current, least"
+        follower_current_max "Follower current, greatest"
+        standby_current      "Standby current"
     }
 
     variable timing_labels {
@@ -148,200 +156,50 @@ proc jeml::datasheet::bench_figure {bench path cell figure corner} {
     return [dict get $bench $cell $figure $corner]
 }
 
-# The kit library's text, once its units are checked.
-proc jeml::datasheet::kit_text {path} {
-    if {![file readable $path]} {
-        error "kit library '$path' cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp {leakage_power_unit\s*:\s*"1pW"} $text]} {
+# ---- kit cells ------------------------------------------------------------------------
+
+# Cell CELL of the kit's Liberty file PATH, read by the library's own reader,
+# once the units that the sheets assume are checked.
+proc jeml::datasheet::kit_read {path cell} {
+    set library [jeml::libread::read_cell $path $cell]
+    if {![dict exists $library leakage_power_unit] || [dict get $library leakage_power_unit] ne "1pW"} {
         error "kit library '$path' gives leakage in a unit other than 1pW"
     }
-    if {![regexp {time_unit\s*:\s*"1ns"} $text] || ![regexp {capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)} $text]} {
+    lassign [dict get $library capacitive_load_unit] scale unit
+    if {[dict get $library time_unit] ne "1ns" || $scale != 1 || [string tolower $unit] ne "pf"} {
         error "kit library '$path' gives time or load in units other than 1ns and 1pf"
     }
-    return $text
+    return [dict get $library cells $cell]
 }
 
-# The text of cell CELL in TEXT, from its name to its closing brace.
-proc jeml::datasheet::kit_body {text path cell} {
-    set start [string first "cell ($cell)" $text]
-    if {$start < 0} {
-        error "kit library '$path' has no cell $cell"
-    }
-    set depth 0
-    set open [string first "\{" $text $start]
-    for {set index $open} {$index < [string length $text]} {incr index} {
-        set char [string index $text $index]
-        if {$char eq "\{"} {
-            incr depth
-        } elseif {$char eq "\}"} {
-            incr depth -1
-            if {$depth == 0} {
-                break
-            }
-        }
-    }
-    if {$depth != 0} {
-        error "kit library '$path' never closes cell $cell"
-    }
-    return [list $start $index]
-}
-
-# Figures of a kit cell from the kit's Liberty: input capacitance, leakage and
-# its four timing tables. The kit's tables carry their own index lines.
-proc jeml::datasheet::kit_cell {path cell} {
-    set text [kit_text $path]
-    lassign [kit_body $text $path $cell] start end
-    set open [string first "\{" $text $start]
-    set body [string range $text $open $end]
-    set result [dict create]
-    if {![regexp {cell_leakage_power\s*:\s*([-0-9.eE+]+)} $body -> leakage]} {
-        error "kit cell $cell has no cell_leakage_power"
-    }
-    if {![regexp {pin \(A\)\s*\{[^\}]*?\mcapacitance\s*:\s*([-0-9.eE+]+)} $body -> capacitance]} {
-        error "kit cell $cell has no capacitance on pin A"
-    }
-    dict set result leakage $leakage
-    dict set result capacitance $capacitance
-    foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
-        set pattern [format {%s \(\w+\) \{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \(([^;]+)\);} $quantity]
-        if {![regexp $pattern $body -> index_1 index_2 values]} {
-            error "kit cell $cell has no $quantity table"
-        }
-        set rows {}
-        foreach {whole row} [regexp -all -inline {"([^"]+)"} $values] {
-            lappend rows [split [string map {" " ""} $row] ,]
-        }
-        dict set result $quantity [dict create index_1 [split [string map {" " ""} $index_1] ,] \
-            index_2 [split [string map {" " ""} $index_2] ,] values $rows]
-    }
-    return $result
-}
-
-# ---- kit latch -----------------------------------------------------------------------
-
-# The kit latch's group, parsed by the project's own Liberty reader. Newlines
-# before the cell keep the reader's line numbers those of the kit file.
-proc jeml::datasheet::kit_group {path cell} {
-    set text [kit_text $path]
-    lassign [kit_body $text $path $cell] start end
-    set before [regexp -all \n [string range $text 0 $start]]
-    set wrapped "library (kit) \{[string repeat \n $before][string range $text $start $end]\n\}"
-    set jeml::libread::path $path
-    set top [jeml::libread::parse $wrapped]
-    return [lindex [dict get $top body] 0]
-}
-
-proc jeml::datasheet::groups {statement name} {
-    set found {}
-    foreach item [dict get $statement body] {
-        if {[dict get $item kind] eq "group" && [dict get $item name] eq $name} {
-            lappend found $item
-        }
-    }
-    return $found
-}
-
-proc jeml::datasheet::attribute {statement name what} {
-    set attributes [jeml::libread::simple [dict get $statement body] $what]
-    if {![dict exists $attributes $name]} {
-        error "[jeml::libread::where $statement]: $what has no $name"
-    }
-    return [dict get $attributes $name]
-}
-
-# {index_1 index_2 values} of a kit table that carries its own index lines.
-proc jeml::datasheet::kit_table {statement what} {
-    set path $jeml::libread::path
-    set table [dict create]
-    foreach key {index_1 index_2 values} {
-        set item [jeml::libread::complex [dict get $statement body] $key]
-        if {$item eq {}} {
-            error "[jeml::libread::where $statement]: $what has no $key"
-        }
-        if {$key eq "values"} {
-            set rows {}
-            foreach row [dict get $item args] at [dict get $item lines] {
-                lappend rows [jeml::libread::numbers $row "$path line $at"]
-            }
-            dict set table values $rows
-        } else {
-            dict set table $key [jeml::libread::index $item]
-        }
-    }
-    foreach row [dict get $table values] {
-        if {[llength [dict get $table values]] != [llength [dict get $table index_1]]
-                || [llength $row] != [llength [dict get $table index_2]]} {
-            error "[jeml::libread::where $statement]: $what does not fit its index"
-        }
-    }
-    return $table
-}
-
-# The timing group of PIN from RELATED whose timing_type is TYPE.
-proc jeml::datasheet::kit_timing {pin related type what} {
-    set found {}
-    foreach timing [groups $pin timing] {
-        set attributes [jeml::libread::simple [dict get $timing body] $what]
-        set here combinational
-        if {[dict exists $attributes timing_type]} {
-            set here [dict get $attributes timing_type]
-        }
-        if {[dict exists $attributes related_pin] && [dict get $attributes related_pin] eq $related && $here eq $type} {
-            if {$found ne {}} {
-                error "[jeml::libread::where $timing]: $what has two $type arcs from $related"
-            }
-            set found $timing
-        }
-    }
-    if {$found eq {}} {
-        error "$what has no $type arc from $related"
-    }
-    return $found
-}
-
-# The one GROUP_NAME group of a kit cell's GROUP, with WHAT naming it.
-proc jeml::datasheet::kit_storage {group group_name cell} {
-    set found [groups $group $group_name]
-    if {[llength $found] != 1} {
-        error "kit cell $cell has [llength $found] $group_name groups, not one"
-    }
-    return [lindex $found 0]
-}
-
-# Figures that every kit storage cell gives: its pins by name, the output
-# whose function is FUNCTION, area, leakage and the capacitance of each of
-# INPUTS, the larger as capacitance.
+# Figures that every kit cell gives: the output whose function is FUNCTION,
+# area, leakage and the capacitance of each of INPUTS, the larger as
+# capacitance.
 proc jeml::datasheet::kit_common {group cell function inputs} {
-    set pins [dict create]
-    foreach pin [groups $group pin] {
-        dict set pins [jeml::libread::one_arg $pin] $pin
-    }
     set output {}
-    dict for {name pin} $pins {
-        set attributes [jeml::libread::simple [dict get $pin body] "pin $name of $cell"]
-        if {[dict exists $attributes function] && [dict get $attributes function] eq $function} {
+    dict for {name pin} [dict get $group pins] {
+        if {[dict get $pin direction] eq "output" && [dict exists $pin function]
+                && [dict get $pin function] eq $function} {
             set output $name
         }
     }
     if {$output eq {}} {
         error "kit cell $cell has no output whose function is $function"
     }
+    if {![dict exists $group cell_leakage_power]} {
+        error "kit cell $cell has no cell_leakage_power"
+    }
 
-    set result [dict create pins $pins output $output]
-    dict set result area [jeml::libread::number [attribute $group area "kit cell $cell"] "kit cell $cell area"]
-    dict set result leakage [jeml::libread::number [attribute $group cell_leakage_power "kit cell $cell"] \
-        "kit cell $cell cell_leakage_power"]
+    set result [dict create output $output area [dict get $group area] leakage [dict get $group cell_leakage_power]]
     set capacitances {}
     foreach name $inputs {
-        if {![dict exists $pins $name]} {
+        if {![dict exists $group pins $name]} {
             error "kit cell $cell has no pin $name"
         }
-        lappend capacitances [jeml::libread::number \
-            [attribute [dict get $pins $name] capacitance "pin $name of $cell"] "pin $name of $cell capacitance"]
+        if {![dict exists $group pins $name capacitance]} {
+            error "pin $name of kit cell $cell has no capacitance"
+        }
+        lappend capacitances [dict get $group pins $name capacitance]
     }
     dict set result capacitances $capacitances
     dict set result capacitance [tcl::mathfunc::max {*}$capacitances]
@@ -349,40 +207,64 @@ proc jeml::datasheet::kit_common {group cell function inputs} {
 }
 
 # {quantity table ...} of the TYPE arc into PIN from RELATED, one table each.
-proc jeml::datasheet::kit_tables {pin related type what quantities} {
-    set timing [kit_timing $pin $related $type $what]
+proc jeml::datasheet::kit_tables {group cell pin related type quantities} {
+    set tables [dict get [jeml::libread::arc $group "kit cell $cell" $pin $related $type] tables]
     set result [dict create]
     foreach quantity $quantities {
-        set tables [groups $timing $quantity]
-        if {[llength $tables] != 1} {
-            error "$what has [llength $tables] $quantity tables, not one"
+        if {![dict exists $tables $quantity]} {
+            error "the $type arc from $related to $pin of $cell has no $quantity table"
         }
-        dict set result $quantity [kit_table [lindex $tables 0] "$quantity of $what"]
+        dict set result $quantity [dict get $tables $quantity]
     }
     return $result
+}
+
+# The latch or ff group of a kit cell.
+proc jeml::datasheet::kit_storage {group kind cell} {
+    if {![dict exists $group $kind]} {
+        error "kit cell $cell has no $kind group"
+    }
+    return [dict get $group $kind]
+}
+
+# Figures of a kit buffer: its output and the input of its one arc, area,
+# leakage, the input's capacitance and the four delay tables.
+proc jeml::datasheet::kit_buffer {path cell} {
+    set group [kit_read $path $cell]
+    set outputs [pins $group output]
+    if {[llength $outputs] != 1} {
+        error "kit cell $cell has [llength $outputs] outputs, not one"
+    }
+    set output [lindex $outputs 0]
+    set arcs [dict get $group pins $output timing]
+    if {[llength $arcs] != 1} {
+        error "output $output of kit cell $cell has [llength $arcs] arcs, not one"
+    }
+    set input [dict get [lindex $arcs 0] related_pin]
+    set function [dict get $group pins $output function]
+    set common [kit_common $group $cell $function [list $input]]
+    return [dict merge [dict remove $common capacitances] \
+        [kit_tables $group $cell $output $input combinational {cell_rise cell_fall rise_transition fall_transition}]]
 }
 
 # Figures of a kit latch: its data and enable pins, area, leakage, the larger
 # input capacitance of the two, delay tables from data and enable to the
 # output that follows data, and its setup and hold tables.
 proc jeml::datasheet::kit_latch {path cell} {
-    set group [kit_group $path $cell]
+    set group [kit_read $path $cell]
     set latch [kit_storage $group latch $cell]
-    set data [attribute $latch data_in "the latch of $cell"]
-    set enable [attribute $latch enable "the latch of $cell"]
-    set state [lindex [dict get $latch args] 0]
+    set data [dict get $latch data_in]
+    set enable [dict get $latch enable]
 
-    set common [kit_common $group $cell $state [list $data $enable]]
-    set pins [dict get $common pins]
+    set common [kit_common $group $cell [dict get $latch state] [list $data $enable]]
     set output [dict get $common output]
-    set result [dict merge [dict remove $common pins capacitances] [dict create data $data enable $enable]]
+    set result [dict merge [dict remove $common capacitances] [dict create data $data enable $enable]]
     foreach {related type} [list $data combinational $enable rising_edge] {
-        dict set result $related [kit_tables [dict get $pins $output] $related $type \
-            "the arc from $related to $output of $cell" {cell_rise cell_fall rise_transition fall_transition}]
+        dict set result $related [kit_tables $group $cell $output $related $type \
+            {cell_rise cell_fall rise_transition fall_transition}]
     }
     foreach type {setup_falling hold_falling} {
-        dict set result $type [kit_tables [dict get $pins $data] $enable $type \
-            "the $type of $data of $cell" {rise_constraint fall_constraint}]
+        dict set result $type [kit_tables $group $cell $data $enable $type {rise_constraint fall_constraint}]
     }
     return $result
 }
@@ -394,20 +276,18 @@ proc jeml::datasheet::kit_latch {path cell} {
 # tables from the clock to the output that holds the negated state, and the
 # setup tables of the data pin against the clock's rising edge.
 proc jeml::datasheet::kit_flop {path cell} {
-    set group [kit_group $path $cell]
+    set group [kit_read $path $cell]
     set flop [kit_storage $group ff $cell]
-    set data [attribute $flop next_state "the ff of $cell"]
-    set clock [attribute $flop clocked_on "the ff of $cell"]
-    set negated [lindex [dict get $flop args] 1]
+    set data [dict get $flop next_state]
+    set clock [dict get $flop clocked_on]
 
-    set common [kit_common $group $cell $negated [list $data $clock]]
-    set pins [dict get $common pins]
+    set common [kit_common $group $cell [dict get $flop negated] [list $data $clock]]
     set output [dict get $common output]
-    set result [dict merge [dict remove $common pins capacitances] [dict create data $data clock $clock \
+    set result [dict merge [dict remove $common capacitances] [dict create data $data clock $clock \
         data_capacitance [lindex [dict get $common capacitances] 0]]]
     set result [dict merge $result \
-        [kit_tables [dict get $pins $output] $clock rising_edge "the arc from $clock to $output of $cell" {cell_rise cell_fall}] \
-        [kit_tables [dict get $pins $data] $clock setup_rising "the setup_rising of $data of $cell" {rise_constraint fall_constraint}]]
+        [kit_tables $group $cell $output $clock rising_edge {cell_rise cell_fall}] \
+        [kit_tables $group $cell $data $clock setup_rising {rise_constraint fall_constraint}]]
     return $result
 }
 
@@ -428,12 +308,7 @@ proc jeml::datasheet::kit_divider_rate {kit_data} {
 }
 
 proc jeml::datasheet::arc {cell output related} {
-    foreach timing [dict get $cell pins $output timing] {
-        if {[dict get $timing related_pin] eq $related} {
-            return [dict get $timing tables]
-        }
-    }
-    error "no arc from $related to $output"
+    return [dict get [jeml::libread::arc $cell "the cell" $output $related] tables]
 }
 
 # ---- figures ------------------------------------------------------------------------
@@ -648,6 +523,54 @@ proc jeml::datasheet::pin_lines {number data inputs} {
     return $lines
 }
 
+# The configuration at PATH. Reading one starts Python, so each is read once
+# for as long as its own text stays the same. The files it includes are not
+# watched.
+proc jeml::datasheet::configuration {path} {
+    variable configs
+    if {![file readable $path]} {
+        return [jeml::config::read $path]
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![dict exists $configs $path] || [lindex [dict get $configs $path] 0] ne $text} {
+        dict set configs $path [list $text [jeml::config::read $path]]
+    }
+    return [lindex [dict get $configs $path] 1]
+}
+
+# The sentence of the DC section on the bias fixture that the configuration
+# places beside CELL_NAME, or nothing for a cell without one. The cell's
+# rail and bias ports reach their nets through the meters of char/deck.tcl
+# and the fixture does not, so its own current is in neither figure.
+proc jeml::datasheet::fixture_sentence {cell_name config} {
+    set setup [jeml::config::cell $config $cell_name]
+    set placed {}
+    if {[dict exists $setup fixture]} {
+        foreach line [split [dict get $setup fixture] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string match -nocase x* [lindex $words 0]]} {
+                lappend placed [lindex [lsearch -all -inline -not -glob $words *=*] end]
+            }
+        }
+    }
+    if {![llength $placed]} {
+        return {}
+    }
+    set names {}
+    foreach name $placed {
+        if {[dict exists $config cells $name]} {
+            lappend names "the extracted $name"
+        } else {
+            lappend names $name
+        }
+    }
+    return "The cell is characterised with [join $names { and }] as its bias fixture, and the\
+        current that the fixture draws for itself is left out of the supply current and the\
+        static power."
+}
+
 # Rows of every delay arc into OUTPUTS at each fanout and corner.
 proc jeml::datasheet::timing_rows {data inputs outputs} {
     variable corners
@@ -679,13 +602,18 @@ proc jeml::datasheet::timing_rows {data inputs outputs} {
 # OPTIONS may give curves, the folder of the sensitivity curves, and config,
 # the configuration whose rows hold the claimed figures.
 proc jeml::datasheet::write {cell_name lib_dir out kit {bench_path {}} {options {}}} {
+    variable root
+    if {![dict exists $options config]} {
+        dict set options config [file join $root signoff ecl.toml]
+    }
     set data [corner_data $cell_name $lib_dir]
+    set fixture [fixture_sentence $cell_name [configuration [dict get $options config]]]
     if {[dict exists $data tt cell latch]} {
-        set lines [latch_lines $cell_name $data $out $kit $bench_path]
+        set lines [latch_lines $cell_name $data $out $kit $bench_path $fixture]
     } elseif {[dict exists $data tt cell ff]} {
-        set lines [toggle_lines $cell_name $data $out $kit $bench_path $options]
+        set lines [toggle_lines $cell_name $data $out $kit $bench_path $options $fixture]
     } else {
-        set lines [logic_lines $cell_name $data $lib_dir $out $kit]
+        set lines [logic_lines $cell_name $data $lib_dir $out $kit $fixture]
     }
     file mkdir [file dirname $out]
     set handle [open $out w]
@@ -695,7 +623,7 @@ proc jeml::datasheet::write {cell_name lib_dir out kit {bench_path {}} {options 
 
 # ---- logic cells ----------------------------------------------------------------------
 
-proc jeml::datasheet::logic_lines {cell_name data lib_dir out kit} {
+proc jeml::datasheet::logic_lines {cell_name data lib_dir out kit fixture} {
     variable input_slew
     variable fanouts
     variable kit_cells
@@ -712,10 +640,9 @@ proc jeml::datasheet::logic_lines {cell_name data lib_dir out kit} {
 
     # DC
     lappend lines {*}[heading "1. DC Figures"]
-    lappend lines "The static figures are listed below. The swing is the least of the outputs,"
-    lappend lines "and the supply current, drawn through the cell's VCC port, is the larger of"
-    lappend lines "the input states. The bias stand-in's own current is not included."
-    lappend lines ""
+    lappend lines {*}[paragraph "The static figures are listed below. The swing is the least of\
+        the outputs, and the supply current, drawn through the cell's VCC port, is the larger of\
+        the input states. $fixture"]
     lappend lines [table [dc_rows $data] {22 8 8 6}]
     lappend lines ""
     lappend lines "The standby current with PD asserted is measured with ecl_bias_1 in the"
@@ -740,7 +667,7 @@ proc jeml::datasheet::logic_lines {cell_name data lib_dir out kit} {
     if {[dict exists $kit_cells $cell_name]} {
         set kit_name [dict get $kit_cells $cell_name]
         set kit_path [file join $kit libs.ref sg13g2_stdcell lib $kit_library.lib]
-        set kit_data [kit_cell $kit_path $kit_name]
+        set kit_data [kit_buffer $kit_path $kit_name]
         set kit_cap [dict get $kit_data capacitance]
         lappend lines {*}[heading "4. Beside $kit_name"]
         lappend lines "The kit's CMOS buffer $kit_name is listed below from its own typical"
@@ -766,7 +693,7 @@ proc jeml::datasheet::logic_lines {cell_name data lib_dir out kit} {
         lappend rows [list "Input capacitance" [format %.2f [expr {$our_cap * 1e3}]] [format %.2f [expr {$kit_cap * 1e3}]] fF]
         lappend rows [list "Static power" [format %.4g [dict get $ours cell_leakage_power]] \
             [format %.4g [expr {[dict get $kit_data leakage] * 1e-3}]] nW]
-        lappend rows [list "Area" [format %.2f [dict get $ours area]] [format %.2f [kit_area $kit_path $kit_name]] "µm²"]
+        lappend rows [list "Area" [format %.2f [dict get $ours area]] [format %.2f [dict get $kit_data area]] "µm²"]
         lappend lines [table $rows {22 12 12 6}]
         lappend lines ""
     }
@@ -796,7 +723,7 @@ proc jeml::datasheet::output_pair {cell_name cell outputs group what} {
 
 # ---- latches --------------------------------------------------------------------------
 
-proc jeml::datasheet::latch_lines {cell_name data out kit bench_path} {
+proc jeml::datasheet::latch_lines {cell_name data out kit bench_path fixture} {
     variable corners
     variable input_slew
     variable fanouts
@@ -827,22 +754,25 @@ proc jeml::datasheet::latch_lines {cell_name data out kit bench_path} {
     set lines [title $cell_name $out "lib/ and the bench figures"]
     lappend lines {*}[paragraph "$cell_name is a CML latch on differential pins at level L0.\
         $follower follows $data_in while $enable is 1 and holds its level while $enable is 0, and\
-        $complement is its complement. Apart from the tail and standby currents, every figure\
-        below comes from lib/jeml_ecl_tt.lib and lib/jeml_ecl_ss.lib, or from the figures files\
+        $complement is its complement. Apart from the tail, follower and standby currents, every\
+        figure below comes from lib/jeml_ecl_tt.lib and lib/jeml_ecl_ss.lib, or from the figures files\
         beside them, which char/char.tcl writes in the ``make lib`` run on the netlist that\
         ``signoff extract`` gives. signoff's rebuilt check holds the committed files within\
-        1 % of the files that each CI run writes again. The tail and standby currents come\
-        from the bench figures file, in which each figure names the run that made it."]
+        1 % of the files that each CI run writes again. The tail, follower and standby currents\
+        come from the bench figures file, in which each figure names the run that made it."]
 
     # DC
     lappend lines {*}[heading "1. DC Figures"]
     lappend lines {*}[paragraph "The static figures are listed below. The swing is the least of\
         the outputs, and the supply current, drawn through the cell's VCC port, is the largest over\
-        the states that the characteriser measures. The bias stand-in's own current is not included."]
+        the states that the characteriser measures. $fixture"]
     lappend lines [table [dc_rows $data] {22 8 8 6}]
     lappend lines ""
-    lappend lines {*}[paragraph "The tail current and the standby current with PD asserted are\
-        measured by the project's benches, as listed below."]
+    lappend lines {*}[paragraph "The tail current, the current of the two clock followers and the\
+        standby current with PD asserted are measured by the project's benches, as listed below.\
+        The follower current is read in the swing_tail testbench on a replica of the follower's\
+        Rser, whose two ends are held at the voltages of the drawn Rser. Each follower is read\
+        with $enable high and low, and the least and greatest readings are listed."]
     set rows [list {Figure Corner Value Unit Run}]
     dict for {figure label} $bench_figures {
         set units {}
@@ -940,8 +870,6 @@ proc jeml::datasheet::latch_lines {cell_name data out kit bench_path} {
             }
         }
 
-        # Both slews are the same, so the kit's constraint templates, which
-        # vary the constrained pin's slew first, are read in either order.
         foreach type {setup_falling hold_falling} {
             set kind [string totitle [lindex [split $type _] 0]]
             foreach {quantity edge} {rise_constraint rise fall_constraint fall} {
@@ -993,7 +921,7 @@ proc jeml::datasheet::read_curve {path} {
     return [dict create run [string trim $run] points $points]
 }
 
-proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options} {
+proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options fixture} {
     variable corners
     variable input_slew
     variable kit_cells
@@ -1027,7 +955,7 @@ proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options} {
     }
     set curve_path [file join [dict get $options curves] ${cell_name}_sensitivity.csv]
     set curve [read_curve $curve_path]
-    set config [jeml::config::read [dict get $options config]]
+    set config [configuration [dict get $options config]]
 
     set lines [title $cell_name $out "lib/, the bench figures and the sensitivity curve"]
     lappend lines {*}[paragraph "$cell_name is a CML divide-by-2 on differential pins at level L0.\
@@ -1037,21 +965,25 @@ proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options} {
         two follower currents. Apart from the bench figures, every figure below comes from\
         lib/jeml_ecl_tt.lib and lib/jeml_ecl_ss.lib, or from the figures files beside them, which\
         char/char.tcl writes in the ``make lib`` run on the netlist that ``signoff extract`` gives.\
-        The toggle rates, tail and standby currents come from the bench figures file, in which each\
-        figure names the run that made it, and the sensitivity curve from its own file."]
+        The toggle rates and the tail, follower and standby currents come from the bench figures\
+        file, in which each figure names the run that made it, and the sensitivity curve from its\
+        own file."]
 
     # DC
     lappend lines {*}[heading "1. DC Figures"]
     lappend lines {*}[paragraph "The static figures are listed below. The swing is the least of\
         the outputs, and the supply current, drawn through the cell's VCC port, is the largest over\
-        the states that the characteriser measures. The current of the ecl_bias_1 fixture is not\
-        included."]
+        the states that the characteriser measures. $fixture"]
     lappend lines [table [dc_rows $data] {22 8 8 6}]
     lappend lines ""
-    lappend lines {*}[paragraph "The tail currents of the two latch cores and the standby current\
-        with PD asserted are measured by the project's benches, as listed below."]
+    lappend lines {*}[paragraph "The tail currents of the two latch cores, the currents of the two\
+        clock followers and the standby current with PD asserted are measured by the project's\
+        benches, as listed below. The follower current is read in the swing_tail testbench on a\
+        replica of the follower's Rser, whose two ends are held at the voltages of the drawn Rser.\
+        Each follower is read with $clock high and low, and the least and greatest readings are\
+        listed."]
     set rows [list {Figure Corner Value Unit Run}]
-    foreach figure {tail_current_min tail_current_max standby_current} {
+    foreach figure {tail_current_min tail_current_max follower_current_min follower_current_max standby_current} {
         foreach corner $corners {
             lassign [bench_figure $bench $bench_path $cell_name $figure $corner] value unit run
             lappend rows [list [dict get $toggle_figures $figure] $corner [format %#.3g $value] $unit $run]
@@ -1249,16 +1181,6 @@ proc jeml::datasheet::constraint_at {cell pin related type quantity} {
         }
     }
     error "$pin has no $type against $related"
-}
-
-proc jeml::datasheet::kit_area {path cell} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp [format {cell \(%s\) \{\s*area : ([0-9.]+);} $cell] $text -> area]} {
-        error "kit library '$path' gives no area of $cell"
-    }
-    return $area
 }
 
 proc jeml::datasheet::main {argv} {

@@ -82,18 +82,53 @@ proc jeml::deck::rail_power {setup} {
 
 # A piece-wise linear source for a true input and its complement.
 proc jeml::deck::pwl {node points} {
-    set words {}
-    foreach {time volts} $points {
-        lappend words [format "%.6g %.6g" $time $volts]
-    }
-    return "v$node $node 0 pwl([join $words { }])"
+    return "v$node $node 0 pwl([point_words $points])"
 }
 
 # Transition run: the switched input rises at RISE_START and falls at
 # FALL_START, each edge a straight ramp of RAMP seconds, with the complement
 # opposite and the side inputs held. Every output carries LOAD farads.
 proc jeml::deck::transition {setup corner kit netlist input side ramp load timing} {
+    lassign [transition_netlist $setup $corner $kit $netlist $input $side $ramp $load $timing] lines saved step
+    lappend lines {*}[transient $step [lindex $timing end] $saved]
+    return [join $lines \n]\n
+}
+
+# Transition runs of one switched input, side state and ramp as separate
+# transients of one ngspice run, which reads the kit's models once. Each of
+# ANALYSES, {load timing wave}, puts LOAD farads on every output, moves the
+# input's edges to its TIMING and writes WAVE.
+proc jeml::deck::transition_loads {setup corner kit netlist input side ramp analyses} {
+    lassign [lindex $analyses 0] load timing
+    lassign [transition_netlist $setup $corner $kit $netlist $input $side $ramp $load $timing] lines saved step
+    set node [string tolower $input]
+    lappend lines {*}[control 1]
+    foreach analysis $analyses {
+        lassign $analysis load timing wave
+        lassign [input_points $setup $input [dict get $corner vdd] $timing] true complement
+        foreach output [dict get $setup outputs] {
+            lappend lines [format "alter cload_%s %.6g" [string tolower $output] $load]
+        }
+        lappend lines "alter @v$node\[pwl\] = \[ [point_words $true] \]"
+        lappend lines "alter @v${node}_n\[pwl\] = \[ [point_words $complement] \]"
+        lappend lines [format "tran %.6g %.12g 0 %.6g" $step [lindex $timing end] $step]
+        lappend lines "wrdata $wave [join $saved { }]"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Points of the switched input and its complement over TIMING.
+proc jeml::deck::input_points {setup input vdd timing} {
     lassign $timing rise_start rise_end fall_start fall_end stop
+    lassign [levels $setup $input $vdd] low high
+    return [list [list 0 $low $rise_start $low $rise_end $high $fall_start $high $fall_end $low $stop $low] \
+        [list 0 $high $rise_start $high $rise_end $low $fall_start $low $fall_end $high $stop $high]]
+}
+
+# {lines saved step}: the netlist of a transition run, the vectors it writes
+# and its step limit.
+proc jeml::deck::transition_netlist {setup corner kit netlist input side ramp load timing} {
     set vdd [dict get $corner vdd]
     set title [format "%s %s rise and fall, ramp %.4g ps, load %.4g fF, %s" \
         [dict get $setup name] $input [expr {$ramp * 1e12}] [expr {$load * 1e15}] [dict get $corner name]]
@@ -103,8 +138,8 @@ proc jeml::deck::transition {setup corner kit netlist input side ramp load timin
         lassign [levels $setup $true $vdd] low high
         set node [string tolower $true]
         if {$true eq $input} {
-            lappend lines [pwl $node [list 0 $low $rise_start $low $rise_end $high $fall_start $high $fall_end $low $stop $low]]
-            lappend lines [pwl ${node}_n [list 0 $high $rise_start $high $rise_end $low $fall_start $low $fall_end $high $stop $high]]
+            lassign [input_points $setup $input $vdd $timing] true_points complement_points
+            lappend lines [pwl $node $true_points] [pwl ${node}_n $complement_points]
         } else {
             if {![dict exists $side $true]} {
                 error "side state gives no value for input $true"
@@ -131,9 +166,15 @@ proc jeml::deck::transition {setup corner kit netlist input side ramp load timin
         set node [string tolower $port]
         lappend saved v($node) i(vmeter_$node)
     }
-    set step [expr {min($ramp / 20.0, 2e-12)}]
-    lappend lines {*}[transient $step $stop $saved]
-    return [join $lines \n]\n
+    return [list $lines $saved [expr {min($ramp / 20.0, 2e-12)}]]
+}
+
+proc jeml::deck::point_words {points} {
+    set words {}
+    foreach {time volts} $points {
+        lappend words [format "%.6g %.6g" $time $volts]
+    }
+    return [join $words { }]
 }
 
 # Solver options and the start of the control block, with the settings
@@ -225,8 +266,9 @@ proc jeml::deck::saved_nodes {setup pins} {
 
 # Clock run of a latch: it starts in the hold, from the operating point with
 # DATA at the inputs and the other value stored, and the enable opens at OPEN
-# and closes at CLOSE.
-proc jeml::deck::clock {setup corner kit netlist data ramp load timing} {
+# and closes at CLOSE. Each of ANALYSES, {load stop wave}, where given, is a
+# transient of its own with LOAD farads on every output, as in toggle_clock.
+proc jeml::deck::clock {setup corner kit netlist data ramp load timing {analyses {}}} {
     lassign $timing open close stop
     set vdd [dict get $corner vdd]
     set enable [dict get $setup enable]
@@ -248,8 +290,33 @@ proc jeml::deck::clock {setup corner kit netlist data ramp load timing} {
     lappend lines [held $setup $vdd [expr {!$value}]]
     lappend lines {*}[loads $setup $load]
     set step [expr {min($ramp / 20.0, 2e-12)}]
-    lappend lines {*}[transient $step $stop [saved_nodes $setup [list $enable]]]
+    set saved [saved_nodes $setup [list $enable]]
+    if {![llength $analyses]} {
+        lappend lines {*}[transient $step $stop $saved]
+        return [join $lines \n]\n
+    }
+    lappend lines {*}[load_transients $setup $analyses $step $stop $saved "enable's"]
     return [join $lines \n]\n
+}
+
+# Control lines of transients of one run, {load end wave} each: every one
+# sets the outputs' loads and runs in steps of at most STEP to its own end,
+# which must not pass STOP, the end of the edges that WHAT names.
+proc jeml::deck::load_transients {setup analyses step stop saved what} {
+    set lines [control 1]
+    foreach analysis $analyses {
+        lassign $analysis load end wave
+        if {$end > $stop} {
+            error [format "a transient to %.4g ns runs past the %s end at %.4g ns" [expr {$end * 1e9}] $what [expr {$stop * 1e9}]]
+        }
+        foreach output [dict get $setup outputs] {
+            lappend lines [format "alter cload_%s %.6g" [string tolower $output] $load]
+        }
+        lappend lines [format "tran %.6g %.12g 0 %.6g" $step $end $step]
+        lappend lines "wrdata $wave [join $saved { }]"
+    }
+    lappend lines ".endc" ".end"
+    return $lines
 }
 
 # The outputs of a latch holding VALUE, at the L0 levels of its enable. The
@@ -270,13 +337,52 @@ proc jeml::deck::held {setup vdd value} {
 # PIN's ramp at MOVE, from VALUE to its other level, with the other data
 # inputs held at SIDE.
 proc jeml::deck::constraint {setup corner kit netlist pin value side close close_ramp move move_ramp load stop} {
+    set point [list $close $close_ramp $move $move_ramp $stop wave.txt]
+    return [constraints $setup $corner $kit $netlist $pin $value $side $load [list $point]]
+}
+
+# Constraint runs of one PIN, VALUE and SIDE as separate transients of one
+# ngspice run, which reads the kit's models once. Each of POINTS, {close
+# close_ramp move move_ramp stop wave}, sets the sources to its ramps and
+# writes WAVE.
+proc jeml::deck::constraints {setup corner kit netlist pin value side load points} {
     set vdd [dict get $corner vdd]
     set enable [dict get $setup enable]
+    lassign [lindex $points 0] close close_ramp move move_ramp stop
     set title [format "%s %s %s against the closing %s, ramps %.4g and %.4g ps, %s" \
         [dict get $setup name] $pin [expr {$value ? "falling" : "rising"}] $enable \
         [expr {$move_ramp * 1e12}] [expr {$close_ramp * 1e12}] [dict get $corner name]]
+    if {[llength $points] > 1} {
+        append title ", [llength $points] points"
+    }
     set lines [list [header $title $kit $corner $netlist] [harness $setup $vdd]]
+    lappend lines {*}[constraint_sources $setup $vdd $pin $value $side {*}[lrange [lindex $points 0] 0 4]]
+    lassign [jeml::arcs::parse [dict get $setup function]] stored expression
+    lappend lines [nodesets $setup $vdd [jeml::arcs::evaluate $expression [dict merge $side [dict create $pin $value]]]]
+    lappend lines {*}[loads $setup $load]
+    set saved [saved_nodes $setup [list $enable $pin]]
+    lappend lines {*}[control 1]
+    foreach point $points {
+        lassign $point close close_ramp move move_ramp stop wave
+        if {[llength $points] > 1} {
+            foreach source [constraint_sources $setup $vdd $pin $value $side $close $close_ramp $move $move_ramp $stop] {
+                if {![regexp {^(\S+) \S+ 0 pwl\((.*)\)$} $source -> name words]} {
+                    error "source line '$source' is no piece-wise linear source"
+                }
+                lappend lines "alter @$name\[pwl\] = \[ $words \]"
+            }
+        }
+        set step [expr {min(min($close_ramp, $move_ramp) / 20.0, 2e-12)}]
+        lappend lines [format "tran %.6g %.12g 0 %.6g" $step $stop $step]
+        lappend lines "wrdata $wave [join $saved { }]"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
 
+proc jeml::deck::constraint_sources {setup vdd pin value side close close_ramp move move_ramp stop} {
+    set enable [dict get $setup enable]
+    set lines {}
     foreach true [input_pairs $setup] {
         if {$true eq $enable} {
             lappend lines {*}[steps $setup $true $vdd 1 [list [list $close 0]] $close_ramp $stop]
@@ -288,12 +394,7 @@ proc jeml::deck::constraint {setup corner kit netlist pin value side close close
             error "side state gives no value for input $true"
         }
     }
-    lassign [jeml::arcs::parse [dict get $setup function]] stored expression
-    lappend lines [nodesets $setup $vdd [jeml::arcs::evaluate $expression [dict merge $side [dict create $pin $value]]]]
-    lappend lines {*}[loads $setup $load]
-    set step [expr {min(min($close_ramp, $move_ramp) / 20.0, 2e-12)}]
-    lappend lines {*}[transient $step $stop [saved_nodes $setup [list $enable $pin]]]
-    return [join $lines \n]\n
+    return $lines
 }
 
 # Static power of a latch. Operating points would settle a holding latch at
@@ -523,20 +624,7 @@ proc jeml::deck::toggle_clock {setup corner kit netlist value ramp edges analyse
     # Steps of 2 ps whatever the ramp. A twentieth of the sharpest ramp
     # doubles the run's time and moves its delays and slews by 0.3 ps or less.
     set saved [saved_nodes $setup [list $clock]]
-    lappend lines {*}[control 1]
-    foreach analysis $analyses {
-        lassign $analysis load stop wave
-        if {$stop > $end} {
-            error [format "a transient to %.4g ns runs past the clock's end at %.4g ns" [expr {$stop * 1e9}] [expr {$end * 1e9}]]
-        }
-        foreach output [dict get $setup outputs] {
-            lappend lines [format "alter cload_%s %.6g" [string tolower $output] $load]
-        }
-        lappend lines [format "tran 2e-12 %.12g 0 2e-12" $stop]
-        lappend lines "wrdata $wave [join $saved { }]"
-    }
-    lappend lines ".endc"
-    lappend lines ".end"
+    lappend lines {*}[load_transients $setup $analyses 2e-12 $end $saved "clock's"]
     return [join $lines \n]\n
 }
 

@@ -34,10 +34,22 @@ namespace eval jeml::libread {
     # groups that store a state, and the expressions each holds
     variable state_keys {latch {enable data_in} ff {clocked_on next_state}}
 
+    # timing types read from a foreign library, whose other arcs are left out
+    variable foreign_types {combinational rising_edge falling_edge
+                            setup_rising setup_falling hold_rising hold_falling}
+
     # scanner state of the file being read
     variable path   {}
     variable tokens {}
     variable next   0
+
+    # A foreign library (the kit's) is read one cell at a time, and groups,
+    # arcs and templates that the reader does not take are left out rather
+    # than refused. The library's own files are read whole and strictly.
+    variable foreign 0
+
+    # files parsed, as {path {text tree} ...}
+    variable parsed {}
 }
 
 # ---- tokens --------------------------------------------------------------------
@@ -260,6 +272,7 @@ proc jeml::libread::index {statement} {
 # ---- groups --------------------------------------------------------------------
 
 proc jeml::libread::template {statement} {
+    variable foreign
     variable slew_variables
     variable load_variables
     variable related_variable
@@ -288,6 +301,8 @@ proc jeml::libread::template {statement} {
         set kind slew_load
     } elseif {$first eq $related_variable && $second eq $constrained_variable} {
         set kind constraint
+    } elseif {$foreign && $first eq $constrained_variable && $second eq $related_variable} {
+        set kind swapped
     } else {
         error "[where $statement]: $context varies $first and $second, not an input slew and\
             then an output load, nor the related pin's slew and then the constrained pin's"
@@ -311,8 +326,12 @@ proc jeml::libread::table {statement templates context} {
     if {![dict exists $templates $template]} {
         error "[where $statement]: $name of $context uses the unknown template '$template'"
     }
-    set wanted [expr {$name in $constraint_tables ? {constraint pulse} : {slew_load}}]
+    set wanted [expr {$name in $constraint_tables ? {constraint swapped pulse} : {slew_load}}]
     set kind [dict get $templates $template kind]
+    if {$kind eq "other"} {
+        error "[where $statement]: $name of $context uses template '$template', which is refused:\
+            [dict get $templates $template fault]"
+    }
     if {$kind ni $wanted} {
         error "[where $statement]: $name of $context uses template '$template', which varies\
             [join [concat [dict get $templates $template variable_1] [dict get $templates $template variable_2]] { and }]"
@@ -352,7 +371,25 @@ proc jeml::libread::table {statement templates context} {
         }
     }
     dict set result values $rows
+    if {$kind eq "swapped"} {
+        return [transpose $result]
+    }
     return $result
+}
+
+# TABLE with its two axes exchanged, so that a constraint table of a foreign
+# library varies the related pin's slew first, as the library's own do.
+proc jeml::libread::transpose {table} {
+    set rows {}
+    set count [llength [dict get $table index_1]]
+    for {set column 0} {$column < [llength [dict get $table index_2]]} {incr column} {
+        set row {}
+        for {set line 0} {$line < $count} {incr line} {
+            lappend row [lindex [dict get $table values] $line $column]
+        }
+        lappend rows $row
+    }
+    return [dict create index_1 [dict get $table index_2] index_2 [dict get $table index_1] values $rows]
 }
 
 # {kind pulse index_1 values}: a table of one row over the related pin's slew.
@@ -458,7 +495,21 @@ proc jeml::libread::internal_power {statement templates pin} {
     return $result
 }
 
+# Whether a foreign timing group is of a type the reader leaves out, such as
+# a recovery, removal or pulse-width arc.
+proc jeml::libread::left_out {statement} {
+    variable foreign_types
+    set type combinational
+    foreach item [dict get $statement body] {
+        if {[dict get $item kind] eq "simple" && [dict get $item name] eq "timing_type"} {
+            set type [dict get $item value]
+        }
+    }
+    return [expr {$type ni $foreign_types}]
+}
+
 proc jeml::libread::pin {statement templates cell} {
+    variable foreign
     set name [one_arg $statement]
     set context "pin $name of $cell"
     set attributes [simple [dict get $statement body] $context]
@@ -485,6 +536,9 @@ proc jeml::libread::pin {statement templates cell} {
         if {[dict get $item kind] ne "group"} {
             continue
         }
+        if {$foreign && ([dict get $item name] ne "timing" || [left_out $item])} {
+            continue
+        }
         switch -- [dict get $item name] {
             timing {
                 dict lappend result timing [timing $item $templates $name]
@@ -501,6 +555,7 @@ proc jeml::libread::pin {statement templates cell} {
 }
 
 proc jeml::libread::cell {statement templates} {
+    variable foreign
     variable state_keys
     set name [one_arg $statement]
     set context "cell $name"
@@ -556,7 +611,9 @@ proc jeml::libread::cell {statement templates} {
                 dict set result $kind [state_group $item $name $kind [dict get $state_keys $kind]]
             }
             default {
-                error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
+                if {!$foreign} {
+                    error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
+                }
             }
         }
     }
@@ -583,9 +640,10 @@ proc jeml::libread::cell {statement templates} {
 }
 
 # {state STATE negated NEGATED KEY EXPRESSION ...} of a latch or ff group
-# such as ff (IQ, IQN), which holds each of KEYS and nothing else, so a
-# flip-flop's clear and preset are refused.
+# such as ff (IQ, IQN), which holds each of KEYS. The library's own groups
+# hold nothing else, so a flip-flop's clear and preset are refused there.
 proc jeml::libread::state_group {statement cell kind keys} {
+    variable foreign
     set context "the $kind of $cell"
     set names [dict get $statement args]
     if {[llength $names] != 2} {
@@ -606,23 +664,35 @@ proc jeml::libread::state_group {statement cell kind keys} {
             error "[where $statement]: $context has an empty $key"
         }
     }
-    foreach item [dict get $statement body] {
-        if {[dict get $item kind] ne "simple" || [dict get $item name] ni $keys} {
-            error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
+    if {!$foreign} {
+        foreach item [dict get $statement body] {
+            if {[dict get $item kind] ne "simple" || [dict get $item name] ni $keys} {
+                error "[where $item]: $context holds '[dict get $item name]', which this reader does not take"
+            }
         }
     }
+
+    # a foreign flip-flop keeps its clear and preset beside the keys
     set result [dict create state [lindex $names 0] negated [lindex $names 1]]
     foreach key $keys {
         dict set result $key [dict get $attributes $key]
+    }
+    dict for {key value} $attributes {
+        if {![dict exists $result $key]} {
+            dict set result $key $value
+        }
     }
     return $result
 }
 
 # ---- the library ---------------------------------------------------------------
 
-proc jeml::libread::read {file} {
+# The statement tree of FILE. Each tree is kept for as long as its file
+# holds the same text, because the kit's library takes a second to parse and
+# a datasheet reads it for each kit cell.
+proc jeml::libread::parse_file {file} {
     variable path
-    variable thresholds
+    variable parsed
     set path $file
     if {![file readable $file]} {
         error "Liberty file '$file' cannot be read"
@@ -630,13 +700,27 @@ proc jeml::libread::read {file} {
     set handle [open $file]
     set text [::read $handle]
     close $handle
-
+    if {[dict exists $parsed $file] && [lindex [dict get $parsed $file] 0] eq $text} {
+        return [lindex [dict get $parsed $file] 1]
+    }
     set top [parse $text]
+    dict set parsed $file [list $text $top]
+    return $top
+}
+
+# Name, units and thresholds of the library TOP. A foreign library need not
+# give its thresholds.
+proc jeml::libread::header {top} {
+    variable foreign
+    variable thresholds
     set body [dict get $top body]
     set name [one_arg $top]
     set context "library $name"
     set attributes [simple $body $context]
-    need $attributes [list time_unit {*}$thresholds] $context $top
+    need $attributes time_unit $context $top
+    if {!$foreign} {
+        need $attributes $thresholds $context $top
+    }
     set unit [complex $body capacitive_load_unit]
     if {$unit eq {}} {
         error "[where $top]: $context has no capacitive_load_unit"
@@ -649,21 +733,52 @@ proc jeml::libread::read {file} {
         name                 $name \
         time_unit            [dict get $attributes time_unit] \
         capacitive_load_unit [list [number [lindex $unit_args 0] [where $unit]] [lindex $unit_args 1]]]
-    foreach key $thresholds {
-        dict set library thresholds $key [number [dict get $attributes $key] "[where $top] $key"]
+    if {[dict exists $attributes leakage_power_unit]} {
+        dict set library leakage_power_unit [dict get $attributes leakage_power_unit]
     }
-
-    # templates first, since tables may come before them in the file
-    dict set library templates {}
-    foreach item $body {
-        if {[dict get $item kind] eq "group" && [dict get $item name] in {lu_table_template power_lut_template}} {
-            set template [one_arg $item]
-            if {[dict exists $library templates $template]} {
-                error "[where $item]: template $template is given twice"
-            }
-            dict set library templates $template [template $item]
+    foreach key $thresholds {
+        if {[dict exists $attributes $key]} {
+            dict set library thresholds $key [number [dict get $attributes $key] "[where $top] $key"]
         }
     }
+    return $library
+}
+
+# Templates by name. Those of a foreign library that the reader does not
+# take are kept as {kind other fault MESSAGE}, so that only a table that
+# uses one is refused.
+proc jeml::libread::templates {top} {
+    variable foreign
+    set templates [dict create]
+    foreach item [dict get $top body] {
+        if {[dict get $item kind] ne "group" || [dict get $item name] ni {lu_table_template power_lut_template}} {
+            continue
+        }
+        set template [one_arg $item]
+        if {[dict exists $templates $template]} {
+            error "[where $item]: template $template is given twice"
+        }
+        if {[catch {template $item} read options]} {
+            if {!$foreign} {
+                return -options $options $read
+            }
+            set read [dict create kind other fault $read]
+        }
+        dict set templates $template $read
+    }
+    return $templates
+}
+
+proc jeml::libread::read {file} {
+    variable foreign
+    set foreign 0
+    set top [parse_file $file]
+    set body [dict get $top body]
+    set library [header $top]
+    set context "library [dict get $library name]"
+
+    # templates first, since tables may come before them in the file
+    dict set library templates [templates $top]
 
     dict set library cells {}
     foreach item $body {
@@ -685,6 +800,60 @@ proc jeml::libread::read {file} {
         }
     }
     return $library
+}
+
+# The library FILE of another vendor, such as the kit's, with the one cell
+# CELL in its cells. Whatever the reader does not take is left out.
+proc jeml::libread::read_cell {file cell} {
+    variable foreign
+    set foreign 1
+    try {
+        set top [parse_file $file]
+        set library [header $top]
+        dict set library templates [templates $top]
+        set found {}
+        foreach item [dict get $top body] {
+            if {[dict get $item kind] eq "group" && [dict get $item name] eq "cell" && [one_arg $item] eq $cell} {
+                if {$found ne {}} {
+                    error "[where $item]: cell $cell is given twice"
+                }
+                set found $item
+            }
+        }
+        if {$found eq {}} {
+            error "Liberty file '$file' has no cell $cell"
+        }
+        dict set library cells $cell [jeml::libread::cell $found [dict get $library templates]]
+    } finally {
+        set foreign 0
+    }
+    return $library
+}
+
+# The one timing group of PIN of CELL, which NAME describes, from RELATED and of
+# timing_type TYPE when one is given.
+proc jeml::libread::arc {cell name pin related {type {}}} {
+    if {![dict exists $cell pins $pin]} {
+        error "$name has no pin $pin"
+    }
+    set found {}
+    foreach timing [dict get $cell pins $pin timing] {
+        set here combinational
+        if {[dict exists $timing timing_type]} {
+            set here [dict get $timing timing_type]
+        }
+        if {[dict get $timing related_pin] ne $related || ($type ne {} && $here ne $type)} {
+            continue
+        }
+        if {$found ne {}} {
+            error "pin $pin of $name has two [string trim "$type arcs"] from $related"
+        }
+        set found $timing
+    }
+    if {$found eq {}} {
+        error "pin $pin of $name has no [string trim "$type arc"] from $related"
+    }
+    return $found
 }
 
 # ---- table lookup --------------------------------------------------------------

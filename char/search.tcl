@@ -13,14 +13,30 @@ namespace eval jeml::search {
 
 # A search for the point between PASS and FAIL at which a measure crosses its
 # limit. A point passes when its measure is at most the limit, which is
-# ALLOWANCE, or ALLOWANCE above the measure at PASS when RELATIVE is set.
-# The search ends when the bracket is at most TOLERANCE wide and gives its
-# passing end, or fails once it has spent COUNT runs.
-proc jeml::search::create {name pass fail allowance tolerance count {relative 0}} {
+# ALLOWANCE, or ALLOWANCE above the measure at its reference when RELATIVE is
+# set. The reference is PASS unless -reference gives a point of its own,
+# which is then measured with the first two ends. The search ends when the
+# bracket is at most TOLERANCE wide and gives its passing end, or fails once
+# it has spent COUNT runs. -widenings sets how often an end that lies on the
+# wrong side may be moved out.
+proc jeml::search::create {name pass fail allowance tolerance count {relative 0} args} {
+    variable widenings
+    set reference {}
+    set moves $widenings
+    foreach {option value} $args {
+        switch -- $option {
+            -reference { set reference $value }
+            -widenings { set moves $value }
+            default    { error "search $name: unknown option '$option'" }
+        }
+    }
     foreach {word value} [list pass $pass fail $fail allowance $allowance tolerance $tolerance] {
         if {![string is double -strict $value]} {
             error "search $name: $word '$value' is no number"
         }
+    }
+    if {$reference ne {} && ![string is double -strict $reference]} {
+        error "search $name: reference '$reference' is no number"
     }
     if {$pass == $fail} {
         error "search $name: both its ends are at $pass"
@@ -31,15 +47,39 @@ proc jeml::search::create {name pass fail allowance tolerance count {relative 0}
     if {![string is integer -strict $count] || $count < 3} {
         error "search $name: a limit of '$count' runs leaves no step between its ends"
     }
+    if {![string is integer -strict $moves] || $moves < 0} {
+        error "search $name: '$moves' widenings is no count"
+    }
     return [dict create name $name pass $pass fail $fail allowance $allowance limit $allowance \
-        tolerance $tolerance count $count relative $relative state ends runs 0 widened 0 \
-        f_pass {} f_fail {} stale {} halve 0 history {} result {}]
+        tolerance $tolerance count $count relative $relative reference $reference widenings $moves \
+        state ends runs 0 widened 0 f_pass {} f_fail {} stale {} halve 0 history {} result {}]
+}
+
+# A search that waits for the finished searches SEEDS, from which the
+# characteriser sets its ends.
+proc jeml::search::waiting {name seeds} {
+    return [dict create name $name state waiting seeds $seeds runs 0 history {}]
+}
+
+# The middle of the last bracket of a finished search, as the seed of
+# another.
+proc jeml::search::estimate {search} {
+    if {[dict get $search state] ne "done"} {
+        error "search [dict get $search name] has not finished, so it seeds no other"
+    }
+    return [expr {0.5 * ([dict get $search pass] + [dict get $search fail])}]
 }
 
 # The points still to be measured: both ends, a moved end, or one step.
 proc jeml::search::points {search} {
     switch -- [dict get $search state] {
-        ends    { return [list [dict get $search pass] [dict get $search fail]] }
+        ends    {
+            set ends [list [dict get $search pass] [dict get $search fail]]
+            if {[dict get $search reference] ne {}} {
+                return [list [dict get $search reference] {*}$ends]
+            }
+            return $ends
+        }
         pass    { return [list [dict get $search pass]] }
         fail    { return [list [dict get $search fail]] }
         steps   { return [list [step $search]] }
@@ -98,9 +138,14 @@ proc jeml::search::update {search measures} {
 
     switch -- [dict get $search state] {
         ends {
-            lassign $measures at_pass at_fail
+            if {[dict get $search reference] ne {}} {
+                lassign $measures at_reference at_pass at_fail
+            } else {
+                lassign $measures at_pass at_fail
+                set at_reference $at_pass
+            }
             if {[dict get $search relative]} {
-                dict set search limit [expr {$at_pass + [dict get $search allowance]}]
+                dict set search limit [expr {$at_reference + [dict get $search allowance]}]
             }
             dict set search f_pass [excess $search $at_pass]
             dict set search f_fail [excess $search $at_fail]
@@ -144,7 +189,7 @@ proc jeml::search::update {search measures} {
 # else the wrong end is moved outwards by twice the bracket's width, and the
 # point it leaves becomes the other end.
 proc jeml::search::bracket {search} {
-    variable widenings
+    set widenings [dict get $search widenings]
     set name [dict get $search name]
     set pass [dict get $search pass]
     set fail [dict get $search fail]
@@ -209,10 +254,32 @@ proc jeml::search::result {search} {
 # Runs SEARCHES, a dict of name to search, in rounds. Each round hands every
 # point still wanted to EVALUATE, with the round's number, as one list of
 # {name point}, and takes back a dict of name to its measures in the same
-# order. Returns the dict of finished searches.
-proc jeml::search::rounds {searches evaluate} {
+# order. A waiting search is handed to START with the dict of searches once
+# its seeds have finished, and START returns it with its ends set. Returns
+# the dict of finished searches.
+proc jeml::search::rounds {searches evaluate {start {}}} {
     set round 0
     while 1 {
+        dict for {name search} $searches {
+            if {[dict get $search state] ne "waiting"} {
+                continue
+            }
+            set ready 1
+            foreach seed [dict get $search seeds] {
+                if {![dict exists $searches $seed]} {
+                    error "search $name waits for $seed, which is no search"
+                }
+                if {[dict get $searches $seed state] ne "done"} {
+                    set ready 0
+                }
+            }
+            if {$ready} {
+                if {$start eq {}} {
+                    error "search $name waits for seeds, and nothing starts it"
+                }
+                dict set searches $name [{*}$start $name $search $searches]
+            }
+        }
         set wanted {}
         dict for {name search} $searches {
             foreach x [points $search] {
@@ -220,6 +287,11 @@ proc jeml::search::rounds {searches evaluate} {
             }
         }
         if {![llength $wanted]} {
+            dict for {name search} $searches {
+                if {[dict get $search state] eq "waiting"} {
+                    error "search $name still waits for [join [dict get $search seeds] {, }]"
+                }
+            }
             return $searches
         }
         incr round

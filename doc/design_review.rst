@@ -98,3 +98,43 @@ signoff/pending.
 |                                        |          | buf_reverse_vbe_cold).               | jeml:cell:ecl_tie_1                    |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
 
+
+2. Emitter Bleed of the Latch Core
+==================================
+
+A review of the bleed chain between the latch core's emitter buses
+(doc/spec.rst, section 10.1), given the plan and the specification, worked
+cases through it by hand and in its own ngspice runs on the extracted
+ecl_latch_1 and ecl_div2_1 at tt, ss, cold and hot.
+It found one medium and two low failing cases, listed below. The opening
+edge's history was worked at five times of D before the edge (0.2 to 20 ns),
+and CK to Q spread by 0.02 ps or less at tt and ss. D toggling at 10 to
+30 GHz during the hold, the transparent noise margin, breakdown and the
+top toggle rate passed.
+
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| Failing case                           | Severity | Fix or reason for none               | Test or run that covers it             |
++========================================+==========+======================================+========================================+
+| The swing band of section 4.1 is       | medium   | None yet. The band is worked from    | Rows latch_swing, latch_swing_cold,    |
+| worked at V_R 3 % under 250 mV with no |          | the component tolerances alone and   | div2_swing and div2_swing_cold read    |
+| bleed term. Holding with D the other   |          | sits at its own lower edge, so any   | the holding states at the fixture's    |
+| way, the swing loses 2 · I_B · Rc (9.4 |          | bleed puts the worst case under it,  | V_R. The worst case stands open as     |
+| to 12.3 mV against a chain left out)   |          | and lowering the band would ease a   | jeml:spec:holding_swing in             |
+| reaches 385 mV once V_R is 2.2 % (hot) |          | row. A smaller I_B narrows the gap   | signoff/pending.                       |
+| to 2.7 % (tt) under nominal, where the |          | without closing it. The row stands   |                                        |
+| band assumes 3 %.                      |          | open until the band, the V_R limit   |                                        |
+|                                        |          | or the bleed is settled.             |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| The idle pair's device that carries    | low      | Its Vbc is Vs, as for any upper      | vce_latch and vce_div2 run vce.tcl     |
+| I_B with its collector on the low      |          | device that is on, so it takes no    | with -feed. The own tests              |
+| output has Vce = Vbe(I_B) − Vs, 0.19 V |          | new stress. vce.tcl counts an upper  | vce/fed-idle-pair-is-off and           |
+| (hot) to 0.35 V (cold), under the      |          | device as off wherever the clock     | latch_bench/on-by-vbe-is-on-by-current |
+| on-state figures of section 6, and     |          | transistor under it is off (-feed),  | hold the classification to the         |
+| the 0.6 V threshold classed it as on   |          | as the collector currents say, and   | collector currents at tt, ss and cold. |
+| at ss and off at hot.                  |          | section 10.1 states the figure.      |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| The noise budget has no term for the   | low      | The budget sheet of the noise-margin | pending: jeml:tool:noise_margin        |
+| holding levels, which move by I_B · Rc |          | tool takes an I_B · Rc term per side |                                        |
+| per side (5.0 to 7.9 mV), 7 to 12 % of |          | for every cell that places the latch |                                        |
+| the budget.                            |          | core.                                |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+

@@ -211,6 +211,10 @@ MACRO ecl_div2_1
       RECT 58.200 11.815 58.900 13.370 ;
       RECT 65.900 11.815 66.600 13.370 ;
       RECT 72.600 11.815 73.300 13.370 ;
+      RECT 31.790 12.450 32.090 19.650 ;
+      RECT 45.350 12.450 45.650 22.450 ;
+      RECT 60.590 12.450 60.890 19.650 ;
+      RECT 74.150 12.450 74.450 22.450 ;
       RECT 3.700 13.580 4.000 24.200 ;
       RECT 12.350 13.580 12.650 24.200 ;
       RECT 22.900 13.580 23.200 20.190 ;
@@ -241,6 +245,14 @@ MACRO ecl_div2_1
       RECT 66.400 13.610 67.175 13.850 ;
       RECT 72.025 13.610 72.800 13.850 ;
       RECT 73.100 13.610 73.875 13.850 ;
+      RECT 44.420 19.270 44.580 21.130 ;
+      RECT 73.220 19.270 73.380 21.130 ;
+      RECT 44.350 19.350 44.420 21.050 ;
+      RECT 44.580 19.350 44.650 21.050 ;
+      RECT 73.150 19.350 73.220 21.050 ;
+      RECT 73.380 19.350 73.450 21.050 ;
+      RECT 31.860 19.650 32.020 19.730 ;
+      RECT 60.660 19.650 60.820 19.730 ;
       RECT 22.570 19.960 22.900 20.120 ;
       RECT 23.200 19.960 23.530 20.120 ;
       RECT 29.270 19.960 29.600 20.120 ;
@@ -249,6 +261,14 @@ MACRO ecl_div2_1
       RECT 52.000 19.960 52.330 20.120 ;
       RECT 58.070 19.960 58.400 20.120 ;
       RECT 58.700 19.960 59.030 20.120 ;
+      RECT 31.860 20.670 32.020 22.530 ;
+      RECT 60.660 20.670 60.820 22.530 ;
+      RECT 31.790 20.750 31.860 22.450 ;
+      RECT 32.020 20.750 32.090 22.450 ;
+      RECT 60.590 20.750 60.660 22.450 ;
+      RECT 60.820 20.750 60.890 22.450 ;
+      RECT 45.420 22.450 45.580 22.530 ;
+      RECT 74.220 22.450 74.380 22.530 ;
       RECT 22.900 22.810 23.200 24.200 ;
       RECT 29.600 22.810 29.900 24.200 ;
       RECT 51.700 22.810 52.000 24.200 ;
@@ -410,6 +430,10 @@ MACRO ecl_div2_1
       RECT 66.360 12.290 66.550 12.480 ;
       RECT 72.650 12.290 72.840 12.480 ;
       RECT 73.060 12.290 73.250 12.480 ;
+      RECT 31.845 12.505 32.035 12.695 ;
+      RECT 45.405 12.505 45.595 12.695 ;
+      RECT 60.645 12.505 60.835 12.695 ;
+      RECT 74.205 12.505 74.395 12.695 ;
       RECT 3.550 12.700 3.740 12.890 ;
       RECT 3.960 12.700 4.150 12.890 ;
       RECT 12.200 12.700 12.390 12.890 ;
@@ -511,9 +535,13 @@ MACRO ecl_div2_1
       RECT 65.325 11.815 67.175 12.400 ;
       RECT 72.025 11.815 73.875 13.370 ;
       RECT 22.125 12.400 28.825 12.800 ;
+      RECT 30.675 12.400 32.140 12.800 ;
       RECT 36.525 12.400 43.225 12.800 ;
+      RECT 45.075 12.400 45.700 12.800 ;
       RECT 50.925 12.400 57.625 12.800 ;
+      RECT 59.475 12.400 60.940 12.800 ;
       RECT 65.325 12.400 72.025 12.800 ;
+      RECT 73.875 12.400 74.500 12.800 ;
       RECT 2.925 12.450 4.775 13.370 ;
       RECT 4.775 12.450 8.000 12.750 ;
       RECT 11.575 12.450 13.425 13.370 ;

@@ -183,6 +183,8 @@ MACRO ecl_latch_1
       RECT 29.400 11.815 30.100 13.370 ;
       RECT 37.100 11.815 37.800 13.370 ;
       RECT 43.800 11.815 44.500 13.370 ;
+      RECT 31.790 12.450 32.090 19.650 ;
+      RECT 45.350 12.450 45.650 22.450 ;
       RECT 3.700 13.580 4.000 24.200 ;
       RECT 12.350 13.580 12.650 24.200 ;
       RECT 22.900 13.580 23.200 20.190 ;
@@ -201,10 +203,18 @@ MACRO ecl_latch_1
       RECT 37.600 13.610 38.375 13.850 ;
       RECT 43.225 13.610 44.000 13.850 ;
       RECT 44.300 13.610 45.075 13.850 ;
+      RECT 44.420 19.270 44.580 21.130 ;
+      RECT 44.350 19.350 44.420 21.050 ;
+      RECT 44.580 19.350 44.650 21.050 ;
+      RECT 31.860 19.650 32.020 19.730 ;
       RECT 22.570 19.960 22.900 20.120 ;
       RECT 23.200 19.960 23.530 20.120 ;
       RECT 29.270 19.960 29.600 20.120 ;
       RECT 29.900 19.960 30.230 20.120 ;
+      RECT 31.860 20.670 32.020 22.530 ;
+      RECT 31.790 20.750 31.860 22.450 ;
+      RECT 32.020 20.750 32.090 22.450 ;
+      RECT 45.420 22.450 45.580 22.530 ;
       RECT 22.900 22.810 23.200 24.200 ;
       RECT 29.600 22.810 29.900 24.200 ;
       RECT 22.570 22.880 22.900 23.040 ;
@@ -303,6 +313,8 @@ MACRO ecl_latch_1
       RECT 37.560 12.290 37.750 12.480 ;
       RECT 43.850 12.290 44.040 12.480 ;
       RECT 44.260 12.290 44.450 12.480 ;
+      RECT 31.845 12.505 32.035 12.695 ;
+      RECT 45.405 12.505 45.595 12.695 ;
       RECT 3.550 12.700 3.740 12.890 ;
       RECT 3.960 12.700 4.150 12.890 ;
       RECT 12.200 12.700 12.390 12.890 ;
@@ -364,7 +376,9 @@ MACRO ecl_latch_1
       RECT 36.525 11.815 38.375 12.400 ;
       RECT 43.225 11.815 45.075 13.370 ;
       RECT 22.125 12.400 28.825 12.800 ;
+      RECT 30.675 12.400 32.140 12.800 ;
       RECT 36.525 12.400 43.225 12.800 ;
+      RECT 45.075 12.400 45.700 12.800 ;
       RECT 2.925 12.450 4.775 13.370 ;
       RECT 4.775 12.450 8.000 12.750 ;
       RECT 11.575 12.450 13.425 13.370 ;

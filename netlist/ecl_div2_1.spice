@@ -17,6 +17,9 @@ XMASTER_QD2 m Q master_ed VEE npn13G2 Nx=1 le=0.90u we=0.07u
 XMASTER_QH1 m_n m master_eh VEE npn13G2 Nx=1 le=0.90u we=0.07u
 XMASTER_QH2 m m_n master_eh VEE npn13G2 Nx=1 le=0.90u we=0.07u
 XMASTER_QT master_tail VCS master_source VEE npn13G2 Nx=2 le=0.90u we=0.07u
+XMASTER_RBA master_bleed_a master_ed VEE rppd w=0.5u l=12.0u
+XMASTER_RBB master_bleed_a master_bleed_b VEE rppd w=0.5u l=12.0u
+XMASTER_RBC master_eh master_bleed_b VEE rppd w=0.5u l=13.0u
 XMASTER_RC1 VCC m_n VEE rppd w=1.0u l=2.36u
 XMASTER_RC2 VCC m VEE rppd w=1.0u l=2.36u
 XMASTER_RCS master_source VEE VEE rppd w=1.0u l=1.34u
@@ -27,6 +30,9 @@ XSLAVE_QD2 Q m_n slave_ed VEE npn13G2 Nx=1 le=0.90u we=0.07u
 XSLAVE_QH1 Q_N Q slave_eh VEE npn13G2 Nx=1 le=0.90u we=0.07u
 XSLAVE_QH2 Q Q_N slave_eh VEE npn13G2 Nx=1 le=0.90u we=0.07u
 XSLAVE_QT slave_tail VCS slave_source VEE npn13G2 Nx=2 le=0.90u we=0.07u
+XSLAVE_RBA slave_bleed_a slave_ed VEE rppd w=0.5u l=12.0u
+XSLAVE_RBB slave_bleed_a slave_bleed_b VEE rppd w=0.5u l=12.0u
+XSLAVE_RBC slave_eh slave_bleed_b VEE rppd w=0.5u l=13.0u
 XSLAVE_RC1 VCC Q_N VEE rppd w=1.0u l=2.36u
 XSLAVE_RC2 VCC Q VEE rppd w=1.0u l=2.36u
 XSLAVE_RCS slave_source VEE VEE rppd w=1.0u l=1.34u

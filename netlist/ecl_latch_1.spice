@@ -9,6 +9,9 @@ XCORE_QD2 Q D_N core_ed VEE npn13G2 Nx=1 le=0.90u we=0.07u
 XCORE_QH1 Q_N Q core_eh VEE npn13G2 Nx=1 le=0.90u we=0.07u
 XCORE_QH2 Q Q_N core_eh VEE npn13G2 Nx=1 le=0.90u we=0.07u
 XCORE_QT core_tail VCS core_source VEE npn13G2 Nx=2 le=0.90u we=0.07u
+XCORE_RBA core_bleed_a core_ed VEE rppd w=0.5u l=12.0u
+XCORE_RBB core_bleed_a core_bleed_b VEE rppd w=0.5u l=12.0u
+XCORE_RBC core_eh core_bleed_b VEE rppd w=0.5u l=13.0u
 XCORE_RC1 VCC Q_N VEE rppd w=1.0u l=2.36u
 XCORE_RC2 VCC Q VEE rppd w=1.0u l=2.36u
 XCORE_RCS core_source VEE VEE rppd w=1.0u l=1.34u

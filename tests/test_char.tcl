@@ -248,6 +248,65 @@ check char/deck-open-bias {
     expect_true {[lsearch -regexp $lines {^vvref\s}] < 0} "no source on VREF"
 }
 
+# Two loads of one ramp in one deck: each transient sets its load and moves
+# A's falling edge to its own timing before it runs.
+check char/deck-transition-loads {
+    set corner [jeml::config::corner [signoff_config] tt]
+    set analyses {{4e-15 {1e-10 1.2e-10 3.7e-10 3.9e-10 6.4e-10} wave_l0.txt} {8e-14 {1e-10 1.2e-10 6.2e-10 6.4e-10 1.14e-09} wave_l4.txt}}
+    set lines [split [jeml::deck::transition_loads [buf_setup] $corner /pdk/ihp-sg13g2 \
+        [case_path ecl_buf_1.spice] A {} 2e-11 $analyses] \n]
+    expect_contains "cload_y y 0 4e-15" $lines deck
+    expect_contains "va a 0 pwl(0 2.1 1e-10 2.1 1.2e-10 2.5 3.7e-10 2.5 3.9e-10 2.1 6.4e-10 2.1)" $lines deck
+    expect_contains "alter cload_y_n 8e-14" $lines deck
+    expect_contains "alter @va\[pwl\] = \[ 0 2.1 1e-10 2.1 1.2e-10 2.5 6.2e-10 2.5 6.4e-10 2.1 1.14e-09 2.1 \]" $lines deck
+    expect_contains "alter @va_n\[pwl\] = \[ 0 2.5 1e-10 2.5 1.2e-10 2.1 6.2e-10 2.1 6.4e-10 2.5 1.14e-09 2.5 \]" $lines deck
+    expect_equal [lsearch -all -inline -glob $lines "tran *"] {{tran 1e-12 6.4e-10 0 1e-12} {tran 1e-12 1.14e-09 0 1e-12}} transients
+    expect_equal [llength [lsearch -all -glob $lines "wrdata wave_l4.txt *"]] 1 "table of the second load"
+}
+
+# A buffer at one corner: five slews of one input in five ngspice runs of
+# five loads each, and its static run. Each load settles for its own time,
+# and only slew 2 at load 0, which gives the pin capacitance, keeps the
+# whole window.
+check char/plan-buffer {
+    set corner [jeml::config::corner [signoff_config] tt]
+    set runs [jeml::char::plan [buf_setup] $corner /pdk/ihp-sg13g2 [list [case_path ecl_buf_1.spice]] [work_path char plan buffer]]
+    expect_equal [llength $runs] 26 runs
+    expect_equal [llength [lsort -unique [lmap run $runs {dict get $run folder}]]] 6 "ngspice runs"
+    foreach run [lrange $runs 0 end-1] {
+        set charge [expr {[dict get $run slew_index] == 2 && [dict get $run load_index] == 0}]
+        set settle [expr {$charge ? $jeml::char::settle : [lindex $jeml::char::load_settle [dict get $run load_index]]}]
+        expect_near [dict get $run settle] $settle 1e-18 "settle of slew [dict get $run slew_index], load [dict get $run load_index]"
+        expect_equal [dict exists $run charges] [expr {!$charge}] "charges left out of slew [dict get $run slew_index], load [dict get $run load_index]"
+    }
+}
+
+# A latch: its D runs as a buffer's, and two clock runs per slew, one for
+# each stored value, whose transients stop once the outputs have settled,
+# but for slew 2 at load 0, which goes on through the closing edge.
+check char/plan-latch {
+    set corner [jeml::config::corner [signoff_config] tt]
+    set runs [jeml::char::plan [latch_setup] $corner /pdk/ihp-sg13g2 [list [case_path ecl_latch_1.spice]] [work_path char plan latch]]
+    set clock [lsearch -all -inline -index 1 [lmap run [lrange $runs 0 end-1] {list $run [dict get $run input]}] CK]
+    expect_equal [llength $clock] 50 "clock runs"
+    expect_equal [llength [lsort -unique [lmap item $clock {dict get [lindex $item 0] folder}]]] 10 "clock ngspice runs"
+    foreach item $clock {
+        set run [lindex $item 0]
+        set charge [expr {[dict get $run slew_index] == 2 && [dict get $run load_index] == 0}]
+        expect_equal [llength [dict get $run timing]] [expr {$charge ? 3 : 2}] "timing of [dict get $run folder] [dict get $run wave]"
+        expect_equal [llength [dict get $run charges]] [expr {$charge ? 2 : 0}] "charges of [dict get $run folder] [dict get $run wave]"
+    }
+    set deck [split [read_text [file join [dict get [lindex $clock 0 0] folder] deck.sp]] \n]
+    expect_equal [llength [lsearch -all -glob $deck "tran *"]] 5 "transients of one clock run"
+    expect_equal [llength [lsort -unique [lmap run $runs {dict get $run folder}]]] 16 "ngspice runs"
+}
+
+fails char/deck-clock-past-end {
+    set corner [jeml::config::corner [signoff_config] tt]
+    jeml::deck::clock [latch_setup] $corner /pdk/ihp-sg13g2 [case_path ecl_latch_1.spice] {D 1} 2e-11 1e-14 \
+        {1e-10 1e-09 2e-09} {{1e-14 2.1e-09 wave_l0.txt}}
+} {a transient to 2.1 ns runs past the enable's end at 2 ns}
+
 fails char/deck-no-complement {
     jeml::deck::input_pairs {inputs {A B B_N}}
 } {input A has no complement A_N}
@@ -625,6 +684,20 @@ check char/deck-constraint {
     expect_contains "cload_q q 0 4e-15" $lines deck
 }
 
+# Two points of one search in one deck: the second moves every source to
+# its own ramps before its transient.
+check char/deck-constraints {
+    set corner [jeml::config::corner [signoff_config] tt]
+    set points {{1e-10 2e-11 1.2e-10 5e-11 5e-10 a.txt} {1e-10 2e-11 1.3e-10 5e-11 6e-10 b.txt}}
+    set lines [split [jeml::deck::constraints [latch_setup] $corner /pdk/ihp-sg13g2 [case_path ecl_latch_1.spice] \
+        D 1 {} 4e-15 $points] \n]
+    expect_contains "vd d 0 pwl(0 2.5 1.2e-10 2.5 1.7e-10 2.1 5e-10 2.1)" $lines deck
+    expect_contains "alter @vd\[pwl\] = \[ 0 2.5 1.3e-10 2.5 1.8e-10 2.1 6e-10 2.1 \]" $lines deck
+    expect_contains "alter @vck_n\[pwl\] = \[ 0 2.1 1e-10 2.1 1.2e-10 2.5 6e-10 2.5 \]" $lines deck
+    expect_equal [lsearch -all -inline -glob $lines "tran *"] {{tran 1e-12 5e-10 0 1e-12} {tran 1e-12 6e-10 0 1e-12}} transients
+    expect_equal [lmap line [lsearch -all -inline -glob $lines "wrdata *"] {lindex $line 1}] {a.txt b.txt} tables
+}
+
 check char/deck-latch-static {
     set corner [jeml::config::corner [signoff_config] tt]
     set setup [latch_setup]
@@ -670,11 +743,11 @@ fails char/latch-static-lacking {
 # ---- latch: clock runs -------------------------------------------------------------
 
 # CK rises through 2.3 V at 1.5 and 5.5 ns; Q crosses it at 2.5 ns rising and
-# at 6.5 ns falling.
-proc clock_run {} {
-    return [dict create input CK outputs {Q Q_N} rails {VCC} folder [case_path clock] \
-        timing {0 0 1e-9 3e-9 0 5e-9 7e-9} settle 2e-9 \
-        edges {{1e-9 rise 3e-9} {5e-9 rise 7e-9}} charges {1e-9 3e-9}]
+# at 6.5 ns falling, and rests from 3 and 7 ns.
+proc clock_run {{folder clock_rest} {edges {{1e-9 rise 4e-9} {5e-9 rise 9e-9}}}} {
+    return [dict create input CK outputs {Q Q_N} rails {VCC} folder [case_path $folder] \
+        timing [list 0 0 1e-9 3e-9 0 5e-9 [lindex $edges end end]] settle 2e-9 \
+        edges $edges charges {1e-9 3e-9}]
 }
 
 proc clock_levels {} {
@@ -695,6 +768,34 @@ check char/run-clock-delays {
 check char/run-clock-charge {
     set result [jeml::char::measure_run [clock_run] [clock_levels] {vdd 2.5}]
     expect_values [dict get $result charge CK] {1e-13 1e-13}
+}
+
+# The window of the first edge ends as Q arrives, so Q moves its whole
+# swing over the window's last fifth.
+fails char/run-clock-not-at-rest {
+    jeml::char::measure_run [clock_run clock_rest {{1e-9 rise 3e-9} {5e-9 rise 9e-9}}] [clock_levels] {vdd 2.5}
+} {Q has not come to rest by the end of its window after the first input edge: it moves 160.00 mV over the last fifth, more than 0.01 of its swing}
+
+# A window to 3.49 ns leaves 8 ps of the edge in its last fifth, 3.2 mV or
+# 0.8 % of the swing, and one to 3.48 ns 16 ps, 6.4 mV or 1.6 %.
+check char/run-at-rest-just-inside {
+    set result [jeml::char::measure_run [clock_run clock_rest {{1e-9 rise 3.49e-9} {5e-9 rise 9e-9}}] [clock_levels] {vdd 2.5}]
+    expect_near [dict get $result Q rise delay] 1e-9 1e-15 "Q rise delay"
+}
+
+fails char/run-at-rest-just-past {
+    jeml::char::measure_run [clock_run clock_rest {{1e-9 rise 3.48e-9} {5e-9 rise 9e-9}}] [clock_levels] {vdd 2.5}
+} {Q has not come to rest by the end of its window after the first input edge: it moves 6.40 mV over the last fifth, more than 0.01 of its swing}
+
+# Q moves 0.4 V over 2-3 ns. The last fifth of a window from 0 to 3 ns
+# starts at 2.4 ns, of one to 3.5 ns at 2.8 ns, and of one to 4 ns at
+# 3.2 ns, after Q has arrived.
+check char/rest-tail-movement {
+    set times {0 1e-9 2e-9 3e-9 4e-9}
+    set wave {2.1 2.1 2.1 2.5 2.5}
+    expect_near [jeml::char::tail_movement $times $wave 0 3e-9] 0.24 1e-9 "window to 3 ns"
+    expect_near [jeml::char::tail_movement $times $wave 0 3.5e-9] 0.08 1e-9 "window to 3.5 ns"
+    expect_near [jeml::char::tail_movement $times $wave 0 4e-9] 0.0 1e-9 "window to 4 ns"
 }
 
 # A clock arc takes both output edges from the opening edge.

@@ -329,10 +329,10 @@ check char-hand/node-wiring {
 # ---- latch: the hold's history -----------------------------------------------------
 
 # CK to Q falling at 80 ps and 10 fF, from the settled hold as the table
-# takes it and with D changed 2 ns before the opening edge. The data pair's
-# emitters float in the hold, so the edge is slower the longer D has stood
-# still: the table must hold the settled run within 1 %, and the run after
-# 2 ns must be faster by less than 15 %.
+# takes it and with D changed 2 ns before the opening edge. The bleed between
+# the emitter buses settles the idle data pair within a few hundred ps, so
+# the table must hold the settled run within 1 %, and the run after 2 ns
+# must match the settled one within 0.5 ps, a quarter of signoff's bound.
 proc latch_fall_delay {config corner setup netlists lead} {
     set ramp [expr {0.080e-9 / 0.6}]
     set open [expr {0.1e-9 + $lead}]
@@ -352,12 +352,12 @@ proc latch_fall_delay {config corner setup netlists lead} {
 }
 
 # The TABLE delay must hold the SETTLED run within 1 %, and the run with a
-# history, LATER, must be faster by less than 15 %.
+# history, LATER, must match it within 0.5 ps.
 proc expect_history {table settled later what} {
     expect_near [expr {$table / $settled}] 1.0 0.01 \
         "table over the settled run ([format %.2f [expr {$table * 1e12}]] against [format %.2f [expr {$settled * 1e12}]] ps)"
-    expect_true {$later < $settled && $later > 0.85 * $settled} \
-        "$what ([format %.2f [expr {$later * 1e12}]] ps) faster than the settled run by less than 15 %"
+    expect_near $later $settled 0.5e-12 \
+        "$what ([format %.2f [expr {$later * 1e12}]] ps) against the settled run ([format %.2f [expr {$settled * 1e12}]] ps)"
 }
 
 check char-hand/latch-hold-history {
@@ -372,13 +372,12 @@ check char-hand/latch-hold-history {
 
 # CK to Q falling at 40 ps and 4 fF, from the settled state with 1 stored as
 # the table takes it, and with Q toggled 4 ns and CK fallen 2 ns before the
-# measured edge. The slave's data pair floats while CK is low, so the edge
-# is slower the longer the master's outputs have stood still: the table
-# must hold the settled run within 1 %, and the toggled run must be faster
-# by less than 15 %.
+# measured edge. The slave's idle data pair is held by its bleed while CK is
+# low, so the table must hold the settled run within 1 %, and the toggled
+# run must match it within 0.5 ps.
 proc div2_fall_delay {config corner setup netlists history} {
     set ramp [expr {0.040e-9 / 0.6}]
-    set settle [lindex $jeml::char::toggle_settle 0]
+    set settle [lindex $jeml::char::load_settle 0]
     set open [expr {0.1e-9 + ($history ? 4e-9 : 0.0)}]
     set stop [expr {$open + $ramp + $settle}]
     set value [expr {$history ? 1 : 0}]

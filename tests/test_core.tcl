@@ -95,8 +95,10 @@ check core/change-reaches-cell {
 
 check core/latch-cell {
     set cell [jeml::source::read [repo_path cells ecl_latch_1.tcl]]
-    expect_equal [llength [dict keys [dict get $cell devices]]] 18
+    expect_equal [llength [dict keys [dict get $cell devices]]] 21
     expect_equal [dict get $cell devices core_qc1 nets] {c core_ed b ckl e core_tail bn VEE}
+    expect_equal [dict get $cell devices core_rba nets] {1 core_bleed_a 2 core_ed bn VEE}
+    expect_equal [dict get $cell devices core_rbc nets] {1 core_eh 2 core_bleed_b bn VEE}
     expect_equal [dict get $cell devices core_qd1 x] 23.050
     expect_equal [dict get $cell enable] CK
 }

@@ -30,6 +30,41 @@ check datasheet/figures-rebuilt {
     }
 }
 
+# ---- bias fixture ---------------------------------------------------------------
+
+proc fixture_text {} {
+    return "The cell is characterised with the extracted ecl_bias_1 as its bias fixture, and the\
+        current that the fixture draws for itself is left out of the supply current and the static\
+        power."
+}
+
+# The DC paragraph of every kind of sheet names the fixture of signoff/ecl.toml.
+check datasheet/fixture-each-sheet {
+    set sheets [list \
+        ecl_buf_1 [split [read_text [repo_path doc datasheet ecl_buf_1.rst]] \n] \
+        ecl_latch_1 [latch_sheet] \
+        ecl_div2_1 [toggle_sheet]]
+    foreach {cell lines} $sheets {
+        set text [regsub -all {\s+} [join $lines " "] " "]
+        expect_match "*[fixture_text]*" $text "$cell sheet"
+        expect_true {![string match "*stand-in*" $text]} "$cell sheet without the stand-in"
+    }
+}
+
+check datasheet/fixture-stand-in {
+    set config {cells {ecl_buf_1 {fixture "xbias vee vcc vee vcs vref bias_stand"}}}
+    expect_match "The cell is characterised with bias_stand as its bias fixture, *" \
+        [jeml::datasheet::fixture_sentence ecl_buf_1 $config]
+}
+
+check datasheet/fixture-none {
+    expect_equal [jeml::datasheet::fixture_sentence ecl_buf_1 {cells {ecl_buf_1 {legal "A ^ A_N"}}}] {}
+}
+
+fails datasheet/fixture-cell-not-listed {
+    jeml::datasheet::fixture_sentence ecl_buf_1 {cells {ecl_latch_1 {}}}
+} {the configuration does not list cell 'ecl_buf_1'}
+
 # ---- figures files --------------------------------------------------------------
 
 check datasheet/read-figures {
@@ -52,14 +87,22 @@ fails datasheet/figures-no-header {
 # ---- kit library ----------------------------------------------------------------
 
 check datasheet/kit-buffer {
-    set data [jeml::datasheet::kit_cell [kit_typical] sg13g2_buf_1]
+    set data [jeml::datasheet::kit_buffer [kit_typical] sg13g2_buf_1]
+    expect_equal [dict get $data output] X
     expect_near [dict get $data capacitance] 0.00226339 1e-9 "pin A capacitance"
+    expect_near [dict get $data area] 7.2576 1e-9 area
+    expect_near [dict get $data leakage] 110.317 1e-9 leakage
     expect_near [jeml::libread::lookup [dict get $data cell_rise] 0.0186 0.001] 0.0497009 1e-9 "first cell_rise entry"
 }
 
 fails datasheet/kit-cell-missing {
-    jeml::datasheet::kit_cell [kit_typical] sg13g2_nokit_1
-} {kit library '*' has no cell sg13g2_nokit_1}
+    jeml::datasheet::kit_buffer [kit_typical] sg13g2_nokit_1
+} {Liberty file '*' has no cell sg13g2_nokit_1}
+
+# Q of the kit latch case has an arc from D and one from GATE.
+fails datasheet/kit-buffer-two-arcs {
+    jeml::datasheet::kit_buffer [kit_case] sg13g2_dlhq_1
+} {output Q of kit cell sg13g2_dlhq_1 has 2 arcs, not one}
 
 fails datasheet/cell-missing {
     jeml::datasheet::write ecl_nocell_1 [repo_path lib] [work_path datasheet nocell.rst] [jeml::tools::kit]
@@ -141,10 +184,19 @@ check datasheet/latch-dc {
 
 check datasheet/latch-bench-figures {
     set lines [latch_sheet]
-    expect_equal [row $lines "Tail current            tt"] {0.603 mA signoff sim signoff/ecl.toml swing_tail}
-    expect_equal [row $lines "Tail current            ss"] {0.552 mA signoff sim signoff/ecl.toml swing_tail --corner ss}
-    expect_equal [row $lines "Standby current         tt"] {12.4 nA signoff sim signoff/ecl.toml bias_cycle}
-    expect_equal [row $lines "Standby current         ss"] {3.10 nA signoff sim signoff/ecl.toml bias_cycle --corner ss}
+    expect_equal [row $lines "Tail current" 0] {tt 0.603 mA signoff sim signoff/ecl.toml swing_tail}
+    expect_equal [row $lines "Tail current" 1] {ss 0.552 mA signoff sim signoff/ecl.toml swing_tail --corner ss}
+    expect_equal [row $lines "Standby current" 0] {tt 12.4 nA signoff sim signoff/ecl.toml bias_cycle}
+    expect_equal [row $lines "Standby current" 1] {ss 3.10 nA signoff sim signoff/ecl.toml bias_cycle --corner ss}
+}
+
+check datasheet/latch-follower-current {
+    set lines [latch_sheet]
+    expect_equal [row $lines "Follower current, least" 0] {tt 0.304 mA signoff sim signoff/ecl.toml swing_tail}
+    expect_equal [row $lines "Follower current, least" 1] {ss 0.280 mA signoff sim signoff/ecl.toml swing_tail --corner ss}
+    expect_equal [row $lines "Follower current, greatest" 0] {tt 0.305 mA signoff sim signoff/ecl.toml swing_tail}
+    expect_equal [row $lines "Follower current, greatest" 1] {ss 0.281 mA signoff sim signoff/ecl.toml swing_tail --corner ss}
+    expect_match "*tail, follower and standby currents come from the bench figures file*" [join $lines " "] sheet
 }
 
 check datasheet/latch-pins {
@@ -231,6 +283,12 @@ fails datasheet/latch-bench-row-missing {
     latch_sheet $folder [file join $folder bench_figures.csv]
 } {bench figures file '*latch_no_standby_ss/bench_figures.csv' has no standby_current of ecl_latch_1 at ss}
 
+fails datasheet/latch-follower-row-missing {
+    set folder [latch_copy no_follower_ss bench_figures.csv \
+        "ecl_latch_1,follower_current_max,ss,0.2814,mA,signoff sim signoff/ecl.toml swing_tail --corner ss\n" {}]
+    latch_sheet $folder [file join $folder bench_figures.csv]
+} {bench figures file '*latch_no_follower_ss/bench_figures.csv' has no follower_current_max of ecl_latch_1 at ss}
+
 fails datasheet/latch-bench-other-cell-only {
     set folder [latch_copy buf_only bench_figures.csv \
         "ecl_latch_1,tail_current,tt,0.6034" "ecl_buf_1,tail_current,ss,0.6034"]
@@ -263,8 +321,8 @@ check datasheet/bench-run-quoted {
         ",nA,\"build/signoff/ecl, \"\"tt\"\"\"\n"]
     set bench [jeml::datasheet::read_bench [file join $folder bench_figures.csv]]
     expect_equal [dict get $bench ecl_latch_1 standby_current tt] {12.4 nA {build/signoff/ecl, "tt"}}
-    expect_equal [row [latch_sheet $folder [file join $folder bench_figures.csv]] "Standby current         tt"] \
-        [list 12.4 nA build/signoff/ecl, {"tt"}]
+    expect_equal [row [latch_sheet $folder [file join $folder bench_figures.csv]] "Standby current" 0] \
+        [list tt 12.4 nA build/signoff/ecl, {"tt"}]
 }
 
 fails datasheet/bench-run-unclosed {
@@ -347,8 +405,8 @@ check datasheet/kit-latch {
     expect_near [dict get $data leakage] 368.537 1e-9 leakage
     expect_near [jeml::libread::lookup [dict get $data D cell_rise] 0.0186 0.001] 0.17648 1e-12 "D to Q cell_rise"
     expect_near [jeml::libread::lookup [dict get $data GATE cell_fall] 0.0966 0.0234] 0.251575 1e-12 "GATE to Q cell_fall"
-    expect_near [jeml::libread::lookup [dict get $data setup_falling rise_constraint] 0.0186 0.0186] 0.102698 1e-12 "setup rise"
-    expect_near [jeml::libread::lookup [dict get $data hold_falling fall_constraint] 0.0186 0.51636] 0.0796199 1e-12 "hold fall"
+    expect_near [jeml::libread::constraint [dict get $data setup_falling rise_constraint] 0.0186 0.0186] 0.102698 1e-12 "setup rise"
+    expect_near [jeml::libread::constraint [dict get $data hold_falling fall_constraint] 0.51636 0.0186] 0.0796199 1e-12 "hold fall"
 }
 
 # D (3 fF) over GATE (2 fF) in the case, then GATE (4 fF) over D.
@@ -361,37 +419,50 @@ check datasheet/kit-latch-enable-larger {
     expect_near [dict get [jeml::datasheet::kit_latch $path sg13g2_dlhq_1] capacitance] 0.004 1e-12
 }
 
-# setup rise 0.10 at the first grid point, hold fall 0.08 at the corner
+# setup rise 0.10 at the first grid point, hold fall 0.08 with the related
+# (GATE) slew at 0.5 ns and the constrained (D) slew at 0.02 ns, and -0.14
+# the other way round
 check datasheet/kit-latch-constraint-tables {
     set data [jeml::datasheet::kit_latch [kit_case] sg13g2_dlhq_1]
-    expect_near [jeml::libread::lookup [dict get $data setup_falling rise_constraint] 0.02 0.02] 0.10 1e-12
-    expect_near [jeml::libread::lookup [dict get $data hold_falling fall_constraint] 0.02 0.5] 0.08 1e-12
+    expect_near [jeml::libread::constraint [dict get $data setup_falling rise_constraint] 0.02 0.02] 0.10 1e-12
+    expect_near [jeml::libread::constraint [dict get $data hold_falling fall_constraint] 0.5 0.02] 0.08 1e-12
+    expect_near [jeml::libread::constraint [dict get $data hold_falling fall_constraint] 0.02 0.5] -0.14 1e-12
 }
 
 fails datasheet/kit-latch-garbled {
     jeml::datasheet::kit_latch [kit_case garbled {"0.05, -0.07"} {"0.05, -0.o7"}] sg13g2_dlhq_1
-} {*kit_garbled.lib line 137: '-0.o7' is no number}
+} {*kit_garbled.lib line 143: '-0.o7' is no number}
 
 fails datasheet/kit-latch-short-row {
     jeml::datasheet::kit_latch [kit_case short_row {"0.16, 0.26"} {"0.16"}] sg13g2_dlhq_1
-} {*kit_short_row.lib line 80: cell_fall of the arc from GATE to Q of sg13g2_dlhq_1 does not fit its index}
+} {*kit_short_row.lib line 90: row 1 of cell_fall of the arc from GATE to Q has 1 values, where index_2 has 2}
+
+# A table without its own index_2 takes the template's, and with neither
+# it is refused.
+check datasheet/kit-latch-index-from-template {
+    set path [kit_case index_from_template "          index_2 (\"0.02, 0.5\");\n          values ( \\\n            \"0.10, 0.09\"" \
+        "          values ( \\\n            \"0.10, 0.09\""]
+    set table [dict get [jeml::datasheet::kit_latch $path sg13g2_dlhq_1] setup_falling rise_constraint]
+    expect_values [dict get $table index_1] {0.02 0.5}
+    expect_near [jeml::libread::constraint $table 0.5 0.02] 0.09 1e-12
+}
 
 fails datasheet/kit-latch-no-index {
     jeml::datasheet::kit_latch [kit_case no_index "          index_2 (\"0.02, 0.5\");\n          values ( \\\n            \"0.10, 0.09\"" \
-        "          values ( \\\n            \"0.10, 0.09\""] sg13g2_dlhq_1
-} {*kit_no_index.lib line 125: rise_constraint of the setup_falling of D of sg13g2_dlhq_1 has no index_2}
+        "          values ( \\\n            \"0.10, 0.09\"" "    index_2 (\"0.02, 0.5\");\n  \}\n  cell" "  \}\n  cell"] sg13g2_dlhq_1
+} {*kit_no_index.lib line 110: rise_constraint of the arc from GATE to D uses template 'CONSTRAINT_2x2', which is refused: *kit_no_index.lib line 16: template CONSTRAINT_2x2 has no index_2}
 
 fails datasheet/kit-latch-no-setup {
     jeml::datasheet::kit_latch [kit_case no_setup "timing_type : setup_falling;" "timing_type : setup_rising;"] sg13g2_dlhq_1
-} {the setup_falling of D of sg13g2_dlhq_1 has no setup_falling arc from GATE}
+} {pin D of kit cell sg13g2_dlhq_1 has no setup_falling arc from GATE}
 
 fails datasheet/kit-latch-not-a-latch {
     jeml::datasheet::kit_latch [kit_typical] sg13g2_buf_1
-} {kit cell sg13g2_buf_1 has 0 latch groups, not one}
+} {kit cell sg13g2_buf_1 has no latch group}
 
 fails datasheet/kit-latch-absent {
     jeml::datasheet::kit_latch [kit_case] sg13g2_nokit_1
-} {kit library '*kit_latch.lib' has no cell sg13g2_nokit_1}
+} {Liberty file '*kit_latch.lib' has no cell sg13g2_nokit_1}
 
 fails datasheet/kit-latch-wrong-units {
     jeml::datasheet::kit_latch [kit_case units {leakage_power_unit : "1pW";} {leakage_power_unit : "1nW";}] sg13g2_dlhq_1
@@ -448,6 +519,15 @@ check datasheet/toggle-rates-and-claims {
     expect_equal [row $lines "Tail current, greatest" 1] {ss 0.559 mA case run A}
 }
 
+check datasheet/toggle-follower-current {
+    set lines [toggle_sheet]
+    expect_equal [row $lines "Follower current, least" 0] {tt 0.303 mA case run D}
+    expect_equal [row $lines "Follower current, least" 1] {ss 0.279 mA case run D}
+    expect_equal [row $lines "Follower current, greatest" 0] {tt 0.306 mA case run D}
+    expect_equal [row $lines "Follower current, greatest" 1] {ss 0.282 mA case run D}
+    expect_match "*tail, follower and standby currents come from the bench figures file*" [join $lines " "] sheet
+}
+
 check datasheet/toggle-curve {
     set lines [toggle_sheet]
     expect_equal [row $lines "1 GHz"] {90.5 120 mV}
@@ -489,13 +569,13 @@ check datasheet/kit-divider-typical {
 
 fails datasheet/kit-flop-not-a-flop {
     jeml::datasheet::kit_flop [kit_typical] sg13g2_dlhq_1
-} {kit cell sg13g2_dlhq_1 has 0 ff groups, not one}
+} {kit cell sg13g2_dlhq_1 has no ff group}
 
 fails datasheet/kit-flop-no-setup {
     set path [write_text [work_path datasheet kit_flop_nosetup.lib] [string map \
         {{timing_type : setup_rising;} {timing_type : hold_rising;}} [read_text [repo_path tests cases datasheet kit_flop.lib]]]]
     jeml::datasheet::kit_flop $path sg13g2_dfrbp_1
-} {the setup_rising of D of sg13g2_dfrbp_1 has no setup_rising arc from CLK}
+} {pin D of kit cell sg13g2_dfrbp_1 has no setup_rising arc from CLK}
 
 fails datasheet/toggle-rate-below-claim {
     toggle_sheet [toggle_copy below_claim bench_figures.csv {sine_rate,ss,25.75} {sine_rate,ss,22.75}]
@@ -504,6 +584,10 @@ fails datasheet/toggle-rate-below-claim {
 fails datasheet/toggle-bench-row-missing {
     toggle_sheet [toggle_copy no_self bench_figures.csv "ecl_div2_1,self_oscillation,ss,7.25,GHz,case run B\n" {}]
 } {bench figures file '*bench_figures.csv' has no self_oscillation of ecl_div2_1 at ss}
+
+fails datasheet/toggle-follower-row-missing {
+    toggle_sheet [toggle_copy no_follower_ss bench_figures.csv "ecl_div2_1,follower_current_max,ss,0.282,mA,case run D\n" {}]
+} {bench figures file '*toggle_no_follower_ss/bench_figures.csv' has no follower_current_max of ecl_div2_1 at ss}
 
 fails datasheet/toggle-curve-missing {
     set folder [toggle_copy no_curve bench_figures.csv {self_oscillation,tt} {self_oscillation,tt}]
@@ -533,3 +617,15 @@ fails datasheet/toggle-config-no-claim {
 stretch = true}} [read_text [repo_path signoff ecl.toml]]]]
     toggle_sheet {} $config
 } {the configuration has 0 binding rows of toggle.sine_max_ghz at ss alone, not one}
+
+fails datasheet/config-missing {
+    toggle_sheet {} [repo_path tests cases datasheet no_such.toml]
+} {configuration '*no_such.toml' cannot be read}
+
+# A configuration written again under the same name is read again.
+check datasheet/config-read-again {
+    set path [write_text [work_path datasheet again.toml] [read_text [repo_path signoff ecl.toml]]]
+    expect_match "*extracted ecl_bias_1*" [jeml::datasheet::fixture_sentence ecl_buf_1 [jeml::datasheet::configuration $path]]
+    write_text $path [string map {"vref ecl_bias_1" "vref bias_stand"} [read_text $path]]
+    expect_match "*with bias_stand as*" [jeml::datasheet::fixture_sentence ecl_buf_1 [jeml::datasheet::configuration $path]]
+}

@@ -26,14 +26,27 @@ proc figures_of {path} {
 
 check figures/pick-good {
     set picked [figures_of [values_case good]]
-    expect_equal [llength $picked] 20
+    expect_equal [llength $picked] 28
     expect_equal [lindex $picked 0] {ecl_buf_1 tail_current tt 0.60517794272 mA schematic}
     expect_equal [lindex $picked 3] {ecl_buf_1 standby_current ss 0.49335 nA schematic}
     expect_equal [lindex $picked 5] {ecl_latch_1 tail_current ss 0.55756048214 mA schematic}
-    expect_equal [lindex $picked 7] {ecl_latch_1 standby_current ss 1.43527 nA schematic}
-    expect_equal [lindex $picked 8] {ecl_div2_1 tail_current_min tt 0.60289591297 mA schematic}
-    expect_equal [lindex $picked 9] {ecl_div2_1 tail_current_max tt 0.60289591297 mA schematic}
-    expect_equal [lindex $picked 13] {ecl_div2_1 standby_current ss 2.23857 nA schematic}
+    expect_equal [lindex $picked 11] {ecl_latch_1 standby_current ss 1.43527 nA schematic}
+    expect_equal [lindex $picked 12] {ecl_div2_1 tail_current_min tt 0.60289591297 mA schematic}
+    expect_equal [lindex $picked 13] {ecl_div2_1 tail_current_max tt 0.60289591297 mA schematic}
+    expect_equal [lindex $picked 21] {ecl_div2_1 standby_current ss 2.23857 nA schematic}
+}
+
+# The latch gives its greatest follower current first, the divider its least.
+check figures/pick-followers {
+    set picked [figures_of [values_case good]]
+    expect_equal [lindex $picked 6] {ecl_latch_1 follower_current_min tt 0.30375540038 mA schematic}
+    expect_equal [lindex $picked 7] {ecl_latch_1 follower_current_max tt 0.30508266785 mA schematic}
+    expect_equal [lindex $picked 8] {ecl_latch_1 follower_current_min ss 0.27993497861 mA schematic}
+    expect_equal [lindex $picked 9] {ecl_latch_1 follower_current_max ss 0.28106005276 mA schematic}
+    expect_equal [lindex $picked 16] {ecl_div2_1 follower_current_min tt 0.30375540039 mA schematic}
+    expect_equal [lindex $picked 17] {ecl_div2_1 follower_current_max tt 0.30508233727 mA schematic}
+    expect_equal [lindex $picked 18] {ecl_div2_1 follower_current_min ss 0.27993497866 mA schematic}
+    expect_equal [lindex $picked 19] {ecl_div2_1 follower_current_max ss 0.28105896722 mA schematic}
 }
 
 # ---- least and greatest of a row with several values ------------------------------
@@ -42,8 +55,8 @@ check figures/pick-good {
 foreach {order replacement} {after "&\ndiv2_tail,tt,0.6031,mA,schematic" before "div2_tail,tt,0.6031,mA,schematic\n&"} {
     check figures/div2-tail-second-value-$order [list apply {{order replacement} {
         set picked [figures_of [edited second_$order {^div2_tail,tt,.*$} $replacement]]
-        expect_equal [lindex $picked 8] {ecl_div2_1 tail_current_min tt 0.60289591297 mA schematic}
-        expect_equal [lindex $picked 9] {ecl_div2_1 tail_current_max tt 0.6031 mA schematic}
+        expect_equal [lindex $picked 12] {ecl_div2_1 tail_current_min tt 0.60289591297 mA schematic}
+        expect_equal [lindex $picked 13] {ecl_div2_1 tail_current_max tt 0.6031 mA schematic}
     } ::tests::test_figures_bench} $order $replacement]
 }
 
@@ -51,10 +64,41 @@ foreach {order replacement} {after "&\ndiv2_tail,tt,0.6031,mA,schematic" before 
 foreach {order replacement} {after "&\ndiv2_tail,ss,0.5570,mA,schematic" before "div2_tail,ss,0.5570,mA,schematic\n&"} {
     check figures/div2-tail-lower-value-$order [list apply {{order replacement} {
         set picked [figures_of [edited lower_$order {^div2_tail,ss,.*$} $replacement]]
-        expect_equal [lindex $picked 10] {ecl_div2_1 tail_current_min ss 0.5570 mA schematic}
-        expect_equal [lindex $picked 11] {ecl_div2_1 tail_current_max ss 0.55753401313 mA schematic}
+        expect_equal [lindex $picked 14] {ecl_div2_1 tail_current_min ss 0.5570 mA schematic}
+        expect_equal [lindex $picked 15] {ecl_div2_1 tail_current_max ss 0.55753401313 mA schematic}
     } ::tests::test_figures_bench} $order $replacement]
 }
+
+# A third follower current of the latch at tt, below both and above both, put
+# after the others and before them.
+foreach {order value index} {after 0.2990 6 before 0.2990 6 after 0.3101 7 before 0.3101 7} {
+    set replacement [expr {$order eq "after" ? "&\nlatch_follower,tt,$value,mA,schematic" : "latch_follower,tt,$value,mA,schematic\n&"}]
+    check figures/latch-follower-third-$value-$order [list apply {{order value index replacement} {
+        set picked [figures_of [edited follower_${value}_$order {^latch_follower,tt,0.30375540038,.*$} $replacement]]
+        set wanted [expr {$index == 6 ? "follower_current_min" : "follower_current_max"}]
+        expect_equal [lindex $picked $index] [list ecl_latch_1 $wanted tt $value mA schematic]
+        set other [expr {$index == 6 ? 7 : 6}]
+        set kept [expr {$index == 6 ? 0.30508266785 : 0.30375540038}]
+        expect_equal [lindex $picked $other 3] $kept "the other end of the latch's follower currents"
+    } ::tests::test_figures_bench} $order $value $index $replacement]
+}
+
+fails figures/latch-follower-missing {
+    figures_of [edited follower_missing {^latch_follower,ss,.*\nlatch_follower,ss,.*\n} {}]
+} {no row latch_follower at ss in the values file}
+
+# The cold row alone does not stand in for ss.
+fails figures/div2-follower-cold-only {
+    figures_of [edited follower_cold_only {^div2_follower,ss,.*\ndiv2_follower,ss,.*\n} {}]
+} {no row div2_follower at ss in the values file}
+
+fails figures/div2-follower-garbled {
+    figures_of [edited follower_garbled {^div2_follower,tt,0.30508233727,} {div2_follower,tt,0.3O508,}]
+} {row div2_follower at tt is '0.3O508', no number}
+
+fails figures/div2-follower-unit {
+    figures_of [edited follower_unit {^div2_follower,ss,0.27993497866,mA,} {div2_follower,ss,279.93497866,uA,}]
+} {row div2_follower at ss is in 'uA', not mA}
 
 fails figures/div2-tail-second-value-garbled {
     figures_of [edited second_garbled {^div2_tail,tt,.*$} "&\ndiv2_tail,tt,0.6O31,mA,schematic"]
@@ -91,9 +135,11 @@ check figures/write-good {
     expect_equal [lindex $lines 0] "# out.csv    written by bench/figures.tcl from [values_case good]"
     expect_equal [lindex $lines 1] cell,figure,corner,value,unit,run
     expect_equal [lindex $lines 2] "ecl_buf_1,tail_current,tt,0.60517794272,mA,signoff sim of the test"
-    expect_equal [lindex $lines 9] "ecl_latch_1,standby_current,ss,1.43527,nA,signoff sim of the test"
-    expect_equal [lindex $lines 15] "ecl_div2_1,standby_current,ss,2.23857,nA,signoff sim of the test"
-    expect_equal [llength $lines] 22
+    expect_equal [lindex $lines 8] "ecl_latch_1,follower_current_min,tt,0.30375540038,mA,signoff sim of the test"
+    expect_equal [lindex $lines 13] "ecl_latch_1,standby_current,ss,1.43527,nA,signoff sim of the test"
+    expect_equal [lindex $lines 21] "ecl_div2_1,follower_current_max,ss,0.28105896722,mA,signoff sim of the test"
+    expect_equal [lindex $lines 23] "ecl_div2_1,standby_current,ss,2.23857,nA,signoff sim of the test"
+    expect_equal [llength $lines] 30
 }
 
 check figures/run-from-file {
@@ -170,7 +216,7 @@ check figures/command-line {
     set out [work_path figures command.csv]
     set text [exec [info nameofexecutable] [repo_path bench figures.tcl] -values [values_case good] -out $out]
     expect_equal $text $out
-    expect_equal [llength [split [string trimright [read_text $out] \n] \n]] 22
+    expect_equal [llength [split [string trimright [read_text $out] \n] \n]] 30
 }
 
 fails figures/command-line-missing-row {
@@ -204,7 +250,7 @@ proc committed {name {from {}} {to {}}} {
 
 check figures/compare-same {
     set report [figures::compare [committed same] [values_case good]]
-    expect_equal [llength $report] 20
+    expect_equal [llength $report] 28
 }
 
 fails figures/compare-div2-missing {
@@ -223,6 +269,26 @@ fails figures/compare-run-lower {
 fails figures/compare-run-higher {
     figures::compare [committed higher ,tt,0.60517794272, ,tt,0.599,] [values_case good]
 } {tail_current of ecl_buf_1 at tt is 0.599 mA in '*committed_higher.csv' and 0.605178 mA in the run, more than 1 % apart}
+
+# 0.28105896722 mA against 0.28389 and 0.27826: 0.997 % and 0.996 % apart, and
+# against 0.28392 and 0.27823 just past 1 %
+check figures/compare-follower-just-inside {
+    figures::compare [committed follower_inside ,follower_current_max,ss,0.28105896722, ,follower_current_max,ss,0.28389,] [values_case good]
+    figures::compare [committed follower_inside_low ,follower_current_max,ss,0.28105896722, ,follower_current_max,ss,0.27826,] [values_case good]
+}
+
+fails figures/compare-follower-run-lower {
+    figures::compare [committed follower_lower ,follower_current_max,ss,0.28105896722, ,follower_current_max,ss,0.28392,] [values_case good]
+} {follower_current_max of ecl_div2_1 at ss is 0.28392 mA in '*committed_follower_lower.csv' and 0.281059 mA in the run, more than 1 % apart}
+
+fails figures/compare-follower-run-higher {
+    figures::compare [committed follower_higher ,follower_current_max,ss,0.28105896722, ,follower_current_max,ss,0.27823,] [values_case good]
+} {follower_current_max of ecl_div2_1 at ss is 0.27823 mA in '*committed_follower_higher.csv' and 0.281059 mA in the run, more than 1 % apart}
+
+# A figures file written before the follower rows lacks them.
+fails figures/compare-follower-missing {
+    figures::compare [committed follower_missing ecl_latch_1,follower_current_min,tt ecl_latch_1,follower_current_min,hot] [values_case good]
+} {bench figures file '*committed_follower_missing.csv' has no follower_current_min of ecl_latch_1 at tt}
 
 fails figures/compare-missing-row {
     figures::compare [committed missing ecl_latch_1,standby_current,ss ecl_latch_1,standby_current,hot] [values_case good]

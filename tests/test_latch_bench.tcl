@@ -25,6 +25,11 @@ variable div2_devices  {slave_qc1 slave_qc2 slave_qd1 slave_qd2 slave_qh1 slave_
                         ef_qf1 ef_qf2 ef_qs1 ef_qs2}
 variable div2_reads    {s00 2.5 s11 6.5 s01 10.5 s10 14.5}
 
+# clock transistors and the upper pairs on them, as the benches' -feed gives
+variable latch_feeds   {core_qc1=core_qd1,core_qd2 core_qc2=core_qh1,core_qh2}
+variable div2_feeds    {slave_qc1=slave_qd1,slave_qd2 slave_qc2=slave_qh1,slave_qh2
+                        master_qc1=master_qd1,master_qd2 master_qc2=master_qh1,master_qh2}
+
 # ---- running -----------------------------------------------------------------------
 
 # Each point writes to its own folder to leave sign-off runs in build/signoff
@@ -145,18 +150,19 @@ proc with_currents {bench name devices reads} {
 }
 
 # Fails unless every HBT of DEVICES is read in each state of READS and is on
-# by its Vbe exactly where it is on by its current.
-proc on_states_agree {bench name devices reads} {
+# by its Vbe and FEEDS exactly where it is on by its current.
+proc on_states_agree {bench name devices reads feeds} {
     variable on_vbe
     variable on_current
     set found [with_currents $bench $name $devices $reads]
     expect_equal [lsort [dict keys $found]] [lsort $devices] "HBTs read"
+    set by_vbe [vce::classify $found $on_current $on_vbe [vce::feeds $feeds $found]]
+    set by_current [vce::classify $found $on_current {}]
     dict for {device states} $found {
         expect_equal [lsort [dict keys $states]] [lsort [dict keys $reads]] "states of $device"
         dict for {state figures} $states {
-            set by_vbe [vce::is_on $figures "$device $state" $on_current $on_vbe]
-            set by_current [vce::is_on $figures "$device $state" $on_current {}]
-            expect_equal $by_vbe $by_current "on state of $device in $state by Vbe"
+            expect_equal [dict get $by_vbe $device $state] [dict get $by_current $device $state] \
+                "on state of $device in $state by Vbe"
         }
     }
 }
@@ -165,12 +171,14 @@ foreach name {tt ss cold} {
     check latch_bench/on-by-vbe-is-on-by-current-$name [list apply {{name} {
         variable latch_devices
         variable latch_reads
-        on_states_agree vce_latch $name $latch_devices $latch_reads
+        variable latch_feeds
+        on_states_agree vce_latch $name $latch_devices $latch_reads $latch_feeds
     } ::tests::test_latch_bench} $name]
     check div2_bench/on-by-vbe-is-on-by-current-$name [list apply {{name} {
         variable div2_devices
         variable div2_reads
-        on_states_agree vce_div2 $name $div2_devices $div2_reads
+        variable div2_feeds
+        on_states_agree vce_div2 $name $div2_devices $div2_reads $div2_feeds
     } ::tests::test_latch_bench} $name]
 }
 
@@ -217,6 +225,17 @@ check latch_bench/cold-tail-by-hand {
     expect_near [one $figures vce_tail_min] $hand 0.001 vce_tail_min
 }
 
+# Holding Q high with D low, the bleed I_B lands on the high output and
+# leaves the low one, so the swing is 2 I_B Rc under the open latch's.
+check latch_bench/tt-bleed-swing-by-hand {
+    set rc [dict get [kit_figures typ 27] rc_ohm]
+    set figures [latch_figures tt]
+    set bleed [expr {[one $figures bleed_ua_sh1] * 1e-6}]
+    set loss [expr {[one $figures out_sd1] - [one $figures out_sh1]}]
+    expect_true {$bleed > 3e-6 && $bleed < 15e-6} "bleed current [format %.2f [expr {$bleed * 1e6}]] uA"
+    expect_near $loss [expr {2.0 * $bleed * $rc}] [expr {0.1 * 2.0 * $bleed * $rc}] "holding swing loss"
+}
+
 check latch_bench/states-reached {
     expect_states_reached vce_latch {tt cold}
 }
@@ -228,10 +247,13 @@ check div2_bench/tt-vce-max-by-hand {
     expect_vce_max_by_hand [div2_figures tt] vbe_ef_qf1_s00
 }
 
-# The slave's on data transistor of s11 has its Vbe less the output swing
-# across it, since m and Q both stand high.
+# The slave's on data transistor of s11 has its Vbe less m over Q_N across
+# it. m stands high, but the master holds it against its data there, so it
+# sits the bleed's drop through Rc under Q, and the levels are read directly.
 check div2_bench/tt-upper-on-by-hand {
-    expect_upper_on_by_hand [div2_figures tt] vbe_slave_qd1_s11 out_s11
+    set figures [div2_figures tt]
+    set hand [expr {[one $figures vbe_slave_qd1_s11] - ([one $figures level_m_s11] - [one $figures level_q_n_s11])}]
+    expect_near [one $figures vce_upper_on_min] $hand 0.002 vce_upper_on_min
 }
 
 # In s00 both tails hang under the CK_N follower: VCC less that follower,
@@ -442,7 +464,7 @@ proc kit_figures {corner temp} {
     jeml::pool::run [list [list $folder kit.sp "kit $corner $temp"]] 1 $kit
     set found [printed [file join $folder run.out]]
     set result {}
-    foreach name {rcs_ohm rc_ohm beta} {
+    foreach name {rcs_ohm rc_ohm follower_rcs_ohm beta} {
         dict set result $name [one $found $name]
     }
     dict set kit_runs $corner $temp $result
@@ -534,6 +556,17 @@ check swing_tail/tt-tail-by-hand {
     }
 }
 
+# VCS less the source's Vbe at 0.3 mA (section 5 of the specification) over
+# the follower's Rcs from the kit, against the replica of Rser.
+check swing_tail/tt-follower-by-hand {
+    set rcs [dict get [kit_figures typ 27] follower_rcs_ohm]
+    set figures [swing_tail_figures]
+    set hand [expr {([one $figures vcs_mv] - 825.0) / $rcs}]
+    foreach name {latch_follower1_ma div2_follower1_ma} {
+        expect_near [one $figures $name] $hand [expr {0.02 * $hand}] $name
+    }
+}
+
 # The row's figure holds the slave's tail and then the master's.
 check swing_tail/tt-div2-tails-printed {
     set figures [swing_tail_figures]
@@ -566,6 +599,8 @@ check swing_tail/tt-every-state-printed {
     expect_equal [one $figures walk_sh0] 1.8500000000e+01 "sweep point of sh0"
     expect_equal [llength [dict get $figures div2_swing_mv]] 4 "divider swings"
     expect_equal [llength [dict get $figures div2_tail_ma]] 2 "divider tails"
+    expect_equal [llength [dict get $figures latch_follower_ma]] 4 "latch followers"
+    expect_equal [llength [dict get $figures div2_follower_ma]] 4 "divider followers"
     expect_equal [one $figures walk_s00] 2.5000000000e+00 "sweep point of s00"
     expect_equal [one $figures walk_s10] 1.4500000000e+01 "sweep point of s10"
 }
@@ -574,7 +609,9 @@ check swing_tail/tt-every-state-printed {
 check swing_tail/replicas-match-netlists {
     set deck [read_text [repo_path bench swing_tail.sp]]
     foreach {replica cell device} {xrepb ecl_buf_1 XRCS xrepl ecl_latch_1 XCORE_RCS
-                                   xreps ecl_div2_1 XSLAVE_RCS xrepm ecl_div2_1 XMASTER_RCS} {
+                                   xreps ecl_div2_1 XSLAVE_RCS xrepm ecl_div2_1 XMASTER_RCS
+                                   xrfl1 ecl_latch_1 XEF_RSER1 xrfl2 ecl_latch_1 XEF_RSER2
+                                   xrfd1 ecl_div2_1 XEF_RSER1 xrfd2 ecl_div2_1 XEF_RSER2} {
         if {![regexp -line "^$replica\\s.*rppd (w=\\S+ l=\\S+)\\s*\$" $deck -> drawn]} {
             error "no replica $replica in the deck"
         }

@@ -321,3 +321,128 @@ fails libread/toggle-pulse-as-setup {
 fails libread/toggle-setup-as-pulse {
     jeml::libread::read [latch_variant setup_pulse "timing_type : setup_falling;" "timing_type : min_pulse_width;"]
 } {*setup_pulse.lib line 81: rise_constraint of the arc from CK to D is a table of two slews, which a min_pulse_width group does not take}
+
+# ---- a foreign library -------------------------------------------------------------
+
+proc kit_typical {} {
+    return [file join [jeml::tools::kit] libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+}
+
+proc kit_case {} {
+    return [repo_path tests cases datasheet kit_latch.lib]
+}
+
+# A copy of the kit latch case with each FROM, which must occur exactly once,
+# replaced by its TO.
+proc kit_variant {slug args} {
+    set text [read_text [kit_case]]
+    foreach {from to} $args {
+        set text [replace $slug $text $from $to 1]
+    }
+    return [write_text [work_path libread kit_$slug.lib] $text]
+}
+
+proc foreign_cell {path cell} {
+    return [dict get [jeml::libread::read_cell $path $cell] cells $cell]
+}
+
+check libread/foreign-cell-found {
+    set library [jeml::libread::read_cell [kit_typical] sg13g2_dlhq_1]
+    expect_equal [dict keys [dict get $library cells]] sg13g2_dlhq_1
+    expect_equal [dict get $library leakage_power_unit] 1pW
+    expect_values [dict get $library capacitive_load_unit] {1 pf}
+    set cell [dict get $library cells sg13g2_dlhq_1]
+    expect_equal [dict get $cell latch] {state IQ negated IQN enable GATE data_in D}
+    expect_values [dict get $cell area] 30.8448
+    expect_values [dict get $cell pins GATE capacitance] 0.00228336
+}
+
+# The kit varies the constrained pin's slew first; its rows come back as
+# columns. Setup grows with the data slew: 0.102698 to 0.374245 ns.
+check libread/foreign-constraint-transposed {
+    set table [dict get [jeml::libread::arc [foreign_cell [kit_typical] sg13g2_dlhq_1] dlhq D GATE setup_falling] tables rise_constraint]
+    expect_values [lindex [dict get $table values] 0] {0.102698 0.214394 0.29161 0.374245}
+    expect_values [jeml::libread::constraint $table 0.0186 2.5074] 0.374245
+    expect_values [jeml::libread::constraint $table 2.5074 0.0186] 0.138445
+}
+
+check libread/foreign-case-transposed {
+    set table [dict get [jeml::libread::arc [foreign_cell [kit_case] sg13g2_dlhq_1] dlhq D GATE hold_falling] tables fall_constraint]
+    expect_values [join [dict get $table values]] {-0.03 -0.14 0.08 -0.02}
+}
+
+# The flip-flop keeps its clear, and the recovery, removal, pulse-width and
+# clear arcs are left out.
+check libread/foreign-left-out {
+    set cell [foreign_cell [kit_typical] sg13g2_dfrbp_1]
+    expect_equal [dict get $cell ff clear] !RESET_B
+    expect_equal [dict get $cell pins RESET_B timing] {}
+    expect_equal [lmap arc [dict get $cell pins Q timing] {dict get $arc timing_type}] rising_edge
+}
+
+# A template that no table uses may be one the reader does not take.
+check libread/foreign-template-unused {
+    set path [kit_variant odd_template "  cell (sg13g2_dlhq_1) \{" \
+        "  lu_table_template (odd) \{\n    variable_1 : frequency;\n  \}\n  cell (sg13g2_dlhq_1) \{"]
+    expect_values [dict get [foreign_cell $path sg13g2_dlhq_1] area] 30.8448
+}
+
+# The kit's file is parsed once while its text stays the same.
+check libread/foreign-read-again {
+    set path [kit_variant again "area : 30.8448;" "area : 30.8448;"]
+    expect_values [dict get [foreign_cell $path sg13g2_dlhq_1] area] 30.8448
+    write_text $path [string map {"area : 30.8448;" "area : 31.8448;"} [read_text $path]]
+    expect_values [dict get [foreign_cell $path sg13g2_dlhq_1] area] 31.8448
+}
+
+fails libread/foreign-cell-missing {
+    jeml::libread::read_cell [kit_case] sg13g2_nokit_1
+} {Liberty file '*kit_latch.lib' has no cell sg13g2_nokit_1}
+
+fails libread/foreign-file-missing {
+    jeml::libread::read_cell [repo_path tests cases datasheet no_such.lib] sg13g2_dlhq_1
+} {Liberty file '*no_such.lib' cannot be read}
+
+fails libread/foreign-cell-twice {
+    set text [read_text [kit_case]]
+    set start [string first "  cell (sg13g2_dlhq_1)" $text]
+    set end [string last "\}" $text]
+    set cell [string range $text $start $end-1]
+    jeml::libread::read_cell [write_text [work_path libread kit_twice.lib] "[string range $text 0 $end-1]$cell\}\n"] sg13g2_dlhq_1
+} {*kit_twice.lib line 159: cell sg13g2_dlhq_1 is given twice}
+
+fails libread/foreign-pin-missing {
+    jeml::libread::arc [foreign_cell [kit_case] sg13g2_dlhq_1] "kit cell sg13g2_dlhq_1" QN GATE rising_edge
+} {kit cell sg13g2_dlhq_1 has no pin QN}
+
+fails libread/foreign-arc-missing {
+    jeml::libread::arc [foreign_cell [kit_case] sg13g2_dlhq_1] "kit cell sg13g2_dlhq_1" Q GATE falling_edge
+} {pin Q of kit cell sg13g2_dlhq_1 has no falling_edge arc from GATE}
+
+fails libread/foreign-arc-twice {
+    jeml::libread::arc [foreign_cell [kit_case] sg13g2_dlhq_1] "kit cell sg13g2_dlhq_1" D GATE
+} {pin D of kit cell sg13g2_dlhq_1 has two arcs from GATE}
+
+fails libread/foreign-garbled-capacitance {
+    jeml::libread::read_cell [kit_variant garbled "capacitance : 0.003;" "capacitance : 0.0o3;"] sg13g2_dlhq_1
+} {*kit_garbled.lib line 104 pin D of sg13g2_dlhq_1 capacitance: '0.0o3' is no number}
+
+fails libread/foreign-garbled-table {
+    jeml::libread::read_cell [kit_variant garbled_table {"0.18, 0.28"} {"0.18, 0.2B"}] sg13g2_dlhq_1
+} {*kit_garbled_table.lib line 37: '0.2B' is no number}
+
+# A table is refused when its template is one the reader does not take.
+fails libread/foreign-template-refused {
+    jeml::libread::read_cell [kit_variant odd_delay "variable_1 : input_net_transition;" "variable_1 : frequency;"] sg13g2_dlhq_1
+} {*kit_odd_delay.lib line 32: cell_rise of the arc from D to Q uses template 'TIMING_2x2', which is refused: *kit_odd_delay.lib line 10: template TIMING_2x2 varies frequency and total_output_net_capacitance, *}
+
+fails libread/foreign-no-time-unit {
+    jeml::libread::read_cell [kit_variant no_time "  time_unit : \"1ns\";\n" {}] sg13g2_dlhq_1
+} {*kit_no_time.lib line 6: library kit_case has no 'time_unit'}
+
+# The library's own files stay strict after a foreign one, even one that failed.
+fails libread/own-strict-after-foreign {
+    catch {jeml::libread::read_cell [kit_case] sg13g2_nokit_1}
+    jeml::libread::read_cell [kit_case] sg13g2_dlhq_1
+    jeml::libread::read [latch_variant statetable "        latch (IQ, IQN) \{" "        statetable (\"D\", \"IQ\") \{\n        \}\n        latch (IQ, IQN) \{"]
+} {*statetable.lib line 68: cell ecl_latch_1 holds 'statetable', which this reader does not take}

@@ -189,3 +189,103 @@ fails search/unfinished-result {
 fails search/ends-equal {
     jeml::search::create one 5e-12 5e-12 100e-12 1e-12 20
 } {search one: both its ends are at 5e-12}
+
+# ---- seeded searches ---------------------------------------------------------------
+
+# A seed 0.45 ps either side of the edge of the ramp at 7.2 ps brackets it
+# at once: two runs, one round.
+check search/seed-right {
+    set search [jeml::search::create one 7.65e-12 6.75e-12 100e-12 1e-12 20 0 -widenings 6]
+    set done [run_one $search {ramp_measure 7.2e-12}]
+    expect_equal [dict get $done runs] 2 runs
+    expect_values [list [jeml::search::result $done]] {7.65e-12} result
+}
+
+# The edge lies 3 ps above the seeded bracket, so its passing end fails and
+# is moved out until it passes.
+check search/seed-pass-end-fails {
+    set search [jeml::search::create one 7.65e-12 6.75e-12 100e-12 1e-12 20 0 -widenings 6]
+    set done [run_one $search {step_measure 10.7e-12}]
+    set result [jeml::search::result $done]
+    expect_true {$result > 10.7e-12 && $result <= 11.7e-12} "result [format %.4g [expr {$result * 1e12}]] ps within 1 ps above 10.7 ps"
+    expect_values [list [lindex [dict get $done history] 2 0]] {9.45e-12} "first moved end"
+}
+
+check search/seed-fail-end-passes {
+    set search [jeml::search::create one 7.65e-12 6.75e-12 100e-12 1e-12 20 0 -widenings 6]
+    set done [run_one $search {step_measure 1.3e-12}]
+    set result [jeml::search::result $done]
+    expect_true {$result > 1.3e-12 && $result <= 2.3e-12} "result [format %.4g [expr {$result * 1e12}]] ps within 1 ps above 1.3 ps"
+    expect_values [list [lindex [dict get $done history] 2 0]] {4.95e-12} "first moved end"
+}
+
+# Six widenings of a 0.9 ps bracket reach 113 ps; the seventh is refused.
+fails search/seed-widenings-spent {
+    set search [jeml::search::create one 7.65e-12 6.75e-12 100e-12 1e-12 20 0 -widenings 6]
+    run_one $search {step_measure 200e-12}
+} {search one does not bracket its edge: it fails at both * and * ps after moving an end out 6 times}
+
+fails search/seed-measure-garbled {
+    set search [jeml::search::create one 7.65e-12 6.75e-12 100e-12 1e-12 20 0 -widenings 6]
+    jeml::search::update $search {1e-11 1,5e-11}
+} {search one: measure '1,5e-11' is no number}
+
+# The reference at 200 ps is measured with the ends, and the limit is 0.1
+# above its measure, 0.2, as in search/relative-limit.
+check search/seed-reference {
+    set edge [expr {-5e-12 + 4e-12 * log(3.0)}]
+    set search [jeml::search::create one -0.1e-12 -1e-12 0.1 0.5e-12 20 1 -reference 200e-12 -widenings 6]
+    expect_values [jeml::search::points $search] {200e-12 -0.1e-12 -1e-12} "first points"
+    set done [run_one $search {hold_measure 0}]
+    expect_near [dict get $done limit] 0.3 1e-9 limit
+    set result [jeml::search::result $done]
+    expect_true {$result >= $edge && $result <= $edge + 0.5e-12} "result [format %.4g [expr {$result * 1e12}]] ps within 0.5 ps above [format %.4g [expr {$edge * 1e12}]] ps"
+}
+
+fails search/seed-reference-garbled {
+    jeml::search::create one 1e-12 0 0.1 0.5e-12 20 1 -reference 2OOe-12
+} {search one: reference '2OOe-12' is no number}
+
+fails search/unknown-option {
+    jeml::search::create one 1e-12 0 0.1 0.5e-12 20 1 -seed 2e-12
+} {search one: unknown option '-seed'}
+
+# A waiting search starts once its seed has finished, from the middle of the
+# seed's last bracket.
+proc start_about {spread name search searches} {
+    set edge [jeml::search::estimate [dict get $searches [lindex [dict get $search seeds] 0]]]
+    return [jeml::search::create $name [expr {$edge + $spread}] [expr {$edge - $spread}] 100e-12 1e-12 20 0 -widenings 6]
+}
+
+check search/waiting-starts-after-seed {
+    variable rounds
+    set rounds {}
+    set searches [dict create \
+        first [jeml::search::create first 60e-12 -20e-12 100e-12 1e-12 20] \
+        second [jeml::search::waiting second first]]
+    set done [jeml::search::rounds $searches [list [namespace current]::fake_round {step_measure 2.3e-12}] \
+        [list [namespace current]::start_about 0.45e-12]]
+    set first [dict get $done first]
+    set second [dict get $done second]
+    expect_equal [dict get $second runs] 2 "runs of the seeded search"
+    expect_equal [lindex $rounds end] 2 "points in the last round"
+    expect_near [jeml::search::estimate $second] [jeml::search::estimate $first] 0.46e-12 "the two edges"
+}
+
+fails search/waiting-never-started {
+    jeml::search::rounds [dict create one [jeml::search::waiting one {}]] {apply {{round wanted} {return {}}}}
+} {search one waits for seeds, and nothing starts it}
+
+fails search/waiting-unknown-seed {
+    jeml::search::rounds [dict create one [jeml::search::waiting one two]] {apply {{round wanted} {return {}}}} list
+} {search one waits for two, which is no search}
+
+# Two searches that wait for each other never start.
+fails search/waiting-on-each-other {
+    jeml::search::rounds [dict create one [jeml::search::waiting one two] two [jeml::search::waiting two one]] \
+        {apply {{round wanted} {return {}}}} list
+} {search one still waits for two}
+
+fails search/estimate-unfinished {
+    jeml::search::estimate [jeml::search::create one 60e-12 -20e-12 100e-12 1e-12 20]
+} {search one has not finished, so it seeds no other}

@@ -449,3 +449,69 @@ check vce/div2-master-tail {
     set result [vce::reduce [div2_found] $div2_upper {} 0.6 master_qt]
     expect_pick $result vce_tail_min 0.3852456 "master_qt s00"
 }
+
+# ---- upper devices fed by a lower one ----------------------------------------------
+
+# q1,q2 hang on qc1 and q3,q4 on qc2. Each idle pair carries a bleed: q3 in
+# s1 at a Vbe inside the guard band, q1 in s2 at 0.72 V and 0.31 V of Vce.
+proc fed_found {} {
+    return [vce::read_log [log_path fed_pair] {vce vbe}]
+}
+
+set fed_words {qc1=q1,q2 qc2=q3,q4}
+
+check vce/fed-idle-pair-is-off {
+    variable fed_words
+    set on [vce::classify [fed_found] {} 0.6 [vce::feeds $fed_words [fed_found]]]
+    expect_equal [dict get $on q3 s1] 0 "q3 in s1, qc2 off"
+    expect_equal [dict get $on q1 s2] 0 "q1 in s2, qc1 off"
+    expect_equal [dict get $on q1 s1] 1 "q1 in s1"
+    expect_equal [dict get $on q3 s2] 1 "q3 in s2"
+    expect_equal [dict get $on q2 s1] 0 "q2 in s1"
+}
+
+check vce/fed-upper-least-skips-bleed {
+    variable fed_words
+    set result [vce::reduce [fed_found] {q1 q2 q3 q4} {} 0.6 qt $fed_words]
+    expect_pick $result vce_upper_on_min 0.44 "q3 s2"
+    expect_pick $result vce_max 0.9 "qc1 s1"
+}
+
+fails vce/unfed-bleed-inside-guard {
+    vce::reduce [fed_found] {q1 q2 q3 q4} {} 0.6 qt
+} {q3 s1 has Vbe 0.609 V, within 0.05 V of the on threshold 0.6 V}
+
+# Fed by one pair only, q1's bleed state counts as on and sets the least.
+check vce/half-fed-counts-bleed {
+    set result [vce::reduce [fed_found] {q1 q2 q3 q4} {} 0.6 qt {qc2=q3,q4}]
+    expect_pick $result vce_upper_on_min 0.31 "q1 s2"
+}
+
+fails vce/feed-device-missing {
+    vce::reduce [fed_found] {q1 q2 q3 q4} {} 0.6 qt {qc1=q1,q9}
+} {feed device q9 is not in the run}
+
+fails vce/feed-garbled {
+    vce::reduce [fed_found] {q1 q2 q3 q4} {} 0.6 qt {qc1:q1,q2}
+} {feed 'qc1:q1,q2' is not LOWER=UPPER,UPPER}
+
+fails vce/feed-twice {
+    vce::reduce [fed_found] {q1 q2 q3 q4} {} 0.6 qt {qc1=q1,q2 qc2=q2,q3}
+} {upper device q2 is fed twice}
+
+# A lower device in the guard band is an error even where it feeds.
+fails vce/feed-lower-inside-guard {
+    set found [fed_found]
+    dict set found qc1 s1 vbe 0.62
+    vce::classify $found {} 0.6 [vce::feeds {qc1=q1,q2} $found]
+} {qc1 s1 has Vbe 0.62 V, within 0.05 V of the on threshold 0.6 V}
+
+check vce/command-line-feed {
+    set text [exec [info nameofexecutable] [repo_path bench vce.tcl] -upper q1,q2,q3,q4 -tail qt \
+        -feed qc1=q1,q2 -feed qc2=q3,q4 -on-vbe 0.6 [log_path fed_pair]]
+    expect_contains "vce_upper_on_min = 0.44" [split $text \n] "vce.tcl output"
+}
+
+fails vce/command-line-feed-needs-value {
+    exec [info nameofexecutable] [repo_path bench vce.tcl] [log_path fed_pair] -feed
+} {vce.tcl: -feed needs a value*}

@@ -18,8 +18,8 @@ module ecl_buf_1 (
 
     // delays at the grid centre, input slew 0.04 ns and load 0.02 pF
     specify
-        (A => Y)   = (0.013265, 0.0136624);
-        (A => Y_N) = (0.0129978, 0.0142618);
+        (A => Y)   = (0.013265, 0.013655);
+        (A => Y_N) = (0.0129903, 0.0142615);
     endspecify
 
 endmodule

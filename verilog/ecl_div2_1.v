@@ -27,10 +27,10 @@ module ecl_div2_1 (
     // delays at the grid centre, input slew 0.04 ns and load 0.02 pF
     // least high and low pulse widths at the centre of their tables
     specify
-        (posedge CK => (Q +: IQN))   = (0.0290596, 0.032828);
-        (posedge CK => (Q_N -: IQN)) = (0.02906, 0.0324674);
-        $width(posedge CK, 0.0204791);
-        $width(negedge CK, 0.0220469);
+        (posedge CK => (Q +: IQN))   = (0.0286618, 0.0294277);
+        (posedge CK => (Q_N -: IQN)) = (0.0285575, 0.0290827);
+        $width(posedge CK, 0.0180415);
+        $width(negedge CK, 0.0188497);
     endspecify
 
 endmodule

@@ -32,12 +32,12 @@ module ecl_latch_1 (
     // setup and hold at the grid centre, clock slew 0.04 ns and data
     // slew 0.04 ns, each the larger of its rise and fall constraint
     specify
-        (D => Q)                   = (0.0206726, 0.0187109);
-        (posedge CK => (Q +: D))   = (0.0234304, 0.0277744);
-        (D => Q_N)                 = (0.0203604, 0.0191779);
-        (posedge CK => (Q_N -: D)) = (0.0238142, 0.027748);
-        $setup(D, negedge CK, 0.00507378);
-        $hold(negedge CK, D, 0.0145312);
+        (D => Q)                   = (0.0205449, 0.0189847);
+        (posedge CK => (Q +: D))   = (0.0230388, 0.0243865);
+        (D => Q_N)                 = (0.0201101, 0.019414);
+        (posedge CK => (Q_N -: D)) = (0.0233408, 0.0243331);
+        $setup(D, negedge CK, 0.00620701);
+        $hold(negedge CK, D, 0.00436649);
     endspecify
 
 endmodule

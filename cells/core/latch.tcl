@@ -22,6 +22,15 @@ core latch {
     device qc1  npn13G2 {c ed b CK   e tail bn VEE} {Nx 1} {6.750 5.400 180}
     device qc2  npn13G2 {c eh b CK_N e tail bn VEE} {Nx 1} {22.000 5.400 180}
 
+    # Bleed between the data and hold emitters, three rppd in series. The
+    # idle pair's emitters would float, and the opening edge would then
+    # depend on how long the data stood still. About 7 uA from the active
+    # tail holds them; more would cost the holding swing twice its drop
+    # through Rc.
+    device rba  rppd    {1 bleed_a 2 ed bn VEE}      {w 0.5 l 12.0} {19.020 19.500 90}
+    device rbb  rppd    {1 bleed_a 2 bleed_b bn VEE} {w 0.5 l 12.0} {19.020 20.900 90}
+    device rbc  rppd    {1 eh 2 bleed_b bn VEE}      {w 0.5 l 13.0} {19.520 22.300 90}
+
     # tail source, Nx = 2 at 0.3 mA per emitter, no Rser
     device qt   npn13G2 {c tail b VCS e source bn VEE} {Nx 2} {13.450 5.000}
     device rcs  rppd    {1 source 2 VEE bn VEE} {w 1.0 l 1.34} {26.600 2.500}
@@ -55,6 +64,16 @@ core latch {
     wire metal2 0.30 eh   {23.400 12.600} {23.400 4.270}
     via  via1 eh 23.400 4.270
     wire metal1 0.30 eh   {23.400 4.270} [term qc2 c]
+
+    # bleed chain and its ends down to the emitter buses
+    wire metal1 0.30 bleed_a [term rba 1] [term rbb 1]
+    wire metal1 0.30 bleed_b [term rbb 2] [term rbc 2]
+    wire metal2 0.40 ed   {10.550 12.600} {12.740 12.600}
+    via  via1 ed 12.740 12.600
+    wire metal1 0.30 ed   {12.740 12.600} [term rba 2]
+    wire metal2 0.40 eh   {24.950 12.600} {26.300 12.600}
+    via  via1 eh 26.300 12.600
+    wire metal1 0.30 eh   {26.300 12.600} [term rbc 1]
 
     # clock emitters to the tail collector
     wire metal2 0.40 tail {6.750 5.400} {9.250 5.400}

@@ -17,7 +17,9 @@ files within 1 % of the files that each CI run writes again.
 
 The static figures are listed below. The swing is the least of the outputs,
 and the supply current, drawn through the cell's VCC port, is the larger of
-the input states. The bias stand-in's own current is not included.
+the input states. The cell is characterised with the extracted ecl_bias_1 as
+its bias fixture, and the current that the fixture draws for itself is left
+out of the supply current and the static power.
 
 ======================  ========  ========  ======
 Figure                  tt        ss        Unit
@@ -55,7 +57,7 @@ larger input capacitance of the cell at that corner.
 Arc           Figure        Fanout   tt        ss        Unit
 ============  ============  =======  ========  ========  ======
 A to Y        Delay, rise   FO1      9.5       12.0      ps
-A to Y        Delay, fall   FO1      10.0      12.9      ps
+A to Y        Delay, fall   FO1      10.0      12.8      ps
 A to Y        Slew, rise    FO1      21.5      27.3      ps
 A to Y        Slew, fall    FO1      15.4      19.1      ps
 A to Y        Delay, rise   FO4      23.6      31.0      ps

@@ -12,39 +12,49 @@ ecl_latch_1, share one clock emitter-follower pair, so the cell draws two tail
 currents and two follower currents. Apart from the bench figures, every figure
 below comes from lib/jeml_ecl_tt.lib and lib/jeml_ecl_ss.lib, or from the
 figures files beside them, which char/char.tcl writes in the ``make lib`` run
-on the netlist that ``signoff extract`` gives. The toggle rates, tail and
-standby currents come from the bench figures file, in which each figure names
-the run that made it, and the sensitivity curve from its own file.
+on the netlist that ``signoff extract`` gives. The toggle rates and the tail,
+follower and standby currents come from the bench figures file, in which each
+figure names the run that made it, and the sensitivity curve from its own
+file.
 
 1. DC Figures
 =============
 
 The static figures are listed below. The swing is the least of the outputs,
 and the supply current, drawn through the cell's VCC port, is the largest over
-the states that the characteriser measures. The current of the ecl_bias_1
-fixture is not included.
+the states that the characteriser measures. The cell is characterised with the
+extracted ecl_bias_1 as its bias fixture, and the current that the fixture
+draws for itself is left out of the supply current and the static power.
 
 ======================  ========  ========  ======
 Figure                  tt        ss        Unit
 ======================  ========  ========  ======
-Output swing            0.407     0.411     V
-Supply current          1.813     1.670     mA
-Static power            4.536     3.977     mW
+Output swing            0.406     0.410     V
+Supply current          1.812     1.670     mA
+Static power            4.535     3.977     mW
 ======================  ========  ========  ======
 
-The tail currents of the two latch cores and the standby current with PD
-asserted are measured by the project's benches, as listed below.
+The tail currents of the two latch cores, the currents of the two clock
+followers and the standby current with PD asserted are measured by the
+project's benches, as listed below. The follower current is read in the
+swing_tail testbench on a replica of the follower's Rser, whose two ends are
+held at the voltages of the drawn Rser. Each follower is read with CK high and
+low, and the least and greatest readings are listed.
 
-======================  ========  ========  ======  ==============================================================
-Figure                  Corner    Value     Unit    Run
-======================  ========  ========  ======  ==============================================================
-Tail current, least     tt        0.603     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
-Tail current, least     ss        0.558     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
-Tail current, greatest  tt        0.603     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
-Tail current, greatest  ss        0.558     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
-Standby current         tt        0.910     nA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
-Standby current         ss        2.68      nA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
-======================  ========  ========  ======  ==============================================================
+==========================  ========  ========  ======  ==============================================================
+Figure                      Corner    Value     Unit    Run
+==========================  ========  ========  ======  ==============================================================
+Tail current, least         tt        0.603     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Tail current, least         ss        0.558     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Tail current, greatest      tt        0.603     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Tail current, greatest      ss        0.558     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Follower current, least     tt        0.304     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Follower current, least     ss        0.280     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Follower current, greatest  tt        0.305     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Follower current, greatest  ss        0.281     mA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Standby current             tt        1.07      nA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Standby current             ss        2.86      nA      signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+==========================  ========  ========  ======  ==============================================================
 
 2. Toggle Rate
 ==============
@@ -61,16 +71,16 @@ point.
 =================================  ========  ========  ======  ==============================================================
 Figure                             Corner    Value     Unit    Run
 =================================  ========  ========  ======  ==============================================================
-Toggle rate, square clock          tt        32.16     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Toggle rate, square clock          tt        31.84     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
 Toggle rate claimed, square clock  tt        30.00     GHz     row of signoff/ecl.toml
-Toggle rate, square clock          ss        24.62     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Toggle rate, square clock          ss        24.13     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
 Toggle rate claimed, square clock  ss        23.00     GHz     row of signoff/ecl.toml
-Toggle rate, sine clock            tt        32.48     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Toggle rate, sine clock            tt        32.16     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
 Toggle rate claimed, sine clock    tt        30.00     GHz     row of signoff/ecl.toml
-Toggle rate, sine clock            ss        24.62     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Toggle rate, sine clock            ss        23.90     GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
 Toggle rate claimed, sine clock    ss        23.00     GHz     row of signoff/ecl.toml
-Self-oscillation                   tt        8.85      GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
-Self-oscillation                   ss        7.05      GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Self-oscillation                   tt        9.24      GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
+Self-oscillation                   ss        7.22      GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
 =================================  ========  ========  ======  ==============================================================
 
 3. Input Sensitivity
@@ -82,22 +92,22 @@ each output. The L0 swing is a peak of 400 mV. A dash marks a rate at which
 the cell does not divide at the L0 swing, and a figure after < one at which it
 still divides at the bottom of the search. The curve comes from
 ecl_div2_1_sensitivity.csv, written by ``make sensitivity`` in the run
-'2026-12-20 10:44 UTC, tt and ss, 167 ngspice runs, 1135 core-s, extracted
+'2026-12-20 15:14 UTC, tt and ss, 166 ngspice runs, 1155 core-s, extracted
 netlists of build/extracted'.
 
 ======================  ========  ========  ======
 Rate                    tt        ss        Unit
 ======================  ========  ========  ======
-1 GHz                   93.6      121       mV
-2 GHz                   39.8      56        mV
-4 GHz                   28.3      47.2      mV
-7 GHz                   26        36.5      mV
-10 GHz                  20.1      23.8      mV
-13 GHz                  13.1      6.62      mV
-16 GHz                  5.12      14.3      mV
+1 GHz                   111       132       mV
+2 GHz                   56        61        mV
+4 GHz                   30.8      51.4      mV
+7 GHz                   28.3      39.8      mV
+10 GHz                  23.8      28.3      mV
+13 GHz                  16.9      9.31      mV
+16 GHz                  8.55      12        mV
 19 GHz                  3.96      43.4      mV
-22 GHz                  16.9      93.6      mV
-26 GHz                  39.8      –         mV
+22 GHz                  14.3      102       mV
+26 GHz                  36.5      –         mV
 30 GHz                  85.9      –         mV
 34 GHz                  –         –         mV
 ======================  ========  ========  ======
@@ -129,22 +139,22 @@ the larger input capacitance of the cell at that corner.
 ============  ============  =======  ========  ========  ======
 Arc           Figure        Fanout   tt        ss        Unit
 ============  ============  =======  ========  ========  ======
-CK to Q       Delay, rise   FO1      23.0      29.4      ps
-CK to Q       Delay, fall   FO1      27.0      33.5      ps
-CK to Q       Slew, rise    FO1      39.9      48.4      ps
-CK to Q       Slew, fall    FO1      19.1      24.6      ps
-CK to Q       Delay, rise   FO4      29.9      37.4      ps
-CK to Q       Delay, fall   FO4      33.7      41.4      ps
-CK to Q       Slew, rise    FO4      51.6      61.8      ps
-CK to Q       Slew, fall    FO4      38.4      47.2      ps
-CK to Q_N     Delay, rise   FO1      23.1      29.4      ps
-CK to Q_N     Delay, fall   FO1      26.7      33.1      ps
-CK to Q_N     Slew, rise    FO1      39.7      48.1      ps
-CK to Q_N     Slew, fall    FO1      18.4      23.5      ps
-CK to Q_N     Delay, rise   FO4      29.9      37.4      ps
-CK to Q_N     Delay, fall   FO4      33.3      41.0      ps
-CK to Q_N     Slew, rise    FO4      51.3      61.4      ps
-CK to Q_N     Slew, fall    FO4      37.5      46.2      ps
+CK to Q       Delay, rise   FO1      22.6      28.9      ps
+CK to Q       Delay, fall   FO1      23.7      30.6      ps
+CK to Q       Slew, rise    FO1      38.4      46.9      ps
+CK to Q       Slew, fall    FO1      20.5      24.9      ps
+CK to Q       Delay, rise   FO4      29.6      37.1      ps
+CK to Q       Delay, fall   FO4      30.2      38.1      ps
+CK to Q       Slew, rise    FO4      50.4      60.7      ps
+CK to Q       Slew, fall    FO4      37.9      46.4      ps
+CK to Q_N     Delay, rise   FO1      22.5      28.8      ps
+CK to Q_N     Delay, fall   FO1      23.4      30.3      ps
+CK to Q_N     Slew, rise    FO1      37.9      46.4      ps
+CK to Q_N     Slew, fall    FO1      19.9      24.0      ps
+CK to Q_N     Delay, rise   FO4      29.5      37.0      ps
+CK to Q_N     Delay, fall   FO4      29.9      37.7      ps
+CK to Q_N     Slew, rise    FO4      49.9      60.1      ps
+CK to Q_N     Slew, fall    FO4      37.1      45.7      ps
 ============  ============  =======  ========  ========  ======
 
 The least width of a high and of a low pulse on CK, at which the cell still
@@ -153,8 +163,8 @@ toggles, is listed below. It is measured at the 0.010 ns clock slew.
 ======================  ========  ========  ======
 Pulse                   tt        ss        Unit
 ======================  ========  ========  ======
-High pulse              20.5      24.9      ps
-Low pulse               22.0      26.5      ps
+High pulse              18.0      22.4      ps
+Low pulse               18.8      23.9      ps
 ======================  ========  ========  ======
 
 6. Static Power by State
@@ -167,9 +177,9 @@ below.
 State                   tt        ss        Unit
 ======================  ========  ========  ======
 CK = 0, Q = 0           4.535     3.977     mW
-CK = 1, Q = 1           4.536     3.978     mW
-CK = 0, Q = 1           4.536     3.978     mW
-CK = 1, Q = 0           4.536     3.978     mW
+CK = 1, Q = 1           4.535     3.977     mW
+CK = 0, Q = 1           4.535     3.977     mW
+CK = 1, Q = 0           4.535     3.977     mW
 ======================  ========  ========  ======
 
 7. Beside sg13g2_dfrbp_1
@@ -185,10 +195,10 @@ figure of section 2.
 ==========================  ============  ==============  ======
 Figure                      ecl_div2_1    sg13g2_dfrbp_1  Unit
 ==========================  ============  ==============  ======
-Toggle rate                 32.48         3.62            GHz
-Clock to output, rise, FO1  23.0          151.5           ps
-Clock to output, fall, FO1  27.0          163.8           ps
+Toggle rate                 32.16         3.62            GHz
+Clock to output, rise, FO1  22.6          151.5           ps
+Clock to output, fall, FO1  23.7          163.8           ps
 Input capacitance           5.51          2.80            fF
-Static power                4.536e+06     0.567           nW
+Static power                4.535e+06     0.567           nW
 Area                        1935.36       52.62           µm²
 ==========================  ============  ==============  ======

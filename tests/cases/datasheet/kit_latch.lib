@@ -7,6 +7,12 @@ library (kit_case) {
   capacitive_load_unit (1,pf);
   leakage_power_unit : "1pW";
   time_unit : "1ns";
+  lu_table_template (TIMING_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1");
+    index_2 ("0.001, 0.021");
+  }
   lu_table_template (CONSTRAINT_2x2) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;

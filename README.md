@@ -88,13 +88,19 @@ report 84 core-seconds of CPU time in that run (`block flow cpu`), against a
 budget of 8 core-minutes. The toggle bench of signoff/ecl.toml runs about 20
 ngspice runs a corner, three at a time.
 
-The characteriser reports the sum of its runs' wall times, which equals
-core-seconds only while every run has a core to itself. In that run
-ecl_buf_1 took 52 ngspice runs and 163 s, ecl_div2_1 56 runs and 234 s,
-and ecl_latch_1 847 runs and 2417 s, with the extracted ecl_bias_1 around
-each cell as its fixture. The same 52 and 847 runs summed to 82 and 1045 s
-in the clean-clone run of the commit before, and the decks of those two cells
-did not change between the two runs. About 700 of the latch's runs are the
-steps of its 72 setup and hold searches. The budget for characterisation is
-30 core-minutes, and the three cells take 47 minutes of summed run time here,
-so the remaining sequential cell (ecl_dff_1) needs fewer constraint runs.
+The characteriser prints the CPU time of its ngspice runs for each cell, tt
+and ss together, against the plan's budget of 240 core-seconds for a cell
+with a clock or enable and 90 for any other (30 core-minutes for the eleven
+cells of the first release). The figures vary by about a third with the load
+on the machine. In a run of `tclsh char/char.tcl -jobs 4` on 2026-12-20 they
+were as below.
+
+| Cell        | ngspice runs | CPU time (core-s) | Budget (core-s) |
+|-------------|--------------|-------------------|-----------------|
+| ecl_buf_1   | 12           | 80.2              | 90              |
+| ecl_latch_1 | 132          | 751.8             | 240, over       |
+| ecl_div2_1  | 56           | 164.6             | 240             |
+
+ecl_latch_1 is over its budget and stands in signoff/pending
+(jeml:char:ecl_latch_1_cost). Every transient computes its own operating
+point, and its setup and hold searches take about 200 core-seconds a corner.
