@@ -69,22 +69,22 @@ The cells built so far are listed below.
 ## Run time
 
 CI prints the wall time of every step. The figures below are from a run of
-`.ci/run` on a clean clone of the commit that added ecl_div2_1 (2026-12-20,
-8 cores, 1288 s in all).
+`.ci/run` on a clean clone of the commit that gave the latch core its bleed
+(2026-12-20, 8 cores, 1171 s in all).
 
 | Step                                   | Time (s) |
 |----------------------------------------|----------|
-| build                                  | 60       |
-| characterise                           | 418      |
-| routed block                           | 99       |
-| own tests (952 cases)                  | 408      |
-| block check                            | 6        |
-| `signoff run signoff/ecl.toml`         | 267      |
+| build                                  | 64       |
+| characterise                           | 344      |
+| routed block                           | 97       |
+| own tests (1054 cases)                 | 388      |
+| block check                            | 5        |
+| `signoff run signoff/ecl.toml`         | 239      |
 | bench figures against the run          | 0        |
-| `signoff run signoff/ecl_corners.toml` | 29       |
+| `signoff run signoff/ecl_corners.toml` | 32       |
 
 The routed block runs the flow with NUM_CORES = 2, and the flow's own steps
-report 84 core-seconds of CPU time in that run (`block flow cpu`), against a
+report 87 core-seconds of CPU time in that run (`block flow cpu`), against a
 budget of 8 core-minutes. The toggle bench of signoff/ecl.toml runs about 20
 ngspice runs a corner, three at a time.
 
@@ -92,14 +92,14 @@ The characteriser prints the CPU time of its ngspice runs for each cell, tt
 and ss together, against the plan's budget of 240 core-seconds for a cell
 with a clock or enable and 90 for any other (30 core-minutes for the eleven
 cells of the first release). The figures vary by about a third with the load
-on the machine. In a run of `tclsh char/char.tcl -jobs 4` on 2026-12-20 they
-were as below.
+on the machine. In that run, with eight ngspice runs at a time, they were
+as below.
 
 | Cell        | ngspice runs | CPU time (core-s) | Budget (core-s) |
 |-------------|--------------|-------------------|-----------------|
-| ecl_buf_1   | 12           | 80.2              | 90              |
-| ecl_latch_1 | 132          | 751.8             | 240, over       |
-| ecl_div2_1  | 56           | 164.6             | 240             |
+| ecl_buf_1   | 12           | 81.3              | 90              |
+| ecl_latch_1 | 132          | 761.7             | 240, over       |
+| ecl_div2_1  | 56           | 172.8             | 240             |
 
 ecl_latch_1 is over its budget and stands in signoff/pending
 (jeml:char:ecl_latch_1_cost). Every transient computes its own operating
