@@ -485,12 +485,10 @@ proc jeml::char::plan {setup corner kit netlist work} {
 }
 
 # Clock runs of a latch at one slew, each starting from the operating point
-# of the hold with the new data already there. The opening edge is slowest
-# when the data have stood still through the hold, because the data pair's
-# emitters then float furthest from where the opened pair needs them. Each
-# stored value gets one ngspice run whose five loads are transients of
-# their own, and only the transient that gives the pin capacitance (slew 2,
-# load 0) goes on through the closing edge.
+# of the hold with the new data already there, the settled case that the
+# tables give. Each stored value gets one ngspice run whose five loads are
+# transients of their own, and only the transient that gives the pin
+# capacitance (slew 2, load 0) goes on through the closing edge.
 proc jeml::char::clock_runs {setup corner kit netlist input key slew_index ramp folder} {
     variable loads
     variable load_settle

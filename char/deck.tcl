@@ -109,8 +109,7 @@ proc jeml::deck::transition_loads {setup corner kit netlist input side ramp anal
         foreach output [dict get $setup outputs] {
             lappend lines [format "alter cload_%s %.6g" [string tolower $output] $load]
         }
-        lappend lines "alter @v$node\[pwl\] = \[ [point_words $true] \]"
-        lappend lines "alter @v${node}_n\[pwl\] = \[ [point_words $complement] \]"
+        lappend lines [alter_pwl $node $true] [alter_pwl ${node}_n $complement]
         lappend lines [format "tran %.6g %.12g 0 %.6g" $step [lindex $timing end] $step]
         lappend lines "wrdata $wave [join $saved { }]"
     }
@@ -203,6 +202,12 @@ proc jeml::deck::transient {step stop saved} {
 # Sources of a true input and its complement that start at VALUE and take
 # each {time value} of CHANGES by a ramp of RAMP seconds from that time.
 proc jeml::deck::steps {setup pin vdd value changes ramp stop} {
+    lassign [step_points $setup $pin $vdd $value $changes $ramp $stop] node true_points complement_points
+    return [list [pwl $node $true_points] [pwl ${node}_n $complement_points]]
+}
+
+# {node true_points complement_points} of the sources that steps gives.
+proc jeml::deck::step_points {setup pin vdd value changes ramp stop} {
     lassign [levels $setup $pin $vdd] low high
     set true_points [list 0 [expr {$value ? $high : $low}]]
     set complement_points [list 0 [expr {$value ? $low : $high}]]
@@ -221,8 +226,12 @@ proc jeml::deck::steps {setup pin vdd value changes ramp stop} {
     }
     lappend true_points $stop [expr {$value ? $high : $low}]
     lappend complement_points $stop [expr {$value ? $low : $high}]
-    set node [string tolower $pin]
-    return [list [pwl $node $true_points] [pwl ${node}_n $complement_points]]
+    return [list [string tolower $pin] $true_points $complement_points]
+}
+
+# A control line that moves the points of a source that pwl wrote.
+proc jeml::deck::alter_pwl {node points} {
+    return "alter @v$node\[pwl\] = \[ [point_words $points] \]"
 }
 
 # Starting guesses for the outputs of a latch, from the stored VALUE: a latch
@@ -356,7 +365,9 @@ proc jeml::deck::constraints {setup corner kit netlist pin value side load point
         append title ", [llength $points] points"
     }
     set lines [list [header $title $kit $corner $netlist] [harness $setup $vdd]]
-    lappend lines {*}[constraint_sources $setup $vdd $pin $value $side {*}[lrange [lindex $points 0] 0 4]]
+    foreach {node source} [constraint_sources $setup $vdd $pin $value $side {*}[lrange [lindex $points 0] 0 4]] {
+        lappend lines [pwl $node $source]
+    }
     lassign [jeml::arcs::parse [dict get $setup function]] stored expression
     lappend lines [nodesets $setup $vdd [jeml::arcs::evaluate $expression [dict merge $side [dict create $pin $value]]]]
     lappend lines {*}[loads $setup $load]
@@ -365,11 +376,8 @@ proc jeml::deck::constraints {setup corner kit netlist pin value side load point
     foreach point $points {
         lassign $point close close_ramp move move_ramp stop wave
         if {[llength $points] > 1} {
-            foreach source [constraint_sources $setup $vdd $pin $value $side $close $close_ramp $move $move_ramp $stop] {
-                if {![regexp {^(\S+) \S+ 0 pwl\((.*)\)$} $source -> name words]} {
-                    error "source line '$source' is no piece-wise linear source"
-                }
-                lappend lines "alter @$name\[pwl\] = \[ $words \]"
+            foreach {node source} [constraint_sources $setup $vdd $pin $value $side $close $close_ramp $move $move_ramp $stop] {
+                lappend lines [alter_pwl $node $source]
             }
         }
         set step [expr {min(min($close_ramp, $move_ramp) / 20.0, 2e-12)}]
@@ -380,21 +388,25 @@ proc jeml::deck::constraints {setup corner kit netlist pin value side load point
     return [join $lines \n]\n
 }
 
+# {node points ...} of every input source of a constraint run, each true
+# input and then its complement.
 proc jeml::deck::constraint_sources {setup vdd pin value side close close_ramp move move_ramp stop} {
     set enable [dict get $setup enable]
-    set lines {}
+    set sources {}
     foreach true [input_pairs $setup] {
         if {$true eq $enable} {
-            lappend lines {*}[steps $setup $true $vdd 1 [list [list $close 0]] $close_ramp $stop]
+            set points [step_points $setup $true $vdd 1 [list [list $close 0]] $close_ramp $stop]
         } elseif {$true eq $pin} {
-            lappend lines {*}[steps $setup $true $vdd $value [list [list $move [expr {!$value}]]] $move_ramp $stop]
+            set points [step_points $setup $true $vdd $value [list [list $move [expr {!$value}]]] $move_ramp $stop]
         } elseif {[dict exists $side $true]} {
-            lappend lines {*}[steps $setup $true $vdd [dict get $side $true] {} $move_ramp $stop]
+            set points [step_points $setup $true $vdd [dict get $side $true] {} $move_ramp $stop]
         } else {
             error "side state gives no value for input $true"
         }
+        lassign $points node true_points complement_points
+        lappend sources $node $true_points ${node}_n $complement_points
     }
-    return $lines
+    return $sources
 }
 
 # Static power of a latch. Operating points would settle a holding latch at

@@ -271,13 +271,14 @@ proc node_wiring {path node partner} {
 }
 
 # The output that the data pair pulls down waits while the tail current
-# brings that pair's emitters (core_ed) down from where they float while the
-# latch holds, about 0.4 V above their on level in the static run. Devices
-# on core_ed: the base-emitter junctions of qd1 and qd2 at half their
+# brings that pair's emitters (core_ed) down from where the bleed holds them
+# while the latch holds, one bleed chain's drop above their on level: about
+# 7.4 uA through 19 kOhm at tt (doc/spec.rst, section 10.1). Devices on
+# core_ed: the base-emitter junctions of qd1 and qd2 at half their
 # zero-bias 2.16 fF, and the collector of qc1; wiring from the extracted
 # netlist.
 variable emitter_devices [expr {2 * 1.08 + (0.59 + 0.36) + 1.02}]
-variable emitter_float   0.4
+variable emitter_lift    0.14
 
 # At the largest load the opening edge is the load resistor charging (Q
 # released) or the tail discharging (Q pulled) the node, ln 2 time
@@ -289,14 +290,14 @@ check char-hand/latch-ck-to-q-at-80ff {
     variable latch_devices
     variable latch_switching
     variable emitter_devices
-    variable emitter_float
+    variable emitter_lift
     variable close
     set extracted [repo_path build extracted ecl_latch_1.spice]
     set node [expr {$latch_devices + [node_wiring $extracted Q Q_N]}]
     set emitters [expr {$emitter_devices + [node_wiring $extracted core_ed {}]}]
     set tau [expr {$rc * (80.0 + $node) * 1e-15}]
     set released [expr {log(2) * $tau + $latch_switching * 1e-12}]
-    set pulled [expr {$released + $emitters * 1e-15 * $emitter_float / ($v_r / $rcs)}]
+    set pulled [expr {$released + $emitters * 1e-15 * $emitter_lift / ($v_r / $rcs)}]
     set cell [tt_cell ecl_latch_1]
     foreach {quantity hand} [list cell_rise $released cell_fall $pulled] {
         set delay [expr {[jeml::libread::lookup [arc_table $cell Q CK $quantity] 0.010 0.080] * 1e-9}]
