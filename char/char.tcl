@@ -8,7 +8,7 @@
 
 set char_home [file dirname [file normalize [info script]]]
 source [file join [file dirname $char_home] tcl jeml.tcl]
-foreach part {measure config arcs pool deck liberty search} {
+foreach part {measure config arcs pool oppoint deck liberty search} {
     source [file join $char_home $part.tcl]
 }
 
@@ -59,6 +59,11 @@ namespace eval jeml::char {
     # of a hold search is its reference, so the data ramp starts well after
     # the closing ramp ends.
     variable end_margins {pass 40e-12 fail 10e-12 reference 100e-12}
+
+    # Time before the first ramp of a constraint run (s). The run starts at
+    # its operating point, given on every node, so nothing settles ahead of
+    # the ramps.
+    variable constraint_lead 20e-12
 
     # bracket width at which a search stops (s), and its run limit
     variable search_tolerance 1e-12
@@ -662,10 +667,11 @@ proc jeml::char::write_figures {path library} {
 # the enable first for hold.
 proc jeml::char::constraint_timing {kind gap close_ramp move_ramp} {
     variable capture_window
+    variable constraint_lead
     set offset [expr {$kind eq "setup" ? -$gap : $gap}]
     set close [expr {-0.5 * $close_ramp}]
     set move  [expr {$offset - 0.5 * $move_ramp}]
-    set shift [expr {0.1e-9 - min($close, $move)}]
+    set shift [expr {$constraint_lead - min($close, $move)}]
     set close [expr {$close + $shift}]
     set move  [expr {$move + $shift}]
     set stop  [expr {max($close + $close_ramp, $move + $move_ramp) + 2.0 * $capture_window}]
@@ -1004,6 +1010,7 @@ proc jeml::char::evaluate_constraints {round wanted} {
         jeml::tools::write_file [file join $folder deck.sp] $deck
         lappend pool [list $folder deck.sp [dict get $labels $folder]]
     }
+    tally [jeml::oppoint::prepare $pool [dict get $searching jobs] $kit]
     jeml::pool::run $pool [dict get $searching jobs] $kit
     tally $pool
 
@@ -1284,6 +1291,8 @@ proc jeml::char::main {argv} {
         dict set folders [dict get $run folder] 1
         lappend pool [list [dict get $run folder] deck.sp "[dict get $run cell] [dict get $run corner] [file tail [dict get $run folder]]"]
     }
+    jeml::oppoint::reset
+    tally [jeml::oppoint::prepare $pool $jobs $kit]
     jeml::pool::run $pool $jobs $kit
     tally $pool
     set searches [jeml::search::rounds $searches jeml::char::evaluate_constraints jeml::char::start_search]

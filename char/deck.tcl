@@ -168,10 +168,13 @@ proc jeml::deck::transition_netlist {setup corner kit netlist input side ramp lo
     return [list $lines $saved [expr {min($ramp / 20.0, 2e-12)}]]
 }
 
+# Times carry as many digits as the stop of a transient, because a source
+# corner that rounds to just short of the stop leaves ngspice a step too
+# small to take.
 proc jeml::deck::point_words {points} {
     set words {}
     foreach {time volts} $points {
-        lappend words [format "%.6g %.6g" $time $volts]
+        lappend words [format "%.12g %.6g" $time $volts]
     }
     return [join $words { }]
 }

@@ -36,6 +36,13 @@ proc jeml::tools::write_file {path text} {
     return $path
 }
 
+proc jeml::tools::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc jeml::tools::progress {cell step {words {}}} {
     puts [format "%-12s %-9s %s" $cell $step $words]
     flush stdout

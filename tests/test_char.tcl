@@ -896,7 +896,7 @@ fails char/constraint-start-between {
 check char/constraint-timing-setup {
     lassign [jeml::char::constraint_timing setup 5e-12 1e-10 5e-11] close move stop
     expect_near [expr {($close + 0.5e-10) - ($move + 0.25e-10)}] 5e-12 1e-18 "gap"
-    expect_near $close 1e-10 1e-18 "closing ramp start"
+    expect_near $close $jeml::char::constraint_lead 1e-18 "closing ramp start"
 }
 
 check char/constraint-timing-hold {

@@ -29,8 +29,8 @@ module ecl_div2_1 (
     specify
         (posedge CK => (Q +: IQN))   = (0.0286618, 0.0294277);
         (posedge CK => (Q_N -: IQN)) = (0.0285575, 0.0290827);
-        $width(posedge CK, 0.0180415);
-        $width(negedge CK, 0.0188497);
+        $width(posedge CK, 0.0182222);
+        $width(negedge CK, 0.0188707);
     endspecify
 
 endmodule

@@ -32,12 +32,12 @@ module ecl_latch_1 (
     // setup and hold at the grid centre, clock slew 0.04 ns and data
     // slew 0.04 ns, each the larger of its rise and fall constraint
     specify
-        (D => Q)                   = (0.0205449, 0.0189847);
+        (D => Q)                   = (0.0205449, 0.0189848);
         (posedge CK => (Q +: D))   = (0.0230388, 0.0243865);
-        (D => Q_N)                 = (0.0201101, 0.019414);
+        (D => Q_N)                 = (0.0201102, 0.019414);
         (posedge CK => (Q_N -: D)) = (0.0233408, 0.0243331);
-        $setup(D, negedge CK, 0.00620701);
-        $hold(negedge CK, D, 0.00436649);
+        $setup(D, negedge CK, 0.00614515);
+        $hold(negedge CK, D, 0.00436633);
     endspecify
 
 endmodule

@@ -163,8 +163,8 @@ toggles, is listed below. It is measured at the 0.010 ns clock slew.
 ======================  ========  ========  ======
 Pulse                   tt        ss        Unit
 ======================  ========  ========  ======
-High pulse              18.0      22.4      ps
-Low pulse               18.8      23.9      ps
+High pulse              18.2      22.4      ps
+Low pulse               18.9      23.8      ps
 ======================  ========  ========  ======
 
 6. Static Power by State

@@ -124,8 +124,8 @@ hold lets the data change before the edge. The figures are listed below.
 ============  ======  ======  ========  ========  ======
 Constraint    Data    Edge    tt        ss        Unit
 ============  ======  ======  ========  ========  ======
-Setup         D       rise    6.2       5.6       ps
-Setup         D       fall    5.3       4.7       ps
+Setup         D       rise    6.1       5.6       ps
+Setup         D       fall    5.2       4.7       ps
 Hold          D       rise    4.3       6.4       ps
 Hold          D       fall    4.4       6.9       ps
 ============  ======  ======  ========  ========  ======
@@ -172,8 +172,8 @@ CK to Q, rise, FO1      19.1          163.6          ps
 CK to Q, fall, FO1      20.8          173.2          ps
 CK to Q, rise, FO4      34.1          184.0          ps
 CK to Q, fall, FO4      34.4          190.6          ps
-Setup, D rise           6.2           106.8          ps
-Setup, D fall           5.3           46.0           ps
+Setup, D rise           6.1           106.8          ps
+Setup, D fall           5.2           46.0           ps
 Hold, D rise            4.3           -98.9          ps
 Hold, D fall            4.4           -36.4          ps
 Input capacitance       11.08         2.28           fF

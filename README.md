@@ -102,5 +102,6 @@ as below.
 | ecl_div2_1  | 56           | 172.8             | 240             |
 
 ecl_latch_1 is over its budget and stands in signoff/pending
-(jeml:char:ecl_latch_1_cost). Every transient computes its own operating
-point, and its setup and hold searches take about 200 core-seconds a corner.
+(jeml:char:ecl_latch_1_cost). Its transients start from shared operating
+points (doc/spec.rst, section 13), and each of its about 500 transients
+still costs about a second, most of it in the fixture's ecl_bias_1.
