@@ -69,22 +69,22 @@ The cells built so far are listed below.
 ## Run time
 
 CI prints the wall time of every step. The figures below are from a run of
-`.ci/run` on a clean clone of the commit that gave the latch core its bleed
-(2026-12-20, 8 cores, 1171 s in all).
+`.ci/run` on a clean clone of the commit that starts transients from shared
+operating points (e752e10, 2026-12-20, 8 cores, 1071 s in all).
 
 | Step                                   | Time (s) |
 |----------------------------------------|----------|
-| build                                  | 64       |
-| characterise                           | 344      |
-| routed block                           | 97       |
-| own tests (1054 cases)                 | 388      |
+| build                                  | 45       |
+| characterise                           | 241      |
+| routed block                           | 86       |
+| own tests (1078 cases)                 | 427      |
 | block check                            | 5        |
-| `signoff run signoff/ecl.toml`         | 239      |
+| `signoff run signoff/ecl.toml`         | 235      |
 | bench figures against the run          | 0        |
-| `signoff run signoff/ecl_corners.toml` | 32       |
+| `signoff run signoff/ecl_corners.toml` | 31       |
 
 The routed block runs the flow with NUM_CORES = 2, and the flow's own steps
-report 87 core-seconds of CPU time in that run (`block flow cpu`), against a
+report 74 core-seconds of CPU time in that run (`block flow cpu`), against a
 budget of 8 core-minutes. The toggle bench of signoff/ecl.toml runs about 20
 ngspice runs a corner, three at a time.
 
@@ -97,9 +97,9 @@ as below.
 
 | Cell        | ngspice runs | CPU time (core-s) | Budget (core-s) |
 |-------------|--------------|-------------------|-----------------|
-| ecl_buf_1   | 12           | 81.3              | 90              |
-| ecl_latch_1 | 132          | 761.7             | 240, over       |
-| ecl_div2_1  | 56           | 172.8             | 240             |
+| ecl_buf_1   | 14           | 51.7              | 90              |
+| ecl_latch_1 | 140          | 522.2             | 240, over       |
+| ecl_div2_1  | 62           | 142.0             | 240             |
 
 ecl_latch_1 is over its budget and stands in signoff/pending
 (jeml:char:ecl_latch_1_cost). Its transients start from shared operating
