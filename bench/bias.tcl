@@ -20,6 +20,7 @@ namespace eval bias {
         u  ecl_buf_1    standby_buf_na    1e9
         l  ecl_latch_1  standby_latch_na  1e9
         d  ecl_div2_1   standby_div2_na   1e9
+        a  ecl_and2_1   standby_and2_na   1e9
     }
 }
 

@@ -1,4 +1,4 @@
-ecl_bias_1 with ecl_buf_1, ecl_latch_1 and ecl_div2_1: power-up with PD asserted, standby, release, settled bias
+ecl_bias_1 with ecl_buf_1, ecl_latch_1, ecl_div2_1 and ecl_and2_1: power-up with PD asserted, standby, release, settled bias
 * ============================================================================
 *  bias_cycle.sp    power-down, release and settled bias of a row
 * ============================================================================
@@ -19,6 +19,7 @@ vmb   vcc      vcc_b  0
 vmu   vcc      vcc_u  0
 vml   vcc      vcc_l  0
 vmd   vcc      vcc_d  0
+vma   vcc      vcc_a  0
 vpd   pd       0      pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
 
 xbias pd vcc_b vee vcs vref ecl_bias_1
@@ -37,6 +38,9 @@ xlat  a a_n a a_n q q_n vcc_l vee vcs vref ecl_latch_1
 * a divider, CK high
 xdiv  a a_n q2 q2_n vcc_d vee vcs vref ecl_div2_1
 
+* an AND gate, A and B high
+xand  a a_n a a_n y3 y3_n vcc_a vee vcs vref ecl_and2_1
+
 * The divider's master holds with CK high and would come up at its balance
 * point, so 10 uA across m and m_n steers it to m = 1 through the release.
 * The current flows from one load to the other and adds nothing to the
@@ -51,9 +55,9 @@ save @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic] @q.xdut.xq3.qnpn13g2[ic]
 tran 1n 6u 0 0.5n uic
 
 * ---- standby, PD asserted ----------------------------------------------------
-* One name for all four meters keeps signoff's one-line summary of the bench
+* One name for all five meters keeps signoff's one-line summary of the bench
 * short enough to hold every figure.
-foreach meter b u l d
+foreach meter b u l d a
     meas tran standby_a find i(vm$meter) at=2.9u
     echo "standby $meter $&standby_a"
 end
@@ -130,6 +134,23 @@ let vce_d_ef_qf2     = v(vcc_d) - v(xdiv.ckl_n)
 let vce_d_ef_qs1     = v(xdiv.ef_sink1) - v(xdiv.ef_source1)
 let vce_d_ef_qs2     = v(xdiv.ef_sink2) - v(xdiv.ef_source2)
 foreach device d_slave_qc1 d_slave_qc2 d_slave_qd1 d_slave_qd2 d_slave_qh1 d_slave_qh2 d_slave_qt d_master_qc1 d_master_qc2 d_master_qd1 d_master_qd2 d_master_qh1 d_master_qh2 d_master_qt d_ef_qf1 d_ef_qf2 d_ef_qs1 d_ef_qs2
+    meas tran vce_down find vce_$device at=2.9u
+    meas tran vce_on find vce_$device at=5.99u
+    echo "hbt_vce $device vce_down $&vce_down vce_on $&vce_on"
+end
+
+* the AND gate likewise
+let vce_a_gate_qc1 = v(xand.ea) - v(xand.gate_tail)
+let vce_a_gate_qc2 = v(xand.ez) - v(xand.gate_tail)
+let vce_a_gate_qt  = v(xand.gate_tail) - v(xand.gate_source)
+let vce_a_qa1      = v(y3_n) - v(xand.ea)
+let vce_a_qa2      = v(y3) - v(xand.ea)
+let vce_a_qz       = v(y3) - v(xand.ez)
+let vce_a_ef_qf1   = v(vcc_a) - v(xand.bl)
+let vce_a_ef_qf2   = v(vcc_a) - v(xand.bl_n)
+let vce_a_ef_qs1   = v(xand.ef_sink1) - v(xand.ef_source1)
+let vce_a_ef_qs2   = v(xand.ef_sink2) - v(xand.ef_source2)
+foreach device a_gate_qc1 a_gate_qc2 a_gate_qt a_qa1 a_qa2 a_qz a_ef_qf1 a_ef_qf2 a_ef_qs1 a_ef_qs2
     meas tran vce_down find vce_$device at=2.9u
     meas tran vce_on find vce_$device at=5.99u
     echo "hbt_vce $device vce_down $&vce_down vce_on $&vce_on"

@@ -43,6 +43,14 @@ namespace eval figures {
         ecl_div2_1   sine_rate             ss  div2_sine_rate_ss      GHz  one
         ecl_div2_1   self_oscillation      tt  div2_self_oscillation  GHz  one
         ecl_div2_1   self_oscillation      ss  div2_self_oscillation  GHz  one
+        ecl_and2_1   tail_current          tt  and2_tail              mA   one
+        ecl_and2_1   tail_current          ss  and2_tail              mA   one
+        ecl_and2_1   follower_current_min  tt  and2_follower          mA   least
+        ecl_and2_1   follower_current_max  tt  and2_follower          mA   greatest
+        ecl_and2_1   follower_current_min  ss  and2_follower          mA   least
+        ecl_and2_1   follower_current_max  ss  and2_follower          mA   greatest
+        ecl_and2_1   standby_current       tt  and2_standby           nA   one
+        ecl_and2_1   standby_current       ss  and2_standby_ss        nA   one
     }
 
     # the netlist column of values.csv, as the run names it
@@ -91,7 +99,7 @@ proc figures::read_values {path} {
 
 # {cell figure corner value unit netlist} of each wanted figure, in the order of the
 # table above. A row that a bench prints for several devices (both tails of
-# ecl_div2_1, both clock followers) gives its least or its greatest value.
+# ecl_div2_1, both clock or B followers) gives its least or its greatest value.
 proc figures::pick {found {wanted {}}} {
     if {$wanted eq {}} {
         set wanted $figures::wanted

@@ -4,10 +4,10 @@
 #
 # tclsh bench/standby_check.tcl -config signoff/ecl.toml -corner tt
 #
-# Simulates the extracted ecl_bias_1, ecl_buf_1, ecl_latch_1 and ecl_div2_1
-# with PD asserted in a deck of its own, with only the kit's model files, and
-# compares the standby currents with those that signoff sim prints for the
-# bias_cycle bench.
+# Simulates the extracted ecl_bias_1, ecl_buf_1, ecl_latch_1, ecl_div2_1 and
+# ecl_and2_1 with PD asserted in a deck of its own, with only the kit's model
+# files, and compares the standby currents with those that signoff sim prints
+# for the bias_cycle bench.
 
 set standby_home [file dirname [file normalize [info script]]]
 source [file join [file dirname $standby_home] tcl jeml.tcl]
@@ -18,7 +18,8 @@ foreach part {config pool} {
 namespace eval standby {
     # agreement with signoff's figure, and the specification's limits
     variable tolerance 0.10
-    variable limits    {standby_bias_ua 1.0 standby_buf_na 50.0 standby_latch_na 50.0 standby_div2_na 50.0}
+    variable limits    {standby_bias_ua 1.0 standby_buf_na 50.0 standby_latch_na 50.0 standby_div2_na 50.0
+                        standby_and2_na 50.0}
 
     # PD held asserted while the supply ramps over 1 us; read at 2.9 us
     variable read_at   2.9e-6
@@ -27,7 +28,7 @@ namespace eval standby {
 proc standby::deck {kit corner netlists} {
     variable read_at
     set vdd [dict get $corner vdd]
-    set lines [list "* standby of ecl_bias_1, ecl_buf_1, ecl_latch_1 and ecl_div2_1, PD asserted, [dict get $corner name]"]
+    set lines [list "* standby of ecl_bias_1, ecl_buf_1, ecl_latch_1, ecl_div2_1 and ecl_and2_1, PD asserted, [dict get $corner name]"]
     lappend lines [jeml::config::model_lines $kit $corner]
     lappend lines ".temp [dict get $corner temp]"
     foreach netlist $netlists {
@@ -46,19 +47,22 @@ proc standby::deck {kit corner netlists} {
         "xlatch in in_n in in_n q q_n vcc_latch 0 vcs vref ecl_latch_1" \
         "vmeter_div2 supply vcc_div2 0" \
         "xdiv2 in in_n q2 q2_n vcc_div2 0 vcs vref ecl_div2_1" \
+        "vmeter_and2 supply vcc_and2 0" \
+        "xand2 in in_n in in_n y3 y3_n vcc_and2 0 vcs vref ecl_and2_1" \
         ".control" \
         "tran 1n [expr {$read_at + 0.1e-6}] 0 0.5n uic" \
         "meas tran bias_a find i(vmeter_bias) at=$read_at" \
         "meas tran buf_a find i(vmeter_buf) at=$read_at" \
         "meas tran latch_a find i(vmeter_latch) at=$read_at" \
         "meas tran div2_a find i(vmeter_div2) at=$read_at" \
+        "meas tran and2_a find i(vmeter_and2) at=$read_at" \
         ".endc" \
         ".end"
     return [join $lines \n]\n
 }
 
-# {standby_bias_ua X standby_buf_na Y standby_latch_na Z standby_div2_na W}
-# from the log of the deck above.
+# {standby_bias_ua X standby_buf_na Y standby_latch_na Z standby_div2_na W
+# standby_and2_na V} from the log of the deck above.
 proc standby::read_log {path} {
     if {![file readable $path]} {
         error "standby log '$path' cannot be read"
@@ -68,7 +72,7 @@ proc standby::read_log {path} {
     close $handle
     set result {}
     foreach {name figure scale} {bias_a standby_bias_ua 1e6 buf_a standby_buf_na 1e9 latch_a standby_latch_na 1e9
-                                 div2_a standby_div2_na 1e9} {
+                                 div2_a standby_div2_na 1e9 and2_a standby_and2_na 1e9} {
         if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
             error "standby log '$path' does not print $name"
         }
@@ -141,7 +145,7 @@ proc standby::main {argv} {
     set kit [jeml::tools::kit]
 
     set netlists {}
-    foreach cell {ecl_bias_1 ecl_buf_1 ecl_latch_1 ecl_div2_1} {
+    foreach cell {ecl_bias_1 ecl_buf_1 ecl_latch_1 ecl_div2_1 ecl_and2_1} {
         set path [file normalize [file join build extracted $cell.spice]]
         if {![file readable $path]} {
             error "extracted netlist '$path' cannot be read; run signoff extract first"
@@ -162,7 +166,7 @@ proc standby::main {argv} {
         error "signoff sim bias_cycle failed: $text"
     }
     set theirs [signoff_figures $text bias_cycle $corner_name]
-    foreach name {standby_bias_ua standby_buf_na standby_latch_na standby_div2_na} {
+    foreach name {standby_bias_ua standby_buf_na standby_latch_na standby_div2_na standby_and2_na} {
         if {![dict exists $theirs $name]} {
             error "signoff sim printed no $name"
         }

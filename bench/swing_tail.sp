@@ -1,4 +1,4 @@
-ecl_buf_1, ecl_latch_1 and ecl_div2_1 swing and tail current, powered
+ecl_buf_1, ecl_latch_1, ecl_div2_1 and ecl_and2_1 swing and tail current, powered
 * ============================================================================
 *  swing_tail.sp    swing and tail current of the gated cells
 * ============================================================================
@@ -29,6 +29,11 @@ ecl_buf_1, ecl_latch_1 and ecl_div2_1 swing and tail current, powered
 * holding ecl_latch_1 at its balance point. The divider therefore stands at
 * walk2 = 0 through the first sweep, held by its steering, and the latch is
 * open with D high through the second.
+*
+* A of the AND gate follows D and B follows CK, so the first sweep's reads
+* give its states s11, s01, s00 and s10 (A, B) in that order. The bleed of its
+* lower core lands on the high output while A is high (s11, s10) and takes
+* 2 I_B Rc off the swing there, as in a latch that holds against its data.
 
 .param vs = 0.4
 
@@ -38,6 +43,7 @@ vee   vee      0      0
 vmu   vcc      vcc_u  0
 vml   vcc      vcc_l  0
 vmd   vcc      vcc_d  0
+vma   vcc      vcc_a  0
 
 * row bias, PD tied to VEE
 xbias vee vcc vee vcs vref ecl_bias_1
@@ -55,6 +61,7 @@ bckn  ck_n 0 v = vdd - vs * pwl(v(walk), 0,1, 1,1, 2,1, 3,1, 4,1, 5,1, 6,0, 7,0,
 
 xbuf  d d_n y y_n vcc_u vee vcs vref ecl_buf_1
 xdut  d d_n ck ck_n q q_n vcc_l vee vcs vref ecl_latch_1
+xand  ck ck_n d d_n ya ya_n vcc_a vee vcs vref ecl_and2_1
 
 * the divider's clock and steering, as in vce_div2.sp
 .param isteer = 100u
@@ -81,6 +88,11 @@ brem  rem      0      v = v(xdiv.master_source) - v(vee)
 vmrm  rem      rem_r  0
 xrepm rem_r    vee    vee    rppd w=1.0u l=1.34u
 
+* replica of the AND gate's Rcs (xgate_rcs)
+brea  rea      0      v = v(xand.gate_source) - v(vee)
+vmra  rea      rea_r  0
+xrepa rea_r    vee    vee    rppd w=1.0u l=1.34u
+
 * replicas of Rser of the latch's followers (xef_rser1 and xef_rser2)
 bfl1  fl1      0      v = v(xdut.ckl)
 vmfl1 fl1      fl1_r  0
@@ -100,6 +112,16 @@ bfd2  fd2      0      v = v(xdiv.ckl_n)
 vmfd2 fd2      fd2_r  0
 xrfd2 fd2_r    fd2_s  vee    rppd w=0.5u l=2.20u
 bsd2  fd2_s    0      v = v(xdiv.ef_sink2)
+
+* replicas of Rser of the AND gate's B followers
+bfa1  fa1      0      v = v(xand.bl)
+vmfa1 fa1      fa1_r  0
+xrfa1 fa1_r    fa1_s  vee    rppd w=0.5u l=2.20u
+bsa1  fa1_s    0      v = v(xand.ef_sink1)
+bfa2  fa2      0      v = v(xand.bl_n)
+vmfa2 fa2      fa2_r  0
+xrfa2 fa2_r    fa2_s  vee    rppd w=0.5u l=2.20u
+bsa2  fa2_s    0      v = v(xand.ef_sink2)
 
 .control
 set num_threads=1
@@ -162,6 +184,41 @@ let latch_follower1_ma = latch_follower1[10]
 let latch_follower1_vr_mv = latch_follower_rcs[10]
 let vcs_mv = vcs_level[10]
 print latch_follower1_ma latch_follower1_vr_mv vcs_mv
+
+* ---- AND gate, s11, s01, s00 and s10 -----------------------------------------------
+let and2_out = 1000 * (v(ya) - v(ya_n))
+let and2_swing_mv = and2_out[10]
+print and2_swing_mv
+let and2_swing_mv = -and2_out[50]
+print and2_swing_mv
+let and2_swing_mv = -and2_out[170]
+print and2_swing_mv
+let and2_swing_mv = -and2_out[370]
+print and2_swing_mv
+
+let and2_replica = 1000 * i(vmra)
+let and2_rcs = 1000 * (v(xand.gate_source) - v(vee))
+let and2_meter = 1000 * i(vma)
+let and2_tail_ma = and2_replica[10]
+let and2_vr_mv = and2_rcs[10]
+let and2_supply_ma = and2_meter[10]
+print and2_tail_ma and2_vr_mv and2_supply_ma
+
+* Each B follower is read with B high (s11) and low (s00), under one name.
+let and2_follower1 = 1000 * i(vmfa1)
+let and2_follower2 = 1000 * i(vmfa2)
+let and2_follower_rcs = 1000 * (v(xand.ef_source1) - v(vee))
+let and2_follower_ma = and2_follower1[10]
+print and2_follower_ma
+let and2_follower_ma = and2_follower2[10]
+print and2_follower_ma
+let and2_follower_ma = and2_follower1[170]
+print and2_follower_ma
+let and2_follower_ma = and2_follower2[170]
+print and2_follower_ma
+let and2_follower1_ma = and2_follower1[10]
+let and2_follower1_vr_mv = and2_follower_rcs[10]
+print and2_follower1_ma and2_follower1_vr_mv
 
 * ---- divider ---------------------------------------------------------------------
 * Points 50, 130, 210 and 290 of the second sweep are walk2 = 2.5, 6.5, 10.5

@@ -3,7 +3,7 @@
 # ============================================================================
 #
 # tclsh bench/vce.tcl [-upper q1,q2] [-tail q3,q4] [-feed q5=q1,q2 ...]
-#                     [-on 30e-6 | -on-vbe 0.6] RUNLOG
+#                     [-dummy q6] [-on 30e-6 | -on-vbe 0.6] RUNLOG
 #
 # The deck prints vce_, vbe_ and ic_<device>_<state> for every HBT. With
 # -on-vbe the ic_ figures may be left out.
@@ -125,7 +125,10 @@ proc vce::classify {found on_current on_vbe {feeds {}}} {
 
 # {vce_max vce_on_min vce_upper_on_min vbe_reverse_max}, and vce_tail_min, the
 # least over the TAILS devices, each with the device and state that set it.
-proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}} {feed_words {}}} {
+# A dummy HBT (base at VCC, under a lower collector) sits a swing under its
+# Vbe whenever it is on, so DUMMIES stay out of vce_on_min as the upper pair
+# does, and give vce_dummy_on_min and vce_dummy_on_max of their own.
+proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}} {feed_words {}} {dummies {}}} {
     if {$on_current eq {}} {
         set on_current $vce::on_current
     }
@@ -140,12 +143,26 @@ proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}} {feed_words
             error "tail device $tail is not in the run"
         }
     }
+    foreach dummy $dummies {
+        if {![regexp {^\w+$} $dummy]} {
+            error "dummy '$dummy' is not a device name"
+        }
+        if {![dict exists $found $dummy]} {
+            error "dummy device $dummy is not in the run"
+        }
+        if {$dummy in $upper} {
+            error "device $dummy is given both as upper pair and as dummy"
+        }
+    }
     set largest {}
     set least {}
     set upper_least {}
     set tail_least {}
+    set dummy_least {}
+    set dummy_greatest {}
     set reverse {}
     set tails_on {}
+    set dummies_on {}
     dict for {device states} $found {
         dict for {state figures} $states {
             set volts [dict get $figures vce]
@@ -166,7 +183,15 @@ proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}} {feed_words
                     set tail_least [list $volts $where]
                 }
             }
-            if {$device in $upper} {
+            if {$device in $dummies} {
+                dict set dummies_on $device 1
+                if {$dummy_least eq {} || $volts < [lindex $dummy_least 0]} {
+                    set dummy_least [list $volts $where]
+                }
+                if {$dummy_greatest eq {} || $volts > [lindex $dummy_greatest 0]} {
+                    set dummy_greatest [list $volts $where]
+                }
+            } elseif {$device in $upper} {
                 if {$upper_least eq {} || $volts < [lindex $upper_least 0]} {
                     set upper_least [list $volts $where]
                 }
@@ -183,12 +208,21 @@ proc vce::reduce {found upper {on_current {}} {on_vbe {}} {tails {}} {feed_words
             error "tail device $tail is on in no state"
         }
     }
+    foreach dummy $dummies {
+        if {![dict exists $dummies_on $dummy]} {
+            error "dummy device $dummy is on in no state"
+        }
+    }
     set result [dict create vce_max $largest vce_on_min $least]
     if {$upper_least ne {}} {
         dict set result vce_upper_on_min $upper_least
     }
     if {[llength $tails]} {
         dict set result vce_tail_min $tail_least
+    }
+    if {[llength $dummies]} {
+        dict set result vce_dummy_on_min $dummy_least
+        dict set result vce_dummy_on_max $dummy_greatest
     }
     # A forward-biased junction has no reverse voltage, so the figure stops at 0.
     if {[lindex $reverse 0] < 0} {
@@ -202,18 +236,20 @@ proc vce::main {argv} {
     set upper {}
     set tails {}
     set feed_words {}
+    set dummies {}
     set on_current {}
     set on_vbe {}
     set path {}
     for {set index 0} {$index < [llength $argv]} {incr index} {
         set argument [lindex $argv $index]
-        if {$argument in {-upper -tail -feed -on -on-vbe} && $index + 1 >= [llength $argv]} {
+        if {$argument in {-upper -tail -feed -dummy -on -on-vbe} && $index + 1 >= [llength $argv]} {
             error "$argument needs a value"
         }
         switch -- $argument {
             -upper  {set upper [split [lindex $argv [incr index]] ,]}
             -tail   {set tails [split [lindex $argv [incr index]] ,]}
             -feed   {lappend feed_words [lindex $argv [incr index]]}
+            -dummy  {set dummies [split [lindex $argv [incr index]] ,]}
             -on     {set on_current [lindex $argv [incr index]]}
             -on-vbe {set on_vbe [lindex $argv [incr index]]}
             default {
@@ -225,7 +261,7 @@ proc vce::main {argv} {
         }
     }
     if {$path eq {}} {
-        error "usage: tclsh bench/vce.tcl \[-upper q1,q2\] \[-tail q3,q4\] \[-feed q5=q1,q2 ...\] \[-on amperes | -on-vbe volts\] RUNLOG"
+        error "usage: tclsh bench/vce.tcl \[-upper q1,q2\] \[-tail q3,q4\] \[-feed q5=q1,q2 ...\] \[-dummy q6\] \[-on amperes | -on-vbe volts\] RUNLOG"
     }
     foreach {option value} [list -on $on_current -on-vbe $on_vbe] {
         if {$value ne {} && (![string is double -strict $value] || $value <= 0)} {
@@ -239,7 +275,7 @@ proc vce::main {argv} {
     if {$on_vbe ne {}} {
         set needs {vce vbe}
     }
-    dict for {name figure} [reduce [read_log $path $needs] $upper $on_current $on_vbe $tails $feed_words] {
+    dict for {name figure} [reduce [read_log $path $needs] $upper $on_current $on_vbe $tails $feed_words $dummies] {
         lassign $figure volts where
         puts "* $name from $where"
         puts [format "%s = %.6g" $name $volts]

@@ -23,6 +23,9 @@ namespace eval jeml::datasheet {
 
     # kit cell of the same function, and its typical library
     variable kit_cells   {ecl_buf_1 sg13g2_buf_1 ecl_latch_1 sg13g2_dlhq_1 ecl_div2_1 sg13g2_dfrbp_1}
+
+    # series-gated cells, with the kit cell beside each output
+    variable gate_sheets {ecl_and2_1 {Y sg13g2_and2_1 Y_N sg13g2_nand2_1}}
     variable kit_library sg13g2_stdcell_typ_1p20V_25C
 
     # bench figures that a latch datasheet lists
@@ -612,6 +615,8 @@ proc jeml::datasheet::write {cell_name lib_dir out kit {bench_path {}} {options 
         set lines [latch_lines $cell_name $data $out $kit $bench_path $fixture]
     } elseif {[dict exists $data tt cell ff]} {
         set lines [toggle_lines $cell_name $data $out $kit $bench_path $options $fixture]
+    } elseif {[dict exists $jeml::datasheet::gate_sheets $cell_name]} {
+        set lines [gate_lines $cell_name $data $lib_dir $out $kit $bench_path $fixture]
     } else {
         set lines [logic_lines $cell_name $data $lib_dir $out $kit $fixture]
     }
@@ -698,6 +703,181 @@ proc jeml::datasheet::logic_lines {cell_name data lib_dir out kit fixture} {
         lappend lines ""
     }
     return $lines
+}
+
+# ---- series-gated cells ---------------------------------------------------------------
+
+proc jeml::datasheet::gate_lines {cell_name data lib_dir out kit bench_path fixture} {
+    variable corners
+    variable input_slew
+    variable fanouts
+    variable gate_sheets
+    variable bench_figures
+    variable kit_library
+
+    set bench [read_bench $bench_path]
+    set source [jeml::source::read [file join [file dirname $lib_dir] cells $cell_name.tcl]]
+    set function [dict get $source function]
+    set cell [dict get $data tt cell]
+    set inputs [pins $cell input]
+    set outputs [pins $cell output]
+    set slew_ps [format %.0f [expr {$input_slew * 1e3}]]
+
+    set lines [title $cell_name $out "lib/ and the bench figures"]
+    lappend lines {*}[paragraph "$cell_name is a series-gated CML cell with the function\
+        $function, on differential pins at level L0. The input on the lower level reaches its\
+        pair through the cell's own emitter followers. Apart from the tail, follower and standby\
+        currents, every figure below comes from lib/jeml_ecl_tt.lib and lib/jeml_ecl_ss.lib, or\
+        from the figures files beside them, which char/char.tcl writes in the ``make lib`` run on\
+        the netlist that ``signoff extract`` gives. signoff's rebuilt check holds the committed\
+        files within 1 % of the files that each CI run writes again. The tail, follower and\
+        standby currents come from the bench figures file, in which each figure names the run\
+        that made it."]
+
+    # DC
+    lappend lines {*}[heading "1. DC Figures"]
+    lappend lines {*}[paragraph "The static figures are listed below. The swing is the least of\
+        the outputs, and the supply current, drawn through the cell's VCC port, is the larger of\
+        the input states. $fixture"]
+    lappend lines [table [dc_rows $data] {22 8 8 6}]
+    lappend lines ""
+    lappend lines {*}[paragraph "The tail current, the current of the two followers and the\
+        standby current with PD asserted are measured by the project's benches, as listed below.\
+        The follower current is read in the swing_tail testbench on a replica of the follower's\
+        Rser, and the least and greatest readings over the input states are listed."]
+    set rows [list {Figure Corner Value Unit Run}]
+    dict for {figure label} $bench_figures {
+        set units {}
+        foreach corner $corners {
+            lassign [bench_figure $bench $bench_path $cell_name $figure $corner] value unit run
+            lappend rows [list $label $corner [format %#.3g $value] $unit $run]
+            lappend units $unit
+        }
+        if {[llength [lsort -unique $units]] != 1} {
+            error "bench figures file '$bench_path' gives $figure of $cell_name in [join [lsort -unique $units] { and }]"
+        }
+    }
+    lappend lines [table $rows [fit $rows {22 8 8 6 6}]]
+    lappend lines ""
+
+    lappend lines {*}[pin_lines 2 $data $inputs]
+
+    # timing
+    lappend lines {*}[heading "3. Timing"]
+    lappend lines {*}[paragraph "Delays run from the crossing of the input pair to the output's\
+        50 % point, and slews are taken between 20 % and 80 % of the output swing. Each delay is\
+        that of the slowest state of the other input that lets the edge through. The input slew\
+        is $slew_ps ps. A fanout of n loads each output with n times the larger input\
+        capacitance of the cell at that corner."]
+    lappend lines [table [timing_rows $data $inputs $outputs] {12 12 7 8 8 6}]
+    lappend lines ""
+
+    # kit comparison
+    set pairs [dict get $gate_sheets $cell_name]
+    set kit_path [file join $kit libs.ref sg13g2_stdcell lib $kit_library.lib]
+    set kit_names [dict values $pairs]
+    lappend lines {*}[heading "4. Beside [join $kit_names { and }]"]
+    lappend lines {*}[paragraph "The kit's CMOS cells [join $kit_names { and }] are listed below\
+        from their own typical library ($kit_library), each beside the output of the same\
+        function, at the same input slew and with the kit cell's own larger input capacitance for\
+        the fanout. Their outputs swing the full 1.20 V rail, so the comparison is of speed and\
+        power, not of levels."]
+    set rows [list [list Arc "Kit cell" Figure Fanout $cell_name Kit Unit]]
+    set our_cap [largest_input $cell $inputs]
+    foreach {output kit_name} $pairs {
+        if {$output ni $outputs} {
+            error "$cell_name has no output $output to set beside $kit_name"
+        }
+        set kit_data [kit_gate $kit_path $kit_name [dict get $cell pins $output function]]
+        foreach timing_group [dict get $cell pins $output timing] {
+            set related [dict get $timing_group related_pin]
+            if {![dict exists $kit_data arcs $related]} {
+                error "kit cell $kit_name has no arc from $related"
+            }
+            foreach fanout $fanouts {
+                set our [timing [arc $cell $output $related] [expr {$fanout * $our_cap}]]
+                set load [expr {$fanout * [dict get $kit_data capacitance]}]
+                foreach {quantity label} {cell_rise "Delay, rise" cell_fall "Delay, fall"} {
+                    set their [expr {[jeml::libread::lookup [dict get $kit_data arcs $related $quantity] $input_slew $load] * 1e3}]
+                    lappend rows [list "$related to $output" $kit_name $label FO$fanout \
+                        [ps [dict get $our $quantity]] [ps $their] ps]
+                }
+            }
+        }
+    }
+    lappend lines [table $rows [fit $rows {12 14 12 7 8 8 6}]]
+    lappend lines ""
+    set rows [list [list Figure $cell_name {*}$kit_names Unit]]
+    set kit_figures [lmap kit_name $kit_names {kit_read $kit_path $kit_name}]
+    lappend rows [list "Input capacitance" [format %.2f [expr {$our_cap * 1e3}]] \
+        {*}[lmap group $kit_figures kit_name $kit_names {
+            format %.2f [expr {[dict get [kit_common $group $kit_name [kit_function $group $kit_name] [kit_inputs $group]] capacitance] * 1e3}]
+        }] fF]
+    lappend rows [list "Static power" [format %.4g [dict get $cell cell_leakage_power]] \
+        {*}[lmap group $kit_figures {format %.4g [expr {[dict get $group cell_leakage_power] * 1e-3}]}] nW]
+    lappend rows [list "Area" [format %.2f [dict get $cell area]] \
+        {*}[lmap group $kit_figures {format %.2f [dict get $group area]}] "µm²"]
+    lappend lines {*}[paragraph "Their size and power are listed below."]
+    lappend lines [table $rows [fit $rows {22 12 12 12 6}]]
+    lappend lines ""
+    return $lines
+}
+
+# The input pins of a kit cell group.
+proc jeml::datasheet::kit_inputs {group} {
+    return [pins $group input]
+}
+
+# The function of the one output of a kit cell group.
+proc jeml::datasheet::kit_function {group cell} {
+    set outputs [pins $group output]
+    if {[llength $outputs] != 1} {
+        error "kit cell $cell has [llength $outputs] outputs, not one"
+    }
+    return [dict get $group pins [lindex $outputs 0] function]
+}
+
+# Figures of a kit gate whose one output has the function FUNCTION, in the
+# library's own form: area, leakage, its larger input capacitance, and the
+# four delay tables of the arc from each input, by input.
+proc jeml::datasheet::kit_gate {path cell function} {
+    set group [kit_read $path $cell]
+    set kit_function [kit_function $group $cell]
+    if {[normal_function $kit_function] ne [normal_function $function]} {
+        error "kit cell $cell has the function '$kit_function', not '$function'"
+    }
+    set inputs [kit_inputs $group]
+    set common [kit_common $group $cell $kit_function $inputs]
+    set arcs [dict create]
+    foreach input $inputs {
+        dict set arcs $input [kit_tables $group $cell [dict get $common output] $input combinational \
+            {cell_rise cell_fall rise_transition fall_transition}]
+    }
+    return [dict merge [dict remove $common capacitances] [dict create arcs $arcs]]
+}
+
+# A Liberty function written with the operators & | ! and no spaces or
+# outer brackets, so that "(A*B)" and "A & B" compare equal.
+proc jeml::datasheet::normal_function {text} {
+    set text [string map {* & + | " " ""} $text]
+    while {[regexp {^\((.*)\)$} $text -> inner] && [balanced $inner]} {
+        set text $inner
+    }
+    return $text
+}
+
+proc jeml::datasheet::balanced {text} {
+    set depth 0
+    foreach char [split $text {}] {
+        if {$char eq "("} {
+            incr depth
+        } elseif {$char eq ")"} {
+            if {[incr depth -1] < 0} {
+                return 0
+            }
+        }
+    }
+    return [expr {$depth == 0}]
 }
 
 # The output of OUTPUTS that holds the state of the storage GROUP and the one

@@ -20,11 +20,11 @@ signoff/pending.
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
 | Failing case                           | Severity | Fix or reason for none               | Test or run that covers it             |
 +========================================+==========+======================================+========================================+
-| ecl_and2_1 broke the powered Vce       | high     | Every lower-level collector sits one | Vce bench of ecl_and2_1, powered, at   |
-| limit. The collector of the B_N        |          | Vbe below VCC, on an upper pair or   | tt, ss, cold and hot (pending:         |
-| transistor sat on Y, so with A = B = 1 |          | on a dummy HBT with its base at VCC. | jeml:cell:ecl_and2_1).                 |
-| it was off at Vbe(EF) + Vbe, simulated |          | The headroom table has a row for the |                                        |
-| at 1.74 V cold, 1.68 V tt and 1.48 V   |          | dummy.                               |                                        |
+| ecl_and2_1 broke the powered Vce       | high     | Every lower-level collector sits one | Vce bench vce_and2 of ecl_and2_1,      |
+| limit. The collector of the B_N        |          | Vbe below VCC, on an upper pair or   | powered, over the four input states:   |
+| transistor sat on Y, so with A = B = 1 |          | on a dummy HBT with its base at VCC. | rows and2_vce_* at tt, ss and cold in  |
+| it was off at Vbe(EF) + Vbe, simulated |          | The headroom table has a row for the | signoff/ecl.toml, and at hot in        |
+| at 1.74 V cold, 1.68 V tt and 1.48 V   |          | dummy.                               | signoff/ecl_corners.toml.              |
 | hot. Rser cannot help an off device.   |          |                                      |                                        |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
 | ecl_efls_1 could not drive             | high     | ecl_efls_1 drives light loads only   | Load bench of ecl_efls_1 at 50 fF,     |

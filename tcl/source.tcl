@@ -32,7 +32,7 @@ proc jeml::source::read {path} {
     set reader [interp create -safe]
     $reader alias cell ::jeml::source::cmd_cell $reader
     $reader alias core ::jeml::source::cmd_core
-    foreach command {sites function enable clock port pins drives device wire via tap ntap place} {
+    foreach command {sites function enable clock port pins drives device wire via tap ntap place inline} {
         $reader alias $command ::jeml::source::cmd_$command
     }
     $reader alias term ::jeml::source::term
@@ -307,44 +307,57 @@ proc jeml::source::cmd_pins {args} {
 # INSTANCE_<device>, inner nets INSTANCE_<net>, and each pin takes the net
 # the map gives it.  The template's nets pass through.
 proc jeml::source::cmd_place {instance name position nets} {
-    variable current
     need_cell
     if {![regexp {^[a-z][a-z0-9]*$} $instance]} {
         error "place: instance name '$instance' is not a lower-case word"
     }
+    place_core "place $instance" ${instance}_ $name $position $nets
+}
+
+# inline CORE {X Y ?ORIENTATION?} {PIN NET ...}: as place, but devices and
+# inner nets keep their own names, so an inner net joins the placer's net
+# of the same name. A core that is split in two this way leaves the names
+# of the cells that place it as they were.
+proc jeml::source::cmd_inline {name position nets} {
+    need_cell
+    place_core "inline $name" {} $name $position $nets
+}
+
+proc jeml::source::place_core {what prefix name position nets} {
+    variable current
     set core [read_core $name]
     lassign $position x y orientation
     if {$orientation eq {}} {
         set orientation 0
     }
     if {$orientation ni {0 MY}} {
-        error "place $instance: orientation '$orientation' is not 0 or MY"
+        error "$what: orientation '$orientation' is not 0 or MY"
     }
-    foreach {value step what} [list $x $jeml::template::pitch across $y $jeml::template::track_pitch up] {
+    foreach {value step direction} [list $x $jeml::template::pitch across $y $jeml::template::track_pitch up] {
         if {![string is double -strict $value] || [jeml::template::nm $value] % [jeml::template::nm $step]} {
-            error "place $instance: '$position' is off the template grid ($step um $what)"
+            error "$what: '$position' is off the template grid ($step um $direction)"
         }
     }
     if {[llength $nets] % 2} {
-        error "place $instance: nets '$nets' are not pin and net pairs"
+        error "$what: nets '$nets' are not pin and net pairs"
     }
     foreach pin [dict keys $nets] {
         if {$pin ni [dict get $core pins]} {
-            error "place $instance: core $name has no pin $pin"
+            error "$what: core $name has no pin $pin"
         }
     }
     foreach pin [dict get $core pins] {
         if {![dict exists $nets $pin]} {
-            error "place $instance: pin $pin of core $name is given no net"
+            error "$what: pin $pin of core $name is given no net"
         }
     }
     set width [jeml::template::width [dict get $core sites]]
-    set map [list [list $instance $nets] [list $orientation $x $y $width]]
+    set map [list [list $prefix $nets] [list $orientation $x $y $width]]
 
     dict for {device info} [dict get $core devices] {
-        set placed ${instance}_$device
+        set placed $prefix$device
         if {[dict exists $current devices $placed]} {
-            error "place $instance: device $placed is declared twice"
+            error "$what: device $placed is declared twice"
         }
         set net_map [dict create]
         dict for {terminal net} [dict get $info nets] {
@@ -379,14 +392,14 @@ proc jeml::source::cmd_place {instance name position nets} {
 
 proc jeml::source::map_net {map net} {
     variable fixed
-    lassign [lindex $map 0] instance nets
+    lassign [lindex $map 0] prefix nets
     if {[dict exists $nets $net]} {
         return [dict get $nets $net]
     }
     if {$net in $fixed} {
         return $net
     }
-    return ${instance}_$net
+    return $prefix$net
 }
 
 proc jeml::source::map_point {map point} {
@@ -436,7 +449,7 @@ proc jeml::source::read_core {name} {
     set reader [interp create -safe]
     $reader alias core ::jeml::source::core_body $reader $name
     $reader alias cell ::jeml::source::cmd_cell_in_core
-    foreach command {sites function enable clock port pins drives device wire via tap ntap place} {
+    foreach command {sites function enable clock port pins drives device wire via tap ntap place inline} {
         $reader alias $command ::jeml::source::cmd_$command
     }
     $reader alias term ::jeml::source::term

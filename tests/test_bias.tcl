@@ -58,13 +58,15 @@ check bias/read-good {
         l_qc1 l_qc2 l_qd1 l_qd2 l_qh1 l_qh2 l_qt l_qf1 l_qf2 l_qs1 l_qs2 \
         d_slave_qc1 d_slave_qc2 d_slave_qd1 d_slave_qd2 d_slave_qh1 d_slave_qh2 d_slave_qt \
         d_master_qc1 d_master_qc2 d_master_qd1 d_master_qd2 d_master_qh1 d_master_qh2 d_master_qt \
-        d_ef_qf1 d_ef_qf2 d_ef_qs1 d_ef_qs2]
+        d_ef_qf1 d_ef_qf2 d_ef_qs1 d_ef_qs2 \
+        a_gate_qc1 a_gate_qc2 a_gate_qt a_qa1 a_qa2 a_qz a_ef_qf1 a_ef_qf2 a_ef_qs1 a_ef_qs2]
     expect_equal [dict keys [dict get $found hbts]] $devices
     expect_equal [dict get $found hbts l_qt] {vce_down 1.65434 vce_on 0.571463}
     expect_equal [dict get $found hbts d_master_qt] {vce_down 1.62484 vce_on 0.571359}
     expect_equal [dict get $found hbts b_q3 vce_on] 1.20572
     expect_equal [dict get $found scalars vr_v] 2.507128e-01
-    expect_equal [dict get $found standby] {b 1.863913e-10 u 1.606449e-10 l 4.306772e-10 d 9.092525e-10}
+    expect_equal [dict get $found hbts a_gate_qt] {vce_down 1.62901 vce_on 0.571467}
+    expect_equal [dict get $found standby] {b 1.863913e-10 u 1.606449e-10 l 4.306772e-10 d 9.092525e-10 a 7.129954e-10}
 }
 
 fails bias/read-missing-file {
@@ -112,6 +114,7 @@ check bias/reduce-good {
     expect_near [figure_value $figures standby_buf_na] 0.1606449 1e-9 "buffer standby"
     expect_near [figure_value $figures standby_latch_na] 0.4306772 1e-9 "latch standby"
     expect_near [figure_value $figures standby_div2_na] 0.9092525 1e-9 "divider standby"
+    expect_near [figure_value $figures standby_and2_na] 0.7129954 1e-9 "AND gate standby"
     expect_equal [dict get $figures vce_powered_max] {1.22733 b_qv}
     expect_equal [dict get $figures vce_down_max] {2.5 b_q2}
     expect_equal [dict get $figures release_over_ns] [list [expr {4.35707E-08 * 1e9}] b_q3]
@@ -137,7 +140,7 @@ check bias/rows-hold-good {
     foreach {row figure} {bias_vr_error vr_error_pct bias_vref_error vref_error_mv
                           bias_standby standby_bias_ua buf_standby standby_buf_na
                           latch_standby standby_latch_na div2_standby standby_div2_na
-                          bias_clamp clamp_kohm} {
+                          and2_standby standby_and2_na bias_clamp clamp_kohm} {
         expect_true [within [figure_value $figures $figure] [row_bounds ecl.toml $row]] "$row holds on the good log"
     }
 }
@@ -146,7 +149,8 @@ check bias/rows-refuse-past {
     source [repo_path tests cases bias past_limits.tcl]
     set rows {vr_error_pct bias_vr_error vref_error_mv bias_vref_error
               standby_bias_ua bias_standby standby_buf_na buf_standby
-              standby_latch_na latch_standby standby_div2_na div2_standby clamp_kohm bias_clamp}
+              standby_latch_na latch_standby standby_div2_na div2_standby standby_and2_na and2_standby
+              clamp_kohm bias_clamp}
     set text [read_text [bias_case good]]
     set index 0
     foreach {figure line value} $edits {
@@ -246,7 +250,7 @@ fails bias/read-standby-unknown-meter {
 # The meas lines that the deck prints under one name pass unread.
 check bias/standby-meas-lines-unread {
     set text [read_text [bias_case good]]
-    expect_equal [llength [regexp -all -inline -line {^standby_a\s*=} $text]] 4 "standby_a lines of the good log"
+    expect_equal [llength [regexp -all -inline -line {^standby_a\s*=} $text]] 5 "standby_a lines of the good log"
     set figures [bias_figures good]
     expect_near [figure_value $figures standby_bias_ua] 1.863913e-4 1e-12 "bias standby"
 }
@@ -263,6 +267,32 @@ check bias/div2-standby-rows {
         set bounds [row_bounds $config $row]
         expect_equal $bounds {{} 50} "bounds of $row"
         expect_true [within 0.9092525 $bounds] "$row holds the good figure"
+        expect_true [expr {![within 50.01 $bounds]}] "$row refuses 50.01 nA"
+    }
+}
+
+# ---- the AND gate ------------------------------------------------------------------------
+
+fails bias/read-lacking-and2-standby {
+    bias::read_log [edited_log lacking_and2 {^standby a .*\n} {}]
+} {run log '*lacking_and2.out' does not print the standby of ecl_and2_1 (meter a)}
+
+fails bias/read-and2-standby-not-number {
+    bias::read_log [edited_log and2_number {^standby a .*$} {standby a 7.13e-1O}]
+} {standby of meter a is '7.13e-1O', no number}
+
+# The AND gate's Vce alone sets both largest figures once it is the largest.
+check bias/and2-sets-vce-max {
+    expect_sets_vce_max and2_high a_ef_qs1 {vce_down 2.08035 vce_on 1.03983} "the AND gate's"
+}
+
+# Each standby row of the AND gate holds the good figure and refuses one just
+# past its limit, in both configurations.
+check bias/and2-standby-rows {
+    foreach {config row} {ecl.toml and2_standby ecl.toml and2_standby_ss ecl_corners.toml and2_standby_hot} {
+        set bounds [row_bounds $config $row]
+        expect_equal $bounds {{} 50} "bounds of $row"
+        expect_true [within 0.7129954 $bounds] "$row holds the good figure"
         expect_true [expr {![within 50.01 $bounds]}] "$row refuses 50.01 nA"
     }
 }

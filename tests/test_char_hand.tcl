@@ -119,6 +119,23 @@ check char-hand/latch-leakage {
     }
 }
 
+# ecl_and2_1 draws the latch's currents, one tail and two followers, in each
+# of its four states.
+check char-hand/and2-leakage {
+    variable vcc
+    variable rcs
+    variable v_r
+    set cell [tt_cell ecl_and2_1]
+    set hand [expr {$vcc * 2 * $v_r / $rcs * 1e9}]
+    set states [dict get $cell leakage_power]
+    expect_equal [llength $states] 4 "leakage states"
+    foreach state $states {
+        set value [dict get $state value]
+        expect_near [expr {$value / $hand}] 1.0 0.05 \
+            "leakage [dict get $state when] over 2 VCC V_R / Rcs ([format %.4g $value] against [format %.4g $hand] nW)"
+    }
+}
+
 # ---- simulation ------------------------------------------------------------------
 
 # {config corner setup netlists} of CELL at tt, on its extracted netlist.
@@ -193,6 +210,17 @@ check char-hand/latch-energy-one-output {
     set hand [expr {$vcc * $load * $swing}]
     expect_near [expr {[dict get $figures Q rise energy] / $hand}] 1.0 0.15 "rising Q over VCC C Vs"
     expect_near [expr {[dict get $figures Q fall energy] / -$hand}] 1.0 0.15 "falling Q over -VCC C Vs"
+}
+
+# The same for ecl_and2_1 with A high and B switching, the load on Y alone:
+# the lower-level edges are a CML pair's edges too.
+check char-hand/and2-energy-one-output {
+    variable vcc
+    variable swing
+    lassign [one_output_run ecl_and2_1 B {A 1} Y] figures load
+    set hand [expr {$vcc * $load * $swing}]
+    expect_near [expr {[dict get $figures Y rise energy] / $hand}] 1.0 0.15 "rising Y over VCC C Vs"
+    expect_near [expr {[dict get $figures Y fall energy] / -$hand}] 1.0 0.15 "falling Y over -VCC C Vs"
 }
 
 # ecl_div2_1 with its clock rising and a 40 fF load on Q alone, from the
@@ -303,6 +331,54 @@ check char-hand/latch-ck-to-q-at-80ff {
         set delay [expr {[jeml::libread::lookup [arc_table $cell Q CK $quantity] 0.010 0.080] * 1e-9}]
         expect_near [expr {$delay / $hand}] 1.0 $close "CK to Q $quantity over hand ([format %.2f [expr {$delay * 1e12}]] against [format %.2f [expr {$hand * 1e12}]] ps)"
     }
+}
+
+# ---- and2: lower-level edge --------------------------------------------------------
+
+# Output node Y of ecl_and2_1 while B switches with A held at 1 (fF). Device
+# capacitances from the same npn13G2 card: the collectors of qa2 and of the
+# dummy qz, whose bases are steady; their collector-substrate junctions; and
+# rc2. The wiring comes from the extracted netlist.
+variable and2_devices [expr {2 * (0.59 + 0.36) + 2 * 1.02 + 0.25}]
+
+# The dummy's emitter (ez) while B is 1: the base-emitter junction of qz at
+# half its zero-bias 2.16 fF, and the collector of gate_qc2 with its
+# collector-substrate junction, as for core_ed of the latch.
+variable dummy_devices [expr {1.08 + (0.59 + 0.36) + 1.02}]
+
+# A rising B lets Y go: the followers, the lower pair and the upper pair
+# switch, and the load resistor charges the node, ln 2 time constants. A
+# falling B pulls Y through the dummy, whose emitter first comes down from
+# where the bleed holds it, as the latch's data emitters do.
+check char-hand/and2-b-to-y-at-80ff {
+    variable rc
+    variable rcs
+    variable v_r
+    variable and2_devices
+    variable dummy_devices
+    variable latch_switching
+    variable emitter_lift
+    variable close
+    set extracted [repo_path build extracted ecl_and2_1.spice]
+    set node [expr {$and2_devices + [node_wiring $extracted Y Y_N]}]
+    set emitters [expr {$dummy_devices + [node_wiring $extracted ez {}]}]
+    set tau [expr {$rc * (80.0 + $node) * 1e-15}]
+    set released [expr {log(2) * $tau + $latch_switching * 1e-12}]
+    set pulled [expr {$released + $emitters * 1e-15 * $emitter_lift / ($v_r / $rcs)}]
+    set cell [tt_cell ecl_and2_1]
+    foreach {quantity hand} [list cell_rise $released cell_fall $pulled] {
+        set delay [expr {[jeml::libread::lookup [arc_table $cell Y B $quantity] 0.010 0.080] * 1e-9}]
+        expect_near [expr {$delay / $hand}] 1.0 $close "B to Y $quantity over hand ([format %.2f [expr {$delay * 1e12}]] against [format %.2f [expr {$hand * 1e12}]] ps)"
+    }
+}
+
+# At a light load the pulled edge of Y is the faster, as in ecl_buf_1, so
+# swapped rise and fall tables of the B arc show here.
+check char-hand/and2-b-fall-faster-at-4ff {
+    set cell [tt_cell ecl_and2_1]
+    set rise [jeml::libread::lookup [arc_table $cell Y B rise_transition] 0.010 0.004]
+    set fall [jeml::libread::lookup [arc_table $cell Y B fall_transition] 0.010 0.004]
+    expect_true [expr {$fall < 0.8 * $rise}] "B to Y fall slew [format %.2f [expr {$fall * 1e3}]] ps well under rise slew [format %.2f [expr {$rise * 1e3}]] ps"
 }
 
 # At a light load the pulled edge is the faster, as in ecl_buf_1, though by

@@ -103,6 +103,48 @@ check core/latch-cell {
     expect_equal [dict get $cell enable] CK
 }
 
+# ---- inline ----------------------------------------------------------------------
+
+# The right pair placed inline: its devices and its inner net keep their
+# names, and the template's nets pass through as with place.
+check core/inline-keeps-names {
+    set cell [twin_variant inline [list {place right pair} {inline pair}]]
+    expect_equal [lsort [dict keys [dict get $cell devices]]] \
+        {left_q1 left_q2 left_rc1 left_rc2 q1 q2 rc1 rc2}
+    expect_equal [dict get $cell devices q2 nets] {c Y b mid_n e tail bn VEE}
+    expect_equal [dict get $cell devices rc2 nets] {1 VCC 2 Y bn VEE}
+    expect_equal [dict get $cell devices q1 x] 16.310
+}
+
+# An inner net of an inlined core joins the placer's net of that name.
+check core/inline-joins-nets {
+    set wire "    wire metal1 0.30 tail {16.310 12.600} {16.310 13.000}"
+    set cell [twin_variant inline-join [list {place right pair} {inline pair} "Y_N Y_N\}" "Y_N Y_N\}\n$wire"]]
+    set nets [lmap item [dict get $cell wires] {
+        expr {[dict get $item points] eq {{16.310 12.600} {16.310 13.000}} ? [dict get $item net] : [continue]}
+    }]
+    expect_equal $nets tail "net of the added wire"
+    expect_equal [dict get $cell devices q1 nets] {c Y_N b mid e tail bn VEE}
+}
+
+fails core/inline-twice {
+    set again "    inline pair {20.160 0.000} {A A A_N A_N Y Y Y_N Y_N}"
+    twin_variant inline-twice [list {place right pair} {inline pair} "Y_N Y_N\}" "Y_N Y_N\}\n$again"]
+} {*inline pair: device q1 is declared twice}
+
+fails core/inline-off-grid {
+    twin_variant inline-off [list "place right pair \{10.560" "inline pair \{10.570"]
+} {*inline pair: '10.570 0.000 MY' is off the template grid (0.48 um across)}
+
+# The latch core inlines the lower level, so the latch keeps the names of
+# the devices and nets that benches probe.
+check core/latch-inlines-lower {
+    set cell [jeml::source::read [repo_path cells ecl_latch_1.tcl]]
+    expect_equal [dict get $cell devices core_qc2 nets] {c core_eh b ckl_n e core_tail bn VEE}
+    expect_equal [dict get $cell devices core_qt nets] {c core_tail b VCS e core_source bn VEE}
+    expect_equal [dict get $cell devices core_rcs nets] {1 core_source 2 VEE bn VEE}
+}
+
 # ---- faults ----------------------------------------------------------------------
 
 fails core/missing {

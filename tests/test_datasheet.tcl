@@ -104,6 +104,39 @@ fails datasheet/kit-buffer-two-arcs {
     jeml::datasheet::kit_buffer [kit_case] sg13g2_dlhq_1
 } {output Q of kit cell sg13g2_dlhq_1 has 2 arcs, not one}
 
+# ---- kit gates ------------------------------------------------------------------
+
+check datasheet/kit-gate {
+    set data [jeml::datasheet::kit_gate [kit_typical] sg13g2_and2_1 {A & B}]
+    expect_equal [dict get $data output] X
+    expect_equal [lsort [dict keys [dict get $data arcs]]] {A B} "arcs by input"
+    expect_near [dict get $data capacitance] 0.00254256 1e-9 "larger input capacitance"
+    expect_true {[dict exists $data arcs B cell_fall]} "cell_fall table of the B arc"
+}
+
+check datasheet/kit-gate-negated {
+    set data [jeml::datasheet::kit_gate [kit_typical] sg13g2_nand2_1 {!(A & B)}]
+    expect_equal [dict get $data output] Y
+}
+
+fails datasheet/kit-gate-other-function {
+    jeml::datasheet::kit_gate [kit_typical] sg13g2_nand2_1 {A & B}
+} {kit cell sg13g2_nand2_1 has the function '!(A*B)', not 'A & B'}
+
+check datasheet/normal-function {
+    expect_equal [jeml::datasheet::normal_function {(A*B)}] {A&B}
+    expect_equal [jeml::datasheet::normal_function {A & B}] {A&B}
+    expect_equal [jeml::datasheet::normal_function {!(A*B)}] {!(A&B)}
+    expect_equal [jeml::datasheet::normal_function {(A+B)&(C)}] {(A|B)&(C)}
+}
+
+# The gate sheet lists the bench figures, so a bench file without the cell
+# fails it.
+fails datasheet/gate-bench-missing {
+    set out [work_path datasheet gate none.rst]
+    jeml::datasheet::write ecl_and2_1 [repo_path lib] $out [jeml::tools::kit] [bench_case]
+} {bench figures file '*bench_figures.csv' has no tail_current of ecl_and2_1 at tt}
+
 fails datasheet/cell-missing {
     jeml::datasheet::write ecl_nocell_1 [repo_path lib] [work_path datasheet nocell.rst] [jeml::tools::kit]
 } {lib/jeml_ecl_tt.lib has no cell ecl_nocell_1}

@@ -26,7 +26,7 @@ proc figures_of {path} {
 
 check figures/pick-good {
     set picked [figures_of [values_case good]]
-    expect_equal [llength $picked] 28
+    expect_equal [llength $picked] 36
     expect_equal [lindex $picked 0] {ecl_buf_1 tail_current tt 0.60517794272 mA schematic}
     expect_equal [lindex $picked 3] {ecl_buf_1 standby_current ss 0.49335 nA schematic}
     expect_equal [lindex $picked 5] {ecl_latch_1 tail_current ss 0.55756048214 mA schematic}
@@ -82,6 +82,49 @@ foreach {order value index} {after 0.2990 6 before 0.2990 6 after 0.3101 7 befor
         expect_equal [lindex $picked $other 3] $kept "the other end of the latch's follower currents"
     } ::tests::test_figures_bench} $order $value $index $replacement]
 }
+
+# ---- the AND gate ---------------------------------------------------------------------
+
+check figures/pick-and2 {
+    set picked [figures_of [values_case good]]
+    expect_equal [lrange $picked 28 end] [list \
+        {ecl_and2_1 tail_current tt 0.60289590335 mA schematic} \
+        {ecl_and2_1 tail_current ss 0.55752036266 mA schematic} \
+        {ecl_and2_1 follower_current_min tt 0.30375501451 mA schematic} \
+        {ecl_and2_1 follower_current_max tt 0.3050822804 mA schematic} \
+        {ecl_and2_1 follower_current_min ss 0.27992692317 mA schematic} \
+        {ecl_and2_1 follower_current_max ss 0.28105196645 mA schematic} \
+        {ecl_and2_1 standby_current tt 0.481131 nA schematic} \
+        {ecl_and2_1 standby_current ss 1.4031 nA schematic}]
+}
+
+# A third follower current of the AND gate at ss, below both and above both,
+# put after the others and before them.
+foreach {order value index} {after 0.2790 32 before 0.2790 32 after 0.2820 33 before 0.2820 33} {
+    set replacement [expr {$order eq "after" ? "&\nand2_follower,ss,$value,mA,schematic" : "and2_follower,ss,$value,mA,schematic\n&"}]
+    check figures/and2-follower-third-$value-$order [list apply {{order value index replacement} {
+        set picked [figures_of [edited and2_follower_${value}_$order {^and2_follower,ss,0.27992692317,.*$} $replacement]]
+        set wanted [expr {$index == 32 ? "follower_current_min" : "follower_current_max"}]
+        expect_equal [lindex $picked $index] [list ecl_and2_1 $wanted ss $value mA schematic]
+    } ::tests::test_figures_bench} $order $value $index $replacement]
+}
+
+fails figures/and2-tail-missing {
+    figures_of [edited and2_tail_missing {^and2_tail,ss,.*\n} {}]
+} {no row and2_tail at ss in the values file}
+
+fails figures/and2-standby-two-values {
+    figures_of [edited and2_standby_two {^and2_standby,tt,.*$} "&\nand2_standby,tt,0.5,nA,schematic"]
+} {row and2_standby at tt has 2 values, not one}
+
+fails figures/and2-follower-garbled {
+    figures_of [edited and2_follower_garbled {^and2_follower,tt,0.3050822804,} {and2_follower,tt,0.3O5,}]
+} {row and2_follower at tt is '0.3O5', no number}
+
+# A figures file written before the AND gate's rows lacks them.
+fails figures/compare-and2-missing {
+    figures::compare [committed and2_missing ecl_and2_1,tail_current,tt ecl_and2_1,tail_current,hot] [values_case good]
+} {bench figures file '*committed_and2_missing.csv' has no tail_current of ecl_and2_1 at tt}
 
 fails figures/latch-follower-missing {
     figures_of [edited follower_missing {^latch_follower,ss,.*\nlatch_follower,ss,.*\n} {}]
@@ -139,7 +182,8 @@ check figures/write-good {
     expect_equal [lindex $lines 13] "ecl_latch_1,standby_current,ss,1.43527,nA,signoff sim of the test"
     expect_equal [lindex $lines 21] "ecl_div2_1,follower_current_max,ss,0.28105896722,mA,signoff sim of the test"
     expect_equal [lindex $lines 23] "ecl_div2_1,standby_current,ss,2.23857,nA,signoff sim of the test"
-    expect_equal [llength $lines] 30
+    expect_equal [lindex $lines 37] "ecl_and2_1,standby_current,ss,1.4031,nA,signoff sim of the test"
+    expect_equal [llength $lines] 38
 }
 
 check figures/run-from-file {
@@ -216,7 +260,7 @@ check figures/command-line {
     set out [work_path figures command.csv]
     set text [exec [info nameofexecutable] [repo_path bench figures.tcl] -values [values_case good] -out $out]
     expect_equal $text $out
-    expect_equal [llength [split [string trimright [read_text $out] \n] \n]] 30
+    expect_equal [llength [split [string trimright [read_text $out] \n] \n]] 38
 }
 
 fails figures/command-line-missing-row {
@@ -250,7 +294,7 @@ proc committed {name {from {}} {to {}}} {
 
 check figures/compare-same {
     set report [figures::compare [committed same] [values_case good]]
-    expect_equal [llength $report] 28
+    expect_equal [llength $report] 36
 }
 
 fails figures/compare-div2-missing {

@@ -24,11 +24,14 @@ variable div2_devices  {slave_qc1 slave_qc2 slave_qd1 slave_qd2 slave_qh1 slave_
                         master_qc1 master_qc2 master_qd1 master_qd2 master_qh1 master_qh2 master_qt
                         ef_qf1 ef_qf2 ef_qs1 ef_qs2}
 variable div2_reads    {s00 2.5 s11 6.5 s01 10.5 s10 14.5}
+variable and2_devices  {gate_qc1 gate_qc2 gate_qt qa1 qa2 qz ef_qf1 ef_qf2 ef_qs1 ef_qs2}
+variable and2_reads    {s11 0.5 s01 2.5 s00 4.5 s10 6.5}
 
 # clock transistors and the upper pairs on them, as the benches' -feed gives
 variable latch_feeds   {core_qc1=core_qd1,core_qd2 core_qc2=core_qh1,core_qh2}
 variable div2_feeds    {slave_qc1=slave_qd1,slave_qd2 slave_qc2=slave_qh1,slave_qh2
                         master_qc1=master_qd1,master_qd2 master_qc2=master_qh1,master_qh2}
+variable and2_feeds    {gate_qc1=qa1,qa2 gate_qc2=qz}
 
 # ---- running -----------------------------------------------------------------------
 
@@ -107,6 +110,10 @@ proc div2_figures {name} {
     return [bench_figures vce_div2 $name]
 }
 
+proc and2_figures {name} {
+    return [bench_figures vce_and2 $name]
+}
+
 # ---- on state by Vbe against the current ---------------------------------------------
 
 # The bench's own deck, run again on the schematic with each HBT's collector
@@ -179,6 +186,12 @@ foreach name {tt ss cold} {
         variable div2_reads
         variable div2_feeds
         on_states_agree vce_div2 $name $div2_devices $div2_reads $div2_feeds
+    } ::tests::test_latch_bench} $name]
+    check and2_bench/on-by-vbe-is-on-by-current-$name [list apply {{name} {
+        variable and2_devices
+        variable and2_reads
+        variable and2_feeds
+        on_states_agree vce_and2 $name $and2_devices $and2_reads $and2_feeds
     } ::tests::test_latch_bench} $name]
 }
 
@@ -294,6 +307,52 @@ check div2_bench/bias-cycle-settled-state {
     }
 }
 
+# ---- AND gate Vce figures by hand ----------------------------------------------------------
+
+# The B follower on the low input of s00: its Vbe plus the swing.
+check and2_bench/tt-vce-max-by-hand {
+    expect_vce_max_by_hand [and2_figures tt] vbe_ef_qf1_s00
+}
+
+# The on dummy of s00 has its Vbe less the output swing across it. A swapped
+# sense would give its Vbe itself.
+check and2_bench/tt-dummy-by-hand {
+    set figures [and2_figures tt]
+    set hand [expr {[one $figures vbe_qz_s00] + [one $figures out_s00]}]
+    expect_near [one $figures vce_dummy_on_min] $hand 0.002 vce_dummy_on_min
+}
+
+# The least falls on qa2 in s01, where Y is low with the full swing.
+check and2_bench/tt-upper-on-by-hand {
+    set figures [and2_figures tt]
+    set hand [expr {[one $figures vbe_qa2_s01] + [one $figures out_s01]}]
+    expect_near [one $figures vce_upper_on_min] $hand 0.002 vce_upper_on_min
+}
+
+# In s00 the tail hangs under the B_N follower: VCC less that follower,
+# gate_qc2 and V_R, read on other nodes than the tail's own.
+check and2_bench/cold-tail-by-hand {
+    set figures [and2_figures cold]
+    set hand [tail_by_hand $figures vbe_ef_qf2_s00 vbe_gate_qc2_s00 vr_gate_s00]
+    expect_near [one $figures vce_gate_qt_s00] $hand 0.001 vce_gate_qt_s00
+    expect_near [one $figures vce_tail_min] $hand 0.001 vce_tail_min
+}
+
+# With A high the bleed I_B lands on the high output and leaves the low one,
+# so the swing of s10 is 2 I_B Rc under that of s00.
+check and2_bench/tt-bleed-swing-by-hand {
+    set rc [dict get [kit_figures typ 27] rc_ohm]
+    set figures [and2_figures tt]
+    set bleed [expr {abs([one $figures bleed_ua_s10]) * 1e-6}]
+    set loss [expr {[one $figures out_s10] - [one $figures out_s00]}]
+    expect_true {$bleed > 3e-6 && $bleed < 15e-6} "bleed current [format %.2f [expr {$bleed * 1e6}]] uA"
+    expect_near $loss [expr {2.0 * $bleed * $rc}] [expr {0.1 * 2.0 * $bleed * $rc}] "swing loss with A high"
+}
+
+check and2_bench/states-reached {
+    expect_states_reached vce_and2 {tt ss cold}
+}
+
 # ---- divider decks against the netlist ---------------------------------------------------
 
 # {device {c NET b NET e NET}} of the npn13G2 of a committed netlist.
@@ -369,6 +428,37 @@ check div2_bench/bias-cycle-deck-covers-netlist {
     }
     set want [lsort [lmap device [dict keys $hbts] {string cat d_ $device}]]
     expect_equal [lsort [deck_loop [repo_path bench bias_cycle.sp] d_]] $want "devices of the divider's loop"
+}
+
+check and2_bench/vce-deck-covers-netlist {
+    set pins {A a A_N a_n B b B_N b_n Y y Y_N y_n VCC vcc VEE vee VCS vcs VREF vref}
+    set lets [deck_lets [repo_path bench vce_and2.sp]]
+    set hbts [hbt_nodes ecl_and2_1]
+    dict for {device nodes} $hbts {
+        foreach {quantity from} {vce c vbe b} {
+            set want "v([deck_net [dict get $nodes $from] $pins xdut])-v([deck_net [dict get $nodes e] $pins xdut])"
+            if {![dict exists $lets ${quantity}_$device]} {
+                error "the deck has no ${quantity}_$device"
+            }
+            expect_equal [dict get $lets ${quantity}_$device] $want "${quantity}_$device"
+        }
+    }
+    expect_equal [lsort [deck_loop [repo_path bench vce_and2.sp]]] [lsort [dict keys $hbts]] "devices of the state loop"
+}
+
+check and2_bench/bias-cycle-deck-covers-netlist {
+    set pins {A a A_N a_n B a B_N a_n Y y3 Y_N y3_n VCC vcc_a VEE vee VCS vcs VREF vref}
+    set lets [deck_lets [repo_path bench bias_cycle.sp]]
+    set hbts [hbt_nodes ecl_and2_1]
+    dict for {device nodes} $hbts {
+        set want "v([deck_net [dict get $nodes c] $pins xand])-v([deck_net [dict get $nodes e] $pins xand])"
+        if {![dict exists $lets vce_a_$device]} {
+            error "the deck has no vce_a_$device"
+        }
+        expect_equal [dict get $lets vce_a_$device] $want "vce_a_$device"
+    }
+    set want [lsort [lmap device [dict keys $hbts] {string cat a_ $device}]]
+    expect_equal [lsort [deck_loop [repo_path bench bias_cycle.sp] a_]] $want "devices of the AND gate's loop"
 }
 
 # ---- divider walk ----------------------------------------------------------------
@@ -520,10 +610,12 @@ check swing_tail/rows-are-kit-bands {
     set tail [list [expr {floor([dict get $bands tail_min] * 1e3) / 1e3}] \
         [expr {ceil([dict get $bands tail_max] * 1e3) / 1e3}]]
     set swing [list [expr {floor([dict get $bands swing_min])}] [expr {ceil([dict get $bands swing_max])}]]
-    foreach row {buf_tail buf_tail_cold latch_tail latch_tail_cold div2_tail div2_tail_cold} {
+    foreach row {buf_tail buf_tail_cold latch_tail latch_tail_cold div2_tail div2_tail_cold
+                 and2_tail and2_tail_cold} {
         expect_values [row_bounds $row] $tail "bounds of $row"
     }
-    foreach row {buf_swing buf_swing_cold latch_swing latch_swing_cold div2_swing div2_swing_cold} {
+    foreach row {buf_swing buf_swing_cold latch_swing latch_swing_cold div2_swing div2_swing_cold
+                 and2_swing and2_swing_cold} {
         expect_values [row_bounds $row] $swing "bounds of $row"
     }
 }
@@ -531,7 +623,8 @@ check swing_tail/rows-are-kit-bands {
 # Just inside each bound holds and just past it is refused.
 check swing_tail/rows-refuse-past {
     foreach {row step} {buf_swing 0.01 latch_swing_cold 0.01 buf_tail 0.0001 latch_tail_cold 0.0001
-                        div2_swing 0.01 div2_tail_cold 0.0001} {
+                        div2_swing 0.01 div2_tail_cold 0.0001 and2_swing 0.01 and2_tail_cold 0.0001
+                        and2_follower 0.0001 and2_follower_cold 0.0001} {
         lassign [row_bounds $row] low high
         foreach {value inside} [list $low 1 $high 1 [expr {$low - $step}] 0 [expr {$high + $step}] 0] {
             set holds [expr {$value >= $low && $value <= $high}]
@@ -550,7 +643,7 @@ proc swing_tail_figures {} {
 check swing_tail/tt-tail-by-hand {
     set rcs [dict get [kit_figures typ 27] rcs_ohm]
     set figures [swing_tail_figures]
-    foreach cell {buf latch div2_slave div2_master} {
+    foreach cell {buf latch div2_slave div2_master and2} {
         set hand [expr {[one $figures ${cell}_vr_mv] / $rcs}]
         expect_near [one $figures ${cell}_tail_ma] $hand [expr {0.002 * $hand}] "${cell}_tail_ma"
     }
@@ -562,7 +655,7 @@ check swing_tail/tt-follower-by-hand {
     set rcs [dict get [kit_figures typ 27] follower_rcs_ohm]
     set figures [swing_tail_figures]
     set hand [expr {([one $figures vcs_mv] - 825.0) / $rcs}]
-    foreach name {latch_follower1_ma div2_follower1_ma} {
+    foreach name {latch_follower1_ma div2_follower1_ma and2_follower1_ma} {
         expect_near [one $figures $name] $hand [expr {0.02 * $hand}] $name
     }
 }
@@ -601,6 +694,8 @@ check swing_tail/tt-every-state-printed {
     expect_equal [llength [dict get $figures div2_tail_ma]] 2 "divider tails"
     expect_equal [llength [dict get $figures latch_follower_ma]] 4 "latch followers"
     expect_equal [llength [dict get $figures div2_follower_ma]] 4 "divider followers"
+    expect_equal [llength [dict get $figures and2_swing_mv]] 4 "AND gate swings"
+    expect_equal [llength [dict get $figures and2_follower_ma]] 4 "AND gate followers"
     expect_equal [one $figures walk_s00] 2.5000000000e+00 "sweep point of s00"
     expect_equal [one $figures walk_s10] 1.4500000000e+01 "sweep point of s10"
 }
@@ -611,7 +706,9 @@ check swing_tail/replicas-match-netlists {
     foreach {replica cell device} {xrepb ecl_buf_1 XRCS xrepl ecl_latch_1 XCORE_RCS
                                    xreps ecl_div2_1 XSLAVE_RCS xrepm ecl_div2_1 XMASTER_RCS
                                    xrfl1 ecl_latch_1 XEF_RSER1 xrfl2 ecl_latch_1 XEF_RSER2
-                                   xrfd1 ecl_div2_1 XEF_RSER1 xrfd2 ecl_div2_1 XEF_RSER2} {
+                                   xrfd1 ecl_div2_1 XEF_RSER1 xrfd2 ecl_div2_1 XEF_RSER2
+                                   xrepa ecl_and2_1 XGATE_RCS
+                                   xrfa1 ecl_and2_1 XEF_RSER1 xrfa2 ecl_and2_1 XEF_RSER2} {
         if {![regexp -line "^$replica\\s.*rppd (w=\\S+ l=\\S+)\\s*\$" $deck -> drawn]} {
             error "no replica $replica in the deck"
         }

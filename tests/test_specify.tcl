@@ -34,13 +34,18 @@ proc variant {slug args} {
     return [edited_copy [case_path rise_first] rise_first.lib [work_path specify $slug.lib] $slug $args]
 }
 
-# A number of the committed typical library read straight from its text, to
-# hold the reader to it without copying values that change at every
-# characterisation: the pin's capacitance, or row ROW, column COLUMN of the
-# first QUANTITY table under the pin.
+# A number of ecl_buf_1 in the committed typical library read straight from
+# its text, to hold the reader to it without copying values that change at
+# every characterisation: the pin's capacitance, or row ROW, column COLUMN of
+# the first QUANTITY table under the pin.
 proc raw_number {pin what {row 0} {column 0}} {
     variable typical
     set text [read_text $typical]
+    set cell [string first "cell (ecl_buf_1)" $text]
+    if {$cell < 0} {
+        error "no cell ecl_buf_1 in $typical"
+    }
+    set text [string range $text $cell end]
     set start [string first "pin ($pin)" $text]
     if {$start < 0} {
         error "no pin $pin in $typical"
@@ -81,7 +86,7 @@ check specify/read-tt-library {
     expect_equal [dict get $library time_unit] 1ns
     expect_values [dict get $library capacitive_load_unit] {1 pf}
     expect_values [dict get $library thresholds slew_upper_threshold_pct_fall] 80
-    expect_equal [dict keys [dict get $library cells]] {ecl_buf_1 ecl_div2_1 ecl_latch_1}
+    expect_equal [dict keys [dict get $library cells]] {ecl_and2_1 ecl_buf_1 ecl_div2_1 ecl_latch_1}
     expect_values [dict get $library cells ecl_buf_1 area] 495.936
 }
 

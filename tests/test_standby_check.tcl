@@ -14,7 +14,12 @@ check standby/read-good {
     expect_near [dict get $figures standby_buf_na] 0.4347447 1e-9 "buffer standby in nA"
     expect_near [dict get $figures standby_latch_na] 0.637 1e-9 "latch standby in nA"
     expect_near [dict get $figures standby_div2_na] 0.9092525 1e-9 "divider standby in nA"
+    expect_near [dict get $figures standby_and2_na] 0.7129954 1e-9 "AND gate standby in nA"
 }
+
+fails standby/read-no-and2 {
+    standby::read_log [standby_case no_and2]
+} {standby log '*no_and2.out' does not print and2_a}
 
 fails standby/read-no-div2 {
     standby::read_log [standby_case no_div2]
@@ -82,6 +87,28 @@ check standby/judge-div2-just-under {
     standby::judge standby_div2_na 50.0 49.9
 }
 
+fails standby/judge-and2-own-over {
+    standby::judge standby_and2_na 50.05 49.9
+} {standby_and2_na: the own run gives 50.05, over the limit of 50}
+
+fails standby/judge-and2-signoff-over {
+    standby::judge standby_and2_na 49.9 50.05
+} {standby_and2_na: signoff gives 50.05, over the limit of 50}
+
+check standby/judge-and2-just-under {
+    standby::judge standby_and2_na 49.9 50.0
+    standby::judge standby_and2_na 50.0 49.9
+}
+
+# The AND gate's own and signoff figures 10.1 % apart, in both orders.
+fails standby/judge-and2-apart-own-low {
+    standby::judge standby_and2_na 0.6410 0.7130
+} {standby_and2_na: the own run gives 0.641 and signoff 0.713, more than 10 % apart}
+
+fails standby/judge-and2-apart-own-high {
+    standby::judge standby_and2_na 0.7130 0.6410
+} {standby_and2_na: the own run gives 0.713 and signoff 0.641, more than 10 % apart}
+
 fails standby/judge-buf-over {
     standby::judge standby_buf_na 49.9 50.5
 } {standby_buf_na: signoff gives 50.5, over the limit of 50}
@@ -99,6 +126,7 @@ foreach {config corner} {ecl.toml tt ecl_corners.toml hot} {
         expect_match "*standby_buf_na: own*" $text
         expect_match "*standby_latch_na: own*" $text
         expect_match "*standby_div2_na: own*" $text
+        expect_match "*standby_and2_na: own*" $text
     }} $config $corner]
 }
 

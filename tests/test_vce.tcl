@@ -515,3 +515,81 @@ check vce/command-line-feed {
 fails vce/command-line-feed-needs-value {
     exec [info nameofexecutable] [repo_path bench vce.tcl] [log_path fed_pair] -feed
 } {vce.tcl: -feed needs a value*}
+
+# ---- dummy HBT under a lower collector --------------------------------------------
+
+# q1,q2 hang on qc1 and the dummy qz on qc2. qz carries the bleed in s1,
+# where its Vce of 0.30 V is the least of all, and is on in s2 and s3.
+set dummy_feeds {qc1=q1,q2 qc2=qz}
+
+proc by_dummy {name args} {
+    variable dummy_feeds
+    set found [vce::read_log [log_path $name] {vce vbe}]
+    return [vce::reduce $found {q1 q2} {} 0.6 qt $dummy_feeds {*}$args]
+}
+
+foreach {order least greatest} {first s2 s3 second s3 s2} {
+    check vce/dummy-picks-$order [list apply {{order least greatest} {
+        expect_picks [by_dummy dummy_$order qz] [list \
+            vce_dummy_on_min  0.44  "qz $least" \
+            vce_dummy_on_max  0.47  "qz $greatest" \
+            vce_on_min        0.48  "qt s2" \
+            vce_upper_on_min  0.45  "q1 s1" \
+            vce_tail_min      0.48  "qt s2" \
+            vce_max           0.90  "qc1 s1"]
+    } ::tests::test_vce} $order $least $greatest]
+}
+
+# Left out of the dummies, qz sets the least on-state Vce.
+check vce/dummy-not-given {
+    set result [by_dummy dummy_first]
+    expect_pick $result vce_on_min 0.44 "qz s2"
+    expect_true {![dict exists $result vce_dummy_on_min]} "no vce_dummy_on_min"
+    expect_true {![dict exists $result vce_dummy_on_max]} "no vce_dummy_on_max"
+}
+
+# Not fed, the bleed state s1 counts as on and sets the least.
+check vce/dummy-unfed-counts-bleed {
+    set found [vce::read_log [log_path dummy_first] {vce vbe}]
+    set result [vce::reduce $found {q1 q2} {} 0.6 qt {qc1=q1,q2} qz]
+    expect_pick $result vce_dummy_on_min 0.30 "qz s1"
+    expect_pick $result vce_dummy_on_max 0.47 "qz s3"
+}
+
+fails vce/dummy-not-in-run {
+    by_dummy dummy_first qy
+} {dummy device qy is not in the run}
+
+fails vce/dummy-also-upper {
+    set found [vce::read_log [log_path dummy_first] {vce vbe}]
+    vce::reduce $found {q1 q2 qz} {} 0.6 qt {qc1=q1,q2 qc2=qz} qz
+} {device qz is given both as upper pair and as dummy}
+
+# With every Vbe of qc2 at 80 mV, qz is fed by a device that is never on.
+fails vce/dummy-never-on {
+    variable dummy_feeds
+    set found [vce::read_log [tail_off dummy_first qc2 dummy_off] {vce vbe}]
+    vce::reduce $found {q1 q2} {} 0.6 qt $dummy_feeds qz
+} {dummy device qz is on in no state}
+
+check vce/command-line-dummy {
+    set text [exec [info nameofexecutable] [repo_path bench vce.tcl] -upper q1,q2 -dummy qz -tail qt \
+        -feed qc1=q1,q2 -feed qc2=qz -on-vbe 0.6 [log_path dummy_second]]
+    set lines [split $text \n]
+    foreach line {
+        "* vce_dummy_on_min from qz s3"  "vce_dummy_on_min = 0.44"
+        "* vce_dummy_on_max from qz s2"  "vce_dummy_on_max = 0.47"
+        "* vce_on_min from qt s2"        "vce_on_min = 0.48"
+    } {
+        expect_contains $line $lines "vce.tcl output"
+    }
+}
+
+fails vce/command-line-dummy-needs-value {
+    exec [info nameofexecutable] [repo_path bench vce.tcl] [log_path dummy_first] -dummy
+} {vce.tcl: -dummy needs a value*}
+
+fails vce/command-line-dummy-garbled {
+    exec [info nameofexecutable] [repo_path bench vce.tcl] -upper q1,q2 -dummy qz,,qt -tail qt \
+        -feed qc1=q1,q2 -feed qc2=qz -on-vbe 0.6 [log_path dummy_first]
+} {vce.tcl: dummy '' is not a device name*}

@@ -10,5 +10,6 @@ set edits {
     standby_buf_na   {standby u}       50.5e-9
     standby_latch_na {standby l}       50.5e-9
     standby_div2_na  {standby d}       50.5e-9
+    standby_and2_na  {standby a}       50.5e-9
     clamp_kohm       clamp_v           0.101
 }

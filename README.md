@@ -9,9 +9,11 @@ carries VCS and VREF by abutment. The specification is doc/spec.rst.
 
 Each cell is described once, in a Tcl source under cells/. A source can
 place a core from cells/core/, a block of devices and wiring drawn once and
-shared by the cells that place it (ecl_latch_1 places the latch core and
-the clock follower core, and ecl_div2_1 places the latch core twice). The
-flow in tcl/ writes its SPICE netlist from that source, draws its layout in Magic (npn13G2
+shared by the cells that place it. ecl_latch_1 places the latch core and
+the follower core, ecl_div2_1 places the latch core twice, and ecl_and2_1
+places the follower core and the lower core (lower pair, bleed and tail),
+which the latch core takes in with `inline`, keeping its own device names.
+The flow in tcl/ writes its SPICE netlist from that source, draws its layout in Magic (npn13G2
 from the kit's SG13_dev PCell through KLayout, resistors, taps and vias from
 Magic's generators), and writes GDS and LEF. The characteriser in char/ runs
 ngspice on the netlist that `signoff extract` writes and gives Liberty at tt
@@ -65,6 +67,7 @@ The cells built so far are listed below.
 | ecl_buf_1   | Y = A                                 | 41    | 19.68 × 25.20  |
 | ecl_latch_1 | Q = D while CK = 1, held while CK = 0 | 100   | 48.00 × 25.20  |
 | ecl_div2_1  | Q toggles on each rising CK, no reset | 160   | 76.80 × 25.20  |
+| ecl_and2_1  | Y = A & B, B on the lower level       | 100   | 48.00 × 25.20  |
 
 ## Run time
 
