@@ -705,6 +705,26 @@ proc jeml::datasheet::logic_lines {cell_name data lib_dir out kit fixture} {
     return $lines
 }
 
+# The table of the tail, follower and standby currents of CELL_NAME at each
+# corner from the bench figures BENCH, read from BENCH_PATH.
+proc jeml::datasheet::bench_table {bench bench_path cell_name} {
+    variable corners
+    variable bench_figures
+    set rows [list {Figure Corner Value Unit Run}]
+    dict for {figure label} $bench_figures {
+        set units {}
+        foreach corner $corners {
+            lassign [bench_figure $bench $bench_path $cell_name $figure $corner] value unit run
+            lappend rows [list $label $corner [format %#.3g $value] $unit $run]
+            lappend units $unit
+        }
+        if {[llength [lsort -unique $units]] != 1} {
+            error "bench figures file '$bench_path' gives $figure of $cell_name in [join [lsort -unique $units] { and }]"
+        }
+    }
+    return [table $rows [fit $rows {22 8 8 6 6}]]
+}
+
 # ---- series-gated cells ---------------------------------------------------------------
 
 proc jeml::datasheet::gate_lines {cell_name data lib_dir out kit bench_path fixture} {
@@ -712,7 +732,6 @@ proc jeml::datasheet::gate_lines {cell_name data lib_dir out kit bench_path fixt
     variable input_slew
     variable fanouts
     variable gate_sheets
-    variable bench_figures
     variable kit_library
 
     set bench [read_bench $bench_path]
@@ -745,19 +764,7 @@ proc jeml::datasheet::gate_lines {cell_name data lib_dir out kit bench_path fixt
         standby current with PD asserted are measured by the project's benches, as listed below.\
         The follower current is read in the swing_tail testbench on a replica of the follower's\
         Rser, and the least and greatest readings over the input states are listed."]
-    set rows [list {Figure Corner Value Unit Run}]
-    dict for {figure label} $bench_figures {
-        set units {}
-        foreach corner $corners {
-            lassign [bench_figure $bench $bench_path $cell_name $figure $corner] value unit run
-            lappend rows [list $label $corner [format %#.3g $value] $unit $run]
-            lappend units $unit
-        }
-        if {[llength [lsort -unique $units]] != 1} {
-            error "bench figures file '$bench_path' gives $figure of $cell_name in [join [lsort -unique $units] { and }]"
-        }
-    }
-    lappend lines [table $rows [fit $rows {22 8 8 6 6}]]
+    lappend lines [bench_table $bench $bench_path $cell_name]
     lappend lines ""
 
     lappend lines {*}[pin_lines 2 $data $inputs]
@@ -909,7 +916,6 @@ proc jeml::datasheet::latch_lines {cell_name data out kit bench_path fixture} {
     variable fanouts
     variable kit_cells
     variable kit_library
-    variable bench_figures
 
     set bench [read_bench $bench_path]
     set cell [dict get $data tt cell]
@@ -953,19 +959,7 @@ proc jeml::datasheet::latch_lines {cell_name data out kit bench_path fixture} {
         The follower current is read in the swing_tail testbench on a replica of the follower's\
         Rser, whose two ends are held at the voltages of the drawn Rser. Each follower is read\
         with $enable high and low, and the least and greatest readings are listed."]
-    set rows [list {Figure Corner Value Unit Run}]
-    dict for {figure label} $bench_figures {
-        set units {}
-        foreach corner $corners {
-            lassign [bench_figure $bench $bench_path $cell_name $figure $corner] value unit run
-            lappend rows [list $label $corner [format %#.3g $value] $unit $run]
-            lappend units $unit
-        }
-        if {[llength [lsort -unique $units]] != 1} {
-            error "bench figures file '$bench_path' gives $figure of $cell_name in [join [lsort -unique $units] { and }]"
-        }
-    }
-    lappend lines [table $rows [fit $rows {22 8 8 6 6}]]
+    lappend lines [bench_table $bench $bench_path $cell_name]
     lappend lines ""
 
     lappend lines {*}[pin_lines 2 $data $inputs]

@@ -138,3 +138,52 @@ top toggle rate passed.
 | per side (5.0 to 7.9 mV), 7 to 12 % of |          | for every cell that places the latch |                                        |
 | the budget.                            |          | core.                                |                                        |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
+
+3. AND/NAND Gate
+================
+
+A review of ecl_and2_1 as built, given the plan, its review and the issue
+that asked for the cell, worked cases through it in its own ngspice runs on
+the extracted ecl_and2_1 and ecl_bias_1 at tt, ss, cold and hot. It found one
+medium and four low failing cases, listed below. Breakdown over the four
+input states and four corners (largest powered Vce 1.263 V at hot), the
+dummy at hot (0.357 V on), PD assertion and release at hot, standby, fan-out
+of eight, inputs held at VCC by a powered-down row, and the edge's history
+(B to Y spread 0.5 ps over 0.2 to 20 ns of B held still, thermal) passed.
+
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| Failing case                           | Severity | Fix or reason for none               | Test or run that covers it             |
++========================================+==========+======================================+========================================+
+| The bleed of the lower core lands on Y | medium   | None yet. A chain of about 100 kΩ    | pending: jeml:tool:noise_margin (the   |
+| through the dummy near V_IH of A, so   |          | (1.6 µA) cut the loss to 1.8 mV in   | bleed term per side for every cell     |
+| the high-side noise margin of A to Y   |          | the review's run, but the chain is   | that places the lower core) and        |
+| is 84.4 mV against 91.9 mV with the    |          | the latch's as well, where section   | jeml:spec:holding_swing.               |
+| chain left out at tt (61.0 against     |          | 10.1 of the spec sets its size for   |                                        |
+| 68.6 mV at ss), past the plan's 5 mV   |          | the opening edge, so the size is     |                                        |
+| tolerance. B to Y loses 2.7 to 3.1 mV. |          | settled with the holding-swing row.  |                                        |
+| Y high moves by up to 6 mV with the    |          | The budget sheet takes the term from |                                        |
+| input state.                           |          | the cell.                            |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| The idle dummy (A = 0, B = 1) and the  | low      | They carry only the bleed with Vbc = | Rows and2_vce_* of signoff/ecl.toml    |
+| idle upper device (A = 0, B = 0) stand |          | Vs, as the idle upper pair of the    | and signoff/ecl_corners.toml; vce.tcl  |
+| at Vbe(I_B) − Vs, 0.19 V at hot to     |          | latch does, so they take no new      | counts them off with -feed. The spec,  |
+| 0.35 V at cold, under the dummy's row  |          | stress. Both are stated exceptions,  | section 6.1, gives the figures.        |
+| of the headroom table.                 |          | and the spec states the figure.      |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| The two-level tail dips to 0.222 V Vce | low      | None. The dip lasts the input        | Not benched: the Vce benches are DC.   |
+| at cold during each B crossing (tail   |          | crossing, as in every two-level      | The B to Y delay at cold was 15.4 to   |
+| current −6 %), and to 0.05 V with both |          | cell, and B to Y moved by under      | 15.8 ps in the review's run.           |
+| B pins held low, an illegal state.     |          | 0.5 ps. Both B pins low is not a     |                                        |
+|                                        |          | legal input.                         |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| An input tied to VEE puts 1.65 V (tt)  | low      | Section 5.1 of the spec forbids      | pending: jeml:cell:ecl_tie_1           |
+| to 1.86 V (hot) of reverse Vbe on the  |          | inputs tied to VEE or VCC and takes  |                                        |
+| upper device, past BVEBO. This holds   |          | constants from the tie cell.         |                                        |
+| for every cell of the library.         |          |                                      |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| VREF was 5.1 mV under VCC − 200 mV at  | low      | None. The bias rows hold VREF to the | Row bias_vref_error of                 |
+| tt in the review's benches, which load |          | middle of a drawn buffer's swing     | signoff/ecl.toml and                   |
+| the VREF track with base currents      |          | (408 mV at tt), not to the nominal   | bias_vref_error_hot of                 |
+| only.                                  |          | 400 mV. The CI run of e1c27f8 read   | signoff/ecl_corners.toml.              |
+|                                        |          | −1.03 mV at tt and 1.47 mV at ss.    |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+

@@ -102,16 +102,15 @@ check char-hand/leakage {
     expect_near [expr {$leakage / $hand}] 1.0 0.05 "leakage over VCC times V_R / Rcs ([format %.4g $leakage] against [format %.4g $hand] nW)"
 }
 
-# The latch draws its tail and two followers at half the tail current each,
-# all from VCC, in every state, held or open.
-check char-hand/latch-leakage {
+# Every leakage state of CELL within 5 % of VCC times 2 V_R over Rcs: one
+# tail and two followers at half the tail current each, all from VCC.
+proc expect_two_level_leakage {cell count} {
     variable vcc
     variable rcs
     variable v_r
-    set cell [tt_cell ecl_latch_1]
     set hand [expr {$vcc * 2 * $v_r / $rcs * 1e9}]
-    set states [dict get $cell leakage_power]
-    expect_equal [llength $states] 6 "leakage states"
+    set states [dict get [tt_cell $cell] leakage_power]
+    expect_equal [llength $states] $count "leakage states"
     foreach state $states {
         set value [dict get $state value]
         expect_near [expr {$value / $hand}] 1.0 0.05 \
@@ -119,21 +118,15 @@ check char-hand/latch-leakage {
     }
 }
 
+# The latch draws them in every state, held or open.
+check char-hand/latch-leakage {
+    expect_two_level_leakage ecl_latch_1 6
+}
+
 # ecl_and2_1 draws the latch's currents, one tail and two followers, in each
 # of its four states.
 check char-hand/and2-leakage {
-    variable vcc
-    variable rcs
-    variable v_r
-    set cell [tt_cell ecl_and2_1]
-    set hand [expr {$vcc * 2 * $v_r / $rcs * 1e9}]
-    set states [dict get $cell leakage_power]
-    expect_equal [llength $states] 4 "leakage states"
-    foreach state $states {
-        set value [dict get $state value]
-        expect_near [expr {$value / $hand}] 1.0 0.05 \
-            "leakage [dict get $state when] over 2 VCC V_R / Rcs ([format %.4g $value] against [format %.4g $hand] nW)"
-    }
+    expect_two_level_leakage ecl_and2_1 4
 }
 
 # ---- simulation ------------------------------------------------------------------
@@ -308,29 +301,38 @@ proc node_wiring {path node partner} {
 variable emitter_devices [expr {2 * 1.08 + (0.59 + 0.36) + 1.02}]
 variable emitter_lift    0.14
 
+# Holds the RELATED to OUTPUT delay of CELL at 80 fF and the sharpest slew to
+# the hand figures: NODE_DEVICES plus the extracted wiring of OUTPUT (across
+# to PARTNER) charged through Rc for the released edge, and the pulled edge
+# later by EMITTER_DEVICES plus the wiring of EMITTERS brought down by
+# emitter_lift at the tail current.
+proc expect_two_level_edge {cell output partner related node_devices emitters emitter_devices} {
+    variable rc
+    variable rcs
+    variable v_r
+    variable latch_switching
+    variable emitter_lift
+    variable close
+    set extracted [repo_path build extracted $cell.spice]
+    set node [expr {$node_devices + [node_wiring $extracted $output $partner]}]
+    set emitter_node [expr {$emitter_devices + [node_wiring $extracted $emitters {}]}]
+    set tau [expr {$rc * (80.0 + $node) * 1e-15}]
+    set released [expr {log(2) * $tau + $latch_switching * 1e-12}]
+    set pulled [expr {$released + $emitter_node * 1e-15 * $emitter_lift / ($v_r / $rcs)}]
+    set table_cell [tt_cell $cell]
+    foreach {quantity hand} [list cell_rise $released cell_fall $pulled] {
+        set delay [expr {[jeml::libread::lookup [arc_table $table_cell $output $related $quantity] 0.010 0.080] * 1e-9}]
+        expect_near [expr {$delay / $hand}] 1.0 $close "$related to $output $quantity over hand ([format %.2f [expr {$delay * 1e12}]] against [format %.2f [expr {$hand * 1e12}]] ps)"
+    }
+}
+
 # At the largest load the opening edge is the load resistor charging (Q
 # released) or the tail discharging (Q pulled) the node, ln 2 time
 # constants either way, after the follower and both pairs have switched.
 check char-hand/latch-ck-to-q-at-80ff {
-    variable rc
-    variable rcs
-    variable v_r
     variable latch_devices
-    variable latch_switching
     variable emitter_devices
-    variable emitter_lift
-    variable close
-    set extracted [repo_path build extracted ecl_latch_1.spice]
-    set node [expr {$latch_devices + [node_wiring $extracted Q Q_N]}]
-    set emitters [expr {$emitter_devices + [node_wiring $extracted core_ed {}]}]
-    set tau [expr {$rc * (80.0 + $node) * 1e-15}]
-    set released [expr {log(2) * $tau + $latch_switching * 1e-12}]
-    set pulled [expr {$released + $emitters * 1e-15 * $emitter_lift / ($v_r / $rcs)}]
-    set cell [tt_cell ecl_latch_1]
-    foreach {quantity hand} [list cell_rise $released cell_fall $pulled] {
-        set delay [expr {[jeml::libread::lookup [arc_table $cell Q CK $quantity] 0.010 0.080] * 1e-9}]
-        expect_near [expr {$delay / $hand}] 1.0 $close "CK to Q $quantity over hand ([format %.2f [expr {$delay * 1e12}]] against [format %.2f [expr {$hand * 1e12}]] ps)"
-    }
+    expect_two_level_edge ecl_latch_1 Q Q_N CK $latch_devices core_ed $emitter_devices
 }
 
 # ---- and2: lower-level edge --------------------------------------------------------
@@ -351,25 +353,9 @@ variable dummy_devices [expr {1.08 + (0.59 + 0.36) + 1.02}]
 # falling B pulls Y through the dummy, whose emitter first comes down from
 # where the bleed holds it, as the latch's data emitters do.
 check char-hand/and2-b-to-y-at-80ff {
-    variable rc
-    variable rcs
-    variable v_r
     variable and2_devices
     variable dummy_devices
-    variable latch_switching
-    variable emitter_lift
-    variable close
-    set extracted [repo_path build extracted ecl_and2_1.spice]
-    set node [expr {$and2_devices + [node_wiring $extracted Y Y_N]}]
-    set emitters [expr {$dummy_devices + [node_wiring $extracted ez {}]}]
-    set tau [expr {$rc * (80.0 + $node) * 1e-15}]
-    set released [expr {log(2) * $tau + $latch_switching * 1e-12}]
-    set pulled [expr {$released + $emitters * 1e-15 * $emitter_lift / ($v_r / $rcs)}]
-    set cell [tt_cell ecl_and2_1]
-    foreach {quantity hand} [list cell_rise $released cell_fall $pulled] {
-        set delay [expr {[jeml::libread::lookup [arc_table $cell Y B $quantity] 0.010 0.080] * 1e-9}]
-        expect_near [expr {$delay / $hand}] 1.0 $close "B to Y $quantity over hand ([format %.2f [expr {$delay * 1e12}]] against [format %.2f [expr {$hand * 1e12}]] ps)"
-    }
+    expect_two_level_edge ecl_and2_1 Y Y_N B $and2_devices ez $dummy_devices
 }
 
 # At a light load the pulled edge of Y is the faster, as in ecl_buf_1, so

@@ -399,10 +399,12 @@ proc deck_loop {path {prefix {}}} {
     error "no foreach over the devices in '$path'"
 }
 
-check div2_bench/vce-deck-covers-netlist {
-    set pins {CK ck CK_N ck_n Q q Q_N q_n VCC vcc VEE vee VCS vcs VREF vref}
-    set lets [deck_lets [repo_path bench vce_div2.sp]]
-    set hbts [hbt_nodes ecl_div2_1]
+# Every HBT of CELL has its vce_ and vbe_ lets in the Vce DECK, between the
+# deck nets that PINS give its ports, and the deck's state loop runs over
+# every one of them.
+proc expect_vce_deck_covers {deck cell pins} {
+    set lets [deck_lets [repo_path bench $deck]]
+    set hbts [hbt_nodes $cell]
     dict for {device nodes} $hbts {
         foreach {quantity from} {vce c vbe b} {
             set want "v([deck_net [dict get $nodes $from] $pins xdut])-v([deck_net [dict get $nodes e] $pins xdut])"
@@ -412,53 +414,39 @@ check div2_bench/vce-deck-covers-netlist {
             expect_equal [dict get $lets ${quantity}_$device] $want "${quantity}_$device"
         }
     }
-    expect_equal [lsort [deck_loop [repo_path bench vce_div2.sp]]] [lsort [dict keys $hbts]] "devices of the state loop"
+    expect_equal [lsort [deck_loop [repo_path bench $deck]]] [lsort [dict keys $hbts]] "devices of the state loop"
+}
+
+# The same for the instance INSTANCE of CELL in bias_cycle.sp, whose lets and
+# loop names carry PREFIX.
+proc expect_bias_cycle_covers {cell pins instance prefix} {
+    set lets [deck_lets [repo_path bench bias_cycle.sp]]
+    set hbts [hbt_nodes $cell]
+    dict for {device nodes} $hbts {
+        set want "v([deck_net [dict get $nodes c] $pins $instance])-v([deck_net [dict get $nodes e] $pins $instance])"
+        if {![dict exists $lets vce_$prefix$device]} {
+            error "the deck has no vce_$prefix$device"
+        }
+        expect_equal [dict get $lets vce_$prefix$device] $want "vce_$prefix$device"
+    }
+    set want [lsort [lmap device [dict keys $hbts] {string cat $prefix $device}]]
+    expect_equal [lsort [deck_loop [repo_path bench bias_cycle.sp] $prefix]] $want "devices of the loop of $instance"
+}
+
+check div2_bench/vce-deck-covers-netlist {
+    expect_vce_deck_covers vce_div2.sp ecl_div2_1 {CK ck CK_N ck_n Q q Q_N q_n VCC vcc VEE vee VCS vcs VREF vref}
 }
 
 check div2_bench/bias-cycle-deck-covers-netlist {
-    set pins {CK a CK_N a_n Q q2 Q_N q2_n VCC vcc_d VEE vee VCS vcs VREF vref}
-    set lets [deck_lets [repo_path bench bias_cycle.sp]]
-    set hbts [hbt_nodes ecl_div2_1]
-    dict for {device nodes} $hbts {
-        set want "v([deck_net [dict get $nodes c] $pins xdiv])-v([deck_net [dict get $nodes e] $pins xdiv])"
-        if {![dict exists $lets vce_d_$device]} {
-            error "the deck has no vce_d_$device"
-        }
-        expect_equal [dict get $lets vce_d_$device] $want "vce_d_$device"
-    }
-    set want [lsort [lmap device [dict keys $hbts] {string cat d_ $device}]]
-    expect_equal [lsort [deck_loop [repo_path bench bias_cycle.sp] d_]] $want "devices of the divider's loop"
+    expect_bias_cycle_covers ecl_div2_1 {CK a CK_N a_n Q q2 Q_N q2_n VCC vcc_d VEE vee VCS vcs VREF vref} xdiv d_
 }
 
 check and2_bench/vce-deck-covers-netlist {
-    set pins {A a A_N a_n B b B_N b_n Y y Y_N y_n VCC vcc VEE vee VCS vcs VREF vref}
-    set lets [deck_lets [repo_path bench vce_and2.sp]]
-    set hbts [hbt_nodes ecl_and2_1]
-    dict for {device nodes} $hbts {
-        foreach {quantity from} {vce c vbe b} {
-            set want "v([deck_net [dict get $nodes $from] $pins xdut])-v([deck_net [dict get $nodes e] $pins xdut])"
-            if {![dict exists $lets ${quantity}_$device]} {
-                error "the deck has no ${quantity}_$device"
-            }
-            expect_equal [dict get $lets ${quantity}_$device] $want "${quantity}_$device"
-        }
-    }
-    expect_equal [lsort [deck_loop [repo_path bench vce_and2.sp]]] [lsort [dict keys $hbts]] "devices of the state loop"
+    expect_vce_deck_covers vce_and2.sp ecl_and2_1 {A a A_N a_n B b B_N b_n Y y Y_N y_n VCC vcc VEE vee VCS vcs VREF vref}
 }
 
 check and2_bench/bias-cycle-deck-covers-netlist {
-    set pins {A a A_N a_n B a B_N a_n Y y3 Y_N y3_n VCC vcc_a VEE vee VCS vcs VREF vref}
-    set lets [deck_lets [repo_path bench bias_cycle.sp]]
-    set hbts [hbt_nodes ecl_and2_1]
-    dict for {device nodes} $hbts {
-        set want "v([deck_net [dict get $nodes c] $pins xand])-v([deck_net [dict get $nodes e] $pins xand])"
-        if {![dict exists $lets vce_a_$device]} {
-            error "the deck has no vce_a_$device"
-        }
-        expect_equal [dict get $lets vce_a_$device] $want "vce_a_$device"
-    }
-    set want [lsort [lmap device [dict keys $hbts] {string cat a_ $device}]]
-    expect_equal [lsort [deck_loop [repo_path bench bias_cycle.sp] a_]] $want "devices of the AND gate's loop"
+    expect_bias_cycle_covers ecl_and2_1 {A a A_N a_n B a B_N a_n Y y3 Y_N y3_n VCC vcc_a VEE vee VCS vcs VREF vref} xand a_
 }
 
 # ---- divider walk ----------------------------------------------------------------

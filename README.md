@@ -72,22 +72,23 @@ The cells built so far are listed below.
 ## Run time
 
 CI prints the wall time of every step. The figures below are from a run of
-`.ci/run` on a clean clone of the commit that starts transients from shared
-operating points (e752e10, 2026-12-20, 8 cores, 1071 s in all).
+`.ci/run` on a clean clone of the commit that added ecl_and2_1 (e1c27f8,
+2026-12-20, 8 cores, 1363 s in all). A design review ran ngspice beside it
+on the same machine.
 
 | Step                                   | Time (s) |
 |----------------------------------------|----------|
-| build                                  | 45       |
-| characterise                           | 241      |
-| routed block                           | 86       |
-| own tests (1078 cases)                 | 427      |
+| build                                  | 68       |
+| characterise                           | 311      |
+| routed block                           | 106      |
+| own tests (1132 cases)                 | 552      |
 | block check                            | 5        |
-| `signoff run signoff/ecl.toml`         | 235      |
+| `signoff run signoff/ecl.toml`         | 289      |
 | bench figures against the run          | 0        |
-| `signoff run signoff/ecl_corners.toml` | 31       |
+| `signoff run signoff/ecl_corners.toml` | 30       |
 
 The routed block runs the flow with NUM_CORES = 2, and the flow's own steps
-report 74 core-seconds of CPU time in that run (`block flow cpu`), against a
+report 106 core-seconds of CPU time in that run (`block flow cpu`), against a
 budget of 8 core-minutes. The toggle bench of signoff/ecl.toml runs about 20
 ngspice runs a corner, three at a time.
 
@@ -100,11 +101,13 @@ as below.
 
 | Cell        | ngspice runs | CPU time (core-s) | Budget (core-s) |
 |-------------|--------------|-------------------|-----------------|
-| ecl_buf_1   | 14           | 51.7              | 90              |
-| ecl_latch_1 | 140          | 522.2             | 240, over       |
-| ecl_div2_1  | 62           | 142.0             | 240             |
+| ecl_buf_1   | 14           | 66.6              | 90              |
+| ecl_latch_1 | 140          | 613.8             | 240, over       |
+| ecl_div2_1  | 62           | 170.6             | 240             |
+| ecl_and2_1  | 26           | 168.4             | 90, over        |
 
-ecl_latch_1 is over its budget and stands in signoff/pending
-(jeml:char:ecl_latch_1_cost). Its transients start from shared operating
-points (doc/spec.rst, section 13), and each of its about 500 transients
-still costs about a second, most of it in the fixture's ecl_bias_1.
+ecl_latch_1 and ecl_and2_1 are over their budgets and stand in
+signoff/pending (jeml:char:ecl_latch_1_cost and jeml:char:ecl_and2_1_cost).
+Their transients start from shared operating points (doc/spec.rst, section
+13), and each transient still costs about a second, most of it in the
+fixture's ecl_bias_1.
