@@ -72,23 +72,22 @@ The cells built so far are listed below.
 ## Run time
 
 CI prints the wall time of every step. The figures below are from a run of
-`.ci/run` on a clean clone of the commit that added ecl_and2_1 (e1c27f8,
-2026-12-20, 8 cores, 1363 s in all). A design review ran ngspice beside it
-on the same machine.
+`.ci/run` on a clean clone of the commit that recorded the review of
+ecl_and2_1 (a738cea, 2026-12-20, 8 cores, 1129 s in all).
 
 | Step                                   | Time (s) |
 |----------------------------------------|----------|
-| build                                  | 68       |
-| characterise                           | 311      |
-| routed block                           | 106      |
-| own tests (1132 cases)                 | 552      |
+| build                                  | 73       |
+| characterise                           | 224      |
+| routed block                           | 69       |
+| own tests (1132 cases)                 | 455      |
 | block check                            | 5        |
-| `signoff run signoff/ecl.toml`         | 289      |
+| `signoff run signoff/ecl.toml`         | 270      |
 | bench figures against the run          | 0        |
-| `signoff run signoff/ecl_corners.toml` | 30       |
+| `signoff run signoff/ecl_corners.toml` | 32       |
 
 The routed block runs the flow with NUM_CORES = 2, and the flow's own steps
-report 106 core-seconds of CPU time in that run (`block flow cpu`), against a
+report 64 core-seconds of CPU time in that run (`block flow cpu`), against a
 budget of 8 core-minutes. The toggle bench of signoff/ecl.toml runs about 20
 ngspice runs a corner, three at a time.
 
@@ -101,10 +100,10 @@ as below.
 
 | Cell        | ngspice runs | CPU time (core-s) | Budget (core-s) |
 |-------------|--------------|-------------------|-----------------|
-| ecl_buf_1   | 14           | 66.6              | 90              |
-| ecl_latch_1 | 140          | 613.8             | 240, over       |
-| ecl_div2_1  | 62           | 170.6             | 240             |
-| ecl_and2_1  | 26           | 168.4             | 90, over        |
+| ecl_buf_1   | 14           | 58.7              | 90              |
+| ecl_latch_1 | 140          | 458.6             | 240, over       |
+| ecl_div2_1  | 62           | 133.0             | 240             |
+| ecl_and2_1  | 26           | 143.8             | 90, over        |
 
 ecl_latch_1 and ecl_and2_1 are over their budgets and stand in
 signoff/pending (jeml:char:ecl_latch_1_cost and jeml:char:ecl_and2_1_cost).
