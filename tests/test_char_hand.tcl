@@ -180,40 +180,37 @@ proc one_output_run {cell input side output} {
     return [list [jeml::char::measure_run $run $setup $corner] $load]
 }
 
+# Runs CELL with INPUT switching, the other inputs at SIDE and the load on
+# OUTPUT alone, and holds the rising and falling edge energies of OUTPUT to
+# +VCC C Vs and -VCC C Vs.
+proc expect_one_output_energy {cell input side output} {
+    variable vcc
+    variable swing
+    lassign [one_output_run $cell $input $side $output] figures load
+    set hand [expr {$vcc * $load * $swing}]
+    expect_near [expr {[dict get $figures $output rise energy] / $hand}] 1.0 0.15 "rising $output over VCC C Vs"
+    expect_near [expr {[dict get $figures $output fall energy] / -$hand}] 1.0 0.15 "falling $output over -VCC C Vs"
+}
+
 # Second simulation with the load on Y alone. A rising Y takes C times Vs
 # more charge from VCC through its load resistor, and a falling Y gives the
 # same charge to the tail in place of VCC, so the edges draw +VCC C Vs and
 # -VCC C Vs beyond the static power. With both outputs loaded, as in the
 # Liberty tables, the two cancel.
 check char-hand/energy-one-output {
-    variable vcc
-    variable swing
-    lassign [one_output_run ecl_buf_1 A {} Y] figures load
-    set hand [expr {$vcc * $load * $swing}]
-    expect_near [expr {[dict get $figures Y rise energy] / $hand}] 1.0 0.15 "rising Y over VCC C Vs"
-    expect_near [expr {[dict get $figures Y fall energy] / -$hand}] 1.0 0.15 "falling Y over -VCC C Vs"
+    expect_one_output_energy ecl_buf_1 A {} Y
 }
 
 # The same for ecl_latch_1 open (CK high), D switching and the load on Q
 # alone: the latch's data edges are a CML pair's edges.
 check char-hand/latch-energy-one-output {
-    variable vcc
-    variable swing
-    lassign [one_output_run ecl_latch_1 D {CK 1} Q] figures load
-    set hand [expr {$vcc * $load * $swing}]
-    expect_near [expr {[dict get $figures Q rise energy] / $hand}] 1.0 0.15 "rising Q over VCC C Vs"
-    expect_near [expr {[dict get $figures Q fall energy] / -$hand}] 1.0 0.15 "falling Q over -VCC C Vs"
+    expect_one_output_energy ecl_latch_1 D {CK 1} Q
 }
 
 # The same for ecl_and2_1 with A high and B switching, the load on Y alone:
 # the lower-level edges are a CML pair's edges too.
 check char-hand/and2-energy-one-output {
-    variable vcc
-    variable swing
-    lassign [one_output_run ecl_and2_1 B {A 1} Y] figures load
-    set hand [expr {$vcc * $load * $swing}]
-    expect_near [expr {[dict get $figures Y rise energy] / $hand}] 1.0 0.15 "rising Y over VCC C Vs"
-    expect_near [expr {[dict get $figures Y fall energy] / -$hand}] 1.0 0.15 "falling Y over -VCC C Vs"
+    expect_one_output_energy ecl_and2_1 B {A 1} Y
 }
 
 # ecl_div2_1 with its clock rising and a 40 fF load on Q alone, from the
