@@ -1095,6 +1095,47 @@ proc jeml::datasheet::read_curve {path} {
     return [dict create run [string trim $run] points $points]
 }
 
+# Slowest input slew (ns) that every delay and slew table from CLOCK to
+# OUTPUTS holds at every corner, the least of the tables' last index_1.
+proc jeml::datasheet::slowest_slew {data clock outputs} {
+    variable corners
+    set slowest {}
+    foreach corner $corners {
+        set cell [dict get $data $corner cell]
+        foreach output $outputs {
+            dict for {quantity table} [arc $cell $output $clock] {
+                set last [lindex [dict get $table index_1] end]
+                if {$slowest eq {} || $last < $slowest} {
+                    set slowest $last
+                }
+            }
+        }
+    }
+    if {$slowest eq {}} {
+        error "no delay table from $clock to [join $outputs { or }]"
+    }
+    return $slowest
+}
+
+# Lowest rate (GHz) of a sensitivity curve, at which every corner must divide.
+proc jeml::datasheet::lowest_rate {curve path} {
+    variable corners
+    set rates {}
+    dict for {corner points} [dict get $curve points] {
+        lappend rates {*}[dict keys $points]
+    }
+    set lowest [lindex [lsort -real $rates] 0]
+    foreach corner $corners {
+        if {![dict exists $curve points $corner $lowest]} {
+            error "sensitivity curve '$path' has no $corner point at $lowest GHz"
+        }
+        if {[lindex [dict get $curve points $corner $lowest] 1] eq "none"} {
+            error "sensitivity curve '$path' does not divide at $corner at its lowest rate, $lowest GHz"
+        }
+    }
+    return $lowest
+}
+
 proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options fixture} {
     variable corners
     variable input_slew
@@ -1173,8 +1214,8 @@ proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options fi
         signoff/ecl.toml. The square clock has straight edges of the library's fastest input slew,\
         0.010 ns from 20 % to 80 %, and turns into a triangle above 30 GHz. The sine clock swings\
         each pin over the L0 levels. The claimed rate is the least that a signoff row holds the\
-        cell to at that corner. The self-oscillation rate is that of $follower with $clock and\
-        ${clock}_N held at their balance point."]
+        cell to at that corner, with matched devices. The self-oscillation rate is that of\
+        $follower with $clock and ${clock}_N held at their balance point."]
     set rows [list {Figure Corner Value Unit Run}]
     foreach {figure claim_figure} {square_rate toggle.square_max_ghz sine_rate toggle.sine_max_ghz self_oscillation {}} {
         foreach corner $corners {
@@ -1192,6 +1233,13 @@ proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options fi
     }
     lappend lines [table $rows [fit $rows {22 8 8 6 6}]]
     lappend lines ""
+    set slowest [format %.3f [slowest_slew $data $clock [list $follower $complement]]]
+    set lowest [lowest_rate $curve $curve_path]
+    lappend lines {*}[paragraph "Each edge of $clock must pass between the L0 levels in $slowest ns\
+        (20 % to 80 %) or less, the slowest input slew of the Liberty tables. A sine clock is\
+        specified from $lowest GHz, the lowest rate of the sensitivity curve in section 3. Near\
+        the balance point of its clock the cell oscillates on its own, so a slower edge, or a sine\
+        below $lowest GHz, can toggle it more than once, and the cell then fails to divide."]
 
     # sensitivity
     lappend lines {*}[heading "3. Input Sensitivity"]

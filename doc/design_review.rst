@@ -187,3 +187,19 @@ of eight, inputs held at VCC by a powered-down row, and the edge's history
 | only.                                  |          | 400 mV. The CI run of e1c27f8 read   | signoff/ecl_corners.toml.              |
 |                                        |          | −1.03 mV at tt and 1.47 mV at ss.    |                                        |
 +----------------------------------------+----------+--------------------------------------+----------------------------------------+
+
+4. Conditions of Use
+====================
+
+Ordinary uses that the documents left open were worked through on the
+extracted cells, and gave the case below.
+
++----------------------------------------+----------+--------------------------------------+----------------------------------------+
+| Failing case                           | Severity | Fix or reason for none               | Test or run that covers it             |
++========================================+==========+======================================+========================================+
+| Clocks slower than 0.160 ns or sines   | low      | Stated in the spec, sections 2, 7.1  | Not benched.                           |
+| under 1 GHz toggle ecl_div2_1 twice, a |          | and 11.2.                            |                                        |
+| capacitor on VCS makes the bias loop   |          |                                      |                                        |
+| oscillate, and mismatched dies miss    |          |                                      |                                        |
+| figures.                               |          |                                      |                                        |
++----------------------------------------+----------+--------------------------------------+----------------------------------------+

@@ -14,6 +14,14 @@ check datasheet/committed-equals-generated {
     expect_equal [read_text $out] [read_text [repo_path doc datasheet ecl_buf_1.rst]] "doc/datasheet/ecl_buf_1.rst"
 }
 
+check datasheet/committed-divider-equals-generated {
+    set out [work_path datasheet committed ecl_div2_1.rst]
+    jeml::datasheet::write ecl_div2_1 [repo_path lib] $out [jeml::tools::kit] \
+        [repo_path lib jeml_ecl_bench.csv] \
+        [dict create curves [repo_path doc datasheet] config [repo_path signoff ecl.toml]]
+    expect_equal [read_text $out] [read_text [repo_path doc datasheet ecl_div2_1.rst]] "doc/datasheet/ecl_div2_1.rst"
+}
+
 # The figures files have no [[rebuilt]] entry of their own, so they are held
 # to the same 1 % here.
 check datasheet/figures-rebuilt {
@@ -524,15 +532,18 @@ proc toggle_copy {slug file args} {
 
 # Lines of the divider datasheet, from the committed Liberty and the case
 # folder's bench figures and curve.
-proc toggle_sheet {{folder {}} {config {}}} {
+proc toggle_sheet {{folder {}} {config {}} {lib {}}} {
     if {$folder eq {}} {
         set folder [toggle_folder]
     }
     if {$config eq {}} {
         set config [repo_path signoff ecl.toml]
     }
-    set out [work_path datasheet sheets toggle_[file tail $folder] ecl_div2_1.rst]
-    jeml::datasheet::write ecl_div2_1 [repo_path lib] $out [jeml::tools::kit] \
+    if {$lib eq {}} {
+        set lib [repo_path lib]
+    }
+    set out [work_path datasheet sheets toggle_[file tail $folder]_[file tail $lib] ecl_div2_1.rst]
+    jeml::datasheet::write ecl_div2_1 $lib $out [jeml::tools::kit] \
         [file join $folder bench_figures.csv] [dict create curves $folder config $config]
     return [split [read_text $out] \n]
 }
@@ -568,6 +579,54 @@ check datasheet/toggle-curve {
     expect_match "*the run 'case run C'.*" [join $lines " "] sheet
     expect_contains ".. image:: ecl_div2_1_sensitivity.png" $lines sheet
 }
+
+# ---- clock limits
+
+proc clock_sentence {lines} {
+    set text [join $lines " "]
+    if {![regexp {must pass between the L0 levels in (\S+) ns .* specified from (\S+) GHz} $text -> slew rate]} {
+        error "the sheet states no clock limits"
+    }
+    return [list $slew $rate]
+}
+
+# The Liberty of ecl_div2_1 with the slew axis of every delay table cut
+# from 0.16 to 0.12 ns at one corner.
+proc short_slew_lib {corner} {
+    set from "variable_2 : total_output_net_capacitance;\n        index_1 (\"0.01, 0.02, 0.04, 0.08, 0.16\");\n        index_2 (\"0.004, 0.01, 0.02, 0.04, 0.08\");\n    \}\n    power_lut_template"
+    return [case_copy [repo_path lib] short_slew_$corner jeml_ecl_$corner.lib $from [string map {0.16 0.12} $from]]
+}
+
+check datasheet/toggle-clock-limits {
+    expect_equal [clock_sentence [toggle_sheet]] {0.160 1}
+    expect_match "*signoff row holds the cell to at that corner, with matched devices.*" [join [toggle_sheet] " "] sheet
+}
+
+check datasheet/toggle-slowest-slew-tt-shorter {
+    expect_equal [lindex [clock_sentence [toggle_sheet {} {} [short_slew_lib tt]]] 0] 0.120
+}
+
+check datasheet/toggle-slowest-slew-ss-shorter {
+    expect_equal [lindex [clock_sentence [toggle_sheet {} {} [short_slew_lib ss]]] 0] 0.120
+}
+
+check datasheet/toggle-lowest-rate-first-in-file {
+    set folder [toggle_copy low_first ecl_div2_1_sensitivity.csv "tt,1,90.5," "tt,0.5,150,divides\nss,0.5,180,divides\ntt,1,90.5,"]
+    expect_equal [lindex [clock_sentence [toggle_sheet $folder]] 1] 0.5
+}
+
+check datasheet/toggle-lowest-rate-last-in-file {
+    set folder [toggle_copy low_last ecl_div2_1_sensitivity.csv "ss,30,,none\n" "ss,30,,none\ntt,0.5,150,divides\nss,0.5,180,divides\n"]
+    expect_equal [lindex [clock_sentence [toggle_sheet $folder]] 1] 0.5
+}
+
+fails datasheet/toggle-lowest-rate-fails {
+    toggle_sheet [toggle_copy low_none ecl_div2_1_sensitivity.csv "ss,30,,none\n" "ss,30,,none\ntt,0.5,150,divides\nss,0.5,,none\n"]
+} {sensitivity curve '*' does not divide at ss at its lowest rate, 0.5 GHz}
+
+fails datasheet/toggle-lowest-rate-corner-missing {
+    toggle_sheet [toggle_copy low_one_corner ecl_div2_1_sensitivity.csv "ss,30,,none\n" "ss,30,,none\ntt,0.5,150,divides\n"]
+} {sensitivity curve '*' has no ss point at 0.5 GHz}
 
 check datasheet/toggle-pulse-widths {
     set lines [toggle_sheet]

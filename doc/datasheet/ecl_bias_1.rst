@@ -60,6 +60,9 @@ through the resistor ratio r5 / (r4 + r5). The loop needs the Miller
 capacitor. In a schematic simulation without it, VCS oscillated by 0.9 V
 peak to peak at the cold corner.
 
+VCS must not be decoupled. The replica loop is compensated for the row's own
+load, and a capacitor on VCS makes it oscillate.
+
 3. Figures
 ==========
 

@@ -64,9 +64,9 @@ by exactly 2, with 4 fF on each output, found by the toggle bench of
 signoff/ecl.toml. The square clock has straight edges of the library's fastest
 input slew, 0.010 ns from 20 % to 80 %, and turns into a triangle above 30
 GHz. The sine clock swings each pin over the L0 levels. The claimed rate is
-the least that a signoff row holds the cell to at that corner. The
-self-oscillation rate is that of Q with CK and CK_N held at their balance
-point.
+the least that a signoff row holds the cell to at that corner, with matched
+devices. The self-oscillation rate is that of Q with CK and CK_N held at their
+balance point.
 
 =================================  ========  ========  ======  ==============================================================
 Figure                             Corner    Value     Unit    Run
@@ -82,6 +82,13 @@ Toggle rate claimed, sine clock    ss        23.00     GHz     row of signoff/ec
 Self-oscillation                   tt        9.24      GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
 Self-oscillation                   ss        7.22      GHz     signoff run signoff/ecl.toml of 2026-12-20 (extracted netlist)
 =================================  ========  ========  ======  ==============================================================
+
+Each edge of CK must pass between the L0 levels in 0.160 ns (20 % to 80 %) or
+less, the slowest input slew of the Liberty tables. A sine clock is specified
+from 1 GHz, the lowest rate of the sensitivity curve in section 3. Near the
+balance point of its clock the cell oscillates on its own, so a slower edge,
+or a sine below 1 GHz, can toggle it more than once, and the cell then fails
+to divide.
 
 3. Input Sensitivity
 ====================
