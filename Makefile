@@ -2,6 +2,10 @@
 #  Makefile    build and test the ECL/CML cell library
 # ============================================================================
 
+# Sources and datasheets are UTF-8, and Tcl wraps text by characters only
+# when its system encoding is UTF-8 too.
+export LC_ALL := C.UTF-8
+
 TCLSH       ?= tclsh
 SIGNOFF     ?= signoff
 CELLS       := $(basename $(notdir $(wildcard cells/*.tcl)))

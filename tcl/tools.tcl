@@ -65,6 +65,9 @@ proc jeml::tools::run {log args} {
     return $text
 }
 
+# Each run gets a TMPDIR of its own beside its log. The kit's PCell library
+# writes its preprocessed modules there under fixed names and deletes them
+# after loading, so two runs that share /tmp can delete each other's file.
 proc jeml::tools::klayout {log script args} {
     global env
     set env(KLAYOUT_PATH) [file join [kit] libs.tech klayout]
@@ -72,7 +75,18 @@ proc jeml::tools::klayout {log script args} {
     foreach {key value} $args {
         lappend words -rd $key=$value
     }
-    return [run $log klayout -zz {*}$words -r $script]
+    set scratch [file normalize [file rootname $log].tmp]
+    file delete -force $scratch
+    file mkdir $scratch
+    set saved [array get env TMPDIR]
+    set env(TMPDIR) $scratch
+    try {
+        return [run $log klayout -zz {*}$words -r $script]
+    } finally {
+        unset env(TMPDIR)
+        array set env $saved
+        file delete -force $scratch
+    }
 }
 
 # Magic in batch, with the kit's startup file; errors in the script are fatal.

@@ -54,6 +54,28 @@ proc blocked_count {text} {
 
 # ---- EXTBlock --------------------------------------------------------------------
 
+# ---- private TMPDIR of each run
+
+check klayout/run-has-own-tmpdir {
+    set log [work_path klayout tmpdir run.log]
+    with_env TMPDIR /tmp {
+        set text [jeml::tools::klayout $log [repo_path tests cases tmpdir.py] fail no]
+        expect_equal $::env(TMPDIR) /tmp "TMPDIR after the run"
+    }
+    expect_true [regexp -line {^tmpdir (.*)$} $text -> folder] "tmpdir line"
+    expect_equal $folder [file normalize [work_path klayout tmpdir run.tmp]]
+    expect_true {![file exists $folder]} "private folder removed"
+}
+
+check klayout/failed-run-restores-tmpdir {
+    set log [work_path klayout tmpdir failed.log]
+    with_env TMPDIR unset {
+        expect_true [catch {jeml::tools::klayout $log [repo_path tests cases tmpdir.py] fail yes}] "run fails"
+        expect_true {![info exists ::env(TMPDIR)]} "TMPDIR unset after the run"
+    }
+    expect_true {![file exists [work_path klayout tmpdir failed.tmp]]} "private folder removed"
+}
+
 check klayout/extblock-adds-block {
     set gds [fixture_copy resistors extblock]
     set text [jeml::tools::klayout [work_path klayout extblock.log] [flow_script extblock.py] gds $gds]
