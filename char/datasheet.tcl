@@ -1117,14 +1117,19 @@ proc jeml::datasheet::slowest_slew {data clock outputs} {
     return $slowest
 }
 
-# Lowest rate (GHz) of a sensitivity curve, at which every corner must divide.
-proc jeml::datasheet::lowest_rate {curve path} {
-    variable corners
+# Rates (GHz) of a sensitivity curve over all its corners, rising.
+proc jeml::datasheet::curve_rates {curve} {
     set rates {}
     dict for {corner points} [dict get $curve points] {
         lappend rates {*}[dict keys $points]
     }
-    set lowest [lindex [lsort -real $rates] 0]
+    return [lsort -real -unique $rates]
+}
+
+# Lowest rate (GHz) of a sensitivity curve, at which every corner must divide.
+proc jeml::datasheet::lowest_rate {curve path} {
+    variable corners
+    set lowest [lindex [curve_rates $curve] 0]
     foreach corner $corners {
         if {![dict exists $curve points $corner $lowest]} {
             error "sensitivity curve '$path' has no $corner point at $lowest GHz"
@@ -1250,12 +1255,8 @@ proc jeml::datasheet::toggle_lines {cell_name data out kit bench_path options fi
         which it still divides at the bottom of the search. The curve comes from\
         [file tail $curve_path], written by ``make sensitivity`` in the run\
         '[dict get $curve run]'."]
-    set rates {}
-    dict for {corner points} [dict get $curve points] {
-        lappend rates {*}[dict keys $points]
-    }
     set rows [list [list Rate {*}$corners Unit]]
-    foreach rate [lsort -real -unique $rates] {
+    foreach rate [curve_rates $curve] {
         set row [list "$rate GHz"]
         foreach corner $corners {
             if {![dict exists $curve points $corner $rate]} {

@@ -580,7 +580,7 @@ check datasheet/toggle-curve {
     expect_contains ".. image:: ecl_div2_1_sensitivity.png" $lines sheet
 }
 
-# ---- clock limits
+# ---- divider clock limits -------------------------------------------------------
 
 proc clock_sentence {lines} {
     set text [join $lines " "]

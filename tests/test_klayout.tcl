@@ -52,9 +52,7 @@ proc blocked_count {text} {
     return $count
 }
 
-# ---- EXTBlock --------------------------------------------------------------------
-
-# ---- private TMPDIR of each run
+# ---- private TMPDIR --------------------------------------------------------------
 
 check klayout/run-has-own-tmpdir {
     set log [work_path klayout tmpdir run.log]
@@ -75,6 +73,8 @@ check klayout/failed-run-restores-tmpdir {
     }
     expect_true {![file exists [work_path klayout tmpdir failed.tmp]]} "private folder removed"
 }
+
+# ---- EXTBlock --------------------------------------------------------------------
 
 check klayout/extblock-adds-block {
     set gds [fixture_copy resistors extblock]
