@@ -86,6 +86,11 @@ ecl_and2_1 (a738cea, 2026-12-20, 8 cores, 1129 s in all).
 | bench figures against the run          | 0        |
 | `signoff run signoff/ecl_corners.toml` | 32       |
 
+The own tests are over the plan's budget of 5 core-minutes: a later run of
+tests/run.tcl alone, on a clean clone of f67ae04 with its build, took 656
+core-s of CPU time, and the item stands in signoff/pending
+(jeml:ci:own_tests_cost).
+
 The routed block runs the flow with NUM_CORES = 2, and the flow's own steps
 report 64 core-seconds of CPU time in that run (`block flow cpu`), against a
 budget of 8 core-minutes. The toggle bench of signoff/ecl.toml runs about 20
